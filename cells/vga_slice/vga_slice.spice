@@ -1,0 +1,16 @@
+* vga_slice: one differential quadrant-switched cascode VGA.
+* Two cascode units share the tail of an NMOS mirror (ibias in, about 1:10);
+* two switch pairs route each side's current straight (sel_p high) or crossed
+* (sel_n high) to out_p / out_n; rppd loads to vcc.
+* Needs cascode_unit.spice and switch_pair.spice.
+* Ports: vcc vee in_p in_n out_p out_n sel_p sel_n vctl vb2 ibias
+.subckt vga_slice vcc vee in_p in_n out_p out_n sel_p sel_n vctl vb2 ibias
+XCUp xp in_p tail vb2 vctl vcc vee cascode_unit
+XCUn xn in_n tail vb2 vctl vcc vee cascode_unit
+XSWp xp sel_p sel_n out_p out_n vee switch_pair
+XSWn xn sel_p sel_n out_n out_p vee switch_pair
+XRLp out_p vcc vee rppd w=2u l=2u
+XRLn out_n vcc vee rppd w=2u l=2u
+XMref  ibias ibias vee vee sg13_lv_nmos w=4u l=0.5u ng=2
+XMtail tail  ibias vee vee sg13_lv_nmos w=40u l=0.5u ng=20
+.ends vga_slice

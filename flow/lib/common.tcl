@@ -1,0 +1,100 @@
+# common.tcl: paths, TSV reading and result writing shared by the flow steps.
+# Every step is run as `tclsh flow/<step>.tcl <design> ...` from any folder; all
+# paths hang off the checkout that holds this file, so a copy of the tree (as the
+# planted-fault runs use) works on its own files and its own build folder.
+
+namespace eval nq {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc nq::root {} { variable root; return $root }
+proc nq::build {design} { return [file join [nq::root] build $design] }
+proc nq::results {design} {
+    set d [file join [nq::build $design] results]
+    file mkdir $d
+    return $d
+}
+proc nq::celldir {cell} { return [file join [nq::root] cells $cell] }
+
+# Fail loudly: every step ends non-zero on a missing input, a crash or a miss.
+proc nq::die {msg} {
+    puts stderr "ERROR: $msg"
+    exit 1
+}
+
+proc nq::need_file {path what} {
+    if {![file exists $path]} { nq::die "$what missing: $path" }
+    if {[file size $path] == 0} { nq::die "$what empty: $path" }
+}
+
+proc nq::need_tool {tool} {
+    if {[auto_execok $tool] eq ""} { nq::die "tool not found on PATH: $tool" }
+}
+
+proc nq::slurp {path} {
+    set f [open $path r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc nq::spit {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Read a tab-separated table; '#' lines are comments; the first other line is the
+# header. Returns a list of dicts. A row with the wrong number of fields is an
+# error, never skipped.
+proc nq::read_tsv {path} {
+    nq::need_file $path "table"
+    set rows {}
+    set header {}
+    set n 0
+    foreach line [split [nq::slurp $path] "\n"] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line "\t"]
+        if {$header eq ""} { set header $fields; continue }
+        if {[llength $fields] != [llength $header]} {
+            error "$path:$n: [llength $fields] fields, header has [llength $header]"
+        }
+        set d {}
+        foreach k $header v $fields { dict set d $k $v }
+        lappend rows $d
+    }
+    if {$header eq ""} { error "$path: no header line" }
+    return $rows
+}
+
+# Measurement files: one measurement a line,
+#   netlist  corner  select  weight  freq_GHz  quantity  value
+# '-' where a column does not apply. Every step that measures writes this form.
+set nq::meas_header [list netlist corner select weight freq_GHz quantity value]
+
+proc nq::write_meas {path lines} {
+    set out [join $nq::meas_header "\t"]\n
+    foreach l $lines {
+        if {[llength $l] != 7} { error "measurement needs 7 fields: $l" }
+        append out [join $l "\t"]\n
+    }
+    nq::spit $path $out
+}
+
+# The schematic netlists a design is made of, leaves first, as listed in
+# cells/<design>/parts.txt (one cell a line).
+proc nq::design_netlists {design} {
+    set list [file join [nq::celldir $design] parts.txt]
+    nq::need_file $list "parts list"
+    set files {}
+    foreach cell [split [string trim [nq::slurp $list]] "\n"] {
+        set cell [string trim $cell]
+        if {$cell eq ""} continue
+        set f [file join [nq::celldir $cell] $cell.spice]
+        nq::need_file $f "netlist of $cell"
+        lappend files $f
+    }
+    return $files
+}
