@@ -22,9 +22,11 @@ proc nq::die {msg} {
     exit 1
 }
 
+# A missing or empty input is an error (scripts that are run as steps end with
+# exit 1 on any uncaught error; the tests catch it).
 proc nq::need_file {path what} {
-    if {![file exists $path]} { nq::die "$what missing: $path" }
-    if {[file size $path] == 0} { nq::die "$what empty: $path" }
+    if {![file exists $path]} { error "$what missing: $path" }
+    if {[file size $path] == 0} { error "$what empty: $path" }
 }
 
 proc nq::need_tool {tool} {

@@ -1,0 +1,238 @@
+# check.tcl: the specification check of one design.
+#   tclsh flow/check.tcl <design> [--results DIR] [--netlists schematic,extracted]
+#         [--gate extracted] [--ledger FILE] [--require id,id] [--table FILE]
+# Reads every result the flow wrote, computes each block row's figure per netlist,
+# corner and frequency, prints one table (row, corner, frequency, netlist, figure,
+# limit, margin, verdict) and writes results/check.tsv and results/rows.tsv (one
+# line per row: its verdict on the gating netlist and its worst figure).
+# Exit 1 when a result is missing or does not parse, when a row of the ledger
+# (rows once met) is missed, or when a row named by --require is missed.
+# A row not yet met that is not in the ledger only goes on the unmet list.
+source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib judge.tcl]
+
+proc usage {} { nq::die "usage: tclsh flow/check.tcl <design> \[--results DIR\] \[--netlists a,b\] \[--gate NETLIST\] \[--ledger FILE\] \[--require id,..\] \[--table FILE\]" }
+if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} usage
+set design [lindex $argv 0]
+set opt [dict create results [nq::results $design] netlists {schematic extracted} gate extracted \
+    ledger [file join [nq::root] spec ledger.tsv] require {} table [file join [nq::root] spec table.tsv]]
+foreach {k v} [lrange $argv 1 end] {
+    set k [string trimleft $k -]
+    if {![dict exists $opt $k] || $v eq ""} usage
+    if {$k in {netlists require}} { set v [split $v ,] }
+    dict set opt $k $v
+}
+set resdir [dict get $opt results]
+set gate [dict get $opt gate]
+if {$gate ni [dict get $opt netlists]} { nq::die "gating netlist $gate is not among --netlists" }
+
+# ---- inputs -----------------------------------------------------------------
+set corners {}
+foreach r [nq::read_tsv [file join [nq::root] spec corners.tsv]] { lappend corners [dict get $r corner] }
+set conds {}
+foreach r [nq::read_tsv [file join [nq::root] spec conditions.tsv]] { dict set conds [dict get $r item] [dict get $r value] }
+set freqs [dict get $conds frequencies_GHz]
+
+set rows {}
+foreach r [nq::read_tsv [dict get $opt table]] {
+    if {[dict get $r block] eq $design} { lappend rows $r }
+}
+if {[llength $rows] == 0} { nq::die "no rows of block $design in [dict get $opt table]" }
+
+# measurements: key netlist,corner,select,weight,freq,quantity -> value
+proc load_meas {path} {
+    global M
+    if {[catch {nq::read_tsv $path} recs]} { nq::die "result unreadable: $recs" }
+    if {[llength $recs] == 0} { nq::die "result holds no measurement: $path" }
+    foreach r $recs {
+        foreach c $nq::meas_header {
+            if {![dict exists $r $c]} { nq::die "$path: column $c missing" }
+        }
+        set key [join [lmap c [lrange $nq::meas_header 0 5] {dict get $r $c}] ,]
+        if {[catch {nq::num [dict get $r value] "$key in $path"} v]} { nq::die $v }
+        set M($key) $v
+    }
+}
+array set M {}
+foreach n [dict get $opt netlists] {
+    foreach c $corners { load_meas [file join $resdir sim_${n}_$c.tsv] }
+}
+
+# one measurement, or die: a row never silently skips a missing point
+proc m {n c sel w f q} {
+    global M
+    set key "$n,$c,$sel,$w,$f,$q"
+    if {![info exists M($key)]} { nq::die "measurement missing: $key" }
+    return $M($key)
+}
+# every value of one quantity pattern for (netlist, corner), with its setting
+proc m_all {n c qpat} {
+    global M
+    set out {}
+    foreach key [lsort [array names M "$n,$c,*"]] {
+        lassign [split $key ,] - - sel w f q
+        if {[string match $qpat $q]} { lappend out [list $M($key) "$sel/$w/$q"] }
+    }
+    if {[llength $out] == 0} { nq::die "no measurement $qpat for $n $c" }
+    return $out
+}
+
+# ---- the rows ---------------------------------------------------------------
+# Each row proc returns a list of items {term corner freq netlist figure note}.
+set items {}
+proc item {id term c f n fig note} {
+    global items
+    lappend items [list $id $term $c $f $n $fig $note]
+}
+
+proc row_slice_sense {n c} {
+    foreach f $::freqs {
+        item slice_sense straight $c $f $n [nq::wrap [m $n $c straight hi $f s21_deg] -180] ""
+        item slice_sense crossed $c $f $n [nq::wrap [m $n $c crossed hi $f s21_deg] -90] ""
+    }
+}
+proc row_slice_polarity_phase {n c} {
+    foreach f $::freqs {
+        set d [expr {[m $n $c crossed hi $f s21_deg] - [m $n $c straight hi $f s21_deg] - 180.0}]
+        item slice_polarity_phase - $c $f $n [expr {abs([nq::wrap $d -180])}] ""
+    }
+}
+proc row_slice_polarity_gain {n c} {
+    foreach f $::freqs {
+        item slice_polarity_gain - $c $f $n [expr {abs([m $n $c crossed hi $f s21_db] - [m $n $c straight hi $f s21_db])}] ""
+    }
+}
+proc row_slice_weight_range {n c} {
+    foreach f $::freqs {
+        set ranges {}
+        foreach sel {straight crossed} {
+            lappend ranges [expr {[m $n $c $sel hi $f s21_db] - [m $n $c $sel lo $f s21_db]}]
+        }
+        lassign [nq::argmin $ranges] worst i
+        item slice_weight_range - $c $f $n $worst "worse select [lindex {straight crossed} $i]"
+    }
+}
+proc row_slice_tail_constancy {n c} {
+    set v [lmap x [m_all $n $c tail_a] {lindex $x 0}]
+    item slice_tail_constancy - $c - $n [nq::spread_pct $v] "[llength $v] settings"
+}
+proc largest_abs {id n c qpat} {
+    set all [m_all $n $c $qpat]
+    lassign [nq::argmax [lmap x $all {expr {abs([lindex $x 0])}}]] v i
+    item $id - $c - $n $v [lindex $all $i 1]
+}
+proc row_hbt_vce {n c} { largest_abs hbt_vce $n $c vce:* }
+proc row_hbt_vbe {n c} { largest_abs hbt_vbe $n $c vbe:* }
+proc row_hbt_vbc {n c} { largest_abs hbt_vbc $n $c vbc:* }
+proc row_supply_current {n c} {
+    set all [m_all $n $c supply_a]
+    lassign [nq::argmax [lmap x $all {expr {1000.0 * abs([lindex $x 0])}}]] v i
+    item supply_current - $c - $n $v [lindex $all $i 1]
+}
+
+# sign-off results: one quantity from one result file
+proc result_value {file quantity} {
+    set path [file join $::resdir $file]
+    if {[catch {nq::read_tsv $path} recs]} { nq::die "result unreadable: $recs" }
+    set found {}
+    foreach r $recs {
+        if {![dict exists $r quantity] || ![dict exists $r value]} { nq::die "$path: not a measurement file" }
+        if {[dict get $r quantity] eq $quantity} { lappend found [dict get $r value] }
+    }
+    if {[llength $found] != 1} { nq::die "$path: expected one '$quantity', found [llength $found]" }
+    if {[catch {nq::num [lindex $found 0] "$quantity in $path"} v]} { nq::die $v }
+    return $v
+}
+proc row_signoff_drc {} { item signoff_drc - - - layout [result_value drc.tsv drc_errors] "" }
+proc row_signoff_lvs {} { item signoff_lvs - - - layout [result_value lvs.tsv lvs_match] "" }
+proc row_guard_ring {} { item guard_ring - - - layout [result_value guardring.tsv mos_groups_unringed] "of [result_value guardring.tsv mos_groups] groups" }
+proc row_signoff_pex {} { item signoff_pex - - - extracted [result_value pex.tsv pex_cap_count] "[result_value pex.tsv pex_cap_total_fF] fF in all" }
+proc row_crosscheck {} { item crosscheck - - - both [result_value crosscheck.tsv disagreements] "of [result_value crosscheck.tsv compared] figures" }
+proc row_area {} {
+    set w [result_value area.tsv width_um]
+    set h [result_value area.tsv height_um]
+    item area - - - layout [expr {$w * $h}] [format "%.2f x %.2f um" $w $h]
+}
+
+set per_netlist {slice_sense slice_polarity_phase slice_polarity_gain slice_weight_range
+    slice_tail_constancy hbt_vce hbt_vbe hbt_vbc supply_current}
+foreach r $rows {
+    set id [dict get $r id]
+    if {$id in $per_netlist} {
+        foreach n [dict get $opt netlists] { foreach c $corners { row_$id $n $c } }
+    } elseif {[info procs row_$id] ne ""} {
+        row_$id
+    } else {
+        nq::die "no rule computes row $id of $design"
+    }
+}
+
+# ---- judge and print ----------------------------------------------------------
+set bykey {}
+foreach r $rows { dict set bykey [dict get $r id] $r }
+set lines {}
+set table "[format {%-22s %-9s %-5s %-6s %-10s %12s %-14s %10s  %-7s %s} row term corner GHz netlist figure limit margin verdict note]\n"
+set rowstate {}
+foreach it $items {
+    lassign $it id term c f n fig note
+    set r [dict get $bykey $id]
+    set rel [dict get $r relation]
+    set lim [dict get $r limit]
+    if {$rel eq "-"} {
+        set verdict info; set margin ""
+    } else {
+        if {$term ne "-"} { set lim [dict get [nq::terms $lim] $term] }
+        lassign [nq::judge $fig $rel $lim] verdict margin
+        set margin [format %.4g $margin]
+    }
+    append table "[format {%-22s %-9s %-5s %-6s %-10s %12.5g %-14s %10s  %-7s %s} $id $term $c $f $n $fig "$rel $lim" $margin $verdict $note]\n"
+    lappend lines [list $design $id $term $c $f $n $fig "$rel $lim" $margin $verdict $note]
+    # the row's state on the gating netlist (layout/both results always gate)
+    if {$n in [list $gate layout both] || ($n eq "extracted" && $gate eq "extracted")} {
+        if {$verdict eq "info"} continue
+        if {![dict exists $rowstate $id]} { dict set rowstate $id [list pass {} {}] }
+        lassign [dict get $rowstate $id] v wm wf
+        if {$verdict eq "FAIL"} { set v FAIL }
+        if {$wm eq "" || $margin < $wm} { set wm $margin; set wf "$fig ($c $f GHz $n[expr {$term eq "-" ? "" : " $term"}])" }
+        dict set rowstate $id [list $v $wm $wf]
+    }
+}
+puts $table
+
+set out "block\tid\tterm\tcorner\tfreq_GHz\tnetlist\tfigure\tlimit\tmargin\tverdict\tnote\n"
+foreach l $lines { append out [join $l \t]\n }
+nq::spit [file join $resdir check.tsv] $out
+
+# per-row summary for the unmet list
+set ledger {}
+if {[file exists [dict get $opt ledger]]} {
+    foreach r [nq::read_tsv [dict get $opt ledger]] { lappend ledger "[dict get $r block].[dict get $r id]" }
+} else {
+    nq::die "ledger missing: [dict get $opt ledger]"
+}
+set summary "block\tid\tkind\tverdict\tworst\n"
+set bad 0
+foreach r $rows {
+    set id [dict get $r id]
+    if {[dict get $r kind] ne "binding"} continue
+    if {![dict exists $rowstate $id]} { nq::die "row $id has no figure on netlist $gate" }
+    lassign [dict get $rowstate $id] v wm wf
+    append summary "$design\t$id\tbinding\t$v\t$wf\n"
+    if {$v ne "pass"} {
+        if {"$design.$id" in $ledger} {
+            puts "LEDGER ROW MISSED: $design.$id (met before, missed now): $wf"
+            set bad 1
+        } elseif {$id in [dict get $opt require]} {
+            puts "REQUIRED ROW MISSED: $design.$id: $wf"
+            set bad 1
+        } else {
+            puts "not met (on the unmet list): $design.$id: $wf"
+        }
+    }
+}
+foreach id [dict get $opt require] {
+    if {![dict exists $rowstate $id]} { puts "REQUIRED ROW NOT JUDGED: $id"; set bad 1 }
+}
+nq::spit [file join $resdir rows.tsv] $summary
+if {$bad} { puts "check: FAIL"; exit 1 }
+puts "check: done (gating netlist $gate)"
