@@ -1,0 +1,183 @@
+# The specification check (flow/check.tcl) on planted results: for every row a
+# case just past its limit on each side and for each term, one just inside; a
+# single failing item among passing ones; gating on the extracted netlist only;
+# missing and garbled inputs; the ledger. And the arithmetic of flow/lib/judge.tcl.
+source [file join $t::root flow lib judge.tcl]
+source [file join $t::root tests cases check results.tcl]
+
+set check [file join $t::root flow check.tcl]
+set casedir [file join [nq::build tests] check]
+set empty_ledger [file join $casedir empty_ledger.tsv]
+nq::spit $empty_ledger "block\tid\tmet_in\n"
+
+# run the check on a planted result set; returns {exit rows-dict out}
+proc run_check {name overrides {drop {}} {extra {}}} {
+    set d [file join $::casedir $name]
+    nq::case_results $d $overrides $drop
+    lassign [t::run tclsh $::check vga_slice --results $d --ledger $::empty_ledger {*}$extra] code out
+    set rows {}
+    if {[file exists $d/rows.tsv]} {
+        foreach r [nq::read_tsv $d/rows.tsv] { dict set rows [dict get $r id] [list [dict get $r verdict] [dict get $r worst]] }
+    }
+    return [list $code $rows $out]
+}
+# one case: the row's verdict on the gating netlist must be $want; with
+# --require the exit code must follow the verdict too
+proc case {name row want overrides} {
+    t::test check/$name [list apply {{name row want overrides} {
+        lassign [run_check $name $overrides {} [list --require $row]] code rows out
+        if {![dict exists $rows $row]} { error "row $row not judged (exit $code): [string range $out end-300 end]" }
+        set v [lindex [dict get $rows $row] 0]
+        if {$v ne $want} { error "verdict $v, wanted $want: [dict get $rows $row]" }
+        if {($want eq "pass") != ($code == 0)} { error "exit $code with verdict $v" }
+        return 1
+    }} $name $row $want $overrides]
+}
+set X extracted
+
+t::test check/nominal_all_pass {
+    lassign [run_check nominal {}] code rows out
+    if {$code != 0} { error "exit $code: $out" }
+    dict for {id r} $rows { if {[lindex $r 0] ne "pass"} { error "$id: $r" } }
+    expr {[dict size $rows] == 13}
+}
+
+# slice_sense: each term, each side, one item (extracted, slow, 20.2 GHz)
+case sense_straight_hi_edge_fails    slice_sense FAIL [list [list $X slow straight hi 20.2 s21_deg 90.0]]
+case sense_straight_hi_inside        slice_sense pass [list [list $X slow straight hi 20.2 s21_deg 89.99]]
+case sense_straight_lo_edge_fails    slice_sense FAIL [list [list $X slow straight hi 20.2 s21_deg -90.0]]
+case sense_straight_lo_inside        slice_sense pass [list [list $X slow straight hi 20.2 s21_deg -89.99]]
+case sense_crossed_lo_edge_fails     slice_sense FAIL [list [list $X fast crossed hi 17.8 s21_deg 90.0]]
+case sense_crossed_lo_inside         slice_sense pass [list [list $X fast crossed hi 17.8 s21_deg 90.01]]
+case sense_crossed_hi_edge_fails     slice_sense FAIL [list [list $X fast crossed hi 17.8 s21_deg -90.0]]
+case sense_crossed_hi_inside         slice_sense pass [list [list $X fast crossed hi 17.8 s21_deg -90.01]]
+case sense_crossed_wrapped_inside    slice_sense pass [list [list $X fast crossed hi 17.8 s21_deg 180.0]]
+case sense_straight_is_crossed_fails slice_sense FAIL [list [list $X typ straight hi 19.0 s21_deg 180.0]]
+
+# polarity phase: abs(crossed - straight - 180) <= 2, both signs
+case pol_phase_plus_fails   slice_polarity_phase FAIL [list [list $X typ crossed hi 19.0 s21_deg -147.99]]
+case pol_phase_minus_fails  slice_polarity_phase FAIL [list [list $X typ crossed hi 19.0 s21_deg -152.01]]
+case pol_phase_plus_inside  slice_polarity_phase pass [list [list $X typ crossed hi 19.0 s21_deg -148.01]]
+case pol_phase_minus_inside slice_polarity_phase pass [list [list $X typ crossed hi 19.0 s21_deg -151.99]]
+case pol_phase_at_limit     slice_polarity_phase pass [list [list $X typ crossed hi 19.0 s21_deg -148.0]]
+case pol_phase_across_wrap  slice_polarity_phase pass [list [list $X slow straight hi 19.0 s21_deg -179.0] [list $X slow crossed hi 19.0 s21_deg 0.5]]
+
+# polarity gain: abs(gc - gs) <= 0.2, both signs
+case pol_gain_plus_fails    slice_polarity_gain FAIL [list [list $X fast crossed hi 20.2 s21_db 5.2001]]
+case pol_gain_minus_fails   slice_polarity_gain FAIL [list [list $X fast straight hi 20.2 s21_db 5.2001]]
+case pol_gain_inside        slice_polarity_gain pass [list [list $X fast crossed hi 20.2 s21_db 4.8001]]
+
+# weight range >= 30 on the worse select; either select alone
+case range_straight_short   slice_weight_range FAIL [list [list $X slow straight lo 17.8 s21_db -24.9999]]
+case range_crossed_short    slice_weight_range FAIL [list [list $X slow crossed lo 17.8 s21_db -24.9999]]
+case range_at_limit         slice_weight_range pass [list [list $X slow crossed lo 17.8 s21_db -25.0]]
+case range_hi_low           slice_weight_range FAIL [list [list $X slow straight hi 17.8 s21_db -5.0001] [list $X slow crossed hi 17.8 s21_db -5.0001]]
+
+# tail constancy: (max - min) / min <= 1 %, one setting high or one low
+case tail_one_high_fails    slice_tail_constancy FAIL [list [list $X typ crossed m1 - tail_a 2.62601e-3]]
+case tail_one_high_inside   slice_tail_constancy pass [list [list $X typ crossed m1 - tail_a 2.62599e-3]]
+case tail_one_low_fails     slice_tail_constancy FAIL [list [list $X fast straight lo - tail_a 2.574e-3]]
+case tail_one_low_inside    slice_tail_constancy pass [list [list $X fast straight lo - tail_a 2.575e-3]]
+
+# SOA: one device, one setting, either sign
+foreach {q row lim} {vce hbt_vce 1.6 vbe hbt_vbe 1.6 vbc hbt_vbc 5.1} {
+    case ${q}_past_fails      $row FAIL [list [list $X slow crossed lo - $q:xswn.xqb [expr {$lim + 0.0001}]]]
+    case ${q}_negative_fails  $row FAIL [list [list $X slow crossed lo - $q:xcup.xqin [expr {-$lim - 0.0001}]]]
+    case ${q}_at_limit        $row pass [list [list $X slow crossed lo - $q:xswn.xqb $lim]]
+}
+
+# sign-off results
+case drc_one_error      signoff_drc FAIL {{- - - - - =drc.tsv:drc_errors 1}}
+case lvs_no_match       signoff_lvs FAIL {{- - - - - =lvs.tsv:lvs_match 0}}
+case guard_ring_missing guard_ring  FAIL {{- - - - - =guardring.tsv:mos_groups_unringed 1}}
+case pex_no_caps        signoff_pex FAIL {{- - - - - =pex.tsv:pex_cap_count 0}}
+case pex_one_cap        signoff_pex pass {{- - - - - =pex.tsv:pex_cap_count 1}}
+case crosscheck_one_off crosscheck  FAIL {{- - - - - =crosscheck.tsv:disagreements 1}}
+
+# gating: a miss on the schematic netlist only is printed, does not gate
+case schematic_miss_not_gating slice_sense pass [list [list schematic slow straight hi 19.0 s21_deg 120.0]]
+t::test check/schematic_gate_option {
+    lassign [run_check gate_schematic [list [list schematic slow straight hi 19.0 s21_deg 120.0]] {} {--gate schematic --require slice_sense}] code rows out
+    expr {$code != 0 && [lindex [dict get $rows slice_sense] 0] eq "FAIL"}
+}
+
+# worst values: the reported worst must be the extreme, whichever order the
+# items come in (device names sort differently from values)
+proc worst_of {name row overrides} {
+    lassign [run_check $name $overrides] code rows out
+    return [lindex [dict get $rows $row] 1]
+}
+t::test check/worst_vce_first_device {
+    string match "1.5*xcup.xqin*" [worst_of w1 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.5] [list $X typ straight hi - vce:xswp.xqa 1.3]]]
+}
+t::test check/worst_vce_last_device {
+    string match "1.5*xswp.xqa*" [worst_of w2 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.3] [list $X typ straight hi - vce:xswp.xqa 1.5]]]
+}
+t::test check/worst_range_straight {
+    string match "33*" [worst_of w3 slice_weight_range [list [list $X fast straight lo 19.0 s21_db -28.0] [list $X fast crossed lo 19.0 s21_db -32.0]]]
+}
+t::test check/worst_range_crossed {
+    string match "33*" [worst_of w4 slice_weight_range [list [list $X fast straight lo 19.0 s21_db -32.0] [list $X fast crossed lo 19.0 s21_db -28.0]]]
+}
+
+# missing or garbled inputs: never a pass
+proc must_break {name overrides drop} {
+    t::test check/$name [list apply {{name overrides drop} {
+        lassign [run_check $name $overrides $drop] code rows out
+        if {$code == 0} { error "exit 0 on a broken input" }
+        return 1
+    }} $name $overrides $drop]
+}
+must_break missing_sim_file       {} {sim_extracted_slow.tsv}
+must_break missing_drc_file       {} {drc.tsv}
+must_break missing_area_file      {} {area.tsv}
+must_break missing_one_point      {} {extracted,fast,crossed,hi,20.2,s21_deg}
+must_break missing_lo_weight      {} {extracted,typ,straight,lo,19.0,s21_db}
+must_break nan_value              [list [list $X typ straight hi 19.0 s21_db nan]] {}
+must_break text_value             [list [list $X typ straight hi 19.0 s21_db abc]] {}
+must_break drc_unparsed           {{- - - - - =drc.tsv:drc_errors some}} {}
+t::test check/truncated_line {
+    set d [file join $casedir truncated]
+    nq::case_results $d
+    set f [open $d/sim_extracted_typ.tsv a]; puts $f "extracted\ttyp\tstraight"; close $f
+    t::expect_exit 1 tclsh $check vga_slice --results $d --ledger $empty_ledger
+}
+t::test check/missing_results_dir { t::expect_exit 1 tclsh $check vga_slice --results [file join $casedir nowhere] --ledger $empty_ledger }
+t::test check/missing_ledger {
+    nq::case_results [file join $casedir noledger]
+    t::expect_exit 1 tclsh $check vga_slice --results [file join $casedir noledger] --ledger [file join $casedir no_such_ledger.tsv]
+}
+t::test check/unknown_design { t::expect_exit 1 tclsh $check nokit --results [file join $casedir noledger] --ledger $empty_ledger }
+
+# the ledger: a row once met fails the check when missed; unlisted misses don't
+t::test check/ledger_row_missed_fails {
+    set d [file join $casedir ledger]
+    nq::case_results $d [list [list $X typ crossed hi 19.0 s21_db 5.3]]
+    set l [file join $casedir ledger.tsv]
+    nq::spit $l "block\tid\tmet_in\nvga_slice\tslice_polarity_gain\ttest\n"
+    t::expect_exit 1 tclsh $check vga_slice --results $d --ledger $l
+}
+t::test check/unlisted_miss_does_not_fail {
+    set d [file join $casedir unlisted]
+    nq::case_results $d [list [list $X typ crossed hi 19.0 s21_db 5.3]]
+    t::expect_exit 0 tclsh $check vga_slice --results $d --ledger $empty_ledger
+}
+
+# judge.tcl arithmetic
+t::test judge/argmax_both_orders { expr {[nq::argmax {1 3 2}] eq {3 1} && [nq::argmax {3 1 2}] eq {3 0} && [nq::argmax {1 2 3}] eq {3 2}} }
+t::test judge/argmin_both_orders { expr {[nq::argmin {2 1 3}] eq {1 1} && [nq::argmin {1 3 2}] eq {1 0} && [nq::argmin {3 2 1}] eq {1 2}} }
+t::test judge/argmax_empty_is_error { t::expect_error { nq::argmax {} } "*empty*" }
+t::test judge/spread_both_orders { expr {abs([nq::spread_pct {1.0 1.01}] - 1.0) < 1e-9 && abs([nq::spread_pct {1.01 1.0}] - 1.0) < 1e-9} }
+t::test judge/spread_nonpositive_is_error { t::expect_error { nq::spread_pct {0 1} } "*non-positive*" }
+t::test judge/wrap { expr {[nq::wrap 190 -180] == -170 && [nq::wrap -180 -180] == 180 && [nq::wrap -150 -90] == 210 && [nq::wrap 270 -90] == 270} }
+foreach {v rel lim want} {
+    4.2 <= 4.2 pass  4.2001 <= 4.2 FAIL  -10 < -10 FAIL  -10.001 < -10 pass
+    30 >= 30 pass  29.999 >= 30 FAIL  64 == 64 pass  63 == 64 FAIL  65 == 64 FAIL
+    0 within 0,1 pass  -0.001 within 0,1 FAIL  1.001 within 0,1 FAIL
+    0 within_open 0,1 FAIL  1 within_open 0,1 FAIL  0.5 within_open 0,1 pass
+} {
+    t::test "judge/$v $rel $lim" [list t::eq [lindex [nq::judge $v $rel $lim] 0] $want]
+}
+t::test judge/bad_interval { t::expect_error { nq::judge 1 within 2,1 } "*bad interval*" }
+t::test judge/unknown_relation { t::expect_error { nq::judge 1 ~ 2 } "*unknown relation*" }
+t::test judge/nan_is_error { t::expect_error { nq::num nan x } "*not a number*" }
