@@ -1,6 +1,9 @@
 # check.tcl: the specification check of one design.
 #   tclsh flow/check.tcl <design> [--results DIR] [--netlists schematic,extracted]
 #         [--gate extracted] [--ledger FILE] [--require id,id] [--table FILE]
+#         [--corners typ,slow,fast] [--rows id,id]
+# --corners and --rows narrow the check to some corners or rows (the planted-fault
+# runs use them); the full check, as the flow runs it, takes neither.
 # Reads every result the flow wrote, computes each block row's figure per netlist,
 # corner and frequency, prints one table (row, corner, frequency, netlist, figure,
 # limit, margin, verdict) and writes results/check.tsv and results/rows.tsv (one
@@ -15,11 +18,12 @@ proc usage {} { nq::die "usage: tclsh flow/check.tcl <design> \[--results DIR\] 
 if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} usage
 set design [lindex $argv 0]
 set opt [dict create results [nq::results $design] netlists {schematic extracted} gate extracted \
-    ledger [file join [nq::root] spec ledger.tsv] require {} table [file join [nq::root] spec table.tsv]]
+    ledger [file join [nq::root] spec ledger.tsv] require {} table [file join [nq::root] spec table.tsv] \
+    corners {} rows {}]
 foreach {k v} [lrange $argv 1 end] {
     set k [string trimleft $k -]
     if {![dict exists $opt $k] || $v eq ""} usage
-    if {$k in {netlists require}} { set v [split $v ,] }
+    if {$k in {netlists require corners rows}} { set v [split $v ,] }
     dict set opt $k $v
 }
 set resdir [dict get $opt results]
@@ -29,13 +33,17 @@ if {$gate ni [dict get $opt netlists]} { nq::die "gating netlist $gate is not am
 # ---- inputs -----------------------------------------------------------------
 set corners {}
 foreach r [nq::read_tsv [file join [nq::root] spec corners.tsv]] { lappend corners [dict get $r corner] }
+foreach c [dict get $opt corners] { if {$c ni $corners} { nq::die "unknown corner $c" } }
+if {[dict get $opt corners] ne ""} { set corners [dict get $opt corners] }
 set conds {}
 foreach r [nq::read_tsv [file join [nq::root] spec conditions.tsv]] { dict set conds [dict get $r item] [dict get $r value] }
 set freqs [dict get $conds frequencies_GHz]
 
 set rows {}
 foreach r [nq::read_tsv [dict get $opt table]] {
-    if {[dict get $r block] eq $design} { lappend rows $r }
+    if {[dict get $r block] ne $design} continue
+    if {[dict get $opt rows] ne "" && [dict get $r id] ni [dict get $opt rows]} continue
+    lappend rows $r
 }
 if {[llength $rows] == 0} { nq::die "no rows of block $design in [dict get $opt table]" }
 

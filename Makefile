@@ -1,0 +1,56 @@
+# One Makefile; targets are named after the flow's steps. DESIGN is the block.
+#   make all      the main job: layout, sign-off, extraction, simulation, check
+#   make test     every test: the flow as gates, the planted faults, the cases
+DESIGN ?= vga_slice
+WORKERS ?= $(shell nproc)
+TCL := tclsh
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
+        crosscheck check unmet faults test setup ledger
+
+all: spec gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check unmet
+
+# the brief's specification, copied by command; spec compares the project with it
+fixtures:
+	mkdir -p tests/fixtures/specification
+	cp ../shared/specification/* tests/fixtures/specification/
+spec:
+	$(TCL) flow/spec_compare.tcl
+
+gds:
+	$(TCL) flow/gds.tcl $(DESIGN)
+drc:
+	$(TCL) flow/drc.tcl $(DESIGN)
+lvs:
+	$(TCL) flow/lvs.tcl $(DESIGN)
+guardring:
+	$(TCL) flow/guardring.tcl $(DESIGN)
+area:
+	$(TCL) flow/area.tcl $(DESIGN)
+pex:
+	$(TCL) flow/pex.tcl $(DESIGN)
+sim-schematic:
+	$(TCL) flow/sim.tcl $(DESIGN) schematic --workers $(WORKERS)
+sim-extracted:
+	$(TCL) flow/sim.tcl $(DESIGN) extracted --workers $(WORKERS)
+crosscheck:
+	build/venv-xcheck/bin/python crosscheck/xcheck.py $(DESIGN) schematic
+	build/venv-xcheck/bin/python crosscheck/xcheck.py $(DESIGN) extracted
+check:
+	$(TCL) flow/check.tcl $(DESIGN)
+unmet:
+	$(TCL) flow/unmet.tcl
+faults:
+	$(TCL) tests/faults/run.tcl --jobs $(WORKERS)
+# add the rows this run's check met to the ledger (rows once met gate for good)
+ledger:
+	$(TCL) flow/ledger.tcl $(DESIGN)
+
+# Python venvs for the cross-check (numpy, scikit-rf) and for klayout-pex
+setup:
+	bash flow/setup.sh
+
+test:
+	$(TCL) tests/run.tcl

@@ -1,0 +1,23 @@
+# ledger.tcl: add to spec/ledger.tsv every binding row that this run's check met
+# and the ledger does not hold yet. Rows are never removed: once met, a row fails
+# the check whenever it is missed.
+#   tclsh flow/ledger.tcl <design>
+source [file join [file dirname [info script]] lib common.tcl]
+if {[llength $argv] != 1} { nq::die "usage: tclsh flow/ledger.tcl <design>" }
+set design [lindex $argv 0]
+set ledger [file join [nq::root] spec ledger.tsv]
+if {[catch {
+    set have [lmap r [nq::read_tsv $ledger] {string cat [dict get $r block] . [dict get $r id]}]
+    set rows [nq::read_tsv [file join [nq::results $design] rows.tsv]]
+} e]} { nq::die $e }
+set rev [string trim [exec git -C [nq::root] rev-parse --short HEAD]]
+set when [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set add ""
+foreach r $rows {
+    set key $design.[dict get $r id]
+    if {[dict get $r verdict] eq "pass" && $key ni $have} {
+        append add "$design\t[dict get $r id]\tcheck of $when on $rev\n"
+        puts "ledger: + $key"
+    }
+}
+set f [open $ledger a]; puts -nonewline $f $add; close $f

@@ -1,0 +1,102 @@
+# unmet.tcl: the one printed list of what is not yet met or built.
+#   tclsh flow/unmet.tcl [--results DIR] [--designs vga_slice] [--out FILE]
+# Holds every id of the brief's inventory (tests/fixtures/specification/
+# brief-inventory.tsv) whose evidence in spec/built.tsv does not hold in this run,
+# each with its best figure where one exists; every binding block row that missed;
+# every listed test miss (tests/known_misses.tsv). Stretch rows are printed and
+# gate nothing. Exits 1 only when an input of its own is unreadable.
+source [file join [file dirname [info script]] lib common.tcl]
+
+proc nq::unmet_list {designs resdir_of} {
+    set root [nq::root]
+    set inventory [nq::read_tsv [file join $root tests fixtures specification brief-inventory.tsv]]
+    set built {}
+    foreach r [nq::read_tsv [file join $root spec built.tsv]] { dict set built [dict get $r id] [dict get $r evidence] }
+    set kinds {}
+    foreach r [nq::read_tsv [file join $root spec table.tsv]] { dict set kinds [dict get $r block].[dict get $r id] [dict get $r kind] }
+
+    # this run's facts: rows passed, worst figures, faults caught
+    set passed {}; set worst {}; set caught {}; set lines {}; set notes {}
+    foreach d $designs {
+        set dir [{*}$resdir_of $d]
+        set rows [file join $dir rows.tsv]
+        if {[file exists $rows]} {
+            foreach r [nq::read_tsv $rows] {
+                set key $d.[dict get $r id]
+                dict set worst $key [dict get $r worst]
+                if {[dict get $r verdict] eq "pass"} { lappend passed $key } else {
+                    lappend lines "UNMET $key\tblock row\tworst figure: [dict get $r worst]"
+                }
+            }
+        } else {
+            lappend notes "no check results for $d ($rows): its rows and items count as unmet"
+        }
+        set faults [file join $dir faults.tsv]
+        if {[file exists $faults]} {
+            foreach r [nq::read_tsv $faults] {
+                if {[dict get $r caught] eq "yes"} { lappend caught [dict get $r fault] }
+            }
+        } else {
+            lappend notes "no fault results for $d ($faults): its faults count as not built"
+        }
+    }
+    foreach r $inventory {
+        set id [dict get $r id]
+        set ok 0
+        if {[dict exists $built $id]} {
+            set ok 1
+            foreach e [dict get $built $id] {
+                if {[string match row:* $e]} {
+                    if {[string range $e 4 end] ni $passed} { set ok 0 }
+                } elseif {[string match fault:* $e]} {
+                    if {[string range $e 6 end] ni $caught} { set ok 0 }
+                } else {
+                    error "spec/built.tsv: unknown evidence '$e' for $id"
+                }
+            }
+        }
+        if {$ok} continue
+        set what [dict get $r what]
+        set best "not built"
+        if {[dict get $r kind] eq "row"} {
+            set best "no figure yet (the core is not built)"
+            foreach d $designs {
+                if {[dict exists $worst $d.$id]} { set best "$d only: [dict get $worst $d.$id]" }
+            }
+            if {[dict exists $kinds core.$id] && [dict get $kinds core.$id] eq "stretch"} {
+                set best "$best; stretch row, gates nothing"
+            }
+        } elseif {[dict exists $built $id]} {
+            set best "evidence not met in this run: [dict get $built $id]"
+        }
+        lappend lines "UNMET $id\t[dict get $r kind] ([dict get $r release])\t$what\t$best"
+    }
+    set mf [file join $root tests known_misses.tsv]
+    foreach r [nq::read_tsv $mf] {
+        lappend lines "UNMET test:[dict get $r test]\tlisted test miss\t[dict get $r reason]"
+    }
+    return [list $lines $notes]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "unmet.tcl"} {
+    set opt [dict create results "" designs vga_slice out ""]
+    foreach {k v} $argv {
+        set k [string trimleft $k -]
+        if {![dict exists $opt $k]} { nq::die "usage: tclsh flow/unmet.tcl \[--results DIR\] \[--designs a,b\] \[--out FILE\]" }
+        dict set opt $k $v
+    }
+    set designs [split [dict get $opt designs] ,]
+    if {[dict get $opt results] ne ""} {
+        set resdir_of [list apply {{dir d} { return $dir }} [dict get $opt results]]
+    } else {
+        set resdir_of nq::results
+    }
+    if {[catch {nq::unmet_list $designs $resdir_of} res]} { nq::die "unmet list: $res" }
+    lassign $res lines notes
+    set text "==== UNMET LIST: [llength $lines] items not yet met or built ====\n"
+    foreach n $notes { append text "note: $n\n" }
+    foreach l $lines { append text "$l\n" }
+    append text "==== end of unmet list ====\n"
+    puts -nonewline $text
+    if {[dict get $opt out] ne ""} { nq::spit [dict get $opt out] $text }
+}

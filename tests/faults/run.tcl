@@ -1,0 +1,122 @@
+# run.tcl: apply each planted fault of tests/faults/faults.tsv to its own copy of
+# the tree and run its steps there.
+#   tclsh tests/faults/run.tcl [--jobs N] [fault ...]
+# Writes build/vga_slice/results/faults.tsv (fault, caught yes|no, why) and
+# prints one line per fault. Exit 1 when any fault was not caught.
+source [file join [file dirname [info script]] .. .. flow lib common.tcl]
+
+set jobs 1
+set only {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {$a eq "--jobs"} { set jobs [lindex $argv [incr i]]; continue }
+    lappend only $a
+}
+set list [nq::read_tsv [file join [nq::root] tests faults faults.tsv]]
+set known [lmap r $list {dict get $r fault}]
+foreach o $only { if {$o ni $known} { nq::die "no such fault: $o" } }
+
+# the tree as the working copy has it (tracked and untracked, ignored left out)
+proc copy_tree {dest} {
+    file delete -force $dest
+    file mkdir $dest
+    set files [split [exec git -C [nq::root] ls-files --cached --others --exclude-standard] \n]
+    foreach f $files {
+        if {$f eq "" || ![file exists [file join [nq::root] $f]]} continue
+        file mkdir [file dirname [file join $dest $f]]
+        file copy [file join [nq::root] $f] [file join $dest $f]
+    }
+}
+
+# Prepare one fault's copy and write a shell script that runs its steps; the
+# verdict is read from the exit codes the script records.
+proc prepare {r} {
+    set name [dict get $r fault]
+    set base [file join [nq::root] build faults $name]
+    file delete -force $base
+    set tree [file join $base tree]
+    copy_tree $tree
+    set patch [file join [nq::root] tests faults [dict get $r patch]]
+    if {![file exists $patch]} { return [list $base "patch file missing: [dict get $r patch]"] }
+    if {[catch {exec patch -d $tree -p1 --batch --forward -i $patch 2>@1} out]} {
+        return [list $base "patch does not apply: $out"]
+    }
+    set steps [split [string map {" ; " \x01} [dict get $r steps]] \x01]
+    file delete $base/done
+    set sh "#!/bin/bash\ntrap 'touch [list $base/done]' EXIT\ncd [list $tree]\n"
+    set i 0
+    foreach s $steps {
+        incr i
+        append sh "$s > [list $base/step$i.out] 2>&1; echo \$? > [list $base/step$i.rc]\n"
+        if {$i < [llength $steps]} { append sh "\[ \"\$(cat [list $base/step$i.rc])\" = 0 \] || exit 0\n" }
+    }
+    nq::spit $base/run.sh $sh
+    return [list $base ""]
+}
+
+proc verdict {r base} {
+    set steps [split [string map {" ; " \x01} [dict get $r steps]] \x01]
+    set n [llength $steps]
+    for {set i 1} {$i <= $n} {incr i} {
+        set rcf $base/step$i.rc
+        if {![file exists $rcf]} { return [list no "step $i did not run"] }
+        set rc [string trim [nq::slurp $rcf]]
+        if {$i < $n && $rc ne "0"} {
+            return [list no "step $i ([lindex $steps [expr {$i-1}]]) failed before the catching check: see $base/step$i.out"]
+        }
+        if {$i == $n} {
+            if {$rc eq "0"} { return [list no "the catching check passed: see $base/step$i.out"] }
+            return [list yes "[dict get $r caught_by] failed (exit $rc)"]
+        }
+    }
+}
+
+set todo {}
+set results {}
+foreach r $list {
+    if {$only ne "" && [dict get $r fault] ni $only} continue
+    lassign [prepare $r] base problem
+    if {$problem ne ""} { dict set results [dict get $r fault] [list no $problem]; continue }
+    lappend todo [list $r $base]
+}
+# run the scripts, $jobs at a time
+# a fault whose steps have not ended after this many half-second polls (40 min)
+# counts as not caught
+set max_polls 4800
+set running {}
+set queue $todo
+while {[llength $queue] || [llength $running]} {
+    while {[llength $running] < $jobs && [llength $queue]} {
+        lassign [lindex $queue 0] r base
+        set queue [lrange $queue 1 end]
+        exec bash $base/run.sh > $base/run.out 2>&1 &
+        lappend running [list $r $base 0]
+    }
+    after 500
+    set still {}
+    foreach p $running {
+        lassign $p r base polls
+        # run.sh touches 'done' on its way out, whatever way it ends
+        if {[file exists $base/done]} {
+            dict set results [dict get $r fault] [verdict $r $base]
+        } elseif {$polls > $::max_polls} {
+            # a hang is never a catch; its processes are left to the CI's end
+            dict set results [dict get $r fault] [list no "timed out after $polls polls"]
+        } else { lappend still [list $r $base [incr polls]] }
+    }
+    set running $still
+}
+
+set out "fault\tcaught\twhy\n"
+set missed 0
+foreach r $list {
+    set name [dict get $r fault]
+    if {![dict exists $results $name]} continue
+    lassign [dict get $results $name] caught why
+    puts [format "%-5s %-28s %s" [expr {$caught eq "yes" ? "CAUGHT" : "MISSED"}] $name $why]
+    append out "$name\t$caught\t$why\n"
+    if {$caught ne "yes"} { incr missed }
+}
+nq::spit [file join [nq::results vga_slice] faults.tsv] $out
+if {$missed} { puts "faults: $missed not caught"; exit 1 }
+puts "faults: all caught"
