@@ -1,0 +1,87 @@
+# The printed unmet list on planted results: built items leave it only with all
+# their evidence; unbuilt ones and missed rows stay on it with a figure.
+source [file join $t::root flow unmet.tcl]
+
+set udir [file join [nq::build tests] unmet]
+set inventory [lmap r [nq::read_tsv [file join $t::root tests fixtures specification brief-inventory.tsv]] {dict get $r id}]
+set builtspec [nq::read_tsv [file join $t::root spec built.tsv]]
+set binding {slice_sense slice_polarity_phase slice_polarity_gain slice_weight_range slice_tail_constancy
+    hbt_vce hbt_vbe hbt_vbc signoff_drc signoff_lvs guard_ring signoff_pex crosscheck}
+set faults {vq_swap layout_device_missized layout_net_short layout_net_open layout_spacing_cut
+    lvs_size_tolerance lvs_port_swap layout_guard_ring_deleted}
+
+# write rows.tsv / faults.tsv; failing: rows that missed; uncaught: faults missed
+proc plant {name failing uncaught} {
+    set d [file join $::udir $name]
+    file delete -force $d; file mkdir $d
+    set t "block\tid\tkind\tverdict\tworst\n"
+    foreach id $::binding {
+        set v [expr {$id in $failing ? "FAIL" : "pass"}]
+        append t "vga_slice\t$id\tbinding\t$v\t1.25 (typ - GHz extracted)\n"
+    }
+    nq::spit $d/rows.tsv $t
+    set t "fault\tcaught\twhy\n"
+    foreach f $::faults { append t "$f\t[expr {$f in $uncaught ? "no" : "yes"}]\tplanted\n" }
+    nq::spit $d/faults.tsv $t
+    return $d
+}
+proc listed {dir} {
+    lassign [nq::unmet_list vga_slice [list apply {{dir d} {return $dir}} $dir]] lines notes
+    return [lmap l $lines { lindex [split [string range $l 6 end] \t] 0 }]
+}
+proc lines_of {dir} { lindex [nq::unmet_list vga_slice [list apply {{dir d} {return $dir}} $dir]] 0 }
+
+t::test unmet/no_results_lists_every_inventory_id {
+    set d [file join $udir none]; file delete -force $d; file mkdir $d
+    set l [listed $d]
+    foreach id $inventory { if {$id ni $l} { error "$id missing" } }
+    return 1
+}
+t::test unmet/all_evidence_removes_exactly_the_built_items {
+    set l [listed [plant all {} {}]]
+    set built [lmap r $builtspec {dict get $r id}]
+    foreach id $inventory {
+        if {$id in $built && $id in $l} { error "$id listed though built" }
+        if {$id ni $built && $id ni $l} { error "$id not listed though not built" }
+    }
+    return 1
+}
+foreach f $faults {
+    t::test unmet/uncaught_$f [list apply {{f} {
+        set l [listed [plant uncaught_$f {} [list $f]]]
+        set inv [lindex [lmap r $::builtspec {expr {[dict get $r evidence] eq "fault:$f" ? [dict get $r id] : [continue]}}] 0]
+        if {$inv eq ""} { error "no inventory item rests on fault $f" }
+        if {$inv ni $l} { error "$inv not listed" }
+        foreach g $::faults {
+            if {$g eq $f} continue
+            set other [lindex [lmap r $::builtspec {expr {[dict get $r evidence] eq "fault:$g" ? [dict get $r id] : [continue]}}] 0]
+            if {$other in $l} { error "$other listed though $g was caught" }
+        }
+        return 1
+    }} $f]
+}
+t::test unmet/missed_row_listed_with_figure {
+    set lines [lines_of [plant missed {slice_polarity_phase} {}]]
+    set hit [lsearch -inline $lines "UNMET vga_slice.slice_polarity_phase*"]
+    if {$hit eq "" || ![string match "*1.25*" $hit]} { error "not listed with its figure: $lines" }
+    set l [listed [file join $udir missed]]
+    expr {"signoff_pex" in $l && "bench_ac" ni $l}
+}
+t::test unmet/core_row_shows_slice_figure {
+    set hit [lsearch -inline [lines_of [plant fig {} {}]] "UNMET hbt_vce\t*"]
+    string match "*vga_slice only: 1.25*" $hit
+}
+t::test unmet/stretch_rows_marked {
+    set hit [lsearch -inline [lines_of [plant st {} {}]] "UNMET s22\t*"]
+    string match "*stretch row, gates nothing*" $hit
+}
+t::test unmet/garbled_rows_file_is_an_error {
+    set d [plant garbled {} {}]
+    nq::spit $d/rows.tsv "block\tid\tkind\tverdict\tworst\nvga_slice\tslice_sense\tbinding\n"
+    t::expect_error { listed $d } "*fields*"
+}
+t::test unmet/garbled_faults_file_is_an_error {
+    set d [plant garbled2 {} {}]
+    nq::spit $d/faults.tsv "fault\tcaught\twhy\nvq_swap\n"
+    t::expect_error { listed $d } "*fields*"
+}
