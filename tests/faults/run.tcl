@@ -1,18 +1,27 @@
 # run.tcl: apply each planted fault of tests/faults/faults.tsv to its own copy of
 # the tree and run its steps there.
-#   tclsh tests/faults/run.tcl [--jobs N] [fault ...]
+#   tclsh tests/faults/run.tcl [--jobs N] [--list FILE --out FILE] [fault ...]
+# --list and --out point the runner at another list (the runner's own tests use
+# them); patches are looked up beside the list.
 # Writes build/vga_slice/results/faults.tsv (fault, caught yes|no, why) and
 # prints one line per fault. Exit 1 when any fault was not caught.
 source [file join [file dirname [info script]] .. .. flow lib common.tcl]
 
 set jobs 1
 set only {}
+set listfile [file join [nq::root] tests faults faults.tsv]
+set outfile ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {$a eq "--jobs"} { set jobs [lindex $argv [incr i]]; continue }
+    if {$a eq "--list"} { set listfile [file normalize [lindex $argv [incr i]]]; continue }
+    if {$a eq "--out"} { set outfile [file normalize [lindex $argv [incr i]]]; continue }
     lappend only $a
 }
-set list [nq::read_tsv [file join [nq::root] tests faults faults.tsv]]
+if {$outfile eq ""} { set outfile [file join [nq::results vga_slice] faults.tsv] }
+if {![string is integer -strict $jobs] || $jobs < 1} { nq::die "--jobs needs a whole number >= 1" }
+if {[catch {nq::read_tsv $listfile} list]} { nq::die $list }
+if {[llength $list] == 0} { nq::die "no fault in $listfile" }
 set known [lmap r $list {dict get $r fault}]
 foreach o $only { if {$o ni $known} { nq::die "no such fault: $o" } }
 
@@ -36,9 +45,9 @@ proc prepare {r} {
     file delete -force $base
     set tree [file join $base tree]
     copy_tree $tree
-    set patch [file join [nq::root] tests faults [dict get $r patch]]
+    set patch [file join [file dirname $::listfile] [dict get $r patch]]
     if {![file exists $patch]} { return [list $base "patch file missing: [dict get $r patch]"] }
-    if {[catch {exec patch -d $tree -p1 --batch --forward -i $patch 2>@1} out]} {
+    if {[catch {exec patch -d $tree -p1 --batch --forward --fuzz=0 -i $patch 2>@1} out]} {
         return [list $base "patch does not apply: $out"]
     }
     set steps [split [string map {" ; " \x01} [dict get $r steps]] \x01]
@@ -114,9 +123,11 @@ foreach r $list {
     if {![dict exists $results $name]} continue
     lassign [dict get $results $name] caught why
     puts [format "%-5s %-28s %s" [expr {$caught eq "yes" ? "CAUGHT" : "MISSED"}] $name $why]
+    # one line per fault: tool messages may hold tabs and newlines
+    set why [regsub -all {[\t\n\r]+} $why " "]
     append out "$name\t$caught\t$why\n"
     if {$caught ne "yes"} { incr missed }
 }
-nq::spit [file join [nq::results vga_slice] faults.tsv] $out
+nq::spit $outfile $out
 if {$missed} { puts "faults: $missed not caught"; exit 1 }
 puts "faults: all caught"
