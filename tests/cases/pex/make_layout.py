@@ -65,10 +65,7 @@ for s in sides:
     box(ACT, *s)
     box(M1, *s)
     contacts_along(*s)
-box(PSD, xi1 - w - 150, yi1 - w - 150, xi2 + w + 150, yi2 + w + 150)
-box(PSD, xi1 - w - 150, yi1 - w - 150, xi2 + w + 150, yi2 + w + 150)
-# the pSD must not cover the nmos: cut it back to a frame
-top.shapes(PSD).clear()
+# pSD over the ring only (a frame), 0.15 um beyond the ring's Activ each side
 frame = db.Region(db.Box(xi1 - w - 150, yi1 - w - 150, xi2 + w + 150, yi2 + w + 150)) - \
         db.Region(db.Box(xi1 + 150, yi1 + 150, xi2 - 150, yi2 - 150))
 top.shapes(PSD).insert(frame)

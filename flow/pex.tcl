@@ -1,0 +1,332 @@
+# pex.tcl: parasitic (capacitance) extraction of a design's layout with klayout-pex,
+# converted to an ngspice subcircuit and judged.
+#   tclsh flow/pex.tcl <design> [--gds PATH] [--cdl PATH] [--ports PATH] [--cell NAME]
+#                      [--timeout SECONDS] [--rc-probe]
+#   tclsh flow/pex.tcl <design> --judge-only KPEX_NETLIST [--cdl PATH] [--ports PATH] [--cell NAME]
+# kpex is taken from PATH (CI puts the klayout-pex venv's bin/ there).
+# Writes build/<design>/pex/<design>.pex.spice and build/<design>/results/pex.tsv
+# (+ pex-notes.txt). Exit 1 when kpex is missing, crashes, times out or writes no
+# netlist; when the netlist has no parasitic capacitor; when its device counts per
+# model differ from the schematic's; when a port of the design is missing.
+# --judge-only skips kpex and converts/judges a netlist kpex (or KLayout LVS) wrote,
+# so the test cases run in a fraction of a second.
+# Limitation: capacitance only (2.5D engine, mode CC). Resistance extraction (mode RC)
+# is not part of the verdict; --rc-probe tries it once more and records the outcome
+# in pex-notes.txt.
+source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] cdl.tcl]
+
+# Kit device models the converter knows, with their ngspice pin counts.
+set nq::pex_models {
+    sg13_lv_nmos 4 sg13_lv_pmos 4 sg13_hv_nmos 4 sg13_hv_pmos 4
+    npn13G2 4 npn13G2l 4 npn13G2v 4
+    rppd 3 rsil 3 rhigh 3
+    cap_cmim 2
+}
+
+# SPICE number with scale suffix (and an optional unit F) -> double. Stricter than
+# SPICE, which ignores trailing letters: a garbled capacitor value stops the step
+# instead of counting as some other value.
+proc nq::spice_num {s} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?f?$} $s -> num suf]} {
+        error "not a SPICE number: $s"
+    }
+    set v [expr {double($num)}]
+    if {$suf ne ""} { set v [expr {$v * [dict get $scale [string tolower $suf]]}] }
+    return $v
+}
+
+# Netlist text -> list of logical lines (continuation '+' lines joined).
+proc nq::spice_lines {text} {
+    set out {}
+    foreach line [split $text "\n"] {
+        set line [string trimright $line "\r"]
+        if {[string index $line 0] eq "+" && [llength $out]} {
+            lset out end "[lindex $out end] [string range $line 1 end]"
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# words of a line; "model" is the last word that is not name=value
+proc nq::model_of {words} {
+    set model ""
+    foreach w [lrange $words 1 end] { if {[string first = $w] < 0} { set model $w } }
+    return $model
+}
+
+# Device counts per kit model of <cell> in a (hierarchical) CDL/SPICE text,
+# instances of its subcircuits expanded.
+proc nq::device_counts {text cell} {
+    set body {}
+    set cur ""
+    foreach line [nq::spice_lines $text] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} { set cur [lindex $w 1]; dict set body $cur {}; continue }
+        if {$key eq ".ends"} { set cur ""; continue }
+        if {$cur eq ""} continue
+        dict lappend body $cur [list [string toupper [string index $key 0]] [nq::model_of $w]]
+    }
+    if {![dict exists $body $cell]} { error "no .subckt $cell in the schematic" }
+    return [nq::count_in $body $cell {}]
+}
+
+proc nq::count_in {body cell stack} {
+    if {$cell in $stack} { error "recursive subcircuit $cell" }
+    set counts {}
+    foreach e [dict get $body $cell] {
+        lassign $e letter model
+        if {[dict exists $nq::pex_models $model]} {
+            dict incr counts $model
+        } elseif {$letter eq "X" && [dict exists $body $model]} {
+            dict for {m n} [nq::count_in $body $model [concat $stack $cell]] { dict incr counts $m $n }
+        } elseif {$letter eq "X"} {
+            error "instance of unknown subcircuit $model in $cell"
+        }
+    }
+    return $counts
+}
+
+# One element line of the extracted netlist -> {kind line model value}:
+# kind "device" (a kit device as an X call), "cap" (a parasitic C, value in F).
+proc nq::convert_element {words} {
+    set name [lindex $words 0]
+    set letter [string toupper [string index $name 0]]
+    set model [nq::model_of $words]
+    if {$letter eq "C" && ![dict exists $nq::pex_models $model]} {
+        # parasitic capacitor: C n1 n2 value
+        if {[llength $words] != 4} { error "capacitor line not 'C n1 n2 value': $words" }
+        return [list cap [join $words " "] "" [nq::spice_num [lindex $words 3]]]
+    }
+    if {![dict exists $nq::pex_models $model]} {
+        error "element $name: model '$model' is not a kit device the converter knows"
+    }
+    set pins [dict get $nq::pex_models $model]
+    set mi [lsearch -exact $words $model]
+    set nodes [lrange $words 1 [expr {$mi - 1}]]
+    # KLayout may write a value before the model of R/C devices: drop it
+    if {[llength $nodes] == $pins + 1 && ![catch {nq::spice_num [lindex $nodes end]}]} {
+        set nodes [lrange $nodes 0 end-1]
+    }
+    if {[llength $nodes] != $pins} {
+        error "element $name ($model): [llength $nodes] terminals, the model has $pins"
+    }
+    set params {}
+    foreach p [lrange $words [expr {$mi + 1}] end] {
+        if {![regexp {^([^=]+)=(.+)$} $p -> k v]} { error "element $name: bad parameter '$p'" }
+        set k [string tolower $k]
+        if {$k eq "nx"} { set k Nx }
+        # cap_cmim: the model takes w and l; KLayout's area/perimeter are not parameters
+        if {$model eq "cap_cmim" && $k in {a p}} continue
+        lappend params $k=$v
+    }
+    if {$model eq "cap_cmim"} {
+        foreach k {w l} {
+            if {[lsearch -glob $params $k=*] < 0} { error "element $name: cap_cmim without $k" }
+        }
+    }
+    if {$letter ne "X"} { set name X$name }
+    return [list device [join [concat [list $name] $nodes [list $model] $params] " "] $model 0]
+}
+
+# kpex netlist text -> dict: ports (extracted order), elements, caps, cap_F, counts
+proc nq::convert_pex {text cell} {
+    set inside 0
+    set found 0
+    set r [dict create ports {} lines {} caps 0 cap_F 0.0 counts {}]
+    foreach line [nq::spice_lines $text] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} {
+            if {$inside} { error "nested .subckt in the extracted netlist" }
+            if {[lindex $w 1] eq $cell} {
+                set inside 1
+                set found 1
+                dict set r ports [lrange $w 2 end]
+            } else {
+                error "extracted netlist holds another subcircuit [lindex $w 1]; expected flat $cell"
+            }
+            continue
+        }
+        if {$key eq ".ends"} { set inside 0; continue }
+        if {[string index $key 0] eq "."} { error "unexpected control line: $line" }
+        if {!$inside} { error "element outside .subckt: $line" }
+        lassign [nq::convert_element $w] kind out model value
+        dict lappend r lines $out
+        if {$kind eq "cap"} {
+            dict incr r caps
+            dict set r cap_F [expr {[dict get $r cap_F] + $value}]
+        } else {
+            set c [dict get $r counts]
+            dict incr c $model
+            dict set r counts $c
+        }
+    }
+    if {!$found} { error "no .subckt $cell in the extracted netlist" }
+    return $r
+}
+
+proc nq::fmt {v} { return [format %.6g $v] }
+
+proc nq::pex_main {argv} {
+    if {![llength $argv] || [string index [lindex $argv 0] 0] eq "-"} {
+        nq::die "usage: tclsh flow/pex.tcl <design> \[--gds PATH\] \[--cdl PATH\] \[--ports PATH\] \[--cell NAME\] \[--timeout S\] \[--rc-probe\] \[--judge-only NETLIST\]"
+    }
+    set design [lindex $argv 0]
+    set opt [dict create gds "" cdl "" ports "" cell $design timeout 600 judge-only "" rc-probe 0]
+    for {set i 1} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        switch -- $a {
+            --rc-probe { dict set opt rc-probe 1 }
+            --gds - --cdl - --ports - --cell - --timeout - --judge-only {
+                if {$i + 1 >= [llength $argv]} { nq::die "$a needs a value" }
+                dict set opt [string range $a 2 end] [lindex $argv [incr i]]
+            }
+            default { nq::die "unknown argument: $a" }
+        }
+    }
+    set cell [dict get $opt cell]
+    set pexdir [file join [nq::build $design] pex]
+    file mkdir $pexdir
+    set resdir [nq::results $design]
+
+    # interface: the design's port order
+    set portsfile [dict get $opt ports]
+    if {$portsfile eq ""} { set portsfile [file join [nq::celldir $design] ports.txt] }
+    nq::need_file $portsfile "port list"
+    set ports [regexp -all -inline {\S+} [nq::slurp $portsfile]]
+
+    # schematic: the CDL the extraction's LVS compares against, and the device counts
+    set cdl [dict get $opt cdl]
+    if {$cdl eq ""} {
+        set cdl [file join $pexdir $design.cdl]
+        nq::write_cdl $design $cdl
+    }
+    nq::need_file $cdl "schematic CDL"
+    if {[catch {nq::device_counts [nq::slurp $cdl] $cell} want]} { nq::die "schematic $cdl: $want" }
+
+    set notes {}
+    if {[dict get $opt judge-only] ne ""} {
+        set netlist [dict get $opt judge-only]
+        nq::need_file $netlist "extracted netlist"
+        lappend notes "judge-only: netlist $netlist, kpex not run"
+        set lvs_match -
+    } else {
+        set gds [dict get $opt gds]
+        if {$gds eq ""} { set gds [file join [nq::build $design] gds $design.gds] }
+        nq::need_file $gds "layout GDS"
+        nq::need_tool kpex
+        nq::need_tool timeout
+        set rundir [file join $pexdir kpex]
+        # a fresh run folder: a netlist left from an earlier run must not pass for this one's
+        file delete -force $rundir
+        set log [file join $pexdir kpex.log]
+        set t0 [clock milliseconds]
+        set cmd [list timeout [dict get $opt timeout] kpex extract --pdk ihp-sg13g2 \
+                 --gds [file normalize $gds] --schematic [file normalize $cdl] --cell $cell \
+                 --2.5D --mode CC --blackbox true --threads 2 --out-dir $rundir]
+        puts "pex: [join $cmd { }]"
+        # --blackbox true: MIM capacitors stay devices (kit model) instead of being
+        # folded into the parasitic capacitors. --threads 2: the machine is shared.
+        if {[catch {exec {*}$cmd >& $log} err opts]} {
+            set code [lindex [dict get $opts -errorcode] 2]
+            set tail [join [lrange [split [string trim [nq::slurp $log]] "\n"] end-5 end] "\n"]
+            if {$code == 124} { nq::die "kpex timed out after [dict get $opt timeout] s (log $log)" }
+            nq::die "kpex failed (exit $code; log $log):\n$tail"
+        }
+        puts "pex: kpex ran in [expr {([clock milliseconds] - $t0) / 1000.0}] s, log $log"
+        set found [glob -nocomplain -directory $rundir */*_k25d_pex_netlist.spice]
+        if {[llength $found] != 1} { nq::die "kpex wrote no (or more than one) netlist under $rundir" }
+        set netlist [lindex $found 0]
+        nq::need_file $netlist "kpex netlist"
+        # kpex runs its own LVS for connectivity; record whether it matched (information:
+        # the LVS step owns that verdict)
+        set lvs_match 0
+        foreach f [glob -nocomplain -directory $rundir */*_lvs.log] {
+            if {[string match "*Netlists match*" [nq::slurp $f]]} { set lvs_match 1 }
+        }
+        lappend notes "kpex: [join $cmd { }]" "kpex LVS (its own deck) netlists match: $lvs_match"
+        if {[dict get $opt rc-probe]} { lappend notes [nq::rc_probe $gds $cdl $cell $pexdir [dict get $opt timeout]] }
+    }
+
+    if {[catch {nq::convert_pex [nq::slurp $netlist] $cell} r]} { nq::die "converting $netlist: $r" }
+
+    # the subcircuit line in the design's port order
+    set fails {}
+    set have [dict get $r ports]
+    foreach p $ports {
+        if {$p ni $have} { lappend fails "port $p of $design is missing from the extracted netlist" }
+    }
+    foreach p $have {
+        if {$p ni $ports} { lappend fails "extracted port $p is not a port of $design ($portsfile)" }
+    }
+
+    set caps [dict get $r caps]
+    set cap_fF [expr {[dict get $r cap_F] * 1e15}]
+    set got [dict get $r counts]
+    if {$caps == 0} { lappend fails "the extracted netlist carries no parasitic capacitor" }
+    set models [lsort -unique [concat [dict keys $want] [dict keys $got]]]
+    if {![llength $models]} { lappend fails "no device in schematic or extraction" }
+    set meas {}
+    lappend meas [list extracted - - - - pex_cap_count $caps]
+    lappend meas [list extracted - - - - pex_cap_total_fF [nq::fmt $cap_fF]]
+    foreach m $models {
+        set nw [expr {[dict exists $want $m] ? [dict get $want $m] : 0}]
+        set ng [expr {[dict exists $got $m] ? [dict get $got $m] : 0}]
+        lappend meas [list extracted - - - - pex_device_count_$m $ng]
+        lappend meas [list schematic - - - - pex_device_count_$m $nw]
+        if {$nw != $ng} { lappend fails "device count $m: extracted $ng, schematic $nw" }
+    }
+    if {$lvs_match ne "-"} { lappend meas [list extracted - - - - pex_kpex_lvs_match $lvs_match] }
+    nq::write_meas [file join $resdir pex.tsv] $meas
+
+    set out [file join $pexdir $design.pex.spice]
+    set sp "* $design: parasitic capacitances extracted by klayout-pex (2.5D, mode CC)\n"
+    append sp "* from [file normalize $netlist], converted by flow/pex.tcl\n"
+    append sp "* resistance NOT extracted (see results/pex-notes.txt)\n"
+    append sp ".subckt $design [join $ports { }]\n"
+    foreach l [dict get $r lines] { append sp $l "\n" }
+    append sp ".ends $design\n"
+    if {![llength $fails]} { nq::spit $out $sp } else { file delete $out }
+
+    lappend notes "open limitation: resistance is not extracted; kpex 2.5D mode RC failed with an npn13G2 present (see toolchain notes); capacitances only"
+    nq::spit [file join $resdir pex-notes.txt] [join $notes "\n"]\n
+
+    puts "pex: $caps parasitic capacitors, [nq::fmt $cap_fF] fF in total"
+    foreach m $models {
+        puts "pex: $m extracted [expr {[dict exists $got $m] ? [dict get $got $m] : 0}], schematic [expr {[dict exists $want $m] ? [dict get $want $m] : 0}]"
+    }
+    if {[llength $fails]} {
+        foreach f $fails { puts stderr "FAIL: $f" }
+        exit 1
+    }
+    puts "pex: PASS, wrote $out"
+}
+
+# One more kpex run in mode RC, for the record; never part of the verdict.
+proc nq::rc_probe {gds cdl cell pexdir timeout} {
+    set rundir [file join $pexdir kpex-rc]
+    file delete -force $rundir
+    set log [file join $pexdir kpex-rc.log]
+    set cmd [list timeout $timeout kpex extract --pdk ihp-sg13g2 --gds [file normalize $gds] \
+             --schematic [file normalize $cdl] --cell $cell --2.5D --mode RC --blackbox true \
+             --threads 2 --out-dir $rundir]
+    set rc 0
+    if {[catch {exec {*}$cmd >& $log} err opts]} { set rc [lindex [dict get $opts -errorcode] 2] }
+    # kpex's log level word ERROR, and the message lines after it (rich wraps them)
+    set lines [split [nq::slurp $log] "\n"]
+    set i [lsearch -regexp $lines {\mERROR\M}]
+    set msg [expr {$i < 0 ? "none" : [regsub -all {\s+} [join [lrange $lines $i [expr {$i + 5}]] " "] " "]}]
+    set nets [glob -nocomplain -directory $rundir */*_k25d_pex_netlist.spice]
+    return "rc-probe: kpex --mode RC exit $rc, netlist written: [expr {[llength $nets] ? {yes} : {no}}], first ERROR: $msg (log $log)"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "pex.tcl"} {
+    nq::pex_main $argv
+}

@@ -1,0 +1,169 @@
+# run.tcl: cases of the pex step (flow/pex.tcl). Prints PASS|FAIL <case> per case
+# and "N passed, N failed"; exits 1 on any unexpected outcome.
+#   tclsh tests/cases/pex/run.tcl [--judge-only]
+# --judge-only runs only the cases that feed a written netlist to the step's judge
+# (no KLayout, no kpex; about a second). The full set also builds a small layout
+# from the kit's PCells (make_layout.py), extracts it with kpex, loads the result
+# in ngspice and runs the step with kpex hidden from PATH.
+# kpex is taken from PATH, else from build/venv-kpex/bin.
+source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+
+set here [file normalize [file dirname [info script]]]
+set step [file join [nq::root] flow pex.tcl]
+set work [file join [nq::root] build tests pex]
+file delete -force $work
+file mkdir $work
+set judge_only [expr {"--judge-only" in $argv}]
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} { incr passed; puts "PASS $name" } else { incr failed; puts "FAIL $name: $detail" }
+}
+
+# Run the step; returns {exit-code output}.
+proc run_step {args} {
+    global step
+    set code 0
+    if {[catch {exec tclsh $step {*}$args 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+    }
+    return [list $code $out]
+}
+
+# expect: "pass", or "fail" with a pattern the step's output must hold (so a case
+# fails for the reason it was written for, not any reason)
+proc expect {name result want {pattern ""}} {
+    lassign $result code out
+    if {$want eq "pass"} {
+        report $name [expr {$code == 0}] "exit $code: [string range $out end-400 end]"
+    } else {
+        set ok [expr {$code == 1 && [regexp -- $pattern $out]}]
+        report $name $ok "exit $code, wanted 1 and /$pattern/: [string range $out end-400 end]"
+    }
+}
+
+# ---- judge-only cases: netlists in the two forms the converter reads -------------
+set ports "vcc vee g b c"
+set cdl [file join $work pexcase.cdl]
+nq::spit $cdl "* pexcase schematic\n.subckt pexcase vcc vee g b c\nM1 a g vee vee sg13_lv_nmos W=2u L=0.5u\nQ1 c b a vee npn13G2 le=0.9u we=0.07u Nx=1\nR1 c vcc vee rppd w=2u l=2u\n.ends pexcase\n"
+set portsfile [file join $work ports.txt]
+nq::spit $portsfile "$ports\n"
+
+# kpex 2.5D form: kit devices already as X calls, parasitics as Cext
+set dev_x {
+    "X\$1 c vcc vee rppd w=2e-06 l=2e-06 ps=0 b=0 m=1"
+    "X\$2 c b \\\$3 vee npn13G2 le=9e-07 we=7e-08 Nx=1 m=1"
+    "X\$3 \\\$3 g vee vee sg13_lv_nmos w=2e-06 l=5e-07 as=6.8e-13 ad=6.8e-13"
+    "+ ps=4.68e-06 pd=4.68e-06"
+}
+# KLayout LVS form: device elements R/Q/M
+set dev_lvs {
+    "R\$1 c vcc vee rppd w=2u l=2u ps=0u b=0 m=1"
+    "Q\$2 c b \\\$3 vee npn13G2 we=70n le=900n Nx=1 m=1"
+    "M\$3 vee g \\\$3 vee sg13_lv_nmos L=0.5u W=2u AS=0.68p AD=0.68p PS=4.68u PD=4.68u"
+    "+ rfmode=0"
+}
+set caps {"Cext_1 \\\$3 b 0.094134f" "Cext_2 c vee 0.68f" "Cext_3 vee vcc 0.43f"}
+
+proc netlist {name head lines} {
+    global work
+    set f [file join $work $name.spice]
+    nq::spit $f "* test netlist $name\n.SUBCKT pexcase $head\n[join $lines \n]\n.ENDS pexcase\n"
+    return $f
+}
+proc judge {name f} {
+    global cdl portsfile
+    return [run_step pexcase --judge-only $f --cdl $cdl --ports $portsfile]
+}
+
+expect judge-kpex-form [judge kpex-form [netlist kpex-form "b c g vcc vee" [concat $dev_x $caps]]] pass
+expect judge-lvs-form [judge lvs-form [netlist lvs-form "b c g vcc vee" [concat $dev_lvs $caps]]] pass
+# the converted LVS form must be X calls with lower-case MOS parameters
+set conv [nq::slurp [file join [nq::build pexcase] pex pexcase.pex.spice]]
+set want_lines {
+    ".subckt pexcase vcc vee g b c\n"
+    "XM$3 vee g \\$3 vee sg13_lv_nmos l=0.5u w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=0\n"
+    "XR$1 c vcc vee rppd w=2u l=2u ps=0u b=0 m=1\n"
+    "XQ$2 c b \\$3 vee npn13G2 we=70n le=900n Nx=1 m=1\n"
+    "Cext_1 \\$3 b 0.094134f\n"
+}
+set ok 1
+foreach l $want_lines { if {[string first $l $conv] < 0} { set ok 0 } }
+report converted-form $ok \
+    "converted netlist not in the expected form:\n$conv"
+expect zero-caps [judge zero-caps [netlist zero-caps "b c g vcc vee" $dev_x]] fail "no parasitic capacitor"
+expect device-missing [judge device-missing [netlist device-missing "b c g vcc vee" \
+    [concat [lrange $dev_x 0 0] [lrange $dev_x 2 end] $caps]]] fail {device count npn13G2: extracted 0, schematic 1}
+expect device-extra [judge device-extra [netlist device-extra "b c g vcc vee" \
+    [concat $dev_x [list "X\$9 c g vee vee sg13_lv_nmos w=1e-06 l=5e-07"] $caps]]] fail {device count sg13_lv_nmos: extracted 2, schematic 1}
+expect port-missing [judge port-missing [netlist port-missing "b c g vee" [concat $dev_x $caps]]] fail {port vcc of pexcase is missing}
+expect port-extra [judge port-extra [netlist port-extra "b c g vcc vee sub!" [concat $dev_x $caps]]] fail {extracted port sub! is not a port}
+expect garbled-cap [judge garbled-cap [netlist garbled-cap "b c g vcc vee" [concat $dev_x {"Cext_1 b c 0.1zz"}]]] fail {not a SPICE number}
+expect unknown-device [judge unknown-device [netlist unknown-device "b c g vcc vee" [concat $dev_x $caps {"D1 b c dantenna"}]]] fail {not a kit device}
+set empty [file join $work empty.spice]
+nq::spit $empty ""
+expect empty-netlist [judge empty $empty] fail {empty}
+
+# ---- full cases: real layout, real kpex -----------------------------------------
+if {!$judge_only} {
+    if {[auto_execok kpex] eq "" && [file executable [file join [nq::root] build venv-kpex bin kpex]]} {
+        set env(PATH) [file join [nq::root] build venv-kpex bin]:$env(PATH)
+    }
+    if {![info exists env(KLAYOUT_PATH)]} {
+        set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    }
+    set lay [file join $work layout]
+    if {[catch {exec klayout -zz -r [file join $here make_layout.py] -rd out=$lay 2>@1} err]} {
+        report make-layout 0 $err
+    } else {
+        set args [list pexcase --gds [file join $lay pexcase.gds] --cdl [file join $lay pexcase.cdl] \
+                  --ports [file join $lay ports.txt]]
+        expect kpex-extract [run_step {*}$args] pass
+
+        # ngspice must load and solve the converted netlist with the kit's models
+        set sim [file join $work sim]
+        file mkdir $sim
+        set init [nq::slurp [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+        nq::spit [file join $sim .spiceinit] "$init\nset num_threads=1\n"
+        nq::spit [file join $sim op.cir] [join [list "* op of the converted pexcase netlist" \
+            ".lib cornerMOSlv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" \
+            ".include [file join [nq::build pexcase] pex pexcase.pex.spice]" \
+            "Vcc vcc 0 2.5" "Vg g 0 0.8" "Vb b 0 1.5" "X1 vcc 0 g b c pexcase" \
+            ".control" "op" "print v(c) i(vcc)" ".endc" ".end"] "\n"]\n
+        set env(PDK) ihp-sg13g2
+        set ok [expr {![catch {exec sh -c "cd '$sim' && ngspice -b op.cir" 2>@1} out]}]
+        # a collector voltage below vcc and a negative supply current: the circuit solved
+        set ok [expr {$ok && [regexp {v\(c\) = ([-0-9.e+]+)} $out -> vc] && $vc > 0.5 && $vc < 2.5
+                      && [regexp {i\(vcc\) = ([-0-9.e+]+)} $out -> ic] && $ic < 0}]
+        report ngspice-load $ok [string range $out end-600 end]
+
+        # kpex hidden: every PATH folder that holds a kpex left out
+        set path {}
+        foreach d [split $env(PATH) :] {
+            if {![file exists [file join $d kpex]]} { lappend path $d }
+        }
+        set saved $env(PATH)
+        set env(PATH) [join $path :]
+        expect kpex-missing [run_step {*}$args] fail {tool not found on PATH: kpex}
+        set env(PATH) $saved
+
+        # a schematic with one npn more than the layout: the full step must fail on it
+        set cdl2 [file join $work pexcase-extra.cdl]
+        nq::spit $cdl2 [string map {".ends pexcase" "Q2 c b a vee npn13G2 le=0.9u we=0.07u Nx=1\n.ends pexcase"} \
+            [nq::slurp [file join $lay pexcase.cdl]]]
+        expect kpex-count-mismatch [run_step pexcase --gds [file join $lay pexcase.gds] --cdl $cdl2 \
+            --ports [file join $lay ports.txt]] fail {device count npn13G2: extracted 1, schematic 2}
+
+        # a GDS that is not one: kpex must fail and the step with it
+        set bad [file join $work garbled.gds]
+        nq::spit $bad "this is not a GDS file\n"
+        expect kpex-garbled-gds [run_step pexcase --gds $bad --cdl [file join $lay pexcase.cdl] \
+            --ports [file join $lay ports.txt]] fail {kpex failed|kpex wrote no}
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
