@@ -8,9 +8,9 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
-        crosscheck check unmet faults test setup ledger
+        crosscheck check figures unmet faults test setup ledger
 
-all: spec gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check unmet
+all: spec gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check figures unmet
 
 # the brief's specification, copied by command; spec compares the project with it
 fixtures:
@@ -40,6 +40,9 @@ crosscheck:
 	build/venv-xcheck/bin/python crosscheck/xcheck.py $(DESIGN) extracted
 check:
 	$(TCL) flow/check.tcl $(DESIGN)
+# every figure the check reported, recomputed with numpy and scikit-rf
+figures:
+	build/venv-xcheck/bin/python crosscheck/figures.py $(DESIGN)
 unmet:
 	$(TCL) flow/unmet.tcl
 faults:
