@@ -1,0 +1,90 @@
+# run.tcl: cases of the guard-ring step (flow/guardring.tcl). Prints PASS|FAIL
+# <case> per case and "N passed, N failed"; exits 1 on any unexpected outcome.
+#   tclsh tests/cases/guardring/run.tcl [--judge-only] [case ...]
+# Builds the case layouts with make_cases.py (kit PCells, about 1 s), then runs the
+# step on each. --judge-only reuses the layouts of an earlier run when they are
+# there and skips the cases that only test the step's input handling.
+source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+
+set here [file normalize [file dirname [info script]]]
+set step [file join [nq::root] flow guardring.tcl]
+set work [file join [nq::root] build tests guardring]
+set judge_only [expr {"--judge-only" in $argv}]
+set only [lsearch -all -inline -not -glob $argv --*]
+set passed 0
+set failed 0
+
+# case  expected  pattern the step's output must hold (why it fails / what it counted)
+set cases {
+    ringed                 pass {ringed MOS group at \(0.000, 0.000\)}
+    two_in_one_ring        pass {mos_groups 1|ringed MOS group at \(0.000, 0.000\) .. \(4.180}
+    contacts_pitch_1u8     pass {PASS}
+    no_ring                fail {no closed p\+ ring around it}
+    open_ring              fail {no closed p\+ ring around it}
+    psd_gap                fail {not p\+ all the way round}
+    n_ring                 fail {not p\+ all the way round}
+    nwell_over_ring        fail {not p\+ all the way round}
+    no_contacts            fail {ring has no contact under Metal1 \(0 contacts}
+    contacts_no_metal      fail {ring has no contact under Metal1 \([1-9]}
+    contacts_three_sides   fail {farther than 1.0 um from a contact.*near \(2.430, 1.000\)}
+    contacts_pitch_2u6     fail {farther than 1.0 um from a contact}
+    two_groups_one_ringed  fail {unringed MOS group at \(10.000, 0.000\).*1 of 2 MOS groups}
+    hbt_res_only           fail {gates 0, MOS islands 0.*no MOSFET found}
+    empty_cell             fail {no MOSFET found}
+    other_cell             fail {cell grcase not in}
+    hbt_res_only_no_mos    pass {gates 0, MOS islands 0}
+    garbled_gds            fail {guard-ring geometry failed}
+    empty_gds              fail {layout GDS empty}
+    missing_gds            fail {layout GDS missing}
+}
+set input_cases {other_cell garbled_gds empty_gds missing_gds}
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} { incr passed; puts "PASS $name" } else { incr failed; puts "FAIL $name: $detail" }
+}
+
+file mkdir $work
+set lay [file join $work layouts]
+if {!$judge_only || ![file exists [file join $lay ringed.gds]]} {
+    file delete -force $lay
+    if {![info exists env(KLAYOUT_PATH)]} {
+        set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    }
+    if {[catch {exec klayout -zz -r [file join $here make_cases.py] -rd out=$lay 2>@1} err]} {
+        report make_cases 0 $err
+        puts "$passed passed, $failed failed"
+        exit 1
+    }
+}
+set mos_cdl [file join $work mos.cdl]
+nq::spit $mos_cdl "* schematic with a MOSFET\n.subckt grcase d g s\nM1 d g s s sg13_lv_nmos W=2u L=0.5u\n.ends grcase\n"
+set no_mos_cdl [file join $work no_mos.cdl]
+nq::spit $no_mos_cdl "* schematic without a MOSFET\n.subckt grcase c b e\nQ1 c b e e npn13G2 le=0.9u we=0.07u Nx=1\n.ends grcase\n"
+nq::spit [file join $work garbled_gds.gds] "this is not a GDS file\n"
+nq::spit [file join $work empty_gds.gds] ""
+
+foreach {name want pattern} $cases {
+    if {[llength $only] && $name ni $only} continue
+    if {$judge_only && $name in $input_cases} continue
+    set cdl $mos_cdl
+    switch -- $name {
+        hbt_res_only_no_mos { set gds [file join $lay hbt_res_only.gds]; set cdl $no_mos_cdl }
+        garbled_gds - empty_gds { set gds [file join $work $name.gds] }
+        missing_gds { set gds [file join $work no_such.gds] }
+        default { set gds [file join $lay $name.gds] }
+    }
+    set code 0
+    if {[catch {exec tclsh $step grcase --gds $gds --cdl $cdl 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+    }
+    set tsv [file join [nq::build grcase] results guardring.tsv]
+    if {[file exists $tsv]} { append out "\n" [nq::slurp $tsv] }
+    set ok [expr {($want eq "pass" ? $code == 0 : $code == 1) && [regexp -- $pattern $out]}]
+    report $name $ok "exit $code, wanted $want and /$pattern/:\n$out"
+    file delete $tsv
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
