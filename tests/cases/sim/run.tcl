@@ -1,0 +1,168 @@
+# run.tcl: failure paths (and one good run) of the simulation step flow/sim.tcl.
+#   tclsh tests/cases/sim/run.tcl
+# Every case runs sim.tcl of its own copy of flow/ cells/ spec/ under build/tests/sim/<case>/
+# (common.tcl roots every path at the copy, so the copy's build/ is used and the project's
+# build/vga_slice is never touched), schematic netlist, typ corner only, 2 workers.
+#   good               the step passes; results/sim_schematic_typ.tsv holds, for each of the
+#                      14 settings (straight|crossed x hi,m1..m5,lo), tail_a, supply_a, vctl_v,
+#                      soa_warnings, vce/vbe/vbc of each of the 12 HBTs, and s21_db, s21_deg,
+#                      s11_db, s22_db at 17.8, 19.0, 20.2 GHz: 728 finite values, no other
+#                      line; vctl_v 1.40 V at hi and 2.05 V at lo; a Touchstone file per setting
+# Failure cases: exit 1, the cause named in the output, and no results file for the run's
+# netlist and corner (nor a .tmp) afterwards:
+#   extracted_missing  'extracted' while build/vga_slice/pex/vga_slice.pex.spice does not exist
+#   corner_nokit       --corners nokit (a corner the table does not have)
+#   workers_0          --workers 0
+#   no_ngspice         ngspice not on PATH
+#   syntax_error       the DUT netlist (copy) has an element line ngspice cannot parse
+#   dropped_element    the DUT netlist (copy) has a resistor line without a value, which
+#                      ngspice drops with a warning: the simulated circuit is not the netlist
+# Stale results: the *_stale cases plant a complete-looking results file of an earlier run
+# (the good case's file) for the netlist and corner about to be run; a failed run must not
+# leave it to be judged as this run's. (Argument errors -- --workers 0, an unknown corner --
+# are not given this variant: nothing of the named corners' data is in question.)
+# Prints PASS <case> / FAIL <case> why; exits 1 on any unexpected outcome.
+source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+
+set root [nq::root]
+set work [file join $root build tests sim]
+set tclsh [auto_execok tclsh]
+set passed 0
+set failed 0
+proc report {name ok why} {
+    global passed failed
+    if {$ok} { incr passed; puts "PASS $name" } else { incr failed; puts "FAIL $name $why" }
+    flush stdout
+}
+file delete -force $work
+file mkdir $work
+
+# a fresh copy of the tree for one case
+proc tree {name} {
+    set t [file join $::work $name]
+    file mkdir $t
+    foreach d {flow cells spec} { file copy [file join $::root $d] $t }
+    return $t
+}
+proc results_of {t} { return [file join $t build vga_slice results] }
+# run the copy's sim.tcl; returns {exit-code output}
+proc sim {t args} {
+    set code 0
+    if {[catch {exec {*}$::tclsh [file join $t flow sim.tcl] vga_slice {*}$args 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+    }
+    return [list $code $out]
+}
+
+# ---- good ----------------------------------------------------------------------------------
+set good [tree good]
+lassign [sim $good schematic --workers 2 --corners typ] code out
+set res [file join [results_of $good] sim_schematic_typ.tsv]
+set why {}
+if {$code != 0} { lappend why "exit $code: [string range $out end-300 end]" }
+if {![file exists $res]} {
+    lappend why "no results file $res"
+} else {
+    set devs {}
+    foreach cu {xcup xcun} { foreach q {xqin xqcas xqdump xqdc} { lappend devs $cu.$q } }
+    foreach sw {xswp xswn} { foreach q {xqa xqb} { lappend devs $sw.$q } }
+    set want {}
+    foreach sel {straight crossed} {
+        foreach w {hi m1 m2 m3 m4 m5 lo} {
+            foreach q {tail_a supply_a vctl_v soa_warnings} { dict set want "$sel $w - $q" 1 }
+            foreach d $devs { foreach v {vce vbe vbc} { dict set want "$sel $w - $v:$d" 1 } }
+            foreach f {17.8 19.0 20.2} {
+                foreach q {s21_db s21_deg s11_db s22_db} { dict set want "$sel $w $f $q" 1 }
+            }
+            set s2p [file join $good build vga_slice sim schematic typ ${sel}_$w vga_slice_schematic_typ_${sel}_$w.s2p]
+            if {![file exists $s2p] || [file size $s2p] == 0} { lappend why "no Touchstone file $s2p" }
+        }
+    }
+    if {[catch {nq::read_tsv $res} recs]} {
+        lappend why "results unreadable: $recs"
+    } else {
+        set seen {}
+        foreach r $recs {
+            set k "[dict get $r select] [dict get $r weight] [dict get $r freq_GHz] [dict get $r quantity]"
+            if {[dict get $r netlist] ne "schematic" || [dict get $r corner] ne "typ"} { lappend why "line of [dict get $r netlist]/[dict get $r corner]: $k" }
+            if {![dict exists $want $k]} { lappend why "unexpected quantity: $k" }
+            if {[dict exists $seen $k]} { lappend why "twice: $k" }
+            set v [dict get $r value]
+            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                lappend why "not a finite number: $k = $v"
+            }
+            dict set seen $k $v
+        }
+        foreach k [dict keys $want] { if {![dict exists $seen $k]} { lappend why "missing: $k" } }
+        if {[llength $recs] != 728} { lappend why "[llength $recs] measurements, expected 728" }
+        foreach {sel w v} {straight hi 1.4 crossed hi 1.4 straight lo 2.05 crossed lo 2.05} {
+            if {[dict exists $seen "$sel $w - vctl_v"] && abs([dict get $seen "$sel $w - vctl_v"] - $v) > 1e-6} {
+                lappend why "vctl_v of $sel/$w is [dict get $seen "$sel $w - vctl_v"], expected $v"
+            }
+        }
+        foreach k [dict keys $seen "* tail_a"] {
+            set v [dict get $seen $k]
+            if {[string is double -strict $v] && !($v > 1e-3 && $v < 5e-3)} { lappend why "$k = $v A, not a tail current of mA" }
+        }
+    }
+}
+report good [expr {![llength $why]}] [string map {"\n" " | "} [join [lrange $why 0 5] "; "]]
+set stale_text [expr {[file exists $res] ? [nq::slurp $res] : ""}]
+
+# ---- failure cases ---------------------------------------------------------------------------
+# name  netlist  corner  pattern  stale?  setup script (variables t; may set args, env)
+set cases {
+    {extracted_missing       extracted typ "extracted netlist missing" 0 {}}
+    {extracted_missing_stale extracted typ "extracted netlist missing" 1 {}}
+    {corner_nokit            schematic nokit "corner nokit not in" 0 {set args {schematic --workers 2 --corners nokit}}}
+    {workers_0               schematic typ "positive integer" 0 {set args {schematic --workers 0 --corners typ}}}
+    {no_ngspice              schematic typ "tool not found on PATH: ngspice" 0 {set nopath 1}}
+    {no_ngspice_stale        schematic typ "tool not found on PATH: ngspice" 1 {set nopath 1}}
+    {syntax_error            schematic typ "ngspice runs failed" 1 {
+        edit [file join $t cells cascode_unit cascode_unit.spice] {^(XQdc .*)$} "\\1\nVbad c1"}}
+    {dropped_element         schematic typ "" 0 {
+        edit [file join $t cells cascode_unit cascode_unit.spice] {^(XQdc .*)$} "\\1\nRbad c1 tail"}}
+}
+proc edit {path re sub} {
+    set text [nq::slurp $path]
+    if {![regsub -line $re $text $sub new]} { error "pattern $re not in $path" }
+    nq::spit $path $new
+}
+
+foreach c $cases {
+    lassign $c name netlist corner pattern stale script
+    set t [tree $name]
+    set args [list $netlist --workers 2 --corners $corner]
+    set nopath 0
+    if {[catch {eval $script} err]} { report $name 0 "case setup: $err"; continue }
+    set resfile [file join [results_of $t] sim_${netlist}_$corner.tsv]
+    if {$stale} {
+        if {$stale_text eq ""} { report $name 0 "no results of the good case to plant"; continue }
+        nq::spit $resfile [string map [list "schematic\ttyp\t" "$netlist\t$corner\t"] $stale_text]
+    }
+    set oldpath $::env(PATH)
+    if {$nopath} {
+        set keep {}
+        foreach d [split $oldpath :] {
+            if {![file executable [file join $d ngspice]]} { lappend keep $d }
+        }
+        set ::env(PATH) [join $keep :]
+    }
+    lassign [sim $t {*}$args] code out
+    set ::env(PATH) $oldpath
+    # one line per case: Tcl's own note and the output's line breaks out
+    set out [string map {"\n" " | "} [string trim [string map {"child process exited abnormally" ""} $out]]]
+    set left [glob -nocomplain -directory [results_of $t] sim_${netlist}_$corner.tsv*]
+    set why {}
+    if {$code != 1} { lappend why "exit $code (expected 1)" }
+    if {$pattern ne "" && [string first $pattern $out] < 0} { lappend why "output lacks '$pattern'" }
+    if {[llength $left]} {
+        lappend why "results left: [join [lmap f $left {file tail $f}] { }][expr {$stale ? { (planted from an earlier run, not removed)} : {}}]"
+    }
+    set msg [join $why "; "]
+    if {[llength $why]} { append msg "; output: [string range [string trim $out] end-250 end]" }
+    report $name [expr {![llength $why]}] $msg
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
