@@ -228,12 +228,12 @@ proc lay::build {design} {
     variable order
     variable pins
     set parts [file join [nq::celldir $design] parts.txt]
-    nq::need_file $parts "parts list"
+    if {[catch {nq::need_file $parts "parts list"} e]} { nq::die $e }
     foreach cell [split [string trim [nq::slurp $parts]] "\n"] {
         set cell [string trim $cell]
         if {$cell eq ""} continue
         set script [file join [nq::celldir $cell] layout.tcl]
-        nq::need_file $script "layout of $cell"
+        if {[catch {nq::need_file $script "layout of $cell"} e]} { nq::die $e }
         if {[catch {uplevel #0 [list source $script]} err]} {
             nq::die "layout of $cell ($script): $err"
         }
@@ -265,7 +265,7 @@ proc lay::build {design} {
     if {![regexp -line "^top cell: ${design}_lvs\$" $msg] || [llength [regexp -all -line -inline {^top cell:} $msg]] != 1} {
         nq::die "GDS should have the single top cell ${design}_lvs; writer said:\n$msg"
     }
-    nq::need_file $gds "GDS"
+    if {[catch {nq::need_file $gds "GDS"} e]} { nq::die $e }
     puts $msg
     puts "GDS: $gds"
 }

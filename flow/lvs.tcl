@@ -1,0 +1,283 @@
+# lvs.tcl: the kit's KLayout LVS on the design, compared positionally.
+#   tclsh flow/lvs.tcl <design> [--gds PATH]
+#   tclsh flow/lvs.tcl <design> --judge-only LOG LVSDB [--out FILE]
+# Writes the CDL with `tclsh flow/cdl.tcl <design> X.cdl --wrapper` (top cell
+# <design>_lvs instantiates <design> in the order of cells/<design>/ports.txt),
+# runs $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+# --run_mode=deep --topcell=<design>_lvs on build/<design>/gds/<design>.gds, and
+# judges from its report: run_lvs.py exits 0 even on a mismatch. A match needs
+#   - the log's "Netlists match" line and no "don't match" line, and
+#   - in the .lvsdb cross-reference: every circuit, net, pin, device and
+#     subcircuit pair with status match (no mismatch/nomatch/skipped/warning:
+#     a device-parameter mismatch is a device pair with status mismatch), no
+#     error or warning log entry, and every cell of cells/<design>/parts.txt
+#     matched with its devices (a cell matched without devices would be a
+#     black box) and the wrapper matched.
+# Results: build/<design>/results/lvs.tsv
+#   layout - - - - lvs_match 1|0
+#   layout - - - - lvs_mismatch_items N     non-match pairs + error log entries
+#   layout - - - - lvs_warnings N           warning pairs + warning log entries
+# Exit 0 only on a match. A missing GDS or tool, a missing, empty, truncated or
+# unparsable log or .lvsdb end in exit 1 with a message, never in a pass.
+# --judge-only judges an existing log + .lvsdb (for hand-made test cases); it
+# writes the table only when --out is given.
+source [file join [file dirname [info script]] lib common.tcl]
+
+namespace eval lvs {}
+
+# The cells the design is built of (parts.txt), in lower case.
+proc lvs::own_cells {design} {
+    set list [file join [nq::celldir $design] parts.txt]
+    if {[catch {nq::need_file $list "parts list"} e]} { error $e }
+    set cells {}
+    foreach c [split [string trim [nq::slurp $list]] "\n"] {
+        set c [string trim $c]
+        if {$c ne ""} { lappend cells [string tolower $c] }
+    }
+    return $cells
+}
+
+# Judge the log printed by run_lvs.py. Returns 1 (match) or 0.
+proc lvs::judge_log {path} {
+    if {![file exists $path]} { error "LVS log missing: $path" }
+    if {[file size $path] == 0} { error "LVS log empty: $path" }
+    set t [nq::slurp $path]
+    set yes [regexp -line {Netlists match\.?\s*$} $t]
+    set no [regexp -nocase {Netlists don't match|Netlists do not match} $t]
+    if {!$yes && !$no} { error "LVS log says neither match nor mismatch (run incomplete?): $path" }
+    return [expr {$yes && !$no}]
+}
+
+# Judge a .lvsdb (KLayout LVS database, short or long keys). Returns a dict:
+#   mismatch N  warnings N  top NAME  msgs {first messages}  problems {...}
+proc lvs::judge_lvsdb {path design} {
+    if {![file exists $path]} { error "LVS database missing: $path" }
+    if {[file size $path] == 0} { error "LVS database empty: $path" }
+    set x [nq::slurp $path]
+    if {![string match "#%lvsdb-klayout*" $x]} { error "not a KLayout LVS database (no #%lvsdb-klayout header): $path" }
+    # tokens: quoted strings, brackets, words (',' and blanks separate)
+    set toks [regexp -all -inline {'(?:[^'\\]|\\.)*'|"(?:[^"\\]|\\.)*"|\(|\)|[^\s(),'"]+} $x]
+    set bad_status {0 X S mismatch nomatch skipped}
+    set warn_status {W warning}
+    set pair_keys {N net P pin D device X circuit}
+    set stack {}            ;# frames: {key words}
+    set in_xref 0
+    set seen_xref 0
+    set top ""
+    set mism 0; set warns 0
+    set msgs {}
+    set circuits [dict create]   ;# layout-name -> {ref status devices_matched}
+    set cur_circuit ""
+    set n [llength $toks]
+    for {set i 1} {$i < $n} {incr i} {  ;# token 0 is the header comment word
+        set t [lindex $toks $i]
+        if {[string index $t 0] eq "#"} continue
+        if {$t eq "(" && $i + 1 < $n && [lindex $toks $i+1] eq ")" && [llength $stack] > 0} {
+            # "()" stands for an absent name or id (a net or device on one side only)
+            lset stack end 1 [concat [lindex [lindex $stack end] 1] [list ()]]
+            incr i
+            continue
+        }
+        if {$t eq "("} {
+            # a group without a key (coordinates, e.g. "(-590 -1000)")
+            if {[llength $stack] == 0} { error "LVS database garbled: '(' outside any section near token $i: $path" }
+            lappend stack [list "" {}]
+            continue
+        }
+        if {$t eq ")"} {
+            if {[llength $stack] == 0} { error "LVS database garbled: unbalanced ')' near token $i: $path" }
+            lassign [lindex $stack end] key words
+            set stack [lrange $stack 0 end-1]
+            set depth [llength $stack]
+            # the layout part: its top cell
+            if {$key in {W top} && $depth == 1 && [lindex [lindex $stack 0] 0] in {J layout}} {
+                set top [string trim [lindex $words 0] "'\""]
+            }
+            if {$in_xref} {
+                if {$key in $pair_keys} {
+                    set st [lindex $words 2]
+                    set what "${key}([join [lrange $words 0 1] { }])"
+                    # top-level circuit pairs sit directly in the xref section
+                    if {$key in {X circuit} && $depth == 1} {
+                        set lname [string tolower [string trim [lindex $words 0] "'\""]]
+                        set rname [string tolower [string trim [lindex $words 1] "'\""]]
+                        dict set circuits $lname [list $rname $st [dict get $circuits $lname devs]]
+                        if {$lname eq "()"} { dict unset circuits $lname }
+                        set cur_circuit ""
+                        set what "circuit [lindex $words 0] vs [lindex $words 1]"
+                    }
+                    if {$st in $warn_status} {
+                        incr warns
+                        if {[llength $msgs] < 8} { lappend msgs "warning: $what" }
+                    } elseif {$st ne "1" && $st ne "match"} {
+                        incr mism
+                        if {[llength $msgs] < 8} { lappend msgs "not matched ($st): $what" }
+                    } elseif {$key in {D device} && $cur_circuit ne ""} {
+                        dict set circuits $cur_circuit devs [expr {[dict get $circuits $cur_circuit devs] + 1}]
+                    }
+                }
+            }
+            # log entries (compare messages), wherever they stand
+            if {$key in {M entry}} {
+                set level [lindex $words 0]
+                set text [join [lrange $words 1 end] " "]
+                if {$level in {E error}} {
+                    incr mism
+                    if {[llength $msgs] < 8} { lappend msgs "error: $text" }
+                } elseif {$level in {W warning}} {
+                    incr warns
+                    if {[llength $msgs] < 8} { lappend msgs "warning: $text" }
+                }
+            }
+            if {$key in {Z xref} && $depth == 0} { set in_xref 0 }
+            # a B(...) message inside an entry: keep its text with the entry
+            if {$key in {B description} && [llength $stack] > 0} {
+                set f [lindex $stack end]
+                lset stack end 1 [concat [lindex $f 1] $words]
+            }
+            continue
+        }
+        if {$i + 1 < $n && [lindex $toks $i+1] eq "("} {
+            set depth [llength $stack]
+            if {$t in {Z xref} && $depth == 0} { set in_xref 1; set seen_xref 1 }
+            # a top-level circuit pair opens: remember its layout name for its devices
+            if {$in_xref && $t in {X circuit} && $depth == 1} {
+                set lname [string tolower [string trim [lindex $toks $i+2] "'\""]]
+                if {$lname eq "("} { set lname "()" }
+                dict set circuits $lname [dict create devs 0]
+                set cur_circuit $lname
+            }
+            lappend stack [list $t {}]
+            incr i
+            continue
+        }
+        if {[llength $stack] == 0} { error "LVS database garbled: word '$t' outside any section: $path" }
+        lset stack end 1 [concat [lindex [lindex $stack end] 1] [list $t]]
+    }
+    if {[llength $stack] != 0} { error "LVS database truncated ([llength $stack] sections not closed): $path" }
+    if {!$seen_xref} { error "LVS database has no cross-reference (compare did not run?): $path" }
+    return [dict create mismatch $mism warnings $warns top $top msgs $msgs circuits $circuits]
+}
+
+# Combine log and database into the verdict. Returns {match mismatch warnings msgs}.
+proc lvs::judge {log lvsdb design} {
+    set log_ok [lvs::judge_log $log]
+    set db [lvs::judge_lvsdb $lvsdb $design]
+    set mism [dict get $db mismatch]
+    set warns [dict get $db warnings]
+    set msgs [dict get $db msgs]
+    set circuits [dict get $db circuits]
+    set wrapper [string tolower ${design}_lvs]
+    if {[string tolower [dict get $db top]] ne $wrapper} {
+        incr mism
+        lappend msgs "layout top cell is '[dict get $db top]', not ${design}_lvs"
+    }
+    # circuit pairs: the wrapper and every own cell matched by the same name,
+    # own cells with matched devices (a black box has none)
+    foreach c [concat [list $wrapper] [lvs::own_cells $design]] {
+        set ok 0
+        dict for {lname info} $circuits {
+            if {$lname ne $c || [llength $info] < 3} continue
+            lassign $info rname st devs
+            if {$rname ne $c} { lappend msgs "layout cell $lname paired with schematic $rname"; break }
+            if {$st ne "1" && $st ne "match"} break
+            if {$c ne $wrapper && $devs == 0} { lappend msgs "cell $c matched without devices (black box?)"; break }
+            set ok 1
+        }
+        if {!$ok} {
+            incr mism
+            lappend msgs "cell $c not matched as a whole with its devices"
+        }
+    }
+    set match [expr {$log_ok && $mism == 0 && $warns == 0}]
+    if {!$log_ok} { lappend msgs "log: the netlists do not match" }
+    if {$log_ok && !$match} { lappend msgs "log says match but the database disagrees" }
+    if {!$log_ok && $mism == 0 && $warns == 0} {
+        # the log's verdict stands; count it so the table never shows 0 on a miss
+        incr mism
+    }
+    return [list $match $mism $warns $msgs]
+}
+
+proc lvs::report {res what out} {
+    lassign $res match mism warns msgs
+    if {$out ne ""} {
+        nq::write_meas $out [list \
+            [list layout - - - - lvs_match $match] \
+            [list layout - - - - lvs_mismatch_items $mism] \
+            [list layout - - - - lvs_warnings $warns]]
+    }
+    if {$match} {
+        puts "LVS PASS: netlists match ($what)"
+        return 0
+    }
+    puts "LVS FAIL: netlists do not match ($what): $mism mismatch item(s), $warns warning(s)"
+    foreach m [lrange $msgs 0 11] { puts "  $m" }
+    return 1
+}
+
+# ---- arguments
+if {[llength $argv] < 1} { nq::die "usage: tclsh flow/lvs.tcl <design> \[--gds PATH\] | <design> --judge-only LOG LVSDB \[--out FILE\]" }
+set design [lindex $argv 0]
+set gds [file join [nq::build $design] gds $design.gds]
+set judge {}
+set out ""
+for {set i 1} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+        --gds - --out {
+            if {$i + 1 >= [llength $argv] || [lindex $argv $i+1] eq ""} { nq::die "$a needs a path" }
+            set v [file normalize [lindex $argv [incr i]]]
+            if {$a eq "--gds"} { set gds $v } else { set out $v }
+        }
+        --judge-only {
+            if {$i + 2 >= [llength $argv]} { nq::die "--judge-only needs LOG and LVSDB" }
+            set judge [list [file normalize [lindex $argv [incr i]]] [file normalize [lindex $argv [incr i]]]]
+        }
+        default { nq::die "unknown argument: $a" }
+    }
+}
+
+if {[llength $judge] == 2} {
+    if {[catch {lvs::judge {*}$judge $design} res]} { nq::die $res }
+    exit [lvs::report $res "log [lindex $judge 0], database [lindex $judge 1]" $out]
+}
+
+# ---- full run
+if {[catch {nq::need_file $gds "GDS"} e]} { nq::die $e }
+if {![info exists ::env(PDK_ROOT)]} { nq::die "PDK_ROOT is not set" }
+if {![info exists ::env(PYTHON_EXE)] || ![file executable $::env(PYTHON_EXE)]} {
+    nq::die "PYTHON_EXE is not set to an executable Python with the klayout module"
+}
+set runner [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
+if {[catch {nq::need_file $runner "kit LVS runner"} e]} { nq::die $e }
+
+set rundir [file join [nq::build $design] lvs]
+file delete -force $rundir
+file mkdir $rundir
+set cdl [file join $rundir $design.cdl]
+if {[catch {exec tclsh [file join [nq::root] flow cdl.tcl] $design $cdl --wrapper 2>@1} msg]} {
+    nq::die "cdl.tcl failed: $msg"
+}
+if {[catch {nq::need_file $cdl "CDL"} e]} { nq::die $e }
+
+set log [file join $rundir run_lvs.out]
+set cmd [list $::env(PYTHON_EXE) $runner --layout=$gds --netlist=$cdl --run_dir=$rundir \
+             --run_mode=deep --topcell=${design}_lvs]
+puts "running: [join $cmd { }]"
+set rc 0
+if {[catch {exec {*}$cmd > $log 2>@1} msg opts]} {
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] } else { nq::die "run_lvs.py did not run: $msg" }
+}
+set dbs [glob -nocomplain -directory $rundir *.lvsdb]
+if {[llength $dbs] != 1} {
+    nq::die "run_lvs.py (exit $rc) wrote [llength $dbs] .lvsdb files, expected one: see $log"
+}
+if {$rc != 0} { nq::die "run_lvs.py exit $rc: see $log" }
+if {[catch {lvs::judge $log [lindex $dbs 0] $design} res]} { nq::die $res }
+set tsv [file join [nq::results $design] lvs.tsv]
+set code [lvs::report $res "cell ${design}_lvs, kit run_lvs.py deep mode" $tsv]
+puts "results: $tsv"
+puts "database: [lindex $dbs 0]"
+exit $code
