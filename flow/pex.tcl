@@ -1,9 +1,13 @@
 # pex.tcl: parasitic (capacitance) extraction of a design's layout with klayout-pex,
 # converted to an ngspice subcircuit and judged.
-#   tclsh flow/pex.tcl <design> [--gds PATH] [--cdl PATH] [--ports PATH] [--cell NAME]
+#   tclsh flow/pex.tcl <design> [--gds PATH] [--cdl PATH] [--ports PATH] [--cell NAMES]
 #                      [--timeout SECONDS] [--rc-probe]
-#   tclsh flow/pex.tcl <design> --judge-only KPEX_NETLIST [--cdl PATH] [--ports PATH] [--cell NAME]
+#   tclsh flow/pex.tcl <design> --judge-only KPEX_NETLIST [--cdl PATH] [--ports PATH]
 # kpex is taken from PATH (CI puts the klayout-pex venv's bin/ there).
+# The layout handed to kpex is a flattened copy (flow/pex_flatten.py): the first
+# cell of --cell (default <design>_lvs,<design>) that the GDS holds, with every
+# cell but the kit's device cells flattened into it, named <design>. The schematic
+# is the design's CDL (flow/cdl.tcl).
 # Writes build/<design>/pex/<design>.pex.spice and build/<design>/results/pex.tsv
 # (+ pex-notes.txt). Exit 1 when kpex is missing, crashes, times out or writes no
 # netlist; when the netlist has no parasitic capacitor; when its device counts per
@@ -15,6 +19,7 @@
 # in pex-notes.txt.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] cdl.tcl]
+set nq::pex_flow [file dirname [file normalize [info script]]]
 
 # Kit device models the converter knows, with their ngspice pin counts.
 set nq::pex_models {
@@ -59,7 +64,8 @@ proc nq::model_of {words} {
 }
 
 # Device counts per kit model of <cell> in a (hierarchical) CDL/SPICE text,
-# instances of its subcircuits expanded.
+# instances of its subcircuits expanded; each device line counts once (a MOS with
+# ng=20 is one device, as LVS sees it).
 proc nq::device_counts {text cell} {
     set body {}
     set cur ""
@@ -131,14 +137,27 @@ proc nq::convert_element {words} {
         }
     }
     if {$letter ne "X"} { set name X$name }
-    return [list device [join [concat [list $name] $nodes [list $model] $params] " "] $model 0]
+    return [list device [join [concat [list $name] $nodes [list $model] $params] " "] $model 0 \
+                [nq::mos_key $model $nodes $params]]
 }
 
 # kpex netlist text -> dict: ports (extracted order), elements, caps, cap_F, counts
+# kpex writes each finger of a multi-finger MOSFET as a device of its own. As LVS
+# does, fingers of one model, one length, one gate and bulk net, between the same
+# two source/drain nets count as one device. "" for a device that is not a MOSFET.
+proc nq::mos_key {model nodes params} {
+    if {![string match sg13_*mos $model]} { return "" }
+    lassign $nodes d g s b
+    set l ""
+    foreach p $params { if {[string match l=* $p]} { set l [nq::spice_num [string range $p 2 end]] } }
+    return [list $model $l $g $b [lsort [list $d $s]]]
+}
+
 proc nq::convert_pex {text cell} {
     set inside 0
     set found 0
-    set r [dict create ports {} lines {} caps 0 cap_F 0.0 counts {}]
+    set r [dict create ports {} lines {} caps 0 cap_F 0.0 counts {} fingers 0]
+    set mos_seen {}
     foreach line [nq::spice_lines $text] {
         set w [regexp -all -inline {\S+} $line]
         if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
@@ -157,16 +176,21 @@ proc nq::convert_pex {text cell} {
         if {$key eq ".ends"} { set inside 0; continue }
         if {[string index $key 0] eq "."} { error "unexpected control line: $line" }
         if {!$inside} { error "element outside .subckt: $line" }
-        lassign [nq::convert_element $w] kind out model value
+        lassign [nq::convert_element $w] kind out model value key
         dict lappend r lines $out
         if {$kind eq "cap"} {
             dict incr r caps
             dict set r cap_F [expr {[dict get $r cap_F] + $value}]
-        } else {
-            set c [dict get $r counts]
-            dict incr c $model
-            dict set r counts $c
+            continue
         }
+        if {$key ne ""} {
+            dict incr r fingers
+            if {[dict exists $mos_seen $key]} continue
+            dict set mos_seen $key 1
+        }
+        set c [dict get $r counts]
+        dict incr c $model
+        dict set r counts $c
     }
     if {!$found} { error "no .subckt $cell in the extracted netlist" }
     return $r
@@ -176,10 +200,10 @@ proc nq::fmt {v} { return [format %.6g $v] }
 
 proc nq::pex_main {argv} {
     if {![llength $argv] || [string index [lindex $argv 0] 0] eq "-"} {
-        nq::die "usage: tclsh flow/pex.tcl <design> \[--gds PATH\] \[--cdl PATH\] \[--ports PATH\] \[--cell NAME\] \[--timeout S\] \[--rc-probe\] \[--judge-only NETLIST\]"
+        nq::die "usage: tclsh flow/pex.tcl <design> \[--gds PATH\] \[--cdl PATH\] \[--ports PATH\] \[--cell NAMES\] \[--timeout S\] \[--rc-probe\] \[--judge-only NETLIST\]"
     }
     set design [lindex $argv 0]
-    set opt [dict create gds "" cdl "" ports "" cell $design timeout 600 judge-only "" rc-probe 0]
+    set opt [dict create gds "" cdl "" ports "" cell ${design}_lvs,$design timeout 600 judge-only "" rc-probe 0]
     for {set i 1} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
@@ -191,7 +215,7 @@ proc nq::pex_main {argv} {
             default { nq::die "unknown argument: $a" }
         }
     }
-    set cell [dict get $opt cell]
+    set cell $design
     set pexdir [file join [nq::build $design] pex]
     file mkdir $pexdir
     set resdir [nq::results $design]
@@ -223,6 +247,7 @@ proc nq::pex_main {argv} {
         nq::need_file $gds "layout GDS"
         nq::need_tool kpex
         nq::need_tool timeout
+        set gds [nq::pex_layout $design $gds [dict get $opt cell] $pexdir]
         set rundir [file join $pexdir kpex]
         # a fresh run folder: a netlist left from an earlier run must not pass for this one's
         file delete -force $rundir
@@ -275,6 +300,7 @@ proc nq::pex_main {argv} {
     if {![llength $models]} { lappend fails "no device in schematic or extraction" }
     set meas {}
     lappend meas [list extracted - - - - pex_cap_count $caps]
+    lappend meas [list extracted - - - - pex_mos_finger_count [dict get $r fingers]]
     lappend meas [list extracted - - - - pex_cap_total_fF [nq::fmt $cap_fF]]
     foreach m $models {
         set nw [expr {[dict exists $want $m] ? [dict get $want $m] : 0}]
@@ -307,6 +333,26 @@ proc nq::pex_main {argv} {
         exit 1
     }
     puts "pex: PASS, wrote $out"
+}
+
+# The flattened copy of the layout that kpex extracts (see the head of this file).
+proc nq::pex_layout {design gds cells pexdir} {
+    # the Python next to kpex has KLayout's module (klayout-pex depends on it)
+    set py [file join [file dirname [auto_execok kpex]] python]
+    if {![file executable $py]} {
+        if {![info exists ::env(PYTHON_EXE)]} { nq::die "no Python with KLayout's module for flow/pex_flatten.py" }
+        set py $::env(PYTHON_EXE)
+    }
+    set flat [file join $pexdir $design.flat.gds]
+    file delete $flat
+    set script [file join $nq::pex_flow pex_flatten.py]
+    if {[catch {exec $py $script src=[file normalize $gds] cells=$cells name=$design \
+                    out=$flat 2>@1} out]} {
+        nq::die "flattening $gds for kpex failed: [string trim $out]"
+    }
+    puts [string trim $out]
+    nq::need_file $flat "flattened layout"
+    return $flat
 }
 
 # One more kpex run in mode RC, for the record; never part of the verdict.

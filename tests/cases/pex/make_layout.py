@@ -4,6 +4,9 @@
 # Writes DIR/pexcase.gds, DIR/pexcase.cdl (the matching schematic) and
 # DIR/ports.txt. GDS is never committed, so the cases build it at test time.
 # Circuit: nmos a g vee; npn13G2 C=c B=b E=a S=vee; rppd c vcc.
+# Hierarchy as the real slice has it: the port labels sit in a wrapper cell
+# pexcase_lvs around pexcase, and the npn with its wiring is in a cell pexhbt of its
+# own, so the step's flattening is exercised.
 import os
 import klayout.db as db
 
@@ -13,7 +16,11 @@ os.makedirs(out, exist_ok=True)
 ly = db.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
-top = ly.create_cell("pexcase")
+wrapper = ly.create_cell("pexcase_lvs")
+core = ly.create_cell("pexcase")
+hbt = ly.create_cell("pexhbt")
+wrapper.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+top = core
 ACT, GP, CONT, M1, M1T, M2, M2T, V1, PSD = (ly.layer(l, d) for l, d in
     [(1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (10, 0), (10, 25), (19, 0), (14, 0)])
 
@@ -23,7 +30,7 @@ def box(layer, x1, y1, x2, y2):
 
 
 def label(layer, text, x, y):
-    top.shapes(layer).insert(db.Text(text, db.Trans(x, y)))
+    wrapper.shapes(layer).insert(db.Text(text, db.Trans(x, y)))
 
 
 def place(name, params, x, y):
@@ -77,11 +84,14 @@ box(M1, 900, 900, 1160, 1290)
 box(V1, 935, 1000, 1125, 1190)
 box(M2, 880, 940, 8800, 1250)
 
-# npn13G2 at (8000,1000): C metal1 (-925,1010;925,1250), B metal1 (-975,-1260;
-# 975,-1020), E metal2 (-745,-785;745,770), all relative to the origin.
+# npn13G2 at (8000,1000) in cell pexhbt: C metal1 (-925,1010;925,1250), B metal1
+# (-975,-1260;975,-1020), E metal2 (-745,-785;745,770), all relative to the origin.
+core.insert(db.CellInstArray(hbt.cell_index(), db.Trans()))
+top = hbt
 place("npn13G2", {"Nx": 1}, 8000, 1000)
-label(M1T, "b", 8000, 1000 - 1140)
 box(M1, 7900, 2010, 8100, 5370)        # collector up to the rppd
+top = core
+label(M1T, "b", 8000, 1000 - 1140)
 
 # rppd w=2u l=2u at (7000,5500): ends metal1 (20,-430;1980,-130), (20,2130;1980,2430)
 place("rppd", {"w": "2u", "l": "2u"}, 7000, 5500)

@@ -103,6 +103,18 @@ expect port-missing [judge port-missing [netlist port-missing "b c g vee" [conca
 expect port-extra [judge port-extra [netlist port-extra "b c g vcc vee sub!" [concat $dev_x $caps]]] fail {extracted port sub! is not a port}
 expect garbled-cap [judge garbled-cap [netlist garbled-cap "b c g vcc vee" [concat $dev_x {"Cext_1 b c 0.1zz"}]]] fail {not a SPICE number}
 expect unknown-device [judge unknown-device [netlist unknown-device "b c g vcc vee" [concat $dev_x $caps {"D1 b c dantenna"}]]] fail {not a kit device}
+# a two-finger nmos as kpex writes it (one device per finger, source and drain
+# alternating): one device; a "finger" on another gate net: a second device
+set fingers {
+    "X\$1 c vcc vee rppd w=2e-06 l=2e-06 ps=0 b=0 m=1"
+    "X\$2 c b \\\$3 vee npn13G2 le=9e-07 we=7e-08 Nx=1 m=1"
+    "X\$3 \\\$3 g vee vee sg13_lv_nmos w=1e-06 l=5e-07"
+    "X\$4 vee g \\\$3 vee sg13_lv_nmos w=1e-06 l=5e-07"
+}
+expect mos-fingers-one-device [judge mos-fingers [netlist mos-fingers "b c g vcc vee" [concat $fingers $caps]]] pass
+expect mos-fingers-other-gate [judge mos-fingers-other-gate [netlist mos-fingers-other-gate "b c g vcc vee" \
+    [concat [lrange $fingers 0 2] [list "X\$4 vee b \\\$3 vee sg13_lv_nmos w=1e-06 l=5e-07"] $caps]]] \
+    fail {device count sg13_lv_nmos: extracted 2, schematic 1}
 set empty [file join $work empty.spice]
 nq::spit $empty ""
 expect empty-netlist [judge empty $empty] fail {empty}
@@ -157,11 +169,11 @@ if {!$judge_only} {
         expect kpex-count-mismatch [run_step pexcase --gds [file join $lay pexcase.gds] --cdl $cdl2 \
             --ports [file join $lay ports.txt]] fail {device count npn13G2: extracted 1, schematic 2}
 
-        # a GDS that is not one: kpex must fail and the step with it
+        # a GDS that is not one: the step must stop before kpex
         set bad [file join $work garbled.gds]
         nq::spit $bad "this is not a GDS file\n"
-        expect kpex-garbled-gds [run_step pexcase --gds $bad --cdl [file join $lay pexcase.cdl] \
-            --ports [file join $lay ports.txt]] fail {kpex failed|kpex wrote no}
+        expect garbled-gds [run_step pexcase --gds $bad --cdl [file join $lay pexcase.cdl] \
+            --ports [file join $lay ports.txt]] fail {flattening .* failed}
     }
 }
 
