@@ -18,8 +18,9 @@ Rows and what is done with them:
     slice_sense (per term straight|crossed: phase of S21 at the highest weight,
       straight wrapped into (-180,180], crossed into (-90,270]), slice_polarity_phase,
     slice_polarity_gain, slice_weight_range (worse select: the least hi-lo range),
-    slice_tail_constancy ((max-min)/min of the tail MOSFETs' drain current, %, over
-      every setting), hbt_vce / hbt_vbe / hbt_vbc (largest abs terminal voltage over
+    slice_tail_constancy ((max-min)/min of the tail current, %, over every setting: the
+      sum of |ids| of every MOSFET with its drain OR its source on the input HBTs' common
+      emitter node; a layout's fingers alternate, so half may have their source there), hbt_vce / hbt_vbe / hbt_vbc (largest abs terminal voltage over
       every npn13G2 and every setting), supply_current (largest current from the
       supply source of the DUT's vcc port, mA)
   recomputed (sign-off):
@@ -39,7 +40,7 @@ A figure whose inputs are missing or unreadable is 'NOT_RECOMPUTED' (exit 1), ne
 Tolerances (|tcl - numpy| <= atol + rtol*|numpy|), chosen from what separates the two
 paths: Tcl uses ngspice's .ac data (9 digits), this script the .sp Touchstone file (7
 digits); .ac and .sp agree to every printed digit. Measured differences on the
-schematic slice were below 1e-4 dB, 1e-4 deg, 1e-6 V (see the report).
+schematic slice were at most 3e-6 dB, 1e-5 deg, 5e-7 V, 0 on currents.
   S21 gain figures (dB)      atol 0.01 dB   (factor 2 in |S21|: 6 dB; 10log for 20log:
                                              half the dB figure)
   phase figures (deg)        atol 0.05 deg  (sense swap: 180 deg; factor 2 on a phase
@@ -235,7 +236,7 @@ def flatten(subs, cell, portmap, prefix, path, out, depth=0):
         elif model in HBT_MODELS:
             out.append(("hbt", dev, nodes[0], nodes[1], nodes[2]))
         elif model in MOS_MODELS:
-            out.append(("mos", dev, model, nodes[0]))
+            out.append(("mos", dev, model, nodes[0], nodes[2]))
 
 
 class Bench:
@@ -279,9 +280,12 @@ class Bench:
         if len(tails) != 1:
             raise InputError(f"{deck_path}: input HBTs' emitters on {sorted(tails)}, expected one tail node")
         self.tail = tails.pop()
-        self.tail_mos = [d for (d, _m, drain) in self.mos if drain == self.tail]
+        # every MOSFET channel on the tail node, drain or source side: a layout's fingers
+        # alternate (half of them have their source on the tail)
+        self.tail_mos = [d for (d, _m, drain, src) in self.mos
+                         if (drain == self.tail) != (src == self.tail)]
         if not self.tail_mos:
-            raise InputError(f"{deck_path}: no MOSFET drains the tail node {self.tail}")
+            raise InputError(f"{deck_path}: no MOSFET channel on the tail node {self.tail}")
         vccnode = self.portmap["vcc"]
         sup = [v for v, (p, n) in sources.items() if p == vccnode and n == "0"]
         if len(sup) != 1:
@@ -331,6 +335,7 @@ class Corner:
         self.dc = {}      # (select, weight) -> dict
         self.s21 = {}     # (select, weight) -> np.array complex over freqs
         self.ends = {}    # select -> (hi_weight, lo_weight)
+        self.tail_error = None
         for sel, w, p in settings:
             bench = Bench(p / "deck.cir", design)
             op = read_op(p / "op.dat")
@@ -352,8 +357,16 @@ class Corner:
                 pat = re.compile(r"@[a-z]\.xdut\." + re.escape(dev) + r"\.[^\[\s]+\[ids\]")
                 hits = [n for n in op if pat.fullmatch(n)]
                 if len(hits) != 1:
-                    raise InputError(f"{p}/op.dat: {len(hits)} drain-current vectors of {dev}")
-                tail += op[hits[0]]
+                    # only the tail row depends on it: kept, raised by that row alone
+                    if self.tail_error is None:
+                        self.tail_error = InputError(
+                            f"{p}/op.dat: {len(hits)} drain-current vectors of {dev}, a MOSFET on the "
+                            f"tail node {bench.tail} (tail current not measured)")
+                    tail = math.nan
+                    break
+                # PSP reports ids in its own (swapped) orientation, positive for a finger whose
+                # named source is the tail: the magnitude is the current taken from the tail
+                tail += abs(op[hits[0]])
             if bench.supply_vec not in op:
                 raise InputError(f"{p}/op.dat: {bench.supply_vec} missing")
             self.dc[(sel, w)] = {
@@ -438,6 +451,8 @@ def sim_figure(cn, row, term, freq_index):
     if row == "slice_weight_range":
         return min(cn.gain(s, hi[s], i) - cn.gain(s, lo[s], i) for s in SELECTS), None
     if row == "slice_tail_constancy":
+        if cn.tail_error is not None:
+            raise cn.tail_error
         t = np.array([d["tail"] for d in cn.dc.values()])
         if np.min(t) <= 0:
             raise InputError(f"{cn.where}: non-positive tail current {np.min(t)}")

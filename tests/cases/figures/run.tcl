@@ -1,8 +1,9 @@
 # run.tcl: cases of the figure cross-check (crosscheck/figures.py).
 #   tclsh tests/cases/figures/run.tcl
 # Builds its inputs at test time, all under build/tests/figures/:
-#   tree/    a copy of flow/ cells/ spec/ in which flow/sim.tcl runs the schematic slice at
-#            the typ corner (14 ngspice runs, 2 workers) -> tree/build/vga_slice/sim, sim_*.tsv
+#   tree/    a copy of flow/ cells/ spec/ in which flow/sim.tcl runs the slice at the typ
+#            corner (2 x 14 ngspice runs, 2 workers), schematic and a hand-flattened
+#            'extracted' netlist with extraction-style names -> tree/build/vga_slice/sim
 #   base/    flow/check.tcl's check.tsv of the simulation rows on those results
 #   gds, pex a small GDS (one 10 x 20 um box in cell vga_slice, via $PYTHON_EXE + klayout)
 #            and a small extracted netlist with three C elements, for the area and
@@ -49,14 +50,42 @@ foreach v {OMP_NUM_THREADS OPENBLAS_NUM_THREADS MKL_NUM_THREADS} { set ::env($v)
 set tree [file join $work tree]
 file mkdir $tree
 foreach d {flow cells spec} { file copy [file join $root $d] $tree }
-lassign [run tclsh [file join $tree flow sim.tcl] vga_slice schematic --workers 2 --corners typ] code out
-if {$code != 0} { setup_fail "sim.tcl failed: [string range $out end-400 end]" }
+# the 'extracted' netlist: the schematic flattened by hand, with extraction-style net names
+# (\$3 ...), X$n device names and three parasitic capacitors, so both netlists are covered
+nq::spit [file join $tree build vga_slice pex vga_slice.pex.spice] [join {
+    {* vga_slice flattened by hand for tests/cases/figures (extraction-style names)}
+    {.subckt vga_slice vcc vee in_p in_n out_p out_n sel_p sel_n vctl vb2 ibias}
+    {X$1 ibias ibias vee vee sg13_lv_nmos w=4u l=0.5u ng=2}
+    {X$2 \$3 ibias vee vee sg13_lv_nmos w=40u l=0.5u ng=20}
+    {X$3 out_p vcc vee rppd w=2u l=2u}
+    {X$4 out_n vcc vee rppd w=2u l=2u}
+    {X$25 \$11 in_p \$3 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$26 \$12 in_n \$3 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$27 vcc vcc \$7 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$28 vcc vcc \$9 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$29 \$7 vctl \$11 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$30 \$9 vctl \$12 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$31 \$15 vb2 \$11 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$32 \$16 vb2 \$12 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$33 out_n sel_p \$15 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$34 out_p sel_n \$15 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$35 out_p sel_p \$16 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {X$36 out_n sel_n \$16 vee npn13G2 le=9e-07 we=7e-08 Nx=1}
+    {C1 out_p vee 2f}
+    {C2 out_n vee 2f}
+    {C3 \$3 vee 1f}
+    {.ends vga_slice}
+} \n]\n
+foreach n {schematic extracted} {
+    lassign [run tclsh [file join $tree flow sim.tcl] vga_slice $n --workers 2 --corners typ] code out
+    if {$code != 0} { setup_fail "sim.tcl $n failed: [string range $out end-400 end]" }
+}
 set sim [file join $tree build vga_slice sim]
 set base [file join $work base]
 file mkdir $base
-file copy [file join $tree build vga_slice results sim_schematic_typ.tsv] $base
+foreach n {schematic extracted} { file copy [file join $tree build vga_slice results sim_${n}_typ.tsv] $base }
 set rows slice_sense,slice_polarity_phase,slice_polarity_gain,slice_weight_range,slice_tail_constancy,hbt_vce,hbt_vbe,hbt_vbc,supply_current
-lassign [run tclsh [file join $root flow check.tcl] vga_slice --netlists schematic --gate schematic \
+lassign [run tclsh [file join $root flow check.tcl] vga_slice --netlists schematic,extracted --gate schematic \
              --corners typ --rows $rows --results $base] code out
 if {$code != 0} { setup_fail "check.tcl failed: [string range $out end-400 end]" }
 
@@ -82,14 +111,15 @@ lappend check_lines [join {vga_slice signoff_drc - - - layout 0 {== 0} 0 pass {}
 
 # ---- helpers --------------------------------------------------------------------------
 # index of the line of (id term corner freq)
-proc find {lines id term corner freq} {
+proc find {lines id term corner freq {netlist schematic}} {
     set i 0
     foreach l $lines {
         set f [split $l \t]
-        if {[lrange $f 1 4] eq [list $id $term $corner $freq]} { return $i }
+        if {[lrange $f 1 4] eq [list $id $term $corner $freq]
+            && ([lindex $f 5] eq $netlist || [lindex $f 5] ni {schematic extracted})} { return $i }
         incr i
     }
-    error "no check.tsv line $id $term $corner $freq"
+    error "no check.tsv line $id $term $corner $freq $netlist"
 }
 proc field {lines i k} { return [lindex [split [lindex $lines $i] \t] $k] }
 proc set_figure {lines i value} {
@@ -98,9 +128,10 @@ proc set_figure {lines i value} {
     return [lreplace $lines $i $i [join $f \t]]
 }
 # verdict of a figure in figures_xcheck.tsv
-proc verdict_of {path id term corner freq} {
+proc verdict_of {path id term corner freq {netlist schematic}} {
     foreach r [nq::read_tsv $path] {
-        if {[list [dict get $r row] [dict get $r term] [dict get $r corner] [dict get $r freq]] eq [list $id $term $corner $freq]} {
+        if {[list [dict get $r row] [dict get $r term] [dict get $r corner] [dict get $r freq]] eq [list $id $term $corner $freq]
+            && ([dict get $r netlist] eq $netlist || [dict get $r netlist] ni {schematic extracted})} {
             return [dict get $r verdict]
         }
     }
@@ -133,7 +164,7 @@ set i_vbe [find $check_lines hbt_vbe - typ -]
 set i_tail [find $check_lines slice_tail_constancy - typ -]
 set i_supply [find $check_lines supply_current - typ -]
 set i_area [find $check_lines area - - -]
-set i_pex [find $check_lines signoff_pex - - -]
+set i_pex [find $check_lines signoff_pex - - - extracted]
 
 set cases {
     {good agree {} {}}
@@ -153,7 +184,7 @@ set cases {
         {set lines [set_figure $lines $i_supply [expr {[field $lines $i_supply 6] / 1000.0}]]}}
     {area_factor2 disagree {area - - -}
         {set lines [set_figure $lines $i_area 400]}}
-    {pex_count_off disagree {signoff_pex - - -}
+    {pex_count_off disagree {signoff_pex - - - extracted}
         {set lines [set_figure $lines $i_pex 4]}}
     {sense_swapped disagree {slice_sense straight typ 19.0}
         {set lines [set_figure $lines $i_sense_s [field $lines $i_sense_c 6]]}}
@@ -177,8 +208,15 @@ set cases {
         {set extra [list --gds [file join $dir none.gds]]}}
     {unknown_row notrec {hbt_vcc - typ -}
         {set lines [lreplace $lines $i_vce $i_vce [string map {hbt_vce hbt_vcc} [lindex $lines $i_vce]]]}}
-    {extracted_absent notrec {hbt_vce - typ -}
-        {set lines [lreplace $lines $i_vce $i_vce [string map {schematic extracted} [lindex $lines $i_vce]]]}}
+    {extracted_range_factor2 disagree {slice_weight_range - typ 20.2 extracted}
+        {set i [find $lines slice_weight_range - typ 20.2 extracted]
+         set lines [set_figure $lines $i [expr {2 * [field $lines $i 6]}]]}}
+    {extracted_vbc_third disagree {hbt_vbc - typ - extracted}
+        {set i [find $lines hbt_vbc - typ - extracted]
+         set lines [set_figure $lines $i [expr {[field $lines $i 6] / 3.0}]]}}
+    {extracted_sim_absent notrec {hbt_vce - typ - extracted}
+        {set simdir [file join $dir sim]; file copy $sim $simdir
+         file delete -force [file join $simdir extracted]}}
     {garbled_line error {} {set lines [linsert $lines 5 "vga_slice\tslice_sense\tstraight\ttyp"]}}
     {garbled_figure error {}
         {set lines [set_figure $lines $i_vbe 0.8x]}}
