@@ -271,7 +271,9 @@ proc nq::tail_vectors {flat} {
     set vecs {}
     foreach m [dict get $flat mos] {
         lassign $m dev model d g s b
-        if {$d in $tails} {
+        # extraction may name either diffusion of a finger drain or source: a
+        # finger counts when exactly one of them is on the tail
+        if {($d in $tails) != ($s in $tails)} {
             lappend vecs "@n.xdut.$dev.[dict get $nq::kit_mos_inner $model]\[ids\]"
         }
     }
@@ -508,7 +510,7 @@ proc nq::measure {job flat freqs log} {
     set tag [list [dict get $job netlist] [dict get $job corner] [dict get $job select] [dict get $job weight]]
     if {[string first BENCH_DONE $log] < 0} { nq::die "$dir: the deck did not reach its end (see run.log)" }
     foreach l [split $log "\n"] {
-        if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small} $l]} {
+        if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small|ignored} $l]} {
             nq::die "$dir: ngspice reported: [string trim $l]"
         }
     }
@@ -522,7 +524,8 @@ proc nq::measure {job flat freqs log} {
         dict set volt $node [lindex $v 0]
     }
     set tail 0.0
-    foreach vec [nq::tail_vectors $flat] { set tail [expr {$tail + [lindex [nq::get $opd $vec $path] 0]}] }
+    # PSP reports a positive ids whichever diffusion is on the tail: add magnitudes
+    foreach vec [nq::tail_vectors $flat] { set tail [expr {$tail + abs([lindex [nq::get $opd $vec $path] 0])}] }
     # a source's branch current flows into its + node from the circuit: the supply delivers -i
     set supply [expr {-[lindex [nq::get $opd vcc#branch $path] 0]}]
     lappend m [list {*}$tag - tail_a [format %.9g $tail]]
@@ -578,6 +581,13 @@ proc nq::main {argv} {
         }
     }
     if {![string is integer -strict $workers] || $workers < 1} { nq::die "--workers needs a positive integer" }
+    # no stale results of this netlist for the corners asked for, whatever happens next
+    set results [nq::results $design]
+    if {$cornerlist eq ""} {
+        foreach f [glob -nocomplain [file join $results sim_${netlist}_*.tsv]] { file delete $f }
+    } else {
+        foreach c [split $cornerlist ,] { file delete [file join $results sim_${netlist}_$c.tsv] }
+    }
     nq::need_tool ngspice
     if {![info exists ::env(PDK_ROOT)]} { nq::die "PDK_ROOT is not set" }
     set ::env(PDK) ihp-sg13g2
@@ -599,11 +609,7 @@ proc nq::main {argv} {
     }
     set dut [nq::dut $design $netlist]
     set flat [dict get $dut flat]
-    set results [nq::results $design]
     set t0 [clock milliseconds]
-
-    # no stale results for the corners about to be run, whatever happens next
-    foreach c $cornerlist { file delete [file join $results sim_${netlist}_$c.tsv] }
 
     set jobs {}
     set id 0
