@@ -137,6 +137,12 @@ proc lvs::judge_lvsdb {path design} {
             }
             continue
         }
+        if {$i + 2 < $n && [lindex $toks $i+1] eq "(" && [lindex $toks $i+2] eq ")" && [llength $stack] > 0} {
+            # a word before "()" is an id or name followed by an absent one, not a key
+            lset stack end 1 [concat [lindex [lindex $stack end] 1] [list $t ()]]
+            incr i 2
+            continue
+        }
         if {$i + 1 < $n && [lindex $toks $i+1] eq "("} {
             set depth [llength $stack]
             if {$t in {Z xref} && $depth == 0} { set in_xref 1; set seen_xref 1 }
