@@ -321,7 +321,7 @@ proc nq::pex_main {argv} {
     append sp ".ends $design\n"
     if {![llength $fails]} { nq::spit $out $sp } else { file delete $out }
 
-    lappend notes "open limitation: resistance is not extracted; kpex 2.5D mode RC failed with an npn13G2 present (see toolchain notes); capacitances only"
+    lappend notes "open limitation: resistance is not extracted, capacitances only. kpex 0.6.12 --mode RC stops (exit 1, no netlist) on any layout with an npn13G2: its IHP tech info cannot model EmWind (33/0). Re-tried on the vga_slice layout on 2026-12-17 with the same result; --rc-probe repeats the try."
     nq::spit [file join $resdir pex-notes.txt] [join $notes "\n"]\n
 
     puts "pex: $caps parasitic capacitors, [nq::fmt $cap_fF] fF in total"
@@ -365,9 +365,11 @@ proc nq::rc_probe {gds cdl cell pexdir timeout} {
              --threads 2 --out-dir $rundir]
     set rc 0
     if {[catch {exec {*}$cmd >& $log} err opts]} { set rc [lindex [dict get $opts -errorcode] 2] }
-    # kpex's log level word ERROR, and the message lines after it (rich wraps them)
+    # kpex's own ERROR lines ("[hh:mm:ss] ERROR ..."; its LVS log lines say ERROR too,
+    # for the finger mismatch of its deck), and the lines after it (rich wraps them)
     set lines [split [nq::slurp $log] "\n"]
-    set i [lsearch -regexp $lines {\mERROR\M}]
+    set i [lsearch -regexp $lines {^\[[0-9:]+\]\s+ERROR}]
+    if {$i < 0} { set i [lsearch -regexp $lines {\mERROR\M}] }
     set msg [expr {$i < 0 ? "none" : [regsub -all {\s+} [join [lrange $lines $i [expr {$i + 5}]] " "] " "]}]
     set nets [glob -nocomplain -directory $rundir */*_k25d_pex_netlist.spice]
     return "rc-probe: kpex --mode RC exit $rc, netlist written: [expr {[llength $nets] ? {yes} : {no}}], first ERROR: $msg (log $log)"

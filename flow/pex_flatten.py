@@ -27,6 +27,15 @@ for name in args["cells"].split(","):
 if top is None:
     raise SystemExit("pex_flatten.py: none of the cells %s in %s" % (args["cells"], args["src"]))
 
+# Labels of the cells being flattened would come up as extra names and extra ports
+# (in|in_p, tail, ...): the ports are the labels of the chosen top cell only.
+for c in layout.each_cell():
+    if c.cell_index() != top.cell_index() and not c.is_proxy():
+        for li in layout.layer_indexes():
+            texts = [s for s in c.shapes(li).each(db.Shapes.STexts)]
+            for s in texts:
+                c.shapes(li).erase(s)
+
 while True:
     insts = [i for i in top.each_inst() if not i.cell.is_proxy()]
     if not insts:

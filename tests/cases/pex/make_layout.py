@@ -90,6 +90,9 @@ core.insert(db.CellInstArray(hbt.cell_index(), db.Trans()))
 top = hbt
 place("npn13G2", {"Nx": 1}, 8000, 1000)
 box(M1, 7900, 2010, 8100, 5370)        # collector up to the rppd
+# a label inside the sub-cell: an internal name, not a port of pexcase; the step
+# must not let it become one when it flattens the layout
+hbt.shapes(M1T).insert(db.Text("hbt_c", db.Trans(8000, 3000)))
 top = core
 label(M1T, "b", 8000, 1000 - 1140)
 
