@@ -124,17 +124,21 @@ rows = []
 groups = {}  # (ring, hole id) -> list of island boxes
 for island in islands.each():
     isl = db.Region(island)
-    best = None
+    # the innermost qualifying ring guards it; failing that, the innermost ring
+    # around it says why it does not count
+    good = bad = None
     for k, (hole, ring_i, reason) in enumerate(holes):
         if not isl.inside(hole).is_empty():
-            # the innermost enclosing hole is the ring that guards it
-            if best is None or hole.area() < holes[best][0].area():
-                best = k
-    if best is not None and holes[best][2] == "":
-        groups.setdefault(best, []).append(island.bbox())
+            if reason == "":
+                if good is None or hole.area() < holes[good][0].area():
+                    good = k
+            elif bad is None or hole.area() < holes[bad][0].area():
+                bad = k
+    if good is not None:
+        groups.setdefault(good, []).append(island.bbox())
         continue
-    if best is not None:
-        why = holes[best][2]
+    if bad is not None:
+        why = holes[bad][2]
     elif not isl.inside(activ_holes).is_empty():
         why = "Activ ring around it is not p+ all the way round (pSD missing, or NWell over it)"
     else:

@@ -129,6 +129,13 @@ b = c.nmos(3000, 0)
 c.ring((a[0], a[1], b[2], b[3]))
 c.write()
 
+# an uncontacted inner ring inside a good outer ring: the outer one guards it
+c = case("bad_inner_good_outer")
+a = c.nmos(0, 0)
+c.ring(a, cont_sides="")
+c.ring((a[0] - 2000, a[1] - 2000, a[2] + 2000, a[3] + 2000))
+c.write()
+
 # an npn13G2 (its own uncontacted p+ ring) and an rppd (GatPoly on pSD, no Activ):
 # neither is a MOSFET
 c = case("hbt_res_only")

@@ -19,6 +19,7 @@ set cases {
     ringed                 pass {ringed MOS group at \(0.000, 0.000\)}
     two_in_one_ring        pass {mos_groups 1|ringed MOS group at \(0.000, 0.000\) .. \(4.180}
     contacts_pitch_1u8     pass {PASS}
+    bad_inner_good_outer   pass {ringed MOS group at \(0.000, 0.000\) .. \(1.180, 2.000\) um: in ring at -3.500}
     no_ring                fail {no closed p\+ ring around it}
     open_ring              fail {no closed p\+ ring around it}
     psd_gap                fail {not p\+ all the way round}
