@@ -12,6 +12,7 @@
 # Exit 1 when a group is unringed, when no MOSFET is found in a layout whose
 # schematic has MOSFETs, or when the GDS is missing, empty or unreadable.
 source [file join [file dirname [info script]] lib common.tcl]
+set nq::guardring_flow [file dirname [file normalize [info script]]]
 
 proc nq::guardring_main {argv} {
     if {![llength $argv] || [string index [lindex $argv 0] 0] eq "-"} {
@@ -25,6 +26,9 @@ proc nq::guardring_main {argv} {
         if {$i + 1 >= [llength $argv]} { nq::die "$a needs a value" }
         dict set opt [string range $a 2 end] [lindex $argv [incr i]]
     }
+    # results of an earlier run must not outlive a failure of this one
+    file delete [file join [nq::results $design] guardring.tsv] \
+        [file join [nq::build $design] guardring guardring.log]
     set gds [dict get $opt gds]
     nq::need_file $gds "layout GDS"
 
@@ -45,7 +49,7 @@ proc nq::guardring_main {argv} {
     file mkdir $dir
     set groups [file join $dir groups.tsv]
     file delete $groups
-    set script [file join [file dirname [file normalize [info script]]] guardring.py]
+    set script [file join $nq::guardring_flow guardring.py]
     # KLayout's Python module when the machine names an interpreter that has it
     # (starts in 0.2 s); else the klayout binary (3 s here: it loads its macros)
     set args [list gds=[file normalize $gds] cell=[dict get $opt cell] out=$groups]

@@ -219,6 +219,9 @@ proc nq::pex_main {argv} {
     set pexdir [file join [nq::build $design] pex]
     file mkdir $pexdir
     set resdir [nq::results $design]
+    # results of an earlier run must not outlive a failure of this one
+    file delete [file join $resdir pex.tsv] [file join $resdir pex-notes.txt] \
+        [file join $pexdir $design.pex.spice]
 
     # interface: the design's port order
     set portsfile [dict get $opt ports]

@@ -161,6 +161,13 @@ if {!$judge_only} {
         set env(PATH) [join $path :]
         expect kpex-missing [run_step {*}$args] fail {tool not found on PATH: kpex}
         set env(PATH) $saved
+        # the passing run before it left results; the failed run must remove them
+        set stale {}
+        foreach f [list [file join [nq::build pexcase] results pex.tsv] \
+                       [file join [nq::build pexcase] pex pexcase.pex.spice]] {
+            if {[file exists $f]} { lappend stale $f }
+        }
+        report stale-results-removed [expr {![llength $stale]}] "left after a failed run: $stale"
 
         # a schematic with one npn more than the layout: the full step must fail on it
         set cdl2 [file join $work pexcase-extra.cdl]
