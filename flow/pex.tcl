@@ -3,7 +3,8 @@
 #   tclsh flow/pex.tcl <design> [--gds PATH] [--cdl PATH] [--ports PATH] [--cell NAMES]
 #                      [--timeout SECONDS] [--rc-probe]
 #   tclsh flow/pex.tcl <design> --judge-only KPEX_NETLIST [--cdl PATH] [--ports PATH]
-# kpex is taken from PATH (CI puts the klayout-pex venv's bin/ there).
+# kpex is taken from PATH only (so a missing kpex is simple to test): run it as
+#   PATH=$PWD/build/venv-kpex/bin:$PATH tclsh flow/pex.tcl vga_slice
 # The layout handed to kpex is a flattened copy (flow/pex_flatten.py): the first
 # cell of --cell (default <design>_lvs,<design>) that the GDS holds, with every
 # cell but the kit's device cells flattened into it, named <design>. The schematic
