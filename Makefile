@@ -29,8 +29,9 @@ guardring:
 	$(TCL) flow/guardring.tcl $(DESIGN)
 area:
 	$(TCL) flow/area.tcl $(DESIGN)
+# kpex lives in its own venv (Python 3.12); pex.tcl looks for it on PATH
 pex:
-	$(TCL) flow/pex.tcl $(DESIGN)
+	PATH=$(CURDIR)/build/venv-kpex/bin:$$PATH $(TCL) flow/pex.tcl $(DESIGN)
 sim-schematic:
 	$(TCL) flow/sim.tcl $(DESIGN) schematic --workers $(WORKERS)
 sim-extracted:
