@@ -9,7 +9,7 @@
 # Bases go down to the slice's select buses (Metal3): qa's straight to the
 # sel bus level y-1.14, qb's on a Metal2 stub to y-1.9. Collectors go up on
 # Metal2 to the output tracks the slice draws in Metal3: qa's to y+1.9, qb's
-# to y+2.7 (the two tracks that cross over at the slice's axis).
+# to y+3.05 (the two tracks that cross over at the slice's axis).
 set dev {Nx 1 le 0.9u we 0.07u}  ;# npn13G2 of the netlist: Nx=1 le=0.9u we=0.07u
 
 lay::cell switch_pair
@@ -21,8 +21,12 @@ lay::npn $xb $y r0 [dict get $dev Nx] [dict get $dev le] [dict get $dev we]   ;#
 lay::npn_slot_ring $xa $y
 lay::npn_slot_ring $xb $y
 
+# DC: up to 1.5 mA through either device (kit limits, process spec 2.15:
+# Metal2..5 2 mA/um, 0.4 mA per via), so the strap is 0.9 um wide and each
+# collector takes 4 Via1 and 4 Via2 under 1.52 um of Metal2 and Metal3.
+
 # e: emitter strap between the two emitter pads (Metal2 y -0.785..0.77)
-lay::rect Metal2 $xa [expr {$y - 0.21}] $xb [expr {$y + 0.59}]
+lay::rect Metal2 $xa [expr {$y - 0.25}] $xb [expr {$y + 0.65}]
 
 # bases
 lay::cut Via1 $xa [expr {$y - 1.14}]
@@ -34,12 +38,13 @@ lay::rect Metal2 [expr {$xb - 0.145}] [expr {$y - 2.05}] [expr {$xb + 0.145}] [e
 lay::cut Via2 $xb [expr {$y - 1.9}]
 lay::box Metal3 $xb [expr {$y - 1.9}] 0.5 0.3
 
-# collectors
-foreach {x ytrack} [list $xa 1.9 $xb 2.7] {
-    lay::cut_row Via1 $x [expr {$y + 1.13}] 2 0.42
-    lay::rect Metal2 [expr {$x - 0.36}] [expr {$y + 1.03}] [expr {$x + 0.36}] [expr {$y + $ytrack + 0.15}]
-    lay::cut_row Via2 $x [expr {$y + $ytrack}] 2 0.42
-    lay::rect Metal3 [expr {$x - 0.36}] [expr {$y + $ytrack - 0.25}] [expr {$x + 0.36}] [expr {$y + $ytrack + 0.25}]
+# collectors: Metal2 up to the output track levels y+1.9 (qa) and y+3.05 (qb);
+# the pads start 0.25 above the emitter pad (rule M2.e, 0.24 between wide lines)
+foreach {x ytrack} [list $xa 1.9 $xb 3.05] {
+    lay::cut_row Via1 $x [expr {$y + 1.13}] 4 0.41
+    lay::rect Metal2 [expr {$x - 0.76}] [expr {$y + 1.02}] [expr {$x + 0.76}] [expr {$y + $ytrack + 0.45}]
+    lay::cut_row Via2 $x [expr {$y + $ytrack}] 4 0.41
+    lay::rect Metal3 [expr {$x - 0.76}] [expr {$y + $ytrack - 0.45}] [expr {$x + 0.76}] [expr {$y + $ytrack + 0.45}]
 }
 
 # port labels (the netlist's port names; qa and qb are interchangeable by
@@ -48,5 +53,5 @@ lay::label Metal2.text e     [expr {($xa + $xb) / 2.0}] [expr {$y + 0.19}]
 lay::label Metal3.text sel_p $xa [expr {$y - 1.14}]
 lay::label Metal3.text sel_n $xb [expr {$y - 1.9}]
 lay::label Metal3.text out_a $xa [expr {$y + 1.9}]
-lay::label Metal3.text out_b $xb [expr {$y + 2.7}]
+lay::label Metal3.text out_b $xb [expr {$y + 3.05}]
 lay::label Metal1.text vee   $xa [expr {$y - 2.88}]

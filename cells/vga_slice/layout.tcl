@@ -4,7 +4,7 @@
 # procs); um.
 #
 # Floorplan (npn slots on a shared-ring grid, pitch 5.8 x 6.21):
-#   y 17.2..19.6   RLn (x -6..-4)           RLp (x 4..6)       vcc bus y 19.3..20.3
+#   y 17.2..19.6   RLn (x -6..-4)           RLp (x 4..6)       vcc bus y 19.3..21.3
 #   y 12.42        SWp: qa -8.7  qb -2.9  | SWn: qb 2.9  qa 8.7
 #   y 6.21         CUp: qdump    qcas     | CUn: qcas   qdump
 #   y 0            CUp: qdc      qin      | CUn: qin    qdc
@@ -98,48 +98,54 @@ foreach dx {-0.41 0 0.41} { foreach dy {-0.41 0 0.41} {
 } }
 
 # --- x: Metal2 risers on the column boundary from the cascode units' pads up
-#     to the middle of each switch pair's emitter strap
-sym Metal2 -6.16 [expr {$Y2 + 0.985}] -5.44 [expr {$Y3 + 0.3}]
+#     to the middle of each switch pair's emitter strap (1.5 mA: 1 um wide)
+sym Metal2 -6.3 [expr {$Y2 + 1.095}] -5.3 [expr {$Y3 + 0.3}]
 
-# --- buses (Metal3)
+# --- buses (Metal3; bias and select lines carry base currents only)
 sym Metal3 $XL [expr {$Y1 - 1.29}] -3.4 [expr {$Y1 - 0.99}]            ;# in_p / in_n
 lay::rect Metal3 $XL [expr {$Y2 - 1.29}] $XR [expr {$Y2 - 0.99}]       ;# vb2
-lay::rect Metal3 $XL [expr {$Y2 + 2.05}] $XR [expr {$Y2 + 2.35}]       ;# vctl
+lay::rect Metal3 $XL [expr {$Y2 + 2.35}] $XR [expr {$Y2 + 2.65}]       ;# vctl
 lay::rect Metal3 $XL [expr {$Y3 - 2.05}] $XR [expr {$Y3 - 1.75}]       ;# sel_n
 lay::rect Metal3 $XL [expr {$Y3 - 1.29}] $XR [expr {$Y3 - 0.99}]       ;# sel_p
 
-# --- outputs: two Metal3 tracks, lower ya (collectors of qa) and upper yb
-#     (collectors of qb). The netlist wires XSWp out_a (qa) to out_n and
-#     XSWn out_a to out_p, so out_n is the lower track on the left and the
-#     upper one on the right, out_p its mirror image. They cross at the axis:
-#     out_p stays in Metal3, out_n is bridged over it in Metal4. Each load
-#     hangs on the lower track of its side: the left rppd is on out_n.
-set ya [expr {$Y3 + 1.9}]; set yb [expr {$Y3 + 2.7}]
-lay::rect Metal3 $XL [expr {$ya - 0.25}] -0.55 [expr {$ya + 0.25}]     ;# out_n left
-lay::rect Metal3 0.55 [expr {$yb - 0.25}] 3.26 [expr {$yb + 0.25}]     ;# out_n right
-lay::cut Via3 -0.8 $ya
-lay::cut Via3  0.8 $yb
-lay::rect Metal4 -1.05 [expr {$ya - 0.25}] -0.55 [expr {$yb + 0.25}]
-lay::rect Metal4 -1.05 [expr {$yb - 0.25}] 1.05 [expr {$yb + 0.25}]
-lay::rect Metal3 -3.26 [expr {$yb - 0.25}] 0.25 [expr {$yb + 0.25}]    ;# out_p left
-lay::rect Metal3 -0.25 [expr {$ya - 0.25}] 0.25 [expr {$yb + 0.25}]
-lay::rect Metal3 -0.25 [expr {$ya - 0.25}] $XR [expr {$ya + 0.25}]     ;# out_p right
-# loads' lower heads down to the lower track of their side
-sym Metal2 -5.36 [expr {$ya - 0.25}] -4.64 17.07
-foreach x {-5.21 -4.79} {
-    sym_cut Via1 $x 16.92
-    sym_cut Via2 $x $ya
+# --- outputs: two Metal3 tracks 0.9 um wide (up to 1.5 mA each), lower ya
+#     (collectors of qa) and upper yb (collectors of qb). The netlist wires
+#     XSWp out_a (qa) to out_n and XSWn out_a to out_p, so out_n is the lower
+#     track on the left and the upper one on the right, out_p its mirror
+#     image. They cross at the axis: out_p stays in Metal3, out_n is bridged
+#     over it in Metal4 (2 x 2 Via3 at each end). Each load hangs on the lower
+#     track of its side: the left rppd is on out_n.
+set ya [expr {$Y3 + 1.9}]; set yb [expr {$Y3 + 3.05}]
+set hw 0.45
+lay::rect Metal3 $XL [expr {$ya - $hw}] -0.75 [expr {$ya + $hw}]       ;# out_n left
+lay::rect Metal3 0.75 [expr {$yb - $hw}] 3.66 [expr {$yb + $hw}]       ;# out_n right
+foreach d1 {-0.205 0.205} { foreach d2 {-0.205 0.205} {
+    lay::cut Via3 [expr {-1.2 + $d1}] [expr {$ya + $d2}]
+    lay::cut Via3 [expr {1.2 + $d1}] [expr {$yb + $d2}]
+} }
+lay::rect Metal4 -1.65 [expr {$ya - $hw}] -0.75 [expr {$yb + $hw}]
+lay::rect Metal4 -1.65 [expr {$yb - $hw}] 1.65 [expr {$yb + $hw}]
+lay::rect Metal3 -3.66 [expr {$yb - $hw}] 0.45 [expr {$yb + $hw}]      ;# out_p left
+lay::rect Metal3 -0.45 [expr {$ya - $hw}] 0.45 [expr {$yb + $hw}]
+lay::rect Metal3 -0.45 [expr {$ya - $hw}] $XR [expr {$ya + $hw}]       ;# out_p right
+# loads' lower heads (y 16.77..17.07) down to the lower track of their side
+set cx {-0.615 -0.205 0.205 0.615}
+sym Metal2 -5.76 [expr {$ya - $hw}] -4.24 17.07
+foreach dx $cx {
+    sym_cut Via1 [expr {-5.0 + $dx}] 16.92
+    sym_cut Via2 [expr {-5.0 + $dx}] $ya
 }
 
-# --- vcc: bus on top, loads' upper heads, Metal4 risers from the qdc stacks
-lay::rect Metal3 $XL 19.3 $XR 20.3
-sym Metal2 -5.56 19.33 -4.44 19.63
-foreach x {-5.41 -5.0 -4.59} { sym_cut Via1 $x 19.48; sym_cut Via2 $x 19.48 }
-sym Metal4 -9.95 [expr {$Y1 + 0.88}] -8.95 20.3
-foreach dx {-0.21 0.21} { foreach y {19.59 20.01} { sym_cut Via3 [expr {-9.45 + $dx}] $y } }
+# --- vcc: 2 um bus on top (3 mA in all), the loads' upper heads (y 19.33..
+#     19.63), Metal4 risers (1.52 um) from the qdc collector stacks
+lay::rect Metal3 $XL 19.3 $XR 21.3
+sym Metal2 -5.76 19.33 -4.24 19.63
+foreach dx $cx { sym_cut Via1 [expr {-5.0 + $dx}] 19.48; sym_cut Via2 [expr {-5.0 + $dx}] 19.48 }
+sym Metal4 -9.46 [expr {$Y1 + 0.88}] -7.94 21.3
+foreach dx {-0.205 0.205} { foreach dy {-0.205 0.205} { sym_cut Via3 [expr {-8.7 + $dx}] [expr {20.3 + $dy}] } }
 
 # --- pins (labels on the metals' text purpose, placed in vga_slice_lvs)
-lay::pin vcc   Metal3   0.0   19.8
+lay::pin vcc   Metal3   0.0   20.3
 lay::pin vee   Metal2   0.0   -3.65
 lay::pin in_p  Metal3 -11.8   [expr {$Y1 - 1.14}]
 lay::pin in_n  Metal3  11.8   [expr {$Y1 - 1.14}]
@@ -147,6 +153,6 @@ lay::pin out_n Metal3 -11.8   $ya
 lay::pin out_p Metal3  11.8   $ya
 lay::pin sel_p Metal3   0.0   [expr {$Y3 - 1.14}]
 lay::pin sel_n Metal3   0.0   [expr {$Y3 - 1.9}]
-lay::pin vctl  Metal3   0.0   [expr {$Y2 + 2.2}]
+lay::pin vctl  Metal3   0.0   [expr {$Y2 + 2.5}]
 lay::pin vb2   Metal3   0.0   [expr {$Y2 - 1.14}]
 lay::pin ibias Metal2  10.205 -8.8
