@@ -50,6 +50,8 @@ namespace eval lay {
 
 proc lay::nm {v} {  ;# a length in um on the 1 nm grid, printed plainly
     set n [expr {round(double($v) * 1000.0)}]
+    # sums of um values carry float noise; anything further off is a mistake
+    if {abs(double($v) * 1000.0 - $n) > 1e-6} { error "layout: $v um is off the 1 nm grid" }
     return [format %.3f [expr {$n / 1000.0}]]
 }
 
