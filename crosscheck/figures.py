@@ -69,6 +69,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from tables import InputError, read_text, read_tsv, number
+
 ROOT = Path(__file__).resolve().parent.parent
 CHECK_HEADER = ["block", "id", "term", "corner", "freq_GHz", "netlist", "figure", "limit",
                 "margin", "verdict", "note"]
@@ -97,52 +99,6 @@ SIM_ROWS = ("slice_sense", "slice_polarity_phase", "slice_polarity_gain", "slice
             "slice_tail_constancy", "hbt_vce", "hbt_vbe", "hbt_vbc", "supply_current")
 FREQ_ROWS = SIM_ROWS[:4]
 TOOL_VERDICT_ROWS = ("signoff_drc", "signoff_lvs", "guard_ring", "crosscheck")
-
-
-class InputError(Exception):
-    """An input is missing or cannot be read: the figure is not recomputed."""
-
-
-# ---- small readers ---------------------------------------------------------------
-def read_text(path):
-    if not path.is_file():
-        raise InputError(f"missing file: {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as err:
-        raise InputError(f"unreadable file {path}: {err}") from err
-    if not text.strip():
-        raise InputError(f"empty file: {path}")
-    return text
-
-
-def read_tsv(path, header=None):
-    rows, head = [], None
-    for n, line in enumerate(read_text(path).split("\n"), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split("\t")
-        if head is None:
-            head = fields
-            if header is not None and head != header:
-                raise InputError(f"{path}: header {head} is not {header}")
-            continue
-        if len(fields) != len(head):
-            raise InputError(f"{path}:{n}: {len(fields)} fields, header has {len(head)}")
-        rows.append(dict(zip(head, fields)))
-    if head is None:
-        raise InputError(f"{path}: no header line")
-    return rows
-
-
-def number(text, where):
-    try:
-        v = float(text)
-    except ValueError as err:
-        raise InputError(f"{where}: not a number: {text!r}") from err
-    if not math.isfinite(v):
-        raise InputError(f"{where}: not finite: {text!r}")
-    return v
 
 
 def items_of(path):

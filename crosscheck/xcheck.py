@@ -28,49 +28,13 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from tables import InputError, read_tsv, number
+
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ["netlist", "corner", "select", "weight", "freq_GHz", "quantity", "value"]
 SELECTS = ("straight", "crossed")
 TOL_DB = 0.05
 TOL_DEG = 0.5
-
-
-class InputError(Exception):
-    """A missing or unreadable input: the cross-check cannot be made."""
-
-
-def read_tsv(path):
-    """Tab-separated table, '#' comments, first other line the header; rows as dicts."""
-    if not path.is_file():
-        raise InputError(f"missing file: {path}")
-    rows, header = [], None
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as err:
-        raise InputError(f"unreadable file {path}: {err}") from err
-    for n, line in enumerate(text.split("\n"), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split("\t")
-        if header is None:
-            header = fields
-            continue
-        if len(fields) != len(header):
-            raise InputError(f"{path}:{n}: {len(fields)} fields, header has {len(header)}")
-        rows.append(dict(zip(header, fields)))
-    if header is None:
-        raise InputError(f"{path}: no header line")
-    return rows
-
-
-def number(text, where):
-    try:
-        v = float(text)
-    except ValueError as err:
-        raise InputError(f"{where}: not a number: {text!r}") from err
-    if not math.isfinite(v):
-        raise InputError(f"{where}: not finite: {text!r}")
-    return v
 
 
 def conditions():
