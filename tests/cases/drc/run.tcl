@@ -1,0 +1,245 @@
+# run.tcl: hand-made cases of the DRC step's verdict (flow/drc.tcl --judge-only).
+#   tclsh tests/cases/drc/run.tcl [--regen] [case ...]
+# Prints "PASS <case>" or "FAIL <case> <why>" per case and "N passed, N failed";
+# exits 1 when any case is unexpected. PASS means the step's verdict was the
+# expected one: exit 0 for a clean report, exit 1 for every damaged one, and
+# where a case lists counts, the --out table holds exactly those numbers.
+#
+# The base is a real clean report of vga_slice: the kit's run_drc.py (main +
+# extra rules, no density, as flow/drc.tcl runs it) on a copy of
+# build/vga_slice/gds/vga_slice.gds, cached in build/tests/drc_src/ and made
+# again when absent or with --regen (about 20 s, 2 cores). Every damaged
+# variant is made from that report here, by string edits, at test time.
+source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+
+set design vga_slice
+set step [file join [nq::root] flow drc.tcl]
+set src [file join [nq::root] build tests drc_src]
+set work [file join [nq::root] build tests drc_cases]
+set regen [expr {"--regen" in $argv}]
+set only [lsearch -all -inline -not -glob $argv --*]
+set passed 0
+set failed 0
+
+proc report {name ok why} {
+    global passed failed
+    if {$ok} { incr passed; puts "PASS $name"; return }
+    incr failed
+    # one line per case: the test harness reads line by line
+    set why [string range [regsub -all {\s+} $why " "] 0 400]
+    puts "FAIL $name $why"
+}
+
+# ---- the real clean report (cached)
+proc make_source {} {
+    global src design env
+    file delete -force $src
+    file mkdir $src
+    set gds [file join [nq::build $design] gds $design.gds]
+    if {![file exists $gds]} {
+        exec tclsh [file join [nq::root] flow gds.tcl] $design 2>@1
+    }
+    # a copy: the shared GDS may be rewritten by another run while the deck reads it
+    file copy $gds [file join $src $design.gds]
+    if {![info exists env(PDK_ROOT)] || ![info exists env(PYTHON_EXE)]} { error "PDK_ROOT and PYTHON_EXE must be set" }
+    set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+    set cmd [list $env(PYTHON_EXE) $deck --path=[file join $src $design.gds] --topcell=$design \
+                 --run_dir=[file join $src drc] --no_density --density_thr=2]
+    # at most 2 cores
+    if {[auto_execok taskset] ne ""} { set cmd [concat [list taskset -c 0,1] $cmd] }
+    set rc 0
+    if {[catch {exec {*}$cmd > [file join $src run_drc.out] 2>@1} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { error "run_drc.py did not run: $msg" }
+        set rc [lindex $ec 2]
+    }
+    set reps [glob -nocomplain -directory [file join $src drc] *.lyrdb]
+    if {[llength $reps] != 1} { error "run_drc.py (exit $rc) wrote [llength $reps] reports, expected 1" }
+    nq::spit [file join $src rc] $rc
+}
+set reps [glob -nocomplain -directory [file join $src drc] *.lyrdb]
+if {$regen || [llength $reps] != 1 || ![file exists [file join $src rc]]} {
+    if {[catch make_source err]} {
+        report source 0 "could not make the real clean report: $err"
+        puts "$passed passed, $failed failed"
+        exit 1
+    }
+    set reps [glob -nocomplain -directory [file join $src drc] *.lyrdb]
+}
+set real [lindex $reps 0]
+set clean [nq::slurp $real]
+set src_rc [string trim [nq::slurp [file join $src rc]]]
+# the base must really be clean: the kit said so and the report has no item
+set src_ok [expr {$src_rc == 0 && [string match "*No DRC violations*" [nq::slurp [file join $src run_drc.out]]]
+                  && [regexp -all {<item>} $clean] == 0 && [regexp {<items>\s*</items>} $clean]}]
+report source_is_clean $src_ok "kit run exit $src_rc, or its report holds items: $real"
+
+# ---- building blocks of the variants
+# the categories the real report declares, in file order (first and last used below)
+set declared {}
+regexp {<categories>(.*)</categories>\s*<cells>} $clean -> cats_text
+foreach {- n} [regexp -all -inline {<name>([^<]*)</name>} $cats_text] { lappend declared $n }
+set first_cat [lindex $declared 0]
+set last_cat [lindex $declared end]
+foreach c {M1.b M3.b V2.a Cnt.b} {
+    if {$c ni $declared} { report declared_$c 0 "rule $c is not a category of the real report" }
+}
+
+# one violation as the kit's run_drc.py writes it (seen in a real M3.b report)
+proc item {cat {cell vga_slice} {mult 1}} {
+    return "  <item>\n   <tags />\n   <category>'$cat'</category>\n   <cell>$cell</cell>\n   <visited>false</visited>\n   <multiplicity>$mult</multiplicity>\n   <comment />\n   <image />\n   <values>\n    <value>edge-pair: (-12.05,10.93;12.05,10.93)|(12.05,11.13;-12.05,11.13)</value>\n   </values>\n  </item>\n"
+}
+# the clean report with these items in its items section
+proc with_items {items} {
+    global clean
+    set n [regsub {<items>\s*</items>} $clean "<items>\n[string map {\\ \\\\ & \\&} $items] </items>" x]
+    if {$n != 1} { error "the real report has no empty items section" }
+    return $x
+}
+proc items_of {spec} {   ;# spec: list of {category count}
+    set t ""
+    foreach {c n} $spec { for {set i 0} {$i < $n} {incr i} { append t [item $c] } }
+    return $t
+}
+
+set several {M1.b 2 M3.b 3 V2.a 1 Cnt.b 4}
+set several_rev {}
+foreach {c n} $several { set several_rev [concat [list $c $n] $several_rev] }
+# items of several categories interleaved: A B C D A B D ...
+set interleaved ""
+foreach k {0 1 2 3} {
+    foreach {c n} $several { if {$k < $n} { append interleaved [item $c] } }
+}
+
+# an item whose child elements stand in another order than the kit writes them
+set odd_item "  <item>\n   <values>\n    <value>edge-pair: (0,0;1,0)|(1,0.1;0,0.1)</value>\n   </values>\n   <multiplicity>1</multiplicity>\n   <cell>vga_slice</cell>\n   <comment />\n   <category>'M3.b'</category>\n   <visited>false</visited>\n   <image />\n   <tags />\n  </item>\n"
+# the whole database with its sections in another order: items, cells, categories
+proc sections_reordered {x} {
+    regexp {\n\s*<categories>.*</categories>(?=\s*<cells>)} $x cats
+    regexp {\n\s*<cells>.*</cells>} $x cells
+    regexp {\n\s*<items>.*</items>} $x items
+    set x [string map [list $cats "" $cells "" $items ""] $x]
+    regsub {\n</report-database>} $x "$items$cells$cats\n</report-database>" x
+    return $x
+}
+
+# case  want  counts (category -> n, "-" = no table check)  text (Tcl script giving
+# the file's content; "MISSING" = no file)
+set cases [list \
+    clean                  pass {}                 {set clean} \
+    native_prolog          pass {}                 {regsub {^<\?xml[^>]*\?>} $clean {<?xml version="1.0" encoding="utf-8"?>}} \
+    items_self_closing     pass {}                 {regsub {<items>\s*</items>} $clean {<items/>}} \
+    one_item               fail {M3.b 1}           {with_items [item M3.b]} \
+    one_item_unquoted      fail {M3.b 1}           {with_items [string map {'M3.b' M3.b} [item M3.b]]} \
+    one_item_escaped       fail {M3.b 1}           {with_items [string map {'M3.b' &apos;M3.b&apos;} [item M3.b]]} \
+    one_item_in_subcell    fail {M3.b 1}           {with_items [item M3.b switch_pair:r0]} \
+    first_category_only    fail [list $first_cat 1] {with_items [item $first_cat]} \
+    last_category_only     fail [list $last_cat 1]  {with_items [item $last_cat]} \
+    first_and_last         fail [list $first_cat 1 $last_cat 2] {with_items [items_of [list $first_cat 1 $last_cat 2]]} \
+    last_and_first         fail [list $first_cat 1 $last_cat 2] {with_items [items_of [list $last_cat 2 $first_cat 1]]} \
+    several_categories     fail $several           {with_items [items_of $several]} \
+    several_reversed       fail $several           {with_items [items_of $several_rev]} \
+    several_interleaved    fail $several           {with_items $interleaved} \
+    item_children_reordered fail {M3.b 1}          {with_items $odd_item} \
+    sections_reordered     fail {M3.b 2 M1.b 1}    {sections_reordered [with_items [items_of {M3.b 2 M1.b 1}]]} \
+    many_items_one_rule    fail {M1.b 250}         {with_items [items_of {M1.b 250}]} \
+    truncated_half         fail -                  {string range $clean 0 [expr {[string length $clean] / 2}]} \
+    truncated_in_items     fail -                  {set x [with_items [items_of {M3.b 3}]]; string range $x 0 [expr {[string last </item> $x] + 6}]} \
+    truncated_in_item      fail -                  {set x [with_items [items_of {M3.b 3}]]; string range $x 0 [expr {[string last <values> $x] - 1}]} \
+    truncated_no_closing   fail -                  {regsub {</report-database>\s*$} [with_items [item M3.b]] ""} \
+    empty_file             fail -                  {string cat ""} \
+    blank_file             fail -                  {string cat "\n \n"} \
+    missing_file           fail -                  MISSING \
+    not_xml                fail -                  {string cat "No DRC violations detected in the layout.\n0 errors\n"} \
+    run_log_not_report     fail -                  {nq::slurp [file join $src run_drc.out]} \
+    two_databases_clean    fail -                  {string cat $clean $clean} \
+    two_databases_clean_then_items fail -          {string cat $clean [with_items [item M3.b]]} \
+    two_databases_items_then_clean fail -          {string cat [with_items [item M3.b]] $clean} \
+    other_top_cell         fail -                  {string map {<top-cell>vga_slice</top-cell> <top-cell>nokit</top-cell>} $clean} \
+    no_top_cell            fail -                  {regsub {<top-cell>[^<]*</top-cell>} $clean ""} \
+    multiplicity_garbled   fail -                  {with_items [item M3.b vga_slice x?]} \
+    multiplicity_zero      fail -                  {with_items [item M3.b vga_slice 0]} \
+    item_unclosed          fail -                  {with_items [string map {</item> ""} [item M3.b]][item M1.b]} \
+    item_no_category       fail -                  {with_items [regsub {<category>[^<]*</category>} [item M3.b] ""]} \
+    item_two_categories    fail -                  {with_items [string map {<cell> "<category>'M1.b'</category>\n   <cell>"} [item M3.b]]} \
+    item_empty_category    fail -                  {with_items [string map {'M3.b' ''} [item M3.b]]} \
+    item_undeclared_rule   fail -                  {with_items [item NOKIT.x]} \
+    item_self_closing      fail -                  {with_items "  <item/>\n"} \
+    stray_text_in_items    fail -                  {with_items "  M3.b violation at (1,2)\n"} \
+    no_items_section       fail -                  {regsub {<items>\s*</items>} $clean ""} \
+    two_items_sections     fail -                  {regsub {</items>} [with_items [item M3.b]] "</items>\n <items>\n </items>"} \
+    item_after_items       fail -                  {regsub {</items>} $clean "</items>\n[item M3.b]"} \
+    item_outside_self_closed_items fail -          {regsub {<items>\s*</items>} $clean "<items/>\n[item M3.b]"} \
+]
+
+proc run_step {file out} {
+    global step design
+    set code 0
+    if {[catch {exec tclsh $step $design --judge-only $file --out $out 2>@1} text opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        regsub {\n?child process exited abnormally$} $text "" text
+    }
+    return [list $code $text]
+}
+
+# the --out table: quantity -> value
+proc table_of {path} {
+    set t [dict create]
+    foreach r [nq::read_tsv $path] { dict set t [dict get $r quantity] [dict get $r value] }
+    return $t
+}
+
+# compare the table with the expected per-rule counts; returns "" when right
+proc check_counts {path want} {
+    if {![file exists $path]} { return "no --out table written" }
+    if {[catch {table_of $path} t]} { return "unreadable --out table: $t" }
+    set total 0
+    set err {}
+    dict for {c n} $want {
+        incr total $n
+        set q drc_errors:$c
+        if {![dict exists $t $q]} { lappend err "$q missing"; continue }
+        if {[dict get $t $q] ne $n} { lappend err "$q = [dict get $t $q], wanted $n" }
+    }
+    dict for {q v} $t {
+        if {[string match drc_errors:* $q] && ![dict exists $want [string range $q 11 end]]} {
+            lappend err "$q = $v not expected"
+        }
+    }
+    if {![dict exists $t drc_errors] || [dict get $t drc_errors] ne $total} {
+        lappend err "drc_errors = [expr {[dict exists $t drc_errors] ? [dict get $t drc_errors] : {missing}}], wanted $total"
+    }
+    if {![dict exists $t drc_density_checked] || [dict get $t drc_density_checked] ne "0"} {
+        lappend err "drc_density_checked not stated as 0"
+    }
+    return [join $err "; "]
+}
+
+file delete -force $work
+file mkdir $work
+foreach {name want counts script} $cases {
+    if {[llength $only] && $name ni $only} continue
+    set file [file join $work $name.lyrdb]
+    set out [file join $work $name.tsv]
+    if {$script ne "MISSING"} {
+        if {[catch {nq::spit $file [eval $script]} err]} { report $name 0 "could not build the input: $err"; continue }
+    }
+    lassign [run_step $file $out] code text
+    set why ""
+    if {$want eq "pass" && $code != 0} { set why "exit $code, wanted 0 (pass)" }
+    if {$want eq "fail" && $code != 1} { set why "exit $code, wanted 1 (fail)" }
+    if {$why eq "" && $counts ne "-"} {
+        # counts given: the step must have read the report (a verdict, not an input error)
+        if {![regexp {^DRC (PASS|FAIL):} [lindex [split [string trim $text] \n] end]]} {
+            set why "no verdict line (input rejected instead of counted)"
+        } else {
+            set why [check_counts $out $counts]
+        }
+    }
+    if {$why ne ""} { append why " | step said: [string trim $text]" }
+    report $name [expr {$why eq ""}] $why
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
