@@ -58,14 +58,20 @@ proc drc::judge_report {path top} {
     if {$nopen + $nempty != 1 || $nopen != $nclose} {
         error "DRC report has [expr {$nopen + $nempty}] items sections ($nopen open, $nclose closed): $path"
     }
+    # every item of the file must stand inside the items section
+    set anywhere [regexp -all {<item[\s>/]} $x]
     set counts [dict create]
-    if {$nempty == 1} { return $counts }
+    if {$nempty == 1} {
+        if {$anywhere > 0} { error "DRC report has $anywhere items outside its (empty) items section: $path" }
+        return $counts
+    }
     regexp {<items>(.*)</items>} $x -> body
     set n_open [regexp -all {<item>} $body]
     set n_close [regexp -all {</item>} $body]
     set n_self [regexp -all {<item\s*/>} $body]
     if {$n_self > 0} { error "DRC report has $n_self empty <item/> elements: $path" }
     if {$n_open != $n_close} { error "DRC report items unbalanced ($n_open <item>, $n_close </item>): $path" }
+    if {$anywhere != $n_open} { error "DRC report has [expr {$anywhere - $n_open}] items outside its items section: $path" }
     set blocks [regexp -all -inline {<item>(.*?)</item>} $body]
     if {[llength $blocks] / 2 != $n_open} { error "DRC report items nested or garbled: $path" }
     # nothing but whitespace may stand between items

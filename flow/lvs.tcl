@@ -37,15 +37,33 @@ proc lvs::own_cells {design} {
     return $cells
 }
 
-# Judge the log printed by run_lvs.py. Returns 1 (match) or 0.
-proc lvs::judge_log {path} {
+# Judge the log printed by run_lvs.py. Returns 1 (match) or 0. The log must be
+# of this run: the cell it ran on is the design's wrapper, the database it wrote
+# is the one being judged, and its closing summary (when printed) counts no
+# error or warning.
+proc lvs::judge_log {path design lvsdb} {
     if {![file exists $path]} { error "LVS log missing: $path" }
     if {[file size $path] == 0} { error "LVS log empty: $path" }
     set t [nq::slurp $path]
+    set wrapper ${design}_lvs
+    set cells [lmap {- c} [regexp -all -inline -line {LVS checks on design .* on cell (\S+)\s*$} $t] {set c}]
+    if {$cells ne [list $wrapper]} { error "LVS log is not of one run on cell $wrapper (cells named: $cells): $path" }
+    foreach {- c} [regexp -all -inline -line {\|\s*Top Cell\s*\|\s*(\S+)\s*\|} $t] {
+        if {$c ne $wrapper} { error "LVS log summary names top cell $c, not $wrapper: $path" }
+    }
+    foreach {- out} [regexp -all -inline -line {runset output at:\s*(\S+)\s*$} $t] {
+        if {[file normalize $out] ne [file normalize $lvsdb]} { error "LVS log wrote $out, not the database judged ($lvsdb): $path" }
+    }
     set yes [regexp -line {Netlists match\.?\s*$} $t]
     set no [regexp -nocase {Netlists don't match|Netlists do not match} $t]
     if {!$yes && !$no} { error "LVS log says neither match nor mismatch (run incomplete?): $path" }
-    return [expr {$yes && !$no}]
+    if {$no} { return 0 }
+    # a log that says match must not count errors or warnings anywhere else
+    foreach {- what n} [regexp -all -inline -line {\|\s*(Errors|Warnings)\s*\|\s*(\S+)\s*\|} $t] {
+        if {$n ne "0"} { error "LVS log says match but its summary counts $what $n: $path" }
+    }
+    if {[regexp -line {^.*Key errors.*$} $t]} { error "LVS log says match but lists key errors: $path" }
+    return 1
 }
 
 # Judge a .lvsdb (KLayout LVS database, short or long keys). Returns a dict:
@@ -167,7 +185,7 @@ proc lvs::judge_lvsdb {path design} {
 
 # Combine log and database into the verdict. Returns {match mismatch warnings msgs}.
 proc lvs::judge {log lvsdb design} {
-    set log_ok [lvs::judge_log $log]
+    set log_ok [lvs::judge_log $log $design $lvsdb]
     set db [lvs::judge_lvsdb $lvsdb $design]
     set mism [dict get $db mismatch]
     set warns [dict get $db warnings]
