@@ -100,3 +100,11 @@ proc nq::design_netlists {design} {
     }
     return $files
 }
+
+# The kit's KLayout PCell library writes its preprocessed modules under fixed
+# names in the temp folder (e.g. bondpad_code_pre.py) and deletes them after
+# loading, so two KLayout processes started at once can fail with "PCell
+# library SG13_dev not loaded". Every process that sources this file, and its
+# children, gets a temp folder of its own.
+set ::env(TMPDIR) [file join [nq::root] build tmp [pid]]
+file mkdir $::env(TMPDIR)

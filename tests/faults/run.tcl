@@ -56,7 +56,7 @@ proc prepare {r} {
     set i 0
     foreach s $steps {
         incr i
-        append sh "$s > [list $base/step$i.out] 2>&1; echo \$? > [list $base/step$i.rc]\n"
+        append sh "{ $s\n} > [list $base/step$i.out] 2>&1; echo \$? > [list $base/step$i.rc]\n"
         if {$i < [llength $steps]} { append sh "\[ \"\$(cat [list $base/step$i.rc])\" = 0 \] || exit 0\n" }
     }
     nq::spit $base/run.sh $sh
@@ -75,7 +75,11 @@ proc verdict {r base} {
         }
         if {$i == $n} {
             if {$rc eq "0"} { return [list no "the catching check passed: see $base/step$i.out"] }
-            return [list yes "[dict get $r caught_by] failed (exit $rc)"]
+            set said [nq::slurp $base/step$i.out]
+            if {![regexp -line -- [dict get $r expect] $said]} {
+                return [list no "the catching check failed (exit $rc) without its verdict /[dict get $r expect]/: see $base/step$i.out"]
+            }
+            return [list yes "[dict get $r caught_by] failed (exit $rc) with its verdict"]
         }
     }
 }

@@ -9,7 +9,7 @@ catch {exec tclsh [file join [nq::root] tests faults run.tcl] --jobs 2 --list $h
 set got {}
 if {[file exists $out]} { foreach r [nq::read_tsv $out] { dict set got [dict get $r fault] [dict get $r caught] } }
 set bad 0
-foreach {fault want} {caught yes check_passes no crash_before no not_applying no no_patch no patched_copy yes} {
+foreach {fault want} {caught yes check_passes no crash_before no not_applying no no_patch no patched_copy yes wrong_words no right_words yes} {
     set have [expr {[dict exists $got $fault] ? [dict get $got $fault] : "none"}]
     if {$have eq $want} { puts "PASS $fault" } else { puts "FAIL $fault caught=$have, wanted $want"; set bad 1 }
 }
