@@ -102,7 +102,7 @@ while {[llength $queue] || [llength $running]} {
     while {[llength $running] < $jobs && [llength $queue]} {
         lassign [lindex $queue 0] r base
         set queue [lrange $queue 1 end]
-        exec bash $base/run.sh > $base/run.out 2>&1 &
+        exec bash $base/run.sh > $base/run.out 2>@1 &
         lappend running [list $r $base 0]
     }
     after 500
