@@ -125,6 +125,8 @@ def render(place_path, out_path):
             cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(ORIENTS[w[4]], x, y)))
         else:
             raise PlaceError(f"{where}: unknown command {op}")
+    if ly.cells() == 0:
+        raise PlaceError("the list draws no cell")
     for c in ly.each_cell():
         if c.is_empty() and not c.is_pcell_variant():
             raise PlaceError(f"cell {c.name} is instantiated but never drawn")

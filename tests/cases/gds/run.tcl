@@ -1,0 +1,78 @@
+# Cases of the layout writer (flow/gds_writer.py), the gds step (flow/gds.tcl)
+# and the area step (flow/area.tcl): a good list renders and is measured; every
+# broken list, missing input or unknown name ends in an error, never a GDS or a
+# figure. Prints PASS/FAIL per case; exit 1 when any case is unexpected.
+source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+set dir [file join [nq::build tests] gds_cases]
+file delete -force $dir; file mkdir $dir
+set writer [file join [nq::root] flow gds_writer.py]
+set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+set bad 0
+
+proc run {args} {
+    set code [catch {exec {*}$args 2>@1} out opts]
+    if {$code && [lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} { return [list 255 $out] }
+    return [list [expr {$code ? [lindex [dict get $opts -errorcode] 2] : 0}] $out]
+}
+proc expect {name want code out {also 1}} {
+    global bad
+    if {(($want eq "pass") == ($code == 0)) && $also} { puts "PASS $name"; return }
+    puts "FAIL $name: exit $code, wanted $want: [string range [string trim $out] end-200 end]"
+    set bad 1
+}
+# render one placement list; returns {exit output gds}
+proc render {name text} {
+    set place [file join $::dir $name.place]
+    set gds [file join $::dir $name.gds]
+    nq::spit $place $text
+    lassign [run klayout -zz -rd place=$place -rd out=$gds -r $::writer] code out
+    return [list $code $out $gds]
+}
+
+set good "layer Metal1 8 0\ncell box\nrect Metal1 0 0 1.5 2.25\n"
+lassign [render good $good] code out gds
+expect writer_good pass $code $out [file exists $gds]
+foreach {name text} [list \
+    unknown_layer  "layer Metal1 8 0\ncell box\nrect Metal9 0 0 1 1\n" \
+    unknown_pcell  "layer Metal1 8 0\ncell box\npcell SG13_dev nokit 0 0 r0 w=1u\n" \
+    unknown_lib    "layer Metal1 8 0\ncell box\npcell nokit npn13G2 0 0 r0 Nx=1\n" \
+    unknown_word   "layer Metal1 8 0\ncell box\ncircle Metal1 0 0 1\n" \
+    off_grid       "layer Metal1 8 0\ncell box\nrect Metal1 0 0 1.0005 1\n" \
+    not_a_number   "layer Metal1 8 0\ncell box\nrect Metal1 0 0 one 1\n" \
+    empty_cell     "layer Metal1 8 0\ncell box\n" \
+    unknown_inst   "layer Metal1 8 0\ncell box\nrect Metal1 0 0 1 1\ncell top\ninst nokit 0 0 r0\n" \
+    bad_orient     "layer Metal1 8 0\ncell box\nrect Metal1 0 0 1 1\ncell top\ninst box 0 0 r45\n" \
+    shape_before_cell "layer Metal1 8 0\nrect Metal1 0 0 1 1\n" \
+    empty_list     "" \
+] {
+    lassign [render $name $text] code out gds
+    expect writer_$name fail $code $out
+}
+lassign [run klayout -zz -rd place=[file join $dir nowhere.place] -rd out=[file join $dir nowhere.gds] -r $writer] code out
+expect writer_missing_list fail $code $out
+
+# area of the good box: 1.5 x 2.25 um, and its failures
+lassign [run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir good.gds]] code out
+set res [file join [nq::results box] area.tsv]
+set ok [expr {$code == 0 && [file exists $res]}]
+if {$ok} {
+    set v {}
+    foreach r [nq::read_tsv $res] { dict set v [dict get $r quantity] [dict get $r value] }
+    set ok [expr {abs([dict get $v width_um] - 1.5) < 1e-9 && abs([dict get $v height_um] - 2.25) < 1e-9}]
+}
+expect area_good_box pass $code $out $ok
+file delete -force [nq::build box]
+lassign [run tclsh [file join [nq::root] flow area.tcl] nokit --gds [file join $dir good.gds]] code out
+expect area_cell_not_in_gds fail $code $out
+lassign [run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir nowhere.gds]] code out
+expect area_missing_gds fail $code $out
+nq::spit [file join $dir garbled.gds] "this is not a GDS stream\n"
+lassign [run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir garbled.gds]] code out
+expect area_garbled_gds fail $code $out
+file delete -force [nq::build nokit] [nq::build box]
+
+# the gds step: an unknown design has no parts list
+lassign [run tclsh [file join [nq::root] flow gds.tcl] nokit] code out
+expect gds_unknown_design fail $code $out
+file delete -force [nq::build nokit]
+exit $bad
