@@ -190,19 +190,19 @@ foreach it $items {
         set verdict info; set margin ""
     } else {
         if {$term ne "-"} { set lim [dict get [nq::terms $lim] $term] }
-        lassign [nq::judge $fig $rel $lim] verdict margin
-        set margin [format %.4g [expr {$margin + 0.0 == 0 ? 0.0 : $margin}]]
+        lassign [nq::judge $fig $rel $lim] verdict raw
+        # the printed margin is rounded; the worst item is chosen on the raw one
+        set margin [format %.4g [expr {$raw + 0.0 == 0 ? 0.0 : $raw}]]
     }
     append table "[format {%-22s %-9s %-5s %-6s %-10s %12.5g %-14s %10s  %-7s %s} $id $term $c $f $n $fig "$rel $lim" $margin $verdict $note]\n"
     lappend lines [list $design $id $term $c $f $n $fig "$rel $lim" $margin $verdict $note]
-    # the row's state on the gating netlist (layout/both results always gate)
     # per-netlist rows gate on the gating netlist; sign-off rows always gate
     if {$n eq $gate || $id ni $per_netlist} {
         if {$verdict eq "info"} continue
         if {![dict exists $rowstate $id]} { dict set rowstate $id [list pass {} {}] }
         lassign [dict get $rowstate $id] v wm wf
         if {$verdict eq "FAIL"} { set v FAIL }
-        if {$wm eq "" || $margin < $wm} { set wm $margin; set wf [string trim "$fig ($c $f GHz $n[expr {$term eq "-" ? "" : " $term"}]) $note"] }
+        if {$wm eq "" || $raw < $wm} { set wm $raw; set wf [string trim "[format %.6g $fig] ($c $f GHz $n[expr {$term eq "-" ? "" : " $term"}]) $note"] }
         dict set rowstate $id [list $v $wm $wf]
     }
 }

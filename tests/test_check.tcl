@@ -181,3 +181,11 @@ foreach {v rel lim want} {
 t::test judge/bad_interval { t::expect_error { nq::judge 1 within 2,1 } "*bad interval*" }
 t::test judge/unknown_relation { t::expect_error { nq::judge 1 ~ 2 } "*unknown relation*" }
 t::test judge/nan_is_error { t::expect_error { nq::num nan x } "*not a number*" }
+
+# the worst item is chosen on the unrounded margin (printed margins have 4 digits)
+t::test check/worst_on_raw_margin_slow {
+    string match "1.50002*slow*" [worst_of r1 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.50001] [list $X slow straight hi - vce:xcup.xqin 1.50002]]]
+}
+t::test check/worst_on_raw_margin_typ {
+    string match "1.50002*typ*" [worst_of r2 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.50002] [list $X slow straight hi - vce:xcup.xqin 1.50001]]]
+}
