@@ -184,8 +184,8 @@ t::test judge/nan_is_error { t::expect_error { nq::num nan x } "*not a number*" 
 
 # the worst item is chosen on the unrounded margin (printed margins have 4 digits)
 t::test check/worst_on_raw_margin_slow {
-    string match "1.50002*slow*" [worst_of r1 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.50001] [list $X slow straight hi - vce:xcup.xqin 1.50002]]]
+    string match "1.3*slow*" [worst_of r1 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.300001] [list $X slow straight hi - vce:xcup.xqin 1.300002]]]
 }
 t::test check/worst_on_raw_margin_typ {
-    string match "1.50002*typ*" [worst_of r2 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.50002] [list $X slow straight hi - vce:xcup.xqin 1.50001]]]
+    string match "1.3*typ*" [worst_of r2 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.300002] [list $X slow straight hi - vce:xcup.xqin 1.300001]]]
 }
