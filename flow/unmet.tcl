@@ -11,7 +11,12 @@ proc nq::unmet_list {designs resdir_of} {
     set root [nq::root]
     set inventory [nq::read_tsv [file join $root tests fixtures specification brief-inventory.tsv]]
     set built {}
-    foreach r [nq::read_tsv [file join $root spec built.tsv]] { dict set built [dict get $r id] [dict get $r evidence] }
+    set scope {}
+    foreach r [nq::read_tsv [file join $root spec built.tsv]] {
+        dict set scope [dict get $r id] [dict get $r scope]
+        # evidence '-': a part exists but the item is not built; printed with its scope
+        if {[dict get $r evidence] ne "-"} { dict set built [dict get $r id] [dict get $r evidence] }
+    }
     set kinds {}
     foreach r [nq::read_tsv [file join $root spec table.tsv]] { dict set kinds [dict get $r block].[dict get $r id] [dict get $r kind] }
 
@@ -68,6 +73,8 @@ proc nq::unmet_list {designs resdir_of} {
             }
         } elseif {[dict exists $built $id]} {
             set best "evidence not met in this run: [dict get $built $id]"
+        } elseif {[dict exists $scope $id]} {
+            set best "not built; what exists: [dict get $scope $id]"
         }
         lappend lines "UNMET $id\t[dict get $r kind] ([dict get $r release])\t$what\t$best"
     }

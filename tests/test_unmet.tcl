@@ -39,7 +39,7 @@ t::test unmet/no_results_lists_every_inventory_id {
 }
 t::test unmet/all_evidence_removes_exactly_the_built_items {
     set l [listed [plant all {} {}]]
-    set built [lmap r $builtspec {dict get $r id}]
+    set built [lmap r $builtspec {expr {[dict get $r evidence] eq "-" ? [continue] : [dict get $r id]}}]
     foreach id $inventory {
         if {$id in $built && $id in $l} { error "$id listed though built" }
         if {$id ni $built && $id ni $l} { error "$id not listed though not built" }
