@@ -1,4 +1,4 @@
-# drc.tcl: the kit's full KLayout DRC (main + extra rules) on the design's cell.
+# drc.tcl: the kit's full KLayout DRC (main + extra + antenna rules) on the design's cell.
 #   tclsh flow/drc.tcl <design> [--gds PATH]
 #   tclsh flow/drc.tcl <design> --judge-only REPORT.lyrdb [--out FILE]
 # Runs $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py with
@@ -116,7 +116,7 @@ proc drc::write_results {path counts} {
     lappend lines [list layout - - - - drc_density_checked 0]
     nq::write_meas $path $lines
     set f [open $path a]
-    puts $f "# rules: kit run_drc.py main + extra rules, deep mode"
+    puts $f "# rules: kit run_drc.py main + extra + antenna rules, deep mode"
     puts $f "# $::density_reason"
     close $f
 }
@@ -157,7 +157,9 @@ if {[catch {nq::need_file $deck "kit DRC runner"} e]} { nq::die $e }
 set rundir [file join [nq::build $design] drc]
 file delete -force $rundir
 file mkdir $rundir
-set cmd [list $::env(PYTHON_EXE) $deck --path=$gds --run_dir=$rundir --topcell=$design --no_density]
+# antenna rules are off by default in run_drc.py; they cost seconds here and
+# judge the gates the block itself wires, so they run too
+set cmd [list $::env(PYTHON_EXE) $deck --path=$gds --run_dir=$rundir --topcell=$design --no_density --antenna]
 puts "running: [join $cmd { }]"
 set rc 0
 if {[catch {exec {*}$cmd > [file join $rundir run_drc.out] 2>@1} msg opts]} {
@@ -189,4 +191,4 @@ drc::write_results $tsv $counts
 puts "results: $tsv"
 puts "reports: [join $reports { }]"
 puts "note: $density_reason"
-exit [drc::verdict $counts "cell $design, kit run_drc.py main + extra rules"]
+exit [drc::verdict $counts "cell $design, kit run_drc.py main + extra + antenna rules"]
