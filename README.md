@@ -8,15 +8,18 @@ quadrant-switch pairs of "A 17.8–20.2 GHz Compact Vector-Sum Phase Shifter in
 
 ## Fresh machine: two commands
 
-    bash .ci/run                 # installs what it uses, then runs every test (below)
-    make setup all               # the main job: the default design, vga_slice
+    make setup all      # the main job on the default design, vga_slice
+    make setup test     # every test; closes with "N passed, M failed"
 
-`make setup all` builds the layout, runs DRC, LVS, the guard-ring check,
-extraction, the simulations at every corner on the schematic and the extracted
-netlist, the numpy/scikit-rf cross-check, and prints the specification table and
-the unmet list. `make test` (which `.ci/run` calls after installing the Debian
-packages and the two Python venvs) runs the same steps as gates, the planted
-faults and the test cases, and closes with `N passed, M failed`.
+`make setup` makes the two Python venvs in build/ (numpy and scikit-rf for the
+cross-check; klayout-pex on the image's Python 3.12). `make all` builds the layout,
+runs DRC, LVS, the guard-ring check, extraction, the simulations at every corner on
+the schematic and the extracted netlist, the numpy/scikit-rf cross-checks, and
+prints the specification table and the unmet list. `make test` runs the same steps
+as gates, then the test cases of every step and the planted faults. CI runs
+`bash .ci/run`, which installs the Debian packages it uses, checks that the image's
+tools (ngspice, klayout, magic, netgen) and the kit are there, runs
+`make setup test` with an empty HOME and prints the unmet list.
 
 ## Status
 
