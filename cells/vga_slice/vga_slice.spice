@@ -15,6 +15,10 @@ XSWp xp sel_p sel_n out_n out_p vee switch_pair
 XSWn xn sel_p sel_n out_p out_n vee switch_pair
 XRLp out_p vcc vee rppd w=2u l=2u
 XRLn out_n vcc vee rppd w=2u l=2u
-XMref  ibias ibias vee vee sg13_lv_nmos w=4u l=0.5u ng=2
-XMtail tail  ibias vee vee sg13_lv_nmos w=40u l=0.5u ng=20
+* Tail mirror 1:10 of equal 2 um fingers. The tail node sits only about 0.35 V
+* above vee (four levels on 2.5 V): at 80 um the tail's saturation voltage is
+* about 0.29 V (typ), so it stays a current source; at 40 um it was 0.39 V and
+* the tail ran in triode.
+XMref  ibias ibias vee vee sg13_lv_nmos w=8u l=0.5u ng=4
+XMtail tail  ibias vee vee sg13_lv_nmos w=80u l=0.5u ng=40
 .ends vga_slice
