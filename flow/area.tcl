@@ -8,6 +8,8 @@ if {[llength $argv] < 1} { nq::die "usage: tclsh flow/area.tcl <design> \[--gds 
 set design [lindex $argv 0]
 set gds [file join [nq::build $design] gds $design.gds]
 if {[lindex $argv 1] eq "--gds"} { set gds [lindex $argv 2] }
+# the result of an earlier run never survives this one's failure
+file delete [file join [nq::results $design] area.tsv]
 if {[catch {nq::need_file $gds "GDS"} e]} { nq::die $e }
 if {![info exists ::env(PYTHON_EXE)]} { nq::die "PYTHON_EXE is not set (a Python with the klayout module)" }
 

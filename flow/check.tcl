@@ -27,6 +27,8 @@ foreach {k v} [lrange $argv 1 end] {
     dict set opt $k $v
 }
 set resdir [dict get $opt results]
+# this run's tables only: an early stop must not leave an earlier run's verdicts
+file delete [file join $resdir check.tsv] [file join $resdir rows.tsv]
 set gate [dict get $opt gate]
 if {$gate ni [dict get $opt netlists]} { nq::die "gating netlist $gate is not among --netlists" }
 

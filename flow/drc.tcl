@@ -146,6 +146,8 @@ if {$judge ne ""} {
 }
 
 # ---- full run
+# the result of an earlier run never survives this one's failure
+file delete [file join [nq::results $design] drc.tsv]
 if {[catch {nq::need_file $gds "GDS"} e]} { nq::die $e }
 if {![info exists ::env(PDK_ROOT)]} { nq::die "PDK_ROOT is not set" }
 if {![info exists ::env(PYTHON_EXE)] || ![file executable $::env(PYTHON_EXE)]} {
@@ -158,8 +160,10 @@ set rundir [file join [nq::build $design] drc]
 file delete -force $rundir
 file mkdir $rundir
 # antenna rules are off by default in run_drc.py; they cost seconds here and
-# judge the gates the block itself wires, so they run too
-set cmd [list $::env(PYTHON_EXE) $deck --path=$gds --run_dir=$rundir --topcell=$design --no_density --antenna]
+# judge the gates the block itself wires, so they run too. --density_thr also
+# sets the antenna deck's thread count (default: every core): one thread, since
+# the planted-fault runs start several DRC runs at once.
+set cmd [list $::env(PYTHON_EXE) $deck --path=$gds --run_dir=$rundir --topcell=$design --no_density --antenna --density_thr=1]
 puts "running: [join $cmd { }]"
 set rc 0
 if {[catch {exec {*}$cmd > [file join $rundir run_drc.out] 2>@1} msg opts]} {

@@ -10,7 +10,7 @@ if {[catch {
     set have [lmap r [nq::read_tsv $ledger] {string cat [dict get $r block] . [dict get $r id]}]
     set rows [nq::read_tsv [file join [nq::results $design] rows.tsv]]
 } e]} { nq::die $e }
-set rev [string trim [exec git -C [nq::root] rev-parse --short HEAD]]
+set rev [string trim [exec git -c safe.directory=[nq::root] -C [nq::root] rev-parse --short HEAD]]
 set when [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set add ""
 foreach r $rows {

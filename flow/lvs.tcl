@@ -268,6 +268,8 @@ if {[llength $judge] == 2} {
 }
 
 # ---- full run
+# the result of an earlier run never survives this one's failure
+file delete [file join [nq::results $design] lvs.tsv]
 if {[catch {nq::need_file $gds "GDS"} e]} { nq::die $e }
 if {![info exists ::env(PDK_ROOT)]} { nq::die "PDK_ROOT is not set" }
 if {![info exists ::env(PYTHON_EXE)] || ![file executable $::env(PYTHON_EXE)]} {

@@ -8,6 +8,11 @@ set caught {}
 if {[file exists $resfile]} {
     foreach r [nq::read_tsv $resfile] { dict set caught [dict get $r fault] [list [dict get $r caught] [dict get $r why]] }
 }
+# the runner itself must end cleanly: a crash is never a pass of the faults
+t::test fault/runner_ended_cleanly [list apply {{code out} {
+    if {$code != 0} { error "fault runner exit $code: [string range $out end-300 end]" }
+    return 1
+}} $code $out]
 foreach r [nq::read_tsv [file join $t::root tests faults faults.tsv]] {
     set f [dict get $r fault]
     t::test fault/$f [list apply {{f caught} {

@@ -19,6 +19,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     lappend only $a
 }
 if {$outfile eq ""} { set outfile [file join [nq::results vga_slice] faults.tsv] }
+# no result of an earlier run may stand in for this one, whatever happens next
+file delete $outfile
 if {![string is integer -strict $jobs] || $jobs < 1} { nq::die "--jobs needs a whole number >= 1" }
 if {[catch {nq::read_tsv $listfile} list]} { nq::die $list }
 if {[llength $list] == 0} { nq::die "no fault in $listfile" }
@@ -29,7 +31,9 @@ foreach o $only { if {$o ni $known} { nq::die "no such fault: $o" } }
 proc copy_tree {dest} {
     file delete -force $dest
     file mkdir $dest
-    set files [split [exec git -C [nq::root] ls-files --cached --others --exclude-standard] \n]
+    # safe.directory: CI runs with an empty HOME, so no git setting of the
+    # machine's user trusts a checkout owned by someone else
+    set files [split [exec git -c safe.directory=[nq::root] -C [nq::root] ls-files --cached --others --exclude-standard] \n]
     foreach f $files {
         if {$f eq "" || ![file exists [file join [nq::root] $f]]} continue
         file mkdir [file dirname [file join $dest $f]]

@@ -13,4 +13,8 @@ foreach {fault want} {caught yes check_passes no crash_before no not_applying no
     set have [expr {[dict exists $got $fault] ? [dict get $got $fault] : "none"}]
     if {$have eq $want} { puts "PASS $fault" } else { puts "FAIL $fault caught=$have, wanted $want"; set bad 1 }
 }
+# a result of an earlier run must not survive a runner that stops early
+nq::spit $out "fault\tcaught\twhy\ncaught\tyes\tstale\n"
+catch {exec tclsh [file join [nq::root] tests faults run.tcl] --jobs 0 --list $here/list.tsv --out $out 2>@1}
+if {[file exists $out]} { puts "FAIL stale_result_removed: $out survived a runner that stopped"; set bad 1 } else { puts "PASS stale_result_removed" }
 exit $bad
