@@ -21,8 +21,10 @@ Rows and what is done with them:
     slice_tail_constancy ((max-min)/min of the tail current, %, over every setting: the
       sum of |ids| of every MOSFET with its drain OR its source on the input HBTs' common
       emitter node; a layout's fingers alternate, so half may have their source there), hbt_vce / hbt_vbe / hbt_vbc (largest abs terminal voltage over
-      every npn13G2 and every setting), supply_current (largest current from the
-      supply source of the DUT's vcc port, mA)
+      every npn13G2 and every setting), hbt_soa_warnings (HBTs named by the model's
+      SOA check in each run's ngspice log, added up), supply_current (largest current
+      the supply source of the DUT's vcc port delivers, mA; not its magnitude, so a
+      sign error shows)
   recomputed (sign-off):
     area (width x height of the design's cell in the GDS, bounding box built here from
       every shape of every layer through the hierarchy, read with KLayout in a
@@ -92,11 +94,12 @@ TOL = {
     "hbt_vbe": (1e-4, 0.0),
     "hbt_vbc": (1e-4, 0.0),
     "supply_current": (1e-6, 1e-5),
+    "hbt_soa_warnings": (0.0, 0.0),
     "area": (0.01, 1e-4),
     "signoff_pex": (0.0, 0.0),
 }
 SIM_ROWS = ("slice_sense", "slice_polarity_phase", "slice_polarity_gain", "slice_weight_range",
-            "slice_tail_constancy", "hbt_vce", "hbt_vbe", "hbt_vbc", "supply_current")
+            "slice_tail_constancy", "hbt_vce", "hbt_vbe", "hbt_vbc", "hbt_soa_warnings", "supply_current")
 FREQ_ROWS = SIM_ROWS[:4]
 TOOL_VERDICT_ROWS = ("signoff_drc", "signoff_lvs", "guard_ring", "crosscheck")
 
@@ -268,6 +271,17 @@ def read_op(path):
 
 
 # ---- one (netlist, corner): every setting's DC and S21 ----------------------------------
+def soa_warnings(log):
+    """HBTs that the kit model's own SOA check names in ngspice's log of one run
+    (lines 'Instance: q.x... Model: ... has exceeded Vce_max=1.6'), each once."""
+    names = set()
+    for line in read_text(log).split("\n"):
+        m = re.match(r"Instance:\s+(\S+)\s.*\bexceeded\b", line)
+        if m:
+            names.add(m.group(1))
+    return len(names)
+
+
 class Corner:
     def __init__(self, design, netlist, corner, simdir, bench_items, freqs, z0):
         self.where = f"{netlist}/{corner}"
@@ -329,6 +343,7 @@ class Corner:
                 "vce": np.array(vce), "vbe": np.array(vbe), "vbc": np.array(vbc), "tail": tail,
                 # a source's branch current runs from its + node through it: the supply delivers -i
                 "supply": -op[bench.supply_vec], "vctl": v(bench.vctl_node), "hbts": len(bench.hbts),
+                "soa": soa_warnings(p / "run.log"),
             }
             self.s21[(sel, w)] = read_s2p(p, design, netlist, corner, sel, w, freqs, z0)
         counts = {d["hbts"] for d in self.dc.values()}
@@ -417,7 +432,9 @@ def sim_figure(cn, row, term, freq_index):
         q = row[4:]
         return float(max(np.max(np.abs(d[q])) for d in cn.dc.values())), None
     if row == "supply_current":
-        return float(max(abs(d["supply"]) for d in cn.dc.values()) * 1000.0), None
+        return float(max(d["supply"] for d in cn.dc.values()) * 1000.0), None
+    if row == "hbt_soa_warnings":
+        return float(sum(d["soa"] for d in cn.dc.values())), None
     raise InputError(f"no rule for row {row}")
 
 

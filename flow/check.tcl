@@ -68,6 +68,68 @@ foreach n [dict get $opt netlists] {
     foreach c $corners { load_meas [file join $resdir sim_${n}_$c.tsv] }
 }
 
+# What a complete result holds for one netlist and corner: both selects at
+# every weight of the bench (hi, m1..mK, lo), and every HBT of the design in
+# each. A largest or least value over an incomplete set is never judged.
+proc expected_settings {design} {
+    set b {}
+    foreach r [nq::read_tsv [file join [nq::celldir $design] bench.tsv]] { dict set b [dict get $r item] [dict get $r value] }
+    set k [dict get $b weight_points_between]
+    set w [list hi]
+    for {set i 1} {$i <= $k} {incr i} { lappend w m$i }
+    lappend w lo
+    set out {}
+    foreach sel {straight crossed} { foreach x $w { lappend out $sel/$x } }
+    return $out
+}
+# npn13G2 instances in the flattened schematic of the design
+proc hbt_count {design} {
+    set body {}; set cur ""
+    foreach f [nq::design_netlists $design] {
+        foreach line [split [nq::slurp $f] \n] {
+            set w [regexp -all -inline {\S+} $line]
+            if {[string tolower [lindex $w 0]] eq ".subckt"} { set cur [lindex $w 1]; dict set body $cur {}; continue }
+            if {[string tolower [lindex $w 0]] eq ".ends"} { set cur ""; continue }
+            if {$cur eq "" || [string toupper [string index [lindex $w 0] 0]] ne "X"} continue
+            set model ""
+            foreach x $w { if {[string first = $x] < 0} { set model $x } }
+            dict lappend body $cur $model
+        }
+    }
+    return [hbt_count_in $body $design]
+}
+proc hbt_count_in {body cell} {
+    set n 0
+    foreach m [dict get $body $cell] {
+        if {[string tolower $m] eq "npn13g2"} { incr n } elseif {[dict exists $body $m]} { incr n [hbt_count_in $body $m] }
+    }
+    return $n
+}
+proc need_complete {n c} {
+    global M
+    set devs {}
+    foreach s $::settings {
+        lassign [split $s /] sel w
+        foreach q {tail_a supply_a soa_warnings} { m $n $c $sel $w - $q }
+        foreach f $::freqs { m $n $c $sel $w $f s21_db; m $n $c $sel $w $f s21_deg }
+        foreach kind {vce vbe vbc} {
+            set here [lsort [lmap k [array names M "$n,$c,$sel,$w,-,$kind:*"] {lindex [split $k ,] 5}]]
+            if {[llength $here] != $::nhbt} {
+                nq::die "$n $c $sel/$w: [llength $here] HBTs with $kind, the design has $::nhbt"
+            }
+            if {[dict exists $devs $kind] && [dict get $devs $kind] ne $here} {
+                nq::die "$n $c $sel/$w: the HBTs with $kind differ from another setting's"
+            }
+            dict set devs $kind $here
+        }
+    }
+    set extra [lsort -unique [lmap k [array names M "$n,$c,*"] {
+        lassign [split $k ,] - - sel w
+        expr {"$sel/$w" in $::settings ? [continue] : "$sel/$w"}
+    }]]
+    if {$extra ne ""} { nq::die "$n $c: settings the bench does not have: $extra" }
+}
+
 # one measurement, or die: a row never silently skips a missing point
 proc m {n c sel w f q} {
     global M
@@ -131,12 +193,20 @@ proc largest_abs {id n c qpat} {
     lassign [nq::argmax [lmap x $all {expr {abs([lindex $x 0])}}]] v i
     item $id - $c - $n $v [lindex $all $i 1]
 }
+proc row_hbt_soa_warnings {n c} {
+    set all [m_all $n $c soa_warnings]
+    set total 0
+    foreach x $all { set total [expr {$total + [lindex $x 0]}] }
+    item hbt_soa_warnings - $c - $n $total "[llength $all] settings"
+}
 proc row_hbt_vce {n c} { largest_abs hbt_vce $n $c vce:* }
 proc row_hbt_vbe {n c} { largest_abs hbt_vbe $n $c vbe:* }
 proc row_hbt_vbc {n c} { largest_abs hbt_vbc $n $c vbc:* }
 proc row_supply_current {n c} {
     set all [m_all $n $c supply_a]
-    lassign [nq::argmax [lmap x $all {expr {1000.0 * abs([lindex $x 0])}}]] v i
+    # the sim step writes the current the supply delivers: positive, or a sign is wrong
+    foreach x $all { if {[lindex $x 0] <= 0} { nq::die "$n $c: supply current [lindex $x 0] A at [lindex $x 1] is not positive" } }
+    lassign [nq::argmax [lmap x $all {expr {1000.0 * [lindex $x 0]}}]] v i
     item supply_current - $c - $n $v [lindex $all $i 1]
 }
 
@@ -157,15 +227,39 @@ proc row_signoff_drc {} { item signoff_drc - - - layout [result_value drc.tsv dr
 proc row_signoff_lvs {} { item signoff_lvs - - - layout [result_value lvs.tsv lvs_match] "" }
 proc row_guard_ring {} { item guard_ring - - - layout [result_value guardring.tsv mos_groups_unringed] "of [result_value guardring.tsv mos_groups] groups" }
 proc row_signoff_pex {} { item signoff_pex - - - extracted [result_value pex.tsv pex_cap_count] "[result_value pex.tsv pex_cap_total_fF] fF in all" }
-proc row_crosscheck {} { item crosscheck - - - both [result_value crosscheck.tsv disagreements] "of [result_value crosscheck.tsv compared] figures" }
+# The cross-check must cover every netlist of this check, each with every
+# setting's S21 at every frequency (gain and phase) at every corner.
+proc row_crosscheck {} {
+    set path [file join $::resdir crosscheck.tsv]
+    if {[catch {nq::read_tsv $path} recs]} { nq::die "result unreadable: $recs" }
+    set tag ""
+    foreach r $recs { if {[dict get $r quantity] eq "compared"} { set tag [dict get $r netlist] } }
+    set want [join $::netlists +]
+    if {[lsort [split $tag +]] ne [lsort $::netlists]} { nq::die "$path covers '$tag', the check needs $want" }
+    set need [expr {[llength $::settings] * [llength $::freqs] * 2 * [llength $::corners]}]
+    foreach n $::netlists {
+        set got {}
+        foreach r $recs {
+            if {[dict get $r netlist] eq $n && [dict get $r quantity] eq "compared_netlist"} { lappend got [dict get $r value] }
+        }
+        if {[llength $got] != 1 || ![string is integer -strict [lindex $got 0]] || [lindex $got 0] < $need} {
+            nq::die "$path: netlist $n compared '$got' figures, at least $need needed"
+        }
+    }
+    item crosscheck - - - both [result_value crosscheck.tsv disagreements] "of [result_value crosscheck.tsv compared] figures"
+}
 proc row_area {} {
     set w [result_value area.tsv width_um]
     set h [result_value area.tsv height_um]
     item area - - - layout [expr {$w * $h}] [format "%.2f x %.2f um" $w $h]
 }
 
+if {[catch {expected_settings $design} settings]} { nq::die "bench settings of $design: $settings" }
+if {[catch {hbt_count $design} nhbt] || $nhbt < 1} { nq::die "no HBT count for $design: $nhbt" }
 set per_netlist {slice_sense slice_polarity_phase slice_polarity_gain slice_weight_range
-    slice_tail_constancy hbt_vce hbt_vbe hbt_vbc supply_current}
+    slice_tail_constancy hbt_vce hbt_vbe hbt_vbc hbt_soa_warnings supply_current}
+set netlists [dict get $opt netlists]
+foreach n $netlists { foreach c $corners { need_complete $n $c } }
 foreach r $rows {
     set id [dict get $r id]
     if {$id in $per_netlist} {
@@ -216,19 +310,33 @@ nq::spit [file join $resdir check.tsv] $out
 
 # per-row summary for the unmet list
 set ledger {}
-if {[file exists [dict get $opt ledger]]} {
-    foreach r [nq::read_tsv [dict get $opt ledger]] { lappend ledger "[dict get $r block].[dict get $r id]" }
-} else {
-    nq::die "ledger missing: [dict get $opt ledger]"
-}
-set summary "block\tid\tkind\tverdict\tworst\n"
 set bad 0
+if {[catch {nq::read_tsv [dict get $opt ledger]} lrows]} { nq::die "ledger: $lrows" }
+set alltable [nq::read_tsv [dict get $opt table]]
+foreach r $lrows {
+    lappend ledger "[dict get $r block].[dict get $r id]"
+    if {[dict get $r block] ne $design} continue
+    # a row once met keeps the relation and limit it was met with
+    set now [lsearch -inline -all [lmap t $alltable {
+        expr {[dict get $t block] eq $design && [dict get $t id] eq [dict get $r id] ? "[dict get $t relation] [dict get $t limit]" : [continue]}
+    }] *]
+    if {$now ne [list "[dict get $r relation] [dict get $r limit]"]} {
+        puts "LEDGER ROW CHANGED: $design.[dict get $r id]: met with '[dict get $r relation] [dict get $r limit]', the table now has '[join $now]'"
+        set bad 1
+    }
+}
+# a run narrowed by options is marked, so that neither the ledger nor the unmet
+# list takes its verdicts for a full check
+set narrowed [expr {[dict get $opt rows] ne "" || [dict get $opt corners] ne ""
+    || [lsort $netlists] ne [lsort {schematic extracted}] || $gate ne "extracted"}]
+set runkind [expr {$narrowed ? "narrowed" : "full"}]
+set summary "block\tid\tkind\tverdict\tworst\trun\n"
 foreach r $rows {
     set id [dict get $r id]
     if {[dict get $r kind] ne "binding"} continue
     if {![dict exists $rowstate $id]} { nq::die "row $id has no figure on netlist $gate" }
     lassign [dict get $rowstate $id] v wm wf
-    append summary "$design\t$id\tbinding\t$v\t$wf\n"
+    append summary "$design\t$id\tbinding\t$v\t$wf\t$runkind\n"
     if {$v ne "pass"} {
         if {"$design.$id" in $ledger} {
             puts "LEDGER ROW MISSED: $design.$id (met before, missed now): $wf"

@@ -12,11 +12,17 @@ if {[catch {
 } e]} { nq::die $e }
 set rev [string trim [exec git -c safe.directory=[nq::root] -C [nq::root] rev-parse --short HEAD]]
 set when [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set limits {}
+foreach t [nq::read_tsv [file join [nq::root] spec table.tsv]] {
+    if {[dict get $t block] eq $design} { dict set limits [dict get $t id] "[dict get $t relation]\t[dict get $t limit]" }
+}
 set add ""
 foreach r $rows {
+    # only a full check (every row, corner and netlist, gated on the extracted one) counts
+    if {[dict get $r run] ne "full"} { nq::die "rows.tsv is of a narrowed check ([dict get $r run]): run the full check first" }
     set key $design.[dict get $r id]
     if {[dict get $r verdict] eq "pass" && $key ni $have} {
-        append add "$design\t[dict get $r id]\tcheck of $when on $rev\n"
+        append add "$design\t[dict get $r id]\t[dict get $limits [dict get $r id]]\tcheck of $when on $rev\n"
         puts "ledger: + $key"
     }
 }

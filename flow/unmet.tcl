@@ -18,16 +18,27 @@ proc nq::unmet_list {designs resdir_of} {
         if {[dict get $r evidence] ne "-"} { dict set built [dict get $r id] [dict get $r evidence] }
     }
     set kinds {}
-    foreach r [nq::read_tsv [file join $root spec table.tsv]] { dict set kinds [dict get $r block].[dict get $r id] [dict get $r kind] }
+    set blockrows {}
+    foreach r [nq::read_tsv [file join $root spec table.tsv]] {
+        dict set kinds [dict get $r block].[dict get $r id] [dict get $r kind]
+        if {[dict get $r kind] eq "binding" && [dict get $r block] ne "core"} { dict lappend blockrows [dict get $r block] [dict get $r id] }
+    }
 
     # this run's facts: rows passed, worst figures, faults caught
     set passed {}; set worst {}; set caught {}; set lines {}; set notes {}
     foreach d $designs {
         set dir [{*}$resdir_of $d]
         set rows [file join $dir rows.tsv]
+        set judged {}
         if {[file exists $rows]} {
-            foreach r [nq::read_tsv $rows] {
+            set recs [nq::read_tsv $rows]
+            if {[lsearch -exact [lmap r $recs {dict get $r run}] narrowed] >= 0} {
+                lappend notes "the check results of $d ($rows) are of a narrowed run: its rows and items count as unmet"
+                set recs {}
+            }
+            foreach r $recs {
                 set key $d.[dict get $r id]
+                lappend judged [dict get $r id]
                 dict set worst $key [dict get $r worst]
                 if {[dict get $r verdict] eq "pass"} { lappend passed $key } else {
                     lappend lines "UNMET $key\tblock row\tworst figure: [dict get $r worst]"
@@ -35,6 +46,12 @@ proc nq::unmet_list {designs resdir_of} {
             }
         } else {
             lappend notes "no check results for $d ($rows): its rows and items count as unmet"
+        }
+        # a binding row of the design that this run did not judge is unmet too
+        if {[dict exists $blockrows $d]} {
+            foreach id [dict get $blockrows $d] {
+                if {$id ni $judged} { lappend lines "UNMET $d.$id\tblock row\tnot judged in this run" }
+            }
         }
         set faults [file join $dir faults.tsv]
         if {[file exists $faults]} {

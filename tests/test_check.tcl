@@ -8,7 +8,7 @@ source [file join $t::root tests cases check results.tcl]
 set check [file join $t::root flow check.tcl]
 set casedir [file join [nq::build tests] check]
 set empty_ledger [file join $casedir empty_ledger.tsv]
-nq::spit $empty_ledger "block\tid\tmet_in\n"
+nq::spit $empty_ledger "block\tid\trelation\tlimit\tmet_in\n"
 
 # run the check on a planted result set; returns {exit rows-dict out}
 proc run_check {name overrides {drop {}} {extra {}}} {
@@ -39,7 +39,7 @@ t::test check/nominal_all_pass {
     lassign [run_check nominal {}] code rows out
     if {$code != 0} { error "exit $code: $out" }
     dict for {id r} $rows { if {[lindex $r 0] ne "pass"} { error "$id: $r" } }
-    expr {[dict size $rows] == 13}
+    expr {[dict size $rows] == 14}
 }
 
 # slice_sense: each term, each side, one item (extracted, slow, 20.2 GHz)
@@ -154,7 +154,7 @@ t::test check/ledger_row_missed_fails {
     set d [file join $casedir ledger]
     nq::case_results $d [list [list $X typ crossed hi 19.0 s21_db 5.3]]
     set l [file join $casedir ledger.tsv]
-    nq::spit $l "block\tid\tmet_in\nvga_slice\tslice_polarity_gain\ttest\n"
+    nq::spit $l "block\tid\trelation\tlimit\tmet_in\nvga_slice\tslice_polarity_gain\t<=\t0.2\ttest\n"
     t::expect_exit 1 tclsh $check vga_slice --results $d --ledger $l
 }
 t::test check/unlisted_miss_does_not_fail {
@@ -188,4 +188,65 @@ t::test check/worst_on_raw_margin_slow {
 }
 t::test check/worst_on_raw_margin_typ {
     string match "1.3*typ*" [worst_of r2 hbt_vce [list [list $X typ straight hi - vce:xcup.xqin 1.300002] [list $X slow straight hi - vce:xcup.xqin 1.300001]]]
+}
+
+# the model's SOA warnings: one warning in one setting fails the row
+case soa_one_warning hbt_soa_warnings FAIL [list [list $X slow crossed m3 - soa_warnings 1]]
+
+# supply current: the largest, in both orders; a current of the wrong sign is an error
+proc supply_of {name overrides} {
+    lassign [run_check $name $overrides] code rows out
+    foreach r [nq::read_tsv [file join $::casedir $name check.tsv]] {
+        if {[dict get $r id] eq "supply_current" && [dict get $r netlist] eq "extracted" && [dict get $r corner] eq "typ"} {
+            return [dict get $r figure]
+        }
+    }
+    error "no supply figure (exit $code)"
+}
+t::test check/supply_largest_first { t::near [supply_of s1 [list [list $X typ crossed hi - supply_a 3.5e-3] [list $X typ straight lo - supply_a 3.2e-3]]] 3.5 1e-9 }
+t::test check/supply_largest_last  { t::near [supply_of s2 [list [list $X typ crossed hi - supply_a 3.2e-3] [list $X typ straight lo - supply_a 3.5e-3]]] 3.5 1e-9 }
+must_break supply_wrong_sign [list [list $X typ straight lo - supply_a -3.5e-3]] {}
+
+# completeness: a largest value over fewer settings or devices is never judged
+must_break one_hbt_missing_in_one_setting {} {extracted,slow,crossed,m3,-,vce:xswn.xqb}
+must_break one_setting_missing             {} {extracted,typ,straight,m5,-,tail_a}
+must_break setting_the_bench_lacks         [list [list $X typ straight m9 - tail_a 2.6e-3]] {}
+must_break soa_count_missing               {} {schematic,fast,crossed,lo,-,soa_warnings}
+
+# the cross-check must cover both netlists with every figure
+must_break crosscheck_one_netlist     {{- - - - - =crosscheck.tsv:tag schematic}} {}
+must_break crosscheck_too_few_figures {{- - - - - =crosscheck.tsv:compared_extracted 251}} {}
+case crosscheck_just_enough crosscheck pass {{- - - - - =crosscheck.tsv:compared_extracted 252}}
+
+# the ledger keeps the limit a row was met with
+proc ledger_case {name line} {
+    t::test check/$name [list apply {{name line} {
+        set d [file join $::casedir $name]
+        nq::case_results $d
+        set l [file join $::casedir $name.tsv]
+        nq::spit $l "block\tid\trelation\tlimit\tmet_in\n$line\n"
+        t::expect_exit 1 tclsh $::check vga_slice --results $d --ledger $l
+    }} $name $line]
+}
+ledger_case ledger_limit_eased     "vga_slice\thbt_vce\t<=\t1.5\ttest"
+ledger_case ledger_relation_change "vga_slice\thbt_vce\t<\t1.6\ttest"
+ledger_case ledger_row_gone        "vga_slice\tnokit_row\t<=\t1\ttest"
+t::test check/ledger_same_limit_passes {
+    set d [file join $casedir ledger_same]
+    nq::case_results $d
+    set l [file join $casedir ledger_same.tsv]
+    nq::spit $l "block\tid\trelation\tlimit\tmet_in\nvga_slice\thbt_vce\t<=\t1.6\ttest\n"
+    t::expect_exit 0 tclsh $check vga_slice --results $d --ledger $l
+}
+
+# a narrowed check is marked so in rows.tsv
+t::test check/narrowed_run_marked {
+    lassign [run_check narrowed {} {} {--corners typ}] code rows out
+    set r [nq::read_tsv [file join $casedir narrowed rows.tsv]]
+    expr {$code == 0 && [lsort -unique [lmap x $r {dict get $x run}]] eq "narrowed"}
+}
+t::test check/full_run_marked {
+    lassign [run_check fullrun {}] code rows out
+    set r [nq::read_tsv [file join $casedir fullrun rows.tsv]]
+    expr {$code == 0 && [lsort -unique [lmap x $r {dict get $x run}]] eq "full"}
 }

@@ -5,19 +5,21 @@ source [file join $t::root flow unmet.tcl]
 set udir [file join [nq::build tests] unmet]
 set inventory [lmap r [nq::read_tsv [file join $t::root tests fixtures specification brief-inventory.tsv]] {dict get $r id}]
 set builtspec [nq::read_tsv [file join $t::root spec built.tsv]]
-set binding {slice_sense slice_polarity_phase slice_polarity_gain slice_weight_range slice_tail_constancy
-    hbt_vce hbt_vbe hbt_vbc signoff_drc signoff_lvs guard_ring signoff_pex crosscheck}
+set binding [lmap r [nq::read_tsv [file join $t::root spec table.tsv]] {
+    expr {[dict get $r block] eq "vga_slice" && [dict get $r kind] eq "binding" ? [dict get $r id] : [continue]}
+}]
 set faults {vq_swap layout_device_missized layout_net_short layout_net_open layout_spacing_cut
     lvs_size_tolerance lvs_port_swap layout_guard_ring_deleted}
 
 # write rows.tsv / faults.tsv; failing: rows that missed; uncaught: faults missed
-proc plant {name failing uncaught} {
+proc plant {name failing uncaught {run full} {absent {}}} {
     set d [file join $::udir $name]
     file delete -force $d; file mkdir $d
-    set t "block\tid\tkind\tverdict\tworst\n"
+    set t "block\tid\tkind\tverdict\tworst\trun\n"
     foreach id $::binding {
+        if {$id in $absent} continue
         set v [expr {$id in $failing ? "FAIL" : "pass"}]
-        append t "vga_slice\t$id\tbinding\t$v\t1.25 (typ - GHz extracted)\n"
+        append t "vga_slice\t$id\tbinding\t$v\t1.25 (typ - GHz extracted)\t$run\n"
     }
     nq::spit $d/rows.tsv $t
     set t "fault\tcaught\twhy\n"
@@ -77,11 +79,20 @@ t::test unmet/stretch_rows_marked {
 }
 t::test unmet/garbled_rows_file_is_an_error {
     set d [plant garbled {} {}]
-    nq::spit $d/rows.tsv "block\tid\tkind\tverdict\tworst\nvga_slice\tslice_sense\tbinding\n"
+    nq::spit $d/rows.tsv "block\tid\tkind\tverdict\tworst\trun\nvga_slice\tslice_sense\tbinding\n"
     t::expect_error { listed $d } "*fields*"
 }
 t::test unmet/garbled_faults_file_is_an_error {
     set d [plant garbled2 {} {}]
     nq::spit $d/faults.tsv "fault\tcaught\twhy\nvq_swap\n"
     t::expect_error { listed $d } "*fields*"
+}
+t::test unmet/narrowed_check_counts_nothing {
+    set l [listed [plant narrowed {} {} narrowed]]
+    expr {"signoff_drc" in $l && "cell_cascode_unit" in $l}
+}
+t::test unmet/row_not_judged_is_listed {
+    set lines [lines_of [plant absent {} {} full {slice_weight_range}]]
+    set hit [lsearch -inline $lines "UNMET vga_slice.slice_weight_range*"]
+    string match "*not judged*" $hit
 }

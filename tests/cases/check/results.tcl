@@ -12,20 +12,25 @@ proc nq::case_results {dir {overrides {}} {drop {}}} {
     file delete -force $dir
     file mkdir $dir
     set freqs {17.8 19.0 20.2}
-    set weights {hi m1 m2 lo}
-    set devices {xcup.xqin xcup.xqcas xswp.xqa xswn.xqb}
+    # the bench's weights (cells/vga_slice/bench.tsv: 5 points between) and the
+    # design's 12 HBTs: the check refuses a result with fewer
+    set weights {hi m1 m2 m3 m4 m5 lo}
+    set devices {}
+    foreach u {xcup xcun} { foreach q {xqin xqcas xqdump xqdc} { lappend devices $u.$q } }
+    foreach u {xswp xswn} { foreach q {xqa xqb} { lappend devices $u.$q } }
     set nominal {}
     foreach n {schematic extracted} {
         foreach c {typ slow fast} {
             foreach sel {straight crossed} {
                 foreach w $weights {
-                    set g [dict get {hi 5.0 m1 0.0 m2 -15.0 lo -35.0} $w]
+                    set g [dict get {hi 5.0 m1 4.0 m2 0.0 m3 -6.0 m4 -15.0 m5 -25.0 lo -35.0} $w]
                     foreach f $freqs {
                         lappend nominal [list $n $c $sel $w $f s21_db $g]
                         lappend nominal [list $n $c $sel $w $f s21_deg [expr {$sel eq "straight" ? 30.0 : -150.0}]]
                     }
                     lappend nominal [list $n $c $sel $w - tail_a 2.6e-3]
-                    lappend nominal [list $n $c $sel $w - supply_a -3.1e-3]
+                    lappend nominal [list $n $c $sel $w - supply_a 3.1e-3]
+                    lappend nominal [list $n $c $sel $w - soa_warnings 0]
                     lappend nominal [list $n $c $sel $w - vctl_v 1.5]
                     foreach d $devices {
                         lappend nominal [list $n $c $sel $w - vce:$d 1.2]
@@ -41,7 +46,7 @@ proc nq::case_results {dir {overrides {}} {drop {}}} {
         lvs.tsv {lvs_match 1}
         guardring.tsv {mos_groups 1 mos_groups_unringed 0}
         pex.tsv {pex_cap_count 120 pex_cap_total_fF 85.0}
-        crosscheck.tsv {disagreements 0 compared 540}
+        crosscheck.tsv {disagreements 0 compared 558}
         area.tsv {width_um 60.0 height_um 45.0}
     }
     # apply overrides
@@ -76,7 +81,20 @@ proc nq::case_results {dir {overrides {}} {drop {}}} {
     dict for {file vals} $files {
         if {$file in $drop} continue
         set lines {}
-        dict for {q v} $vals { lappend lines [list layout - - - - $q $v] }
+        # the cross-check names the netlists it covers; its per-netlist counts
+        # may be replaced as =crosscheck.tsv:compared_<netlist>
+        set tag [expr {$file eq "crosscheck.tsv" ? "schematic+extracted" : "layout"}]
+        if {$file eq "crosscheck.tsv" && [dict exists $vals tag]} { set tag [dict get $vals tag] }
+        dict for {q v} $vals {
+            if {$q eq "tag"} continue
+            if {[regexp {^compared_(\w+)$} $q -> n]} { lappend lines [list $n - - - - compared_netlist $v]; continue }
+            lappend lines [list $tag - - - - $q $v]
+        }
+        if {$file eq "crosscheck.tsv"} {
+            foreach n {schematic extracted} {
+                if {![dict exists $vals compared_$n]} { lappend lines [list $n - - - - compared_netlist 279] }
+            }
+        }
         nq::write_meas [file join $dir $file] $lines
     }
 }
