@@ -24,16 +24,6 @@ proc nq::cdl_line {line} {
     return [join [concat [list $name] [lrange $words 1 end]] " "]
 }
 
-proc nq::ports_of {text cell} {  ;# the port list of one .subckt line
-    foreach line [split $text "\n"] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
-            return [lrange $w 2 end]
-        }
-    }
-    error "no .subckt $cell"
-}
-
 proc nq::write_cdl {design out {wrapper 0}} {
     set text ""
     foreach f [nq::design_netlists $design] { append text [nq::slurp $f] "\n" }

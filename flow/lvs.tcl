@@ -27,14 +27,7 @@ namespace eval lvs {}
 
 # The cells the design is built of (parts.txt), in lower case.
 proc lvs::own_cells {design} {
-    set list [file join [nq::celldir $design] parts.txt]
-    if {[catch {nq::need_file $list "parts list"} e]} { error $e }
-    set cells {}
-    foreach c [split [string trim [nq::slurp $list]] "\n"] {
-        set c [string trim $c]
-        if {$c ne ""} { lappend cells [string tolower $c] }
-    }
-    return $cells
+    return [lmap c [nq::design_parts $design] {string tolower $c}]
 }
 
 # Judge the log printed by run_lvs.py. Returns 1 (match) or 0. The log must be
@@ -75,7 +68,6 @@ proc lvs::judge_lvsdb {path design} {
     if {![string match "#%lvsdb-klayout*" $x]} { error "not a KLayout LVS database (no #%lvsdb-klayout header): $path" }
     # tokens: quoted strings, brackets, words (',' and blanks separate)
     set toks [regexp -all -inline {'(?:[^'\\]|\\.)*'|"(?:[^"\\]|\\.)*"|\(|\)|[^\s(),'"]+} $x]
-    set bad_status {0 X S mismatch nomatch skipped}
     set warn_status {W warning}
     set pair_keys {N net P pin D device X circuit}
     set stack {}            ;# frames: {key words}

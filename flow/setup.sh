@@ -7,14 +7,18 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build
-PY312=${PY312:-/root/.pyenv/versions/3.12.1/bin/python}
+# klayout-pex needs Python 3.12: PY312 if set, else python3.12 on PATH, else the
+# image's pyenv
+if [ -z "${PY312:-}" ]; then
+    PY312=$(command -v python3.12 || ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || true)
+fi
 if [ ! -x build/venv-xcheck/bin/python ] || ! build/venv-xcheck/bin/python -c 'import numpy, skrf' 2>/dev/null; then
     rm -rf build/venv-xcheck
     python3 -m venv build/venv-xcheck
     build/venv-xcheck/bin/pip install -q 'numpy==2.4.6' 'scikit-rf==2.2.0'
 fi
 if [ ! -x build/venv-kpex/bin/kpex ]; then
-    [ -x "$PY312" ] || { echo "ERROR: Python 3.12 for klayout-pex not found at $PY312" >&2; exit 1; }
+    [ -n "$PY312" ] && [ -x "$PY312" ] || { echo "ERROR: no Python 3.12 for klayout-pex (set PY312)" >&2; exit 1; }
     rm -rf build/venv-kpex
     "$PY312" -m venv build/venv-kpex
     build/venv-kpex/bin/pip install -q 'klayout-pex==0.6.12'

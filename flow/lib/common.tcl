@@ -85,15 +85,23 @@ proc nq::write_meas {path lines} {
     nq::spit $path $out
 }
 
-# The schematic netlists a design is made of, leaves first, as listed in
+# The cells a design is made of, leaves first, as listed in
 # cells/<design>/parts.txt (one cell a line).
-proc nq::design_netlists {design} {
+proc nq::design_parts {design} {
     set list [file join [nq::celldir $design] parts.txt]
     nq::need_file $list "parts list"
-    set files {}
+    set cells {}
     foreach cell [split [string trim [nq::slurp $list]] "\n"] {
         set cell [string trim $cell]
-        if {$cell eq ""} continue
+        if {$cell ne ""} { lappend cells $cell }
+    }
+    return $cells
+}
+
+# The schematic netlists of those cells, in the same order.
+proc nq::design_netlists {design} {
+    set files {}
+    foreach cell [nq::design_parts $design] {
         set f [file join [nq::celldir $cell] $cell.spice]
         nq::need_file $f "netlist of $cell"
         lappend files $f
@@ -108,3 +116,9 @@ proc nq::design_netlists {design} {
 # children, gets a temp folder of its own.
 set ::env(TMPDIR) [file join [nq::root] build tmp [pid]]
 file mkdir $::env(TMPDIR)
+# the folders of processes that have ended go (a process cannot clean up after
+# an exit it does not call itself)
+foreach d [glob -nocomplain -type d [file join [nq::root] build tmp *]] {
+    set p [file tail $d]
+    if {[string is integer -strict $p] && ![file exists /proc/$p]} { file delete -force $d }
+}

@@ -5,8 +5,8 @@
 # expected one: exit 0 for a clean report, exit 1 for every damaged one, and
 # where a case lists counts, the --out table holds exactly those numbers.
 #
-# The base is a real clean report of vga_slice: the kit's run_drc.py (main +
-# extra rules, no density, as flow/drc.tcl runs it) on a copy of
+# The base is a real clean report of vga_slice: the kit's run_drc.py (main,
+# extra and antenna rules, no density, as flow/drc.tcl runs it) on a copy of
 # build/vga_slice/gds/vga_slice.gds, cached in build/tests/drc_src/ and made
 # again when absent or with --regen (about 20 s, 2 cores). Every damaged
 # variant is made from that report here, by string edits, at test time.
@@ -44,7 +44,7 @@ proc make_source {} {
     if {![info exists env(PDK_ROOT)] || ![info exists env(PYTHON_EXE)]} { error "PDK_ROOT and PYTHON_EXE must be set" }
     set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
     set cmd [list $env(PYTHON_EXE) $deck --path=[file join $src $design.gds] --topcell=$design \
-                 --run_dir=[file join $src drc] --no_density --density_thr=2]
+                 --run_dir=[file join $src drc] --no_density --antenna --density_thr=1]
     # at most 2 cores
     if {[auto_execok taskset] ne ""} { set cmd [concat [list taskset -c 0,1] $cmd] }
     set rc 0

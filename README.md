@@ -31,8 +31,8 @@ when missed.
 
 The block built so far is `vga_slice`, the smallest form of the VGA quad: one
 differential cascode VGA of npn13G2 HBTs on an NMOS-mirror tail, a current-steering
-weight control at the cascode node (`vctl` against `vb2`; the dump path has its
-own cascode to vcc so that no HBT sees more than its SOA), one quadrant-switch
+weight control at the cascode node (`vctl` against `vb2`; the dump path reaches
+vcc through a diode-connected HBT so that the dump HBT stays inside its SOA), one quadrant-switch
 pair per side on top (`sel_p` high: straight, non-inverting; `sel_n` high:
 crossed), rppd loads to vcc. Its rows are the block rows of `spec/table.tsv`.
 
