@@ -9,6 +9,7 @@
 # reduced here: the specification check takes the worst cases. Any failed run, missing or
 # unparsable output, NaN or timeout ends the step with exit 1 and no results file for that corner.
 source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib judge.tcl]
 
 set nq::selects {straight crossed}
 # kit subcircuits the bench knows; any other subcircuit call that the DUT does not define is an error
@@ -23,10 +24,8 @@ proc nq::usage {} {
 }
 
 # A finite number or die: ngspice writes nan/inf when a solution blew up.
-proc nq::num {v what} {
-    if {![string is double -strict $v] || [catch {expr {double($v)}} x] || abs($x) > 1e300} {
-        nq::die "not a finite number ($what): '$v'"
-    }
+proc nq::finite {v what} {
+    if {[catch {nq::num $v $what} x]} { nq::die $x }
     return $x
 }
 
@@ -464,17 +463,17 @@ proc nq::read_wrdata {path want_complex} {
     foreach l [lrange $lines 1 end] {
         set f [nq::words $l]
         if {[llength $f] != [llength $head]} { nq::die "$path: row has [llength $f] fields, header [llength $head]: $l" }
-        dict lappend out scale [nq::num [lindex $f 0] "$path scale"]
+        dict lappend out scale [nq::finite [lindex $f 0] "$path scale"]
         set i 1
         foreach name $names {
             if {$want_complex} {
-                dict lappend out $name [list [nq::num [lindex $f $i] "$path $name"] [nq::num [lindex $f $i+1] "$path $name"]]
+                dict lappend out $name [list [nq::finite [lindex $f $i] "$path $name"] [nq::finite [lindex $f $i+1] "$path $name"]]
                 incr i 2
             } else {
                 if {[dict exists $out $name] && [llength [dict get $out $name]] == [llength [dict get $out scale]]} {
                     nq::die "$path: vector $name appears twice"
                 }
-                dict lappend out $name [nq::num [lindex $f $i] "$path $name"]
+                dict lappend out $name [nq::finite [lindex $f $i] "$path $name"]
                 incr i
             }
         }

@@ -180,7 +180,8 @@ foreach {v rel lim want} {
 }
 t::test judge/bad_interval { t::expect_error { nq::judge 1 within 2,1 } "*bad interval*" }
 t::test judge/unknown_relation { t::expect_error { nq::judge 1 ~ 2 } "*unknown relation*" }
-t::test judge/nan_is_error { t::expect_error { nq::num nan x } "*not a number*" }
+t::test judge/nan_is_error { t::expect_error { nq::num nan x } "*not a finite number*" }
+t::test judge/huge_is_error { t::expect_error { nq::num 1e301 x } "*not a finite number*" }
 
 # the worst item is chosen on the unrounded margin (printed margins have 4 digits)
 t::test check/worst_on_raw_margin_slow {

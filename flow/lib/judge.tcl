@@ -31,8 +31,9 @@ proc nq::argmin {values} {
 
 # A numeric value or an error: a result that does not parse is never judged.
 proc nq::num {v what} {
-    if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-        error "not a number for $what: '$v'"
+    if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]
+        || abs(double($v)) > 1e300} {
+        error "not a finite number for $what: '$v'"
     }
     return [expr {double($v)}]
 }
