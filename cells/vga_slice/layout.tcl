@@ -8,14 +8,14 @@
 #   y 12.42        SWp: qa -8.7  qb -2.9  | SWn: qb 2.9  qa 8.7
 #   y 6.21         CUp: qdump    qcas     | CUn: qcas   qdump
 #   y 0            CUp: qdc      qin      | CUn: qin    qdc
-#   y -6.93..-4.93 Mtail (centred on x = 0), Mref beside it (x 8.65..10.71)
+#   y -9.69..-4.93 NMOS mirror, two rows (Mtail | Mref | Mtail), Mref on x = 0
 #
 # Routing layers: Metal3 horizontal buses (in, vb2, vctl, sel_n, sel_p, out
 # tracks, vcc), Metal2 vertical links, Metal4 risers (tail, vcc) and the one
 # out_n bridge of the output crossover. Everything signal-carrying is drawn as
 # a mirror pair (proc sym) or as one bus that is its own mirror image; the only
-# asymmetric pieces are the crossover at the axis (out_p stays in Metal3,
-# out_n bridges over it in Metal4) and the mirror's reference transistor.
+# asymmetric piece is the crossover at the axis (out_p stays in Metal3, out_n
+# bridges over it in Metal4); the mirror and its ibias lead sit on the axis.
 
 lay::cell vga_slice
 
@@ -40,56 +40,91 @@ set rppd {w 2u l 2u}
 lay::pcell SG13_dev rppd -6.0 17.2 r0 $rppd   ;# on out_n (XRLn)
 lay::pcell SG13_dev rppd  6.0 17.2 m90 $rppd  ;# on out_p (XRLp)
 
-# --- the NMOS tail mirror: Mtail sg13_lv_nmos w=40u l=0.5u ng=20 centred on
-#     the axis, Mref w=4u l=0.5u ng=2 abutting its last source. PCell fingers:
-#     S/D Metal1 strips 0.16 wide at x0 + 0.07 + 0.88 k, gates 0.5 wide at
-#     x0 + 0.34 + 0.88 j, Activ y0 .. y0+2, poly y0-0.18 .. y0+2.18.
-set ym -6.93
-set xt -8.95
-set xr [expr {$xt + 17.6}]
-lay::pcell SG13_dev nmos $xt $ym r0 {w 40u l 0.5u ng 20}   ;# Mtail
-lay::pcell SG13_dev nmos $xr $ym r0 {w 4u l 0.5u ng 2}     ;# Mref
+# --- the NMOS tail mirror (netlist: Mref w=8u l=0.5u ng=4, Mtail w=80u
+#     l=0.5u ng=40, all fingers 2 um). Two rows of 22 fingers, each row
+#     Mtail ng=10 | Mref ng=2 | Mtail ng=10 with abutted PCells (shared source
+#     strips), Mref on the axis: both devices have their centroid on the axis
+#     and at the middle between the rows. The upper row A is r0, the lower row B
+#     mirrored (m0) so that the two rows' gates meet in one poly strap between
+#     them; their sources face outwards (row A to the vee slab above, row B to a
+#     vee bar below). PCell fingers (r0, from the origin x0 y0): S/D Metal1
+#     strips 0.16 wide at x0 + 0.07 + 0.88 k, gates 0.5 wide at x0 + 0.34 +
+#     0.88 j, Activ y0 .. y0+2, poly y0-0.18 .. y0+2.18. Global strip k = 0..22
+#     (sources even, drains odd; k = 11 is Mref's drain), gate j = 0..21.
+#     DC: 3 mA tail over 40 fingers, 0.15 mA per drain strip (3 Via1 + 3 Via2).
+set ym -6.93                          ;# row A origin (Activ ym .. ym+2)
+set gz 0.76                           ;# gate strap zone between the rows
+set yB [expr {$ym - $gz}]             ;# row B origin (m0: Activ yB-2 .. yB)
+set yc [expr {$ym - $gz / 2.0}]       ;# gate strap centre
+set x0 -9.83                          ;# left end of both rows (22 x 0.88 + 0.3 wide)
+proc strip_x {k} { expr {$::x0 + 0.15 + 0.88 * $k} }
+proc gate_x {j} { expr {$::x0 + 0.59 + 0.88 * $j} }
 
-# drains of Mtail (odd strips) up to the tail plate in Metal3
-for {set k 1} {$k < 20} {incr k 2} {
-    set xc [expr {$xt + 0.15 + 0.88 * $k}]
-    lay::rect Metal1 [expr {$xc - 0.145}] [expr {$ym + 0.10}] [expr {$xc + 0.145}] [expr {$ym + 1.90}]
-    lay::rect Metal2 [expr {$xc - 0.145}] [expr {$ym + 0.30}] [expr {$xc + 0.145}] [expr {$ym + 1.70}]
-    lay::cut_row Via1 $xc [expr {$ym + 1.0}] 3 0.55 y
-    lay::cut_row Via2 $xc [expr {$ym + 1.0}] 3 0.55 y
+# one row: y0 its PCell origin, s = +1 (r0, sources up) or -1 (m0, sources down)
+proc mirror_row {y0 s} {
+    set o [expr {$s > 0 ? "r0" : "m0"}]
+    set ry [list apply {{y0 s d} { expr {$y0 + $s * $d} }} $y0 $s]
+    lay::pcell SG13_dev nmos $::x0 $y0 $o {w 20u l 0.5u ng 10}                  ;# Mtail
+    lay::pcell SG13_dev nmos [expr {$::x0 + 8.8}] $y0 $o {w 4u l 0.5u ng 2}     ;# Mref
+    lay::pcell SG13_dev nmos [expr {$::x0 + 10.56}] $y0 $o {w 20u l 0.5u ng 10} ;# Mtail
+    # Mtail drains (odd strips but Mref's) up to the tail plate in Metal3
+    for {set k 1} {$k < 22} {incr k 2} {
+        if {$k == 11} continue
+        set xc [strip_x $k]
+        lay::rect Metal1 [expr {$xc - 0.145}] [{*}$ry 0.10] [expr {$xc + 0.145}] [{*}$ry 1.90]
+        lay::rect Metal2 [expr {$xc - 0.145}] [{*}$ry 0.30] [expr {$xc + 0.145}] [{*}$ry 1.70]
+        lay::cut_row Via1 $xc [{*}$ry 1.0] 3 0.55 y
+        lay::cut_row Via2 $xc [{*}$ry 1.0] 3 0.55 y
+    }
+    # sources (even strips) out to a Metal1 strap on the row's outer side
+    for {set k 0} {$k <= 22} {incr k 2} {
+        set xs [strip_x $k]
+        lay::rect Metal1 [expr {$xs - 0.08}] [{*}$ry 1.98] [expr {$xs + 0.08}] [{*}$ry 2.33]
+    }
+    lay::rect Metal1 [expr {[strip_x 0] - 0.08}] [{*}$ry 2.25] [expr {[strip_x 22] + 0.08}] [{*}$ry 2.75]
+    # Mref is diode-connected: its drain strip to the gate strap
+    lay::rect Metal1 -0.08 [{*}$ry 0.03] 0.08 [{*}$ry [expr {0.13 - $::gz / 2.0}]]
 }
-lay::rect Metal3 -8.1 [expr {$ym + 0.20}] 8.1 [expr {$ym + 1.80}]
-# sources (even strips of Mtail, strips 0 and 2 of Mref) up to a Metal1 strap
-set xs_list {}
-for {set k 0} {$k <= 20} {incr k 2} { lappend xs_list [expr {$xt + 0.15 + 0.88 * $k}] }
-lappend xs_list [expr {$xr + 0.15 + 0.88 * 2}]
-foreach xs $xs_list {
-    lay::rect Metal1 [expr {$xs - 0.08}] [expr {$ym + 1.98}] [expr {$xs + 0.08}] [expr {$ym + 2.33}]
-}
-lay::rect Metal1 [expr {[lindex $xs_list 0] - 0.08}] [expr {$ym + 2.25}] \
-    [expr {[lindex $xs_list end] + 0.08}] [expr {$ym + 2.75}]
-for {set x -8.6} {$x < 10.5} {set x [expr {$x + 0.8}]} { lay::cut Via1 $x [expr {$ym + 2.5}] }
-# gates: one poly strap under all 22 fingers, contacted at every finger
-set gx1 [expr {$xt + 0.34}]; set gx2 [expr {$xr + 0.34 + 0.88 + 0.5}]
-lay::rect GatPoly $gx1 [expr {$ym - 0.53}] $gx2 [expr {$ym - 0.18}]
-for {set j 0} {$j < 20} {incr j} { lay::cut Cont [expr {$xt + 0.59 + 0.88 * $j}] [expr {$ym - 0.38}] }
-for {set j 0} {$j < 2} {incr j}  { lay::cut Cont [expr {$xr + 0.59 + 0.88 * $j}] [expr {$ym - 0.38}] }
-lay::rect Metal1 $gx1 [expr {$ym - 0.51}] 10.8 [expr {$ym - 0.25}]
-# Mref is diode-connected: its drain strip down to the gate strap
-set xd [expr {$xr + 0.15 + 0.88}]
-lay::rect Metal1 [expr {$xd - 0.08}] [expr {$ym - 0.27}] [expr {$xd + 0.08}] [expr {$ym + 0.03}]
-# ibias out through the bottom of the guard ring in Metal2
-lay::cut_row Via1 10.205 [expr {$ym - 0.38}] 2 0.41
-lay::rect Metal2 9.85 -9.0 10.56 [expr {$ym - 0.23}]
+mirror_row $ym 1
+mirror_row $yB -1
 
-# --- vee: a Metal2 slab from the sources' strap to the npn block's bottom ring
+# gates: one poly strap between the rows joining all 44 fingers, contacted at
+# every finger, Metal1 over the contacts
+lay::rect GatPoly [expr {[gate_x 0] - 0.25}] [expr {$yB + 0.18}] [expr {[gate_x 21] + 0.25}] [expr {$ym - 0.18}]
+for {set j 0} {$j < 22} {incr j} { lay::cut Cont [gate_x $j] $yc }
+lay::rect Metal1 [expr {[gate_x 0] - 0.25}] [expr {$yc - 0.13}] [expr {[gate_x 21] + 0.25}] [expr {$yc + 0.13}]
+
+# tail plate (Metal3) over both rows' drains; the Metal4 risers land on it
+lay::rect Metal3 [expr {[strip_x 1] - 0.18}] [expr {$yB - 1.80}] [expr {[strip_x 21] + 0.18}] [expr {$ym + 1.80}]
+
+# ibias: from the gate strap on the axis straight down in Metal2 (2 Via1),
+# between the two halves of the lower vee bar, out through the guard ring
+lay::cut_row Via1 0 $yc 2 0.41
+lay::rect Metal2 -0.35 -11.5 0.35 [expr {$yc + 0.15}]
+
+# --- vee: a Metal2 slab from row A's source strap to the npn block's bottom
+#     ring; below row B a Metal2 bar in two halves (ibias passes between them)
+#     over its source strap and the guard ring's bottom side; Metal2 bars over
+#     the ring's sides join the two (row B's 1.65 mA: 0.8 mA per side)
 lay::rect Metal2 -11.85 [expr {$ym + 2.25}] 11.85 -2.63
 for {set x -11.6} {$x < 11.7} {set x [expr {$x + 0.8}]} { lay::cut Via1 $x -2.88 }
+for {set i 0} {$i <= 23} {incr i} { lay::cut Via1 [expr {-9.2 + 0.8 * $i}] [expr {$ym + 2.5}] }
+set yr1 [expr {$yB - 3.25}]            ;# guard ring's outer bottom edge
+sym Metal2 -11.18 $yr1 -0.95 [expr {$yB - 2.25}]
+sym Metal2 -11.18 $yr1 -10.48 [expr {$ym + 2.5}]
+for {set i 0} {$i <= 23} {incr i} {
+    set x [expr {-9.2 + 0.8 * $i}]
+    if {abs($x) < 1.0} continue
+    lay::cut Via1 $x [expr {$yB - 2.5}]
+    lay::cut Via1 $x [expr {$yr1 + 0.25}]
+}
 
 # --- guard ring around the MOSFET group (closed, contacted p+ ring; its top
-#     side lies under the vee slab and is tied to it)
-lay::ptap_ring -10.05 -8.43 11.81 -3.43 0.1
-for {set x -9.8} {$x < 11.6} {set x [expr {$x + 0.8}]} { lay::cut Via1 $x -3.68 }
+#     side lies under the vee slab, its bottom side under row B's source
+#     strap, and both are tied to vee Metal2 like its sides)
+lay::ptap_ring -11.08 $yr1 11.08 -3.43 0.1
+for {set i 0} {$i <= 27} {incr i} { lay::cut Via1 [expr {-10.8 + 0.8 * $i}] -3.68 }
+for {set y [expr {$yr1 + 1.05}]} {$y < -4.0} {set y [expr {$y + 0.8}]} { sym_cut Via1 -10.83 $y }
 
 # --- tail: Metal4 risers from the two qin emitter pads down to the tail plate
 sym Metal4 -3.5 [expr {$ym + 0.2}] -2.3 0.6
@@ -155,4 +190,4 @@ lay::pin sel_p Metal3   0.0   [expr {$Y3 - 1.14}]
 lay::pin sel_n Metal3   0.0   [expr {$Y3 - 1.9}]
 lay::pin vctl  Metal3   0.0   [expr {$Y2 + 2.5}]
 lay::pin vb2   Metal3   0.0   [expr {$Y2 - 1.14}]
-lay::pin ibias Metal2  10.205 -8.8
+lay::pin ibias Metal2   0.0   -11.3
