@@ -120,8 +120,8 @@ for {set i 0} {$i <= 23} {incr i} {
 }
 
 # --- guard ring around the MOSFET group (closed, contacted p+ ring; its top
-#     side lies under the vee slab, its bottom side under row B's source
-#     strap, and both are tied to vee Metal2 like its sides)
+#     side lies under the vee slab, its bottom side meets row B's source strap
+#     under the lower vee bar; all four sides are tied to vee Metal2)
 lay::ptap_ring -11.08 $yr1 11.08 -3.43 0.1
 for {set i 0} {$i <= 27} {incr i} { lay::cut Via1 [expr {-10.8 + 0.8 * $i}] -3.68 }
 for {set y [expr {$yr1 + 1.05}]} {$y < -4.0} {set y [expr {$y + 0.8}]} { sym_cut Via1 -10.83 $y }
