@@ -12,9 +12,15 @@
 # Writes build/<design>/pex/<design>.pex.spice and build/<design>/results/pex.tsv
 # (+ pex-notes.txt). Exit 1 when kpex is missing, crashes, times out or writes no
 # netlist; when the netlist has no parasitic capacitor; when its device counts per
-# model differ from the schematic's; when a port of the design is missing.
+# model differ from the schematic's; when a port of the design is missing; when
+# the converted netlist is not connected and sized like the schematic, or that
+# compare cannot run (flow/netlist_compare.py: KLayout's netlist compare of the
+# converted netlist, parasitic capacitors left out and MOS fingers combined, with
+# the flattened CDL; ports paired by name; npn Nx/le/we/m, MOS total W and L,
+# rppd w/l/m, cmim area/perimeter). pex.tsv says pex_netlist_match 1|0.
+# The converted netlist is written only when every check passed.
 # --judge-only skips kpex and converts/judges a netlist kpex (or KLayout LVS) wrote,
-# so the test cases run in a fraction of a second.
+# so the test cases run in well under a second each.
 # Limitation: capacitance only (2.5D engine, mode CC). Resistance extraction (mode RC)
 # is not part of the verdict; --rc-probe tries it once more and records the outcome
 # in pex-notes.txt.
@@ -222,7 +228,7 @@ proc nq::pex_main {argv} {
     set resdir [nq::results $design]
     # results of an earlier run must not outlive a failure of this one
     file delete [file join $resdir pex.tsv] [file join $resdir pex-notes.txt] \
-        [file join $pexdir $design.pex.spice]
+        [file join $pexdir $design.pex.spice] [file join $pexdir $design.pex.candidate.spice]
 
     # interface: the design's port order
     set portsfile [dict get $opt ports]
@@ -244,7 +250,6 @@ proc nq::pex_main {argv} {
         set netlist [dict get $opt judge-only]
         nq::need_file $netlist "extracted netlist"
         lappend notes "judge-only: netlist $netlist, kpex not run"
-        set lvs_match -
     } else {
         set gds [dict get $opt gds]
         if {$gds eq ""} { set gds [file join [nq::build $design] gds $design.gds] }
@@ -274,13 +279,17 @@ proc nq::pex_main {argv} {
         if {[llength $found] != 1} { nq::die "kpex wrote no (or more than one) netlist under $rundir" }
         set netlist [lindex $found 0]
         nq::need_file $netlist "kpex netlist"
-        # kpex runs its own LVS for connectivity; record whether it matched (information:
-        # the LVS step owns that verdict)
+        # kpex runs LVS with its own deck, which does not combine the fingers of a MOS:
+        # on any multi-finger transistor it says "don't match", whatever the wiring.
+        # So its verdict carries no information and is no longer a result; the
+        # connectivity verdict is the compare below (flow/netlist_compare.py). The
+        # note keeps what kpex said, for whoever reads its log.
         set lvs_match 0
         foreach f [glob -nocomplain -directory $rundir */*_lvs.log] {
             if {[string match "*Netlists match*" [nq::slurp $f]]} { set lvs_match 1 }
         }
-        lappend notes "kpex: [join $cmd { }]" "kpex LVS (its own deck) netlists match: $lvs_match"
+        lappend notes "kpex: [join $cmd { }]" \
+            "kpex LVS (its own deck, MOS fingers not combined; not judged) netlists match: $lvs_match"
         if {[dict get $opt rc-probe]} { lappend notes [nq::rc_probe $gds $cdl $cell $pexdir [dict get $opt timeout]] }
     }
 
@@ -313,8 +322,6 @@ proc nq::pex_main {argv} {
         lappend meas [list schematic - - - - pex_device_count_$m $nw]
         if {$nw != $ng} { lappend fails "device count $m: extracted $ng, schematic $nw" }
     }
-    if {$lvs_match ne "-"} { lappend meas [list extracted - - - - pex_kpex_lvs_match $lvs_match] }
-    nq::write_meas [file join $resdir pex.tsv] $meas
 
     set out [file join $pexdir $design.pex.spice]
     set sp "* $design: parasitic capacitances extracted by klayout-pex (2.5D, mode CC)\n"
@@ -323,7 +330,18 @@ proc nq::pex_main {argv} {
     append sp ".subckt $design [join $ports { }]\n"
     foreach l [dict get $r lines] { append sp $l "\n" }
     append sp ".ends $design\n"
-    if {![llength $fails]} { nq::spit $out $sp } else { file delete $out }
+    # The compare reads the very text handed to simulation, written as a candidate
+    # first: $out exists only after every check passed.
+    set candidate [file join $pexdir $design.pex.candidate.spice]
+    nq::spit $candidate $sp
+    lassign [nq::netlist_compare $cdl $candidate $cell] match report
+    puts $report
+    if {!$match} {
+        lappend fails "extracted netlist does not match the schematic (flow/netlist_compare.py):\n[nq::compare_summary $report]"
+    }
+    lappend meas [list extracted - - - - pex_netlist_match $match]
+    nq::write_meas [file join $resdir pex.tsv] $meas
+    if {![llength $fails]} { file rename -force $candidate $out } else { file delete $candidate $out }
 
     lappend notes "open limitation: resistance is not extracted, capacitances only. kpex 0.6.12 --mode RC stops (exit 1, no netlist) on any layout with an npn13G2: its IHP tech info cannot model EmWind (33/0). Re-tried on the vga_slice layout on 2026-12-17 with the same result; --rc-probe repeats the try."
     nq::spit [file join $resdir pex-notes.txt] [join $notes "\n"]\n
@@ -337,6 +355,57 @@ proc nq::pex_main {argv} {
         exit 1
     }
     puts "pex: PASS, wrote $out"
+}
+
+# A Python with KLayout's module: $PYTHON_EXE (the project's, see the Makefile),
+# else the Python next to kpex (klayout-pex depends on KLayout's module).
+proc nq::klayout_python {} {
+    if {[info exists ::env(PYTHON_EXE)] && [file executable $::env(PYTHON_EXE)]} { return $::env(PYTHON_EXE) }
+    if {[auto_execok kpex] ne ""} {
+        set py [file join [file dirname [auto_execok kpex]] python]
+        if {[file executable $py]} { return $py }
+    }
+    return ""
+}
+
+# flow/netlist_compare.py on the schematic CDL and the converted netlist -> {match
+# report}: match 1 only when the script ran and printed MATCH with exit 0. Exit 1
+# (mismatch), 2 (could not compare) or anything else is 0; so is no Python.
+proc nq::netlist_compare {cdl netlist cell} {
+    set py [nq::klayout_python]
+    if {$py eq ""} {
+        return [list 0 "netlist_compare: CANNOT COMPARE: no Python with KLayout's module (PYTHON_EXE unset or not executable, no kpex on PATH)"]
+    }
+    set script [file join $nq::pex_flow netlist_compare.py]
+    set code 0
+    if {[catch {exec $py $script schematic=[file normalize $cdl] extracted=[file normalize $netlist] \
+                    cell=$cell 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "$ec"}]
+        # Tcl's exec adds this line to the output of a child that exits non-zero
+        regsub {\n?child process exited abnormally$} $out "" out
+        if {![string match "*netlist_compare: *" $out]} {
+            set out "netlist_compare: CANNOT COMPARE: $py $script failed ($code): $out"
+        }
+    }
+    set lines [split [string trim $out] "\n"]
+    set verdict [lindex $lines end]
+    set match [expr {$code == 0 && $verdict eq "netlist_compare: MATCH"}]
+    if {$code == 0 && !$match} {
+        append out "\nnetlist_compare: CANNOT COMPARE: exit 0 without a MATCH line"
+    }
+    return [list $match [string trim $out]]
+}
+
+# The lines of a compare report that say what is wrong (at most 12).
+proc nq::compare_summary {report} {
+    set keep {}
+    foreach l [split $report "\n"] {
+        if {[string match "netlist_compare: schematic *devices*" $l]} continue
+        lappend keep "  $l"
+    }
+    if {[llength $keep] > 12} { set keep [concat [lrange $keep 0 10] [list "  ..." [lindex $keep end]]] }
+    return [join $keep "\n"]
 }
 
 # The flattened copy of the layout that kpex extracts (see the head of this file).
