@@ -2,7 +2,10 @@
 # and "N passed, N failed"; exits 1 on any unexpected outcome.
 #   tclsh tests/cases/pex/run.tcl [--judge-only]
 # --judge-only runs only the cases that feed a written netlist to the step's judge
-# (no KLayout, no kpex; about a second). The full set also builds a small layout
+# (no kpex; about 6 s, most of it the netlist compare's Python starting per case):
+# a small hand-written circuit (pexcase) and the real vga_slice extraction
+# (slice.pex.spice with its schematic slice.cdl) edited into each fault the
+# compare must catch. The full set also builds a small layout
 # from the kit's PCells (make_layout.py), extracts it with kpex, loads the result
 # in ngspice and runs the step with kpex hidden from PATH.
 # kpex is taken from PATH, else from build/venv-kpex/bin.
@@ -118,6 +121,156 @@ expect mos-fingers-other-gate [judge mos-fingers-other-gate [netlist mos-fingers
 set empty [file join $work empty.spice]
 nq::spit $empty ""
 expect empty-netlist [judge empty $empty] fail {empty}
+
+# ---- judge-only cases on the real slice: connectivity and sizes -------------------
+# slice.pex.spice is the converted netlist flow/pex.tcl wrote for vga_slice, and
+# slice.cdl the schematic it was compared with (both as written, header comments
+# aside). Each failing case is one text edit of it. The design is renamed pexslice
+# so that the cases never touch build/vga_slice.
+set slice_ports "vcc vee in_p in_n out_p out_n sel_p sel_n vctl vb2 ibias"
+set slice_portsfile [file join $work slice-ports.txt]
+nq::spit $slice_portsfile "$slice_ports\n"
+set rename {".subckt vga_slice " ".subckt pexslice " ".ends vga_slice" ".ends pexslice"}
+set slice_cdl [file join $work slice.cdl]
+nq::spit $slice_cdl [string map $rename [nq::slurp [file join $here slice.cdl]]]
+set slice_lines [split [string map $rename [nq::slurp [file join $here slice.pex.spice]]] "\n"]
+
+proc slice_judge {name lines {cdl ""}} {
+    global work slice_cdl slice_portsfile
+    if {$cdl eq ""} { set cdl $slice_cdl }
+    set f [file join $work $name.spice]
+    nq::spit $f [join $lines "\n"]
+    return [run_step pexslice --judge-only $f --cdl $cdl --ports $slice_portsfile]
+}
+proc words {line} { return [regexp -all -inline {\S+} $line] }
+# index of the first element line of a model (optionally: whose node at pos has
+# at least `min` device terminals in all)
+proc first_of {lines model {pos -1} {min 0}} {
+    set i 0
+    foreach l $lines {
+        set w [words $l]
+        if {[lsearch -exact $w $model] > 0 && [string index $l 0] ne "*"} {
+            if {$pos < 0 || [terminals $lines [lindex $w $pos]] >= $min} { return $i }
+        }
+        incr i
+    }
+    error "fixture: no $model line to edit"
+}
+# device terminals on a net (X lines only; parasitic C lines left out)
+proc terminals {lines net} {
+    set n 0
+    foreach l $lines {
+        if {[string index $l 0] ne "X"} continue
+        foreach w [lrange [words $l] 1 end] { if {$w eq $net} { incr n } }
+    }
+    return $n
+}
+proc set_word {lines i pos value} {
+    set w [words [lindex $lines $i]]
+    lset w $pos $value
+    lset lines $i [join $w " "]
+    return $lines
+}
+# every occurrence of net `from` (whole words) becomes `to`
+proc rename_net {lines from to} {
+    set out {}
+    foreach l $lines {
+        if {[string index $l 0] eq "*" || [string trim $l] eq ""} { lappend out $l; continue }
+        set w {}
+        foreach x [words $l] { lappend w [expr {$x eq $from ? $to : $x}] }
+        lappend out [join $w " "]
+    }
+    return $out
+}
+proc param_edit {lines i key script} {
+    set w [words [lindex $lines $i]]
+    set j [lsearch -glob $w $key=*]
+    if {$j < 0} { error "fixture: no $key= on line $i" }
+    set v [string range [lindex $w $j] [string length $key=] end]
+    lset w $j $key=[apply [list v $script] $v]
+    lset lines $i [join $w " "]
+    return $lines
+}
+
+set L $slice_lines
+lassign [slice_judge slice-real $L] code out
+expect slice-real [list $code $out] pass
+set tsv [file join [nq::build pexslice] results pex.tsv]
+report slice-real-recorded [expr {$code == 0 && [file exists $tsv]
+    && [regexp {\tpex_netlist_match\t1\n} [nq::slurp $tsv]]
+    && [file exists [file join [nq::build pexslice] pex pexslice.pex.spice]]}] "pex.tsv: [expr {[file exists $tsv] ? [nq::slurp $tsv] : {missing}}]"
+
+# collector and emitter of one npn swapped
+set i [first_of $L npn13G2]
+set w [words [lindex $L $i]]
+set L2 [set_word [set_word $L $i 1 [lindex $w 3]] $i 3 [lindex $w 1]]
+lassign [slice_judge slice-npn-ce-swapped $L2] code out
+expect slice-npn-ce-swapped [list $code $out] fail {does not match the schematic.*npn13g2 [^\n]*<-> extracted npn13g2 X\$}
+report slice-npn-ce-swapped-recorded [expr {[file exists $tsv] && [regexp {\tpex_netlist_match\t0\n} [nq::slurp $tsv]]
+    && ![file exists [file join [nq::build pexslice] pex pexslice.pex.spice]]
+    && ![file exists [file join [nq::build pexslice] pex pexslice.pex.candidate.spice]]}] \
+    "wanted pex_netlist_match 0 and no converted netlist left"
+
+# one npn's Nx
+expect slice-npn-nx [slice_judge slice-npn-nx [param_edit $L $i Nx {expr {$v + 1}}]] \
+    fail {sizes differ \(schematic/extracted: NX 1/2\)}
+# one finger of a MOS 25 % wider: the combined W differs
+set m [first_of $L sg13_lv_nmos]
+expect slice-mos-finger-w [slice_judge slice-mos-finger-w \
+    [param_edit $L $m w {format %g [expr {$v * 1.25}]}]] \
+    fail {sizes differ \(schematic/extracted: W [0-9.]+/[0-9.]+\): schematic sg13_lv_nmos}
+# one finger's L: that finger no longer combines (a device more)
+expect slice-mos-finger-l [slice_judge slice-mos-finger-l \
+    [param_edit $L $m l {format %g [expr {$v * 2}]}]] \
+    fail {device unmatched: schematic - <-> extracted sg13_lv_nmos}
+# a net split: the base of one npn whose base net has other terminals, on a net of its own
+set i [first_of $L npn13G2 2 2]
+set base [lindex [words [lindex $L $i]] 2]
+expect slice-net-split [slice_judge slice-net-split [set_word $L $i 2 ${base}_split]] \
+    fail "net unmatched: schematic - <-> extracted [string toupper ${base}]_SPLIT"
+# two nets merged: the collector net of the first npn into its emitter net
+set i [first_of $L npn13G2]
+lassign [lrange [words [lindex $L $i]] 1 3] c b e
+if {$c in $slice_ports || $e in $slice_ports} { error "fixture: first npn's collector or emitter is a port" }
+expect slice-nets-merged [slice_judge slice-nets-merged [rename_net $L $c $e]] \
+    fail {does not match the schematic.*(unmatched|not connected alike)}
+# a port missing from the extracted subcircuit line
+set s [lsearch -glob $L ".subckt pexslice *"]
+set L2 $L
+lset L2 $s [string map {" vctl" ""} [lindex $L $s]]
+expect slice-port-missing [slice_judge slice-port-missing $L2] fail {port vctl of pexslice is missing}
+# a port whose label was lost: the net has a made-up name and is no port
+expect slice-port-label-lost [slice_judge slice-port-label-lost [rename_net $L2 vctl {\$999}]] \
+    fail {port vctl of pexslice is missing.*net unmatched: schematic VCTL}
+# ports of the same name but swapped in the extracted wiring (mirror pair): by name, a mismatch
+expect slice-ports-swapped [slice_judge slice-ports-swapped \
+    [rename_net [rename_net [rename_net $L in_p @tmp] in_n in_p] @tmp in_n]] \
+    fail {does not match the schematic}
+
+# garbled input
+expect slice-garbled-param [slice_judge slice-garbled-param [param_edit $L $i le {string cat $v x}]] \
+    fail {CANNOT COMPARE: .*not a SPICE number: [0-9.e+-]+x}
+set text [join $L "\n"]
+set cut [string first [lindex $L $i] $text]
+nq::spit [file join $work slice-truncated.spice] [string range $text 0 [expr {$cut + 12}]]
+expect slice-truncated [run_step pexslice --judge-only [file join $work slice-truncated.spice] \
+    --cdl $slice_cdl --ports $slice_portsfile] fail {converting .*not a kit device}
+set bad_cdl [file join $work slice-garbled.cdl]
+nq::spit $bad_cdl [regsub {(Nx=1 le=0.9u) } [nq::slurp $slice_cdl] {\1zz }]
+expect slice-garbled-schematic [slice_judge slice-garbled-schematic $L $bad_cdl] \
+    fail {CANNOT COMPARE: schematic}
+# the compare cannot run: a Python that fails, kpex out of reach
+set saved_py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : ""}]
+set saved_path $env(PATH)
+set path {}
+foreach d [split $env(PATH) :] { if {![file exists [file join $d kpex]]} { lappend path $d } }
+set env(PATH) [join $path :]
+set env(PYTHON_EXE) [auto_execok false]
+expect compare-python-fails [slice_judge compare-python-fails $L] fail {CANNOT COMPARE: .* failed}
+unset env(PYTHON_EXE)
+expect compare-no-python [slice_judge compare-no-python $L] fail {CANNOT COMPARE: no Python with KLayout's module}
+set env(PATH) $saved_path
+if {$saved_py ne ""} { set env(PYTHON_EXE) $saved_py }
 
 # ---- full cases: real layout, real kpex -----------------------------------------
 if {!$judge_only} {
