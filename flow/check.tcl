@@ -226,7 +226,12 @@ proc result_value {file quantity} {
 proc row_signoff_drc {} { item signoff_drc - - - layout [result_value drc.tsv drc_errors] "" }
 proc row_signoff_lvs {} { item signoff_lvs - - - layout [result_value lvs.tsv lvs_match] "" }
 proc row_guard_ring {} { item guard_ring - - - layout [result_value guardring.tsv mos_groups_unringed] "of [result_value guardring.tsv mos_groups] groups" }
-proc row_signoff_pex {} { item signoff_pex - - - extracted [result_value pex.tsv pex_cap_count] "[result_value pex.tsv pex_cap_total_fF] fF in all" }
+# the extraction counts only when its netlist matched the schematic (flow/pex.tcl
+# compares connectivity and sizes); a mismatch is an error, never a figure
+proc row_signoff_pex {} {
+    if {[result_value pex.tsv pex_netlist_match] != 1} { nq::die "pex.tsv: the extracted netlist does not match the schematic" }
+    item signoff_pex - - - extracted [result_value pex.tsv pex_cap_count] "[result_value pex.tsv pex_cap_total_fF] fF in all, netlist matches the schematic"
+}
 # The cross-check must cover every netlist of this check, each with every
 # setting's S21 at every frequency (gain and phase) at every corner.
 proc row_crosscheck {} {

@@ -251,3 +251,4 @@ t::test check/full_run_marked {
     set r [nq::read_tsv [file join $casedir fullrun rows.tsv]]
     expr {$code == 0 && [lsort -unique [lmap x $r {dict get $x run}]] eq "full"}
 }
+must_break pex_netlist_mismatch {{- - - - - =pex.tsv:pex_netlist_match 0}} {}

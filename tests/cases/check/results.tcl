@@ -45,7 +45,7 @@ proc nq::case_results {dir {overrides {}} {drop {}}} {
         drc.tsv {drc_errors 0}
         lvs.tsv {lvs_match 1}
         guardring.tsv {mos_groups 1 mos_groups_unringed 0}
-        pex.tsv {pex_cap_count 120 pex_cap_total_fF 85.0}
+        pex.tsv {pex_cap_count 120 pex_cap_total_fF 85.0 pex_netlist_match 1}
         crosscheck.tsv {disagreements 0 compared 558}
         area.tsv {width_um 60.0 height_um 45.0}
     }
