@@ -229,11 +229,11 @@ proc lay::write_place {path design} {
 proc lay::build {design} {
     variable order
     variable pins
-    set parts [file join [nq::celldir $design] parts.txt]
-    if {[catch {nq::need_file $parts "parts list"} e]} { nq::die $e }
-    foreach cell [split [string trim [nq::slurp $parts]] "\n"] {
-        set cell [string trim $cell]
-        if {$cell eq ""} continue
+    # no GDS of an earlier run may survive this one's failure
+    set gds [file join [nq::build $design] gds $design.gds]
+    file delete -force $gds
+    if {[catch {nq::design_parts $design} parts]} { nq::die $parts }
+    foreach cell $parts {
         set script [file join [nq::celldir $cell] layout.tcl]
         if {[catch {nq::need_file $script "layout of $cell"} e]} { nq::die $e }
         if {[catch {uplevel #0 [list source $script]} err]} {
@@ -251,9 +251,10 @@ proc lay::build {design} {
     set dir [file join [nq::build $design] gds]
     file mkdir $dir
     set place [file join $dir $design.place]
-    set gds [file join $dir $design.gds]
+    # the writer writes a candidate; it becomes the GDS only after every check
+    set candidate [file join $dir $design.candidate.gds]
     write_place $place $design
-    file delete -force $gds
+    file delete -force $candidate
 
     nq::need_tool klayout
     if {![info exists ::env(PDK_ROOT)]} { nq::die "PDK_ROOT is not set" }
@@ -261,14 +262,17 @@ proc lay::build {design} {
     if {![file isdirectory $kpath]} { nq::die "kit KLayout folder missing: $kpath" }
     set ::env(KLAYOUT_PATH) $kpath
     set writer [file join [nq::root] flow gds_writer.py]
-    if {[catch {exec klayout -zz -rd place=$place -rd out=$gds -r $writer 2>@1} msg opts]} {
+    if {[catch {exec klayout -zz -rd place=$place -rd out=$candidate -r $writer 2>@1} msg opts]} {
+        file delete -force $candidate
         nq::die "gds_writer.py failed:\n$msg"
     }
     if {![regexp -line "^top cell: ${design}_lvs\$" $msg] || [llength [regexp -all -line -inline {^top cell:} $msg]] != 1} {
+        file delete -force $candidate
         nq::die "GDS should have the single top cell ${design}_lvs; writer said:\n$msg"
     }
-    if {[catch {nq::need_file $gds "GDS"} e]} { nq::die $e }
-    puts $msg
+    if {[catch {nq::need_file $candidate "GDS"} e]} { nq::die $e }
+    file rename -force $candidate $gds
+    puts [string map [list $candidate $gds] $msg]
     puts "GDS: $gds"
 }
 

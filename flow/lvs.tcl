@@ -9,7 +9,8 @@
 #   - the log's "Netlists match" line and no "don't match" line, and
 #   - in the .lvsdb cross-reference: every circuit, net, pin, device and
 #     subcircuit pair with status match (no mismatch/nomatch/skipped/warning:
-#     a device-parameter mismatch is a device pair with status mismatch), no
+#     a device-parameter mismatch shows as a device pair with status W, a
+#     warning, when KLayout pairs the devices at all), no
 #     error or warning log entry, and every cell of cells/<design>/parts.txt
 #     matched with its devices (a cell matched without devices would be a
 #     black box) and the wrapper matched.

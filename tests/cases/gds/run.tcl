@@ -71,8 +71,13 @@ lassign [run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $di
 expect area_garbled_gds fail $code $out
 file delete -force [nq::build nokit] [nq::build box]
 
-# the gds step: an unknown design has no parts list
+# the gds step: an unknown design has no parts list; a GDS of an earlier run
+# must not survive the failure
+set stale [file join [nq::build nokit] gds nokit.gds]
+file mkdir [file dirname $stale]
+file copy -force [file join $dir good.gds] $stale
 lassign [run tclsh [file join [nq::root] flow gds.tcl] nokit] code out
 expect gds_unknown_design fail $code $out
+expect gds_stale_gds_removed fail $code $out [expr {![file exists $stale]}]
 file delete -force [nq::build nokit]
 exit $bad
