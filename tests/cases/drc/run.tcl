@@ -10,7 +10,7 @@
 # build/vga_slice/gds/vga_slice.gds, cached in build/tests/drc_src/ and made
 # again when absent or with --regen (about 20 s, 2 cores). Every damaged
 # variant is made from that report here, by string edits, at test time.
-source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set design vga_slice
 set step [file join [nq::root] flow drc.tcl]
@@ -18,17 +18,6 @@ set src [file join [nq::root] build tests drc_src]
 set work [file join [nq::root] build tests drc_cases]
 set regen [expr {"--regen" in $argv}]
 set only [lsearch -all -inline -not -glob $argv --*]
-set passed 0
-set failed 0
-
-proc report {name ok why} {
-    global passed failed
-    if {$ok} { incr passed; puts "PASS $name"; return }
-    incr failed
-    # one line per case: the test harness reads line by line
-    set why [string range [regsub -all {\s+} $why " "] 0 400]
-    puts "FAIL $name $why"
-}
 
 # ---- the real clean report (cached)
 proc make_source {} {
@@ -60,9 +49,8 @@ proc make_source {} {
 set reps [glob -nocomplain -directory [file join $src drc] *.lyrdb]
 if {$regen || [llength $reps] != 1 || ![file exists [file join $src rc]]} {
     if {[catch make_source err]} {
-        report source 0 "could not make the real clean report: $err"
-        puts "$passed passed, $failed failed"
-        exit 1
+        case::report source 0 "could not make the real clean report: $err"
+        case::finish
     }
     set reps [glob -nocomplain -directory [file join $src drc] *.lyrdb]
 }
@@ -72,7 +60,7 @@ set src_rc [string trim [nq::slurp [file join $src rc]]]
 # the base must really be clean: the kit said so and the report has no item
 set src_ok [expr {$src_rc == 0 && [string match "*No DRC violations*" [nq::slurp [file join $src run_drc.out]]]
                   && [regexp -all {<item>} $clean] == 0 && [regexp {<items>\s*</items>} $clean]}]
-report source_is_clean $src_ok "kit run exit $src_rc, or its report holds items: $real"
+case::report source_is_clean $src_ok "kit run exit $src_rc, or its report holds items: $real"
 
 # ---- building blocks of the variants
 # the categories the real report declares, in file order (first and last used below)
@@ -82,7 +70,7 @@ foreach {- n} [regexp -all -inline {<name>([^<]*)</name>} $cats_text] { lappend 
 set first_cat [lindex $declared 0]
 set last_cat [lindex $declared end]
 foreach c {M1.b M3.b V2.a Cnt.b} {
-    if {$c ni $declared} { report declared_$c 0 "rule $c is not a category of the real report" }
+    if {$c ni $declared} { case::report declared_$c 0 "rule $c is not a category of the real report" }
 }
 
 # one violation as the kit's run_drc.py writes it (seen in a real M3.b report)
@@ -223,7 +211,7 @@ foreach {name want counts script} $cases {
     set file [file join $work $name.lyrdb]
     set out [file join $work $name.tsv]
     if {$script ne "MISSING"} {
-        if {[catch {nq::spit $file [eval $script]} err]} { report $name 0 "could not build the input: $err"; continue }
+        if {[catch {nq::spit $file [eval $script]} err]} { case::report $name 0 "could not build the input: $err"; continue }
     }
     lassign [run_step $file $out] code text
     set why ""
@@ -238,8 +226,7 @@ foreach {name want counts script} $cases {
         }
     }
     if {$why ne ""} { append why " | step said: [string trim $text]" }
-    report $name [expr {$why eq ""}] $why
+    case::report $name [expr {$why eq ""}] $why
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+case::finish

@@ -15,7 +15,7 @@
 # vga_slice.lvsdb, made from the real pair here by string edits; the log's
 # paths are moved to the case folder so that every case is a self-consistent
 # run unless the case is about the paths.
-source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set design vga_slice
 set step [file join [nq::root] flow lvs.tcl]
@@ -23,16 +23,6 @@ set src [file join [nq::root] build tests lvs_src]
 set work [file join [nq::root] build tests lvs_cases]
 set regen [expr {"--regen" in $argv}]
 set only [lsearch -all -inline -not -glob $argv --*]
-set passed 0
-set failed 0
-
-proc report {name ok why} {
-    global passed failed
-    if {$ok} { incr passed; puts "PASS $name"; return }
-    incr failed
-    set why [string range [regsub -all {\s+} $why " "] 0 400]
-    puts "FAIL $name $why"
-}
 
 # ---- the real clean run (cached)
 proc make_source {} {
@@ -63,9 +53,8 @@ proc make_source {} {
 }
 if {$regen || ![file exists [file join $src done]]} {
     if {[catch make_source err]} {
-        report source 0 "could not make the real clean run: $err"
-        puts "$passed passed, $failed failed"
-        exit 1
+        case::report source 0 "could not make the real clean run: $err"
+        case::finish
     }
 }
 set srcdir [file join $src lvs]
@@ -75,7 +64,7 @@ set db0 [nq::slurp [file join $srcdir $design.lvsdb]]
 set xref_at [string last "\nZ(\n" $db0]
 set src_ok [expr {[string match "*Congratulations! Netlists match.*" $log0] && $xref_at > 0
                   && ![regexp {\n\s*[NPDX]\([^\n]* [0XWS]\)?\n} [string range $db0 $xref_at end]]}]
-report source_is_match $src_ok "the real run is not a clean match: $srcdir"
+case::report source_is_match $src_ok "the real run is not a clean match: $srcdir"
 
 # ---- editing helpers (all on the real text)
 # the xref block of one circuit pair (layout name $cell): apply regsub/string map
@@ -225,7 +214,7 @@ foreach {name want pattern logscript dbscript} $cases {
         if {$path eq $log} { set text [string map [list $srcdir $dir] $text] }
         nq::spit $path $text
     }
-    if {$bad ne ""} { report $name 0 $bad; continue }
+    if {$bad ne ""} { case::report $name 0 $bad; continue }
     lassign [run_step $log $db $out] code text
     set why ""
     if {$want eq "pass" && $code != 0} { set why "exit $code, wanted 0 (pass)" }
@@ -233,8 +222,7 @@ foreach {name want pattern logscript dbscript} $cases {
     if {$why eq ""} { set why [check_table $out $want $text] }
     if {$why eq "" && $pattern ne "" && ![regexp -nocase -- $pattern $text]} { set why "the step's words lack /$pattern/" }
     if {$why ne ""} { append why " | step said: [string trim $text]" }
-    report $name [expr {$why eq ""}] $why
+    case::report $name [expr {$why eq ""}] $why
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+case::finish
