@@ -7,11 +7,15 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build
-# klayout-pex needs Python 3.12: PY312 if set, else python3.12 on PATH, else the
-# image's pyenv
-if [ -z "${PY312:-}" ]; then
-    PY312=$(command -v python3.12 || ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -1 || true)
-fi
+# klayout-pex needs Python 3.12: the first of PY312, python3.12 on PATH and the
+# image's pyenv versions that really runs as 3.12 (a pyenv shim on PATH may not)
+py312=""
+for cand in ${PY312:-} $(command -v python3.12 2>/dev/null) /root/.pyenv/versions/3.12*/bin/python; do
+    if [ -x "$cand" ] && "$cand" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null; then
+        py312=$cand; break
+    fi
+done
+PY312=$py312
 if [ ! -x build/venv-xcheck/bin/python ] || ! build/venv-xcheck/bin/python -c 'import numpy, skrf' 2>/dev/null; then
     rm -rf build/venv-xcheck
     python3 -m venv build/venv-xcheck
