@@ -558,7 +558,7 @@ def main(argv):
 
     try:
         rows = load_check(resdir / "check.tsv", a.design)
-        cond = items_of(ROOT / "spec" / "conditions.tsv")
+        cond = items_of(ROOT / "spec" / "operating.tsv")
         freqs = cond["frequencies_GHz"].split()
         z0 = 2.0 * number(cond["reference_impedance_ohm"], "reference_impedance_ohm")
         bench_items = items_of(ROOT / "cells" / a.design / "bench.tsv")

@@ -38,7 +38,7 @@ TOL_DEG = 0.5
 
 
 def conditions():
-    c = {r["item"]: r["value"] for r in read_tsv(ROOT / "spec" / "conditions.tsv")}
+    c = {r["item"]: r["value"] for r in read_tsv(ROOT / "spec" / "operating.tsv")}
     freqs = c["frequencies_GHz"].split()
     return freqs, 2.0 * float(c["reference_impedance_ohm"])
 

@@ -38,7 +38,7 @@ foreach r [nq::read_tsv [file join [nq::root] spec corners.tsv]] { lappend corne
 foreach c [dict get $opt corners] { if {$c ni $corners} { nq::die "unknown corner $c" } }
 if {[dict get $opt corners] ne ""} { set corners [dict get $opt corners] }
 set conds {}
-foreach r [nq::read_tsv [file join [nq::root] spec conditions.tsv]] { dict set conds [dict get $r item] [dict get $r value] }
+foreach r [nq::read_tsv [file join [nq::root] spec operating.tsv]] { dict set conds [dict get $r item] [dict get $r value] }
 set freqs [dict get $conds frequencies_GHz]
 
 set rows {}

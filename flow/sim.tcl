@@ -44,7 +44,7 @@ proc nq::bench_settings {design} {
 
 proc nq::conditions {} {
     set c {}
-    if {[catch {nq::read_tsv [file join [nq::root] spec conditions.tsv]} rows]} { nq::die $rows }
+    if {[catch {nq::read_tsv [file join [nq::root] spec operating.tsv]} rows]} { nq::die $rows }
     foreach r $rows { dict set c [dict get $r item] [dict get $r value] }
     return $c
 }
@@ -300,7 +300,7 @@ proc nq::deck {design netlist corner select weight vctl bench cond corners dut s
     set f2 [lindex $freqs end]
 
     set d "* $design $netlist bench: corner $corner, select $select, weight $weight (vctl [nq::fmt $vctl] V)\n"
-    append d "* written by flow/sim.tcl from cells/$design/bench.tsv, spec/conditions.tsv, spec/corners.tsv\n"
+    append d "* written by flow/sim.tcl from cells/$design/bench.tsv, spec/operating.tsv, spec/corners.tsv\n"
     foreach {lib col} {cornerHBT.lib hbt cornerMOSlv.lib mos cornerRES.lib res cornerCAP.lib cap} {
         append d ".lib [file join $models $lib] [dict get $row $col]\n"
     }

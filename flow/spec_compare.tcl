@@ -67,11 +67,11 @@ proc nq::spec_diff {specdir fixdir} {
     }
     # conditions: project item -> fixture item; numbers compared as numbers
     set pitems {}
-    foreach r [nq::read_tsv [file join $specdir conditions.tsv]] { dict set pitems [dict get $r item] [dict get $r value] }
+    foreach r [nq::read_tsv [file join $specdir operating.tsv]] { dict set pitems [dict get $r item] [dict get $r value] }
     foreach {pi fi} {supply_voltage_V supply_voltage_V frequencies_GHz frequencies_GHz state_count state_count
                      phase_step_deg phase_step_deg temperature_C temperature_C reference_impedance_ohm reference_impedance_ohm} {
         if {![dict exists $items $fi]} { lappend diffs "fixture has no $fi"; continue }
-        if {![dict exists $pitems $pi]} { lappend diffs "spec/conditions.tsv has no $pi"; continue }
+        if {![dict exists $pitems $pi]} { lappend diffs "spec/operating.tsv has no $pi"; continue }
         # the fixture's impedance reads "50 per single-ended port (100 differential)": its first number
         set a [regexp -all -inline {[-+0-9.eE]+} [dict get $items $fi]]
         set b [regexp -all -inline {[-+0-9.eE]+} [dict get $pitems $pi]]

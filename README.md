@@ -107,7 +107,8 @@ extract it (../shared/notes/toolchain-facts.md).
     cells/<cell>/      netlist (.spice), layout.tcl, bench settings, parts/ports lists
     flow/              one Tcl script per step: gds, drc, lvs, guardring, area, pex,
                        sim, check, unmet, ledger, spec_compare; lib/ shared Tcl
-    spec/              table.tsv (brief rows + block rows), conditions, corners,
+    spec/              table.tsv (brief rows + block rows), operating.tsv (supply,
+                       frequencies, states, temperature, impedance), corners.tsv,
                        ledger.tsv (rows once met), built.tsv (evidence per inventory item)
     crosscheck/        numpy + scikit-rf recomputation from the Touchstone files
     tests/             run.tcl (harness), test_*.tcl, cases/, fixtures/, faults/
