@@ -85,6 +85,22 @@ proc must_map {map x} {
     foreach {from to} $map { if {[string first $from $x] < 0} { error "'$from' not found" } }
     return [string map $map $x]
 }
+# Edit the first pair of one kind (N net, P pin, D device, X subcircuit) with
+# status 1: the pair is replaced by a template in which {a} and {b} stand for
+# its two ids. Ids depend on the layout, so they are found here, not named.
+proc pair_edit {kind template x} {
+    if {![regexp -indices "\n(\\s*)${kind}\\((\\d+) (\\d+) 1\\)" $x all ind a b]} {
+        error "no matched $kind pair found"
+    }
+    set ida [string range $x {*}$a]
+    set idb [string range $x {*}$b]
+    lassign $all from to
+    set indent [string range $x {*}$ind]
+    set text "\n$indent[string map [list {{a}} $ida {{b}} $idb "\n" "\n$indent"] $template]"
+    return [string replace $x $from $to $text]
+}
+# the first matched pair of a kind with another status
+proc first_pair {kind status x} { pair_edit $kind "$kind\({a} {b} $status)" $x }
 proc cut_at {x frac} { string range $x 0 [expr {int([string length $x] * $frac)}] }
 # the xref section without one circuit pair
 proc drop_cell {x cell} { in_cell $x $cell {regsub {^.*$} $b ""} }
@@ -122,19 +138,19 @@ set cases {
     log_summary_errors       fail "" {summary_errors $log0} {set db0}
     log_other_cell           fail "" {string map {vga_slice_lvs nokit_lvs} $log0} {set db0}
     log_names_other_lvsdb    fail "" {must_map [list "output at: $srcdir/vga_slice.lvsdb" "output at: /nokit/run/vga_slice.lvsdb"] $log0} {set db0}
-    net_nomatch              fail {not matched} {set log0} {db_cell cascode_unit {must_map {"N(5 8 1)" "N(5 8 X)"} $b}}
-    net_mismatch             fail {not matched} {set log0} {db_cell vga_slice {must_map {"N(3 13 1)" "N(3 13 0)"} $b}}
-    net_unpaired             fail {not matched} {set log0} {db_cell cascode_unit {must_map {"CASCODE_UNIT 1\n" "CASCODE_UNIT X\n  L(\n   M(E B('Net x is not matching any net from reference netlist'))\n  )\n" "N(5 8 1)" "N(5 () 0)\n   N(() 8 0)"} $b}}
-    net_nomatch_long_keys    fail {not matched} {set log0} {db_cell cascode_unit {must_map {"N(5 8 1)" "net(5 8 nomatch)"} $b}}
-    device_param_mismatch    fail {not matched} {set log0} {db_cell cascode_unit {must_map {"D(3 1 1)" "D(3 1 0)"} $b}}
-    device_param_mismatch_msg fail {not matched} {set log0} {db_cell vga_slice {must_map {"VGA_SLICE 1\n" "VGA_SLICE X\n" "D(21 3 1)" "D(21 3 0 B('Parameters of devices M21 and M3 differ'))"} $b}}
-    device_param_warning     fail {warning} {set log0} {db_cell vga_slice {must_map {"VGA_SLICE 1\n" "VGA_SLICE X\n" "D(21 3 1)" "D(21 3 W)"} $b}}
-    device_warning_only      fail {warning} {set log0} {db_cell vga_slice {must_map {"D(21 3 1)" "D(21 3 W)"} $b}}
-    device_missing_in_layout fail {not matched} {set log0} {db_cell switch_pair {must_map {"D(1 2 1)" "D(1 2 1)\n   D(() 3 0)"} $b}}
-    device_extra_in_layout   fail {not matched} {set log0} {db_cell switch_pair {must_map {"D(1 2 1)" "D(1 2 1)\n   D(3 () 0)"} $b}}
-    pin_mismatch             fail {not matched} {set log0} {db_cell switch_pair {must_map {"P(2 0 1)" "P(2 0 0)"} $b}}
-    pin_unpaired             fail {not matched} {set log0} {db_cell switch_pair {must_map {"P(2 0 1)" "P(2 () 0)\n   P(() 0 0)"} $b}}
-    subcircuit_mismatch      fail {not matched} {set log0} {db_cell vga_slice {must_map {"X(7 1 1)" "X(7 1 0)"} $b}}
+    net_nomatch              fail {not matched} {set log0} {db_cell cascode_unit {first_pair N X $b}}
+    net_mismatch             fail {not matched} {set log0} {db_cell vga_slice {first_pair N 0 $b}}
+    net_unpaired             fail {not matched} {set log0} {db_cell cascode_unit {pair_edit N "N({a} () 0)\nN(() {b} 0)" [must_map {"CASCODE_UNIT 1\n" "CASCODE_UNIT X\n  L(\n   M(E B('Net x is not matching any net from reference netlist'))\n  )\n"} $b]}}
+    net_nomatch_long_keys    fail {not matched} {set log0} {db_cell cascode_unit {pair_edit N "net({a} {b} nomatch)" $b}}
+    device_param_mismatch    fail {not matched} {set log0} {db_cell cascode_unit {first_pair D 0 $b}}
+    device_param_mismatch_msg fail {not matched} {set log0} {db_cell vga_slice {first_pair D "0 B('Parameters of devices differ')" [must_map {"VGA_SLICE 1\n" "VGA_SLICE X\n"} $b]}}
+    device_param_warning     fail {warning} {set log0} {db_cell vga_slice {first_pair D W [must_map {"VGA_SLICE 1\n" "VGA_SLICE X\n"} $b]}}
+    device_warning_only      fail {warning} {set log0} {db_cell vga_slice {first_pair D W $b}}
+    device_missing_in_layout fail {not matched} {set log0} {db_cell switch_pair {pair_edit D "D({a} {b} 1)\nD(() 3 0)" $b}}
+    device_extra_in_layout   fail {not matched} {set log0} {db_cell switch_pair {pair_edit D "D({a} {b} 1)\nD(3 () 0)" $b}}
+    pin_mismatch             fail {not matched} {set log0} {db_cell switch_pair {first_pair P 0 $b}}
+    pin_unpaired             fail {not matched} {set log0} {db_cell switch_pair {pair_edit P "P({a} () 0)\nP(() {b} 0)" $b}}
+    subcircuit_mismatch      fail {not matched} {set log0} {db_cell vga_slice {first_pair X 0 $b}}
     warning_entry            fail {warning} {set log0} {db_cell vga_slice {must_map {"VGA_SLICE 1\n" "VGA_SLICE 1\n  L(\n   M(W B('Net vb2 has a parameter difference within tolerance'))\n  )\n"} $b}}
     warning_entry_long_keys  fail {warning} {set log0} {db_cell vga_slice {must_map {"VGA_SLICE 1\n" "VGA_SLICE 1\n  log(\n   entry(warning description('Some warning'))\n  )\n"} $b}}
     error_entry_top          fail {error} {set log0} {db_cell vga_slice_lvs {must_map {"VGA_SLICE_LVS 1\n" "VGA_SLICE_LVS 1\n  L(\n   M(E B('Port mismatch \\'vb2\\' vs. \\'VCTL\\''))\n  )\n"} $b}}
@@ -156,7 +172,7 @@ set cases {
     lvsdb_missing            fail {database missing} {set log0} MISSING
     lvsdb_is_log             fail {not a KLayout LVS database} {set log0} {set log0}
     lvsdb_no_header          fail {not a KLayout LVS database} {set log0} {string range $db0 [string first "\n" $db0] end}
-    lvsdb_extra_paren        fail {garbled} {set log0} {db_cell switch_pair {must_map {"P(2 0 1)" "P(2 0 1))"} $b}}
+    lvsdb_extra_paren        fail {garbled} {set log0} {db_cell switch_pair {pair_edit P "P({a} {b} 1))" $b}}
     lvsdb_other_top          fail {nokit_lvs} {set log0} {must_map {" W(vga_slice_lvs)" " W(nokit_lvs)"} $db0}
     lvsdb_other_cell         fail "" {string map {vga_slice_lvs nokit_lvs} $log0} {string map {vga_slice_lvs nokit_lvs VGA_SLICE_LVS NOKIT_LVS} $db0}
     log_and_lvsdb_swapped    fail "" {set db0} {set log0}
