@@ -39,7 +39,9 @@ crossed), rppd loads to vcc. Its rows are the block rows of `spec/table.tsv`.
 ## vga_slice figures
 
 From `make all WORKERS=4` on commit 872875a, on this project's 8-core build
-machine, 2026-12-17; the full table is printed by `make check` and written to
+machine, 2026-12-17; a clean clone's `bash .ci/run` on commit 3cefed3, held to two
+cores (taskset), gave the same rows to every printed digit (409 tests passed, 0
+failed, 378 s). The full table is printed by `make check` and written to
 build/vga_slice/results/check.tsv. Gating netlist: the extracted one (C only, see
 below); worst item over typ/slow/fast and 17.8/19.0/20.2 GHz.
 
