@@ -149,12 +149,7 @@ if {$judge ne ""} {
 # the result of an earlier run never survives this one's failure
 file delete [file join [nq::results $design] drc.tsv]
 if {[catch {nq::need_file $gds "GDS"} e]} { nq::die $e }
-if {![info exists ::env(PDK_ROOT)]} { nq::die "PDK_ROOT is not set" }
-if {![info exists ::env(PYTHON_EXE)] || ![file executable $::env(PYTHON_EXE)]} {
-    nq::die "PYTHON_EXE is not set to an executable Python with the klayout module"
-}
-set deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
-if {[catch {nq::need_file $deck "kit DRC runner"} e]} { nq::die $e }
+if {[catch {nq::kit_runner drc} kit]} { nq::die $kit }
 
 set rundir [file join [nq::build $design] drc]
 file delete -force $rundir
@@ -163,7 +158,7 @@ file mkdir $rundir
 # judge the gates the block itself wires, so they run too. --density_thr also
 # sets the antenna deck's thread count (default: every core): one thread, since
 # the planted-fault runs start several DRC runs at once.
-set cmd [list $::env(PYTHON_EXE) $deck --path=$gds --run_dir=$rundir --topcell=$design --no_density --antenna --density_thr=1]
+set cmd [list {*}$kit --path=$gds --run_dir=$rundir --topcell=$design --no_density --antenna --density_thr=1]
 puts "running: [join $cmd { }]"
 set rc 0
 if {[catch {exec {*}$cmd > [file join $rundir run_drc.out] 2>@1} msg opts]} {

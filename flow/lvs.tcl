@@ -264,12 +264,7 @@ if {[llength $judge] == 2} {
 # the result of an earlier run never survives this one's failure
 file delete [file join [nq::results $design] lvs.tsv]
 if {[catch {nq::need_file $gds "GDS"} e]} { nq::die $e }
-if {![info exists ::env(PDK_ROOT)]} { nq::die "PDK_ROOT is not set" }
-if {![info exists ::env(PYTHON_EXE)] || ![file executable $::env(PYTHON_EXE)]} {
-    nq::die "PYTHON_EXE is not set to an executable Python with the klayout module"
-}
-set runner [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
-if {[catch {nq::need_file $runner "kit LVS runner"} e]} { nq::die $e }
+if {[catch {nq::kit_runner lvs} kit]} { nq::die $kit }
 
 set rundir [file join [nq::build $design] lvs]
 file delete -force $rundir
@@ -281,7 +276,7 @@ if {[catch {exec tclsh [file join [nq::root] flow cdl.tcl] $design $cdl --wrappe
 if {[catch {nq::need_file $cdl "CDL"} e]} { nq::die $e }
 
 set log [file join $rundir run_lvs.out]
-set cmd [list $::env(PYTHON_EXE) $runner --layout=$gds --netlist=$cdl --run_dir=$rundir \
+set cmd [list {*}$kit --layout=$gds --netlist=$cdl --run_dir=$rundir \
              --run_mode=deep --topcell=${design}_lvs]
 puts "running: [join $cmd { }]"
 set rc 0

@@ -122,3 +122,17 @@ foreach d [glob -nocomplain -type d [file join [nq::root] build tmp *]] {
     set p [file tail $d]
     if {[string is integer -strict $p] && ![file exists /proc/$p]} { file delete -force $d }
 }
+
+# The kit's KLayout sign-off runner of one step (drc: run_drc.py, lvs:
+# run_lvs.py), with the Python that runs it: {python runner}. An error names
+# what is missing.
+proc nq::kit_runner {step} {
+    set script [dict get {drc run_drc.py lvs run_lvs.py} $step]
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    if {![info exists ::env(PYTHON_EXE)] || ![file executable $::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set to an executable Python with the klayout module"
+    }
+    set runner [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech $step $script]
+    nq::need_file $runner "kit [string toupper $step] runner"
+    return [list $::env(PYTHON_EXE) $runner]
+}

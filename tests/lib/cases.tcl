@@ -3,7 +3,12 @@
 # them line by line), and the closing count.
 source [file join [file dirname [info script]] .. .. flow lib common.tcl]
 
-namespace eval case { variable passed 0 failed 0 }
+namespace eval case {
+    variable passed 0 failed 0
+    # runner options: --regen remakes a cached real report; other words name cases
+    variable regen [expr {"--regen" in $::argv}]
+    variable only [lsearch -all -inline -not -glob $::argv --*]
+}
 
 proc case::report {name ok why} {
     variable passed; variable failed
@@ -18,4 +23,31 @@ proc case::finish {} {
     variable passed; variable failed
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
+}
+
+# is this case asked for (all when none is named)?
+proc case::wanted {name} {
+    variable only
+    return [expr {[llength $only] == 0 || $name in $only}]
+}
+
+# A copy of the real layout of a design in dir (made by the gds step when
+# absent): the shared GDS may be rewritten by another run while a deck reads it.
+proc case::real_gds {design dir} {
+    set gds [file join [nq::build $design] gds $design.gds]
+    if {![file exists $gds]} { exec tclsh [file join [nq::root] flow gds.tcl] $design 2>@1 }
+    file copy -force $gds [file join $dir $design.gds]
+    return [file join $dir $design.gds]
+}
+
+# Run a kit deck on at most two cores, its output to a file; returns its exit
+# code. A deck that cannot start is an error.
+proc case::run_deck {cmd out} {
+    if {[auto_execok taskset] ne ""} { set cmd [concat [list taskset -c 0,1] $cmd] }
+    if {[catch {exec {*}$cmd > $out 2>@1} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { error "[lindex $cmd end] did not run: $msg" }
+        return [lindex $ec 2]
+    }
+    return 0
 }

@@ -16,38 +16,22 @@ set design vga_slice
 set step [file join [nq::root] flow drc.tcl]
 set src [file join [nq::root] build tests drc_src]
 set work [file join [nq::root] build tests drc_cases]
-set regen [expr {"--regen" in $argv}]
-set only [lsearch -all -inline -not -glob $argv --*]
 
 # ---- the real clean report (cached)
 proc make_source {} {
-    global src design env
+    global src design
     file delete -force $src
     file mkdir $src
-    set gds [file join [nq::build $design] gds $design.gds]
-    if {![file exists $gds]} {
-        exec tclsh [file join [nq::root] flow gds.tcl] $design 2>@1
-    }
-    # a copy: the shared GDS may be rewritten by another run while the deck reads it
-    file copy $gds [file join $src $design.gds]
-    if {![info exists env(PDK_ROOT)] || ![info exists env(PYTHON_EXE)]} { error "PDK_ROOT and PYTHON_EXE must be set" }
-    set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
-    set cmd [list $env(PYTHON_EXE) $deck --path=[file join $src $design.gds] --topcell=$design \
+    set gds [case::real_gds $design $src]
+    set cmd [list {*}[nq::kit_runner drc] --path=$gds --topcell=$design \
                  --run_dir=[file join $src drc] --no_density --antenna --density_thr=1]
-    # at most 2 cores
-    if {[auto_execok taskset] ne ""} { set cmd [concat [list taskset -c 0,1] $cmd] }
-    set rc 0
-    if {[catch {exec {*}$cmd > [file join $src run_drc.out] 2>@1} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] ne "CHILDSTATUS"} { error "run_drc.py did not run: $msg" }
-        set rc [lindex $ec 2]
-    }
+    set rc [case::run_deck $cmd [file join $src run_drc.out]]
     set reps [glob -nocomplain -directory [file join $src drc] *.lyrdb]
     if {[llength $reps] != 1} { error "run_drc.py (exit $rc) wrote [llength $reps] reports, expected 1" }
     nq::spit [file join $src rc] $rc
 }
 set reps [glob -nocomplain -directory [file join $src drc] *.lyrdb]
-if {$regen || [llength $reps] != 1 || ![file exists [file join $src rc]]} {
+if {$case::regen || [llength $reps] != 1 || ![file exists [file join $src rc]]} {
     if {[catch make_source err]} {
         case::report source 0 "could not make the real clean report: $err"
         case::finish
@@ -207,7 +191,7 @@ proc check_counts {path want} {
 file delete -force $work
 file mkdir $work
 foreach {name want counts script} $cases {
-    if {[llength $only] && $name ni $only} continue
+    if {![case::wanted $name]} continue
     set file [file join $work $name.lyrdb]
     set out [file join $work $name.tsv]
     if {$script ne "MISSING"} {

@@ -21,37 +21,23 @@ set design vga_slice
 set step [file join [nq::root] flow lvs.tcl]
 set src [file join [nq::root] build tests lvs_src]
 set work [file join [nq::root] build tests lvs_cases]
-set regen [expr {"--regen" in $argv}]
-set only [lsearch -all -inline -not -glob $argv --*]
 
 # ---- the real clean run (cached)
 proc make_source {} {
-    global src design env
+    global src design
     file delete -force $src
     file mkdir [file join $src lvs]
-    set gds [file join [nq::build $design] gds $design.gds]
-    if {![file exists $gds]} {
-        exec tclsh [file join [nq::root] flow gds.tcl] $design 2>@1
-    }
-    file copy $gds [file join $src $design.gds]
+    set gds [case::real_gds $design $src]
     set cdl [file join $src lvs $design.cdl]
     exec tclsh [file join [nq::root] flow cdl.tcl] $design $cdl --wrapper 2>@1
-    if {![info exists env(PDK_ROOT)] || ![info exists env(PYTHON_EXE)]} { error "PDK_ROOT and PYTHON_EXE must be set" }
-    set runner [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
-    set cmd [list $env(PYTHON_EXE) $runner --layout=[file join $src $design.gds] --netlist=$cdl \
+    set cmd [list {*}[nq::kit_runner lvs] --layout=$gds --netlist=$cdl \
                  --run_dir=[file join $src lvs] --run_mode=deep --topcell=${design}_lvs]
-    if {[auto_execok taskset] ne ""} { set cmd [concat [list taskset -c 0,1] $cmd] }
-    set rc 0
-    if {[catch {exec {*}$cmd > [file join $src lvs run_lvs.out] 2>@1} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] ne "CHILDSTATUS"} { error "run_lvs.py did not run: $msg" }
-        set rc [lindex $ec 2]
-    }
+    set rc [case::run_deck $cmd [file join $src lvs run_lvs.out]]
     if {$rc != 0} { error "run_lvs.py exit $rc" }
     if {![file exists [file join $src lvs $design.lvsdb]]} { error "run_lvs.py wrote no $design.lvsdb" }
     nq::spit [file join $src done] ok
 }
-if {$regen || ![file exists [file join $src done]]} {
+if {$case::regen || ![file exists [file join $src done]]} {
     if {[catch make_source err]} {
         case::report source 0 "could not make the real clean run: $err"
         case::finish
@@ -216,7 +202,7 @@ proc check_table {path want text} {
 file delete -force $work
 file mkdir $work
 foreach {name want pattern logscript dbscript} $cases {
-    if {[llength $only] && $name ni $only} continue
+    if {![case::wanted $name]} continue
     set dir [file join $work $name]
     file mkdir $dir
     set log [file join $dir run_lvs.out]
