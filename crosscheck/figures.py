@@ -69,9 +69,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-import skrf
 
-from tables import InputError, read_text, read_tsv, number
+from tables import InputError, read_text, read_tsv, number, read_s21, wrap
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK_HEADER = ["block", "id", "term", "corner", "freq_GHz", "netlist", "figure", "limit",
@@ -378,29 +377,7 @@ def read_s2p(folder, design, netlist, corner, sel, w, freqs, z0):
     m = re.search(r"corner (\S+), select (\S+), weight (\S+)", head)
     if not m or m.groups() != (corner, sel, w):
         raise InputError(f"{path}: title does not name corner {corner}, select {sel}, weight {w}")
-    try:
-        ntwk = skrf.Network(str(path))
-    except Exception as err:  # scikit-rf raises many kinds on a malformed file
-        raise InputError(f"unreadable Touchstone file {path}: {type(err).__name__}: {err}") from err
-    if ntwk.nports != 2:
-        raise InputError(f"{path}: {ntwk.nports} ports")
-    if not np.allclose(ntwk.z0, z0, rtol=0, atol=1e-9):
-        raise InputError(f"{path}: reference impedance {np.unique(ntwk.z0)}, expected {z0}")
-    want = np.array([float(f) * 1e9 for f in freqs])
-    if ntwk.f.shape != want.shape or np.any(np.abs(ntwk.f - want) > 1e-6 * want):
-        raise InputError(f"{path}: frequencies {ntwk.f} Hz, expected {freqs} GHz")
-    s21 = ntwk.s[:, 1, 0]
-    if not np.all(np.isfinite(s21)) or np.any(s21 == 0):
-        raise InputError(f"{path}: S21 not finite or zero")
-    return s21
-
-
-def wrap(deg, lo):
-    """Angle into (lo, lo+360]."""
-    x = math.fmod(deg - lo, 360.0)
-    if x <= 0.0:
-        x += 360.0
-    return x + lo
+    return read_s21(path, freqs, z0)
 
 
 # ---- the figures ---------------------------------------------------------------------------

@@ -1,7 +1,11 @@
-"""Readers shared by the cross-check scripts (xcheck.py, figures.py): the project's
-tab-separated tables and numbers, with every unreadable input an InputError."""
+"""What the cross-check scripts (xcheck.py, figures.py) share: readers of the
+project's tab-separated tables, of numbers and of Touchstone files, with every
+unreadable input an InputError, and the angle wrap."""
 
 import math
+
+import numpy as np
+import skrf
 
 
 class InputError(Exception):
@@ -47,3 +51,33 @@ def number(text, where):
     if not math.isfinite(v):
         raise InputError(f"{where}: not finite: {text!r}")
     return v
+
+
+def wrap(deg, lo):
+    """Angle into (lo, lo+360]."""
+    x = math.fmod(deg - lo, 360.0)
+    if x <= 0.0:
+        x += 360.0
+    return x + lo
+
+
+def read_s21(path, freqs, z0):
+    """S21 of a 2-port Touchstone file with reference z0 at the conditions'
+    frequencies (labels in GHz), as an array; anything else is an InputError."""
+    if not path.is_file():
+        raise InputError(f"missing Touchstone file: {path}")
+    try:
+        ntwk = skrf.Network(str(path))
+    except Exception as err:  # scikit-rf raises many kinds on a malformed file
+        raise InputError(f"unreadable Touchstone file {path}: {type(err).__name__}: {err}") from err
+    if ntwk.nports != 2:
+        raise InputError(f"{path}: {ntwk.nports} ports, expected 2")
+    if not np.allclose(ntwk.z0, z0, rtol=0, atol=1e-9):
+        raise InputError(f"{path}: reference impedance {np.unique(ntwk.z0)} ohm, expected {z0}")
+    want = np.array([float(f) * 1e9 for f in freqs])
+    if ntwk.f.shape != want.shape or np.any(np.abs(ntwk.f - want) > 1e-6 * want):
+        raise InputError(f"{path}: frequencies {ntwk.f} Hz, expected {freqs} GHz")
+    s21 = ntwk.s[:, 1, 0]
+    if not np.all(np.isfinite(s21)) or np.any(s21 == 0):
+        raise InputError(f"{path}: S21 not finite or zero")
+    return s21

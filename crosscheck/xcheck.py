@@ -20,15 +20,13 @@ and on a missing or unreadable input (no crosscheck file left behind).
 """
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
-import skrf
 
-from tables import InputError, read_tsv, number
+from tables import InputError, read_tsv, number, read_s21, wrap
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ["netlist", "corner", "select", "weight", "freq_GHz", "quantity", "value"]
@@ -45,10 +43,7 @@ def conditions():
 
 def wrap180(d):
     """Angle difference folded into (-180, 180]."""
-    r = math.fmod(d + 180.0, 360.0)
-    if r <= 0.0:
-        r += 360.0
-    return r - 180.0
+    return wrap(d, -180.0)
 
 
 def read_sim(path, netlist, corner, freqs):
@@ -96,29 +91,7 @@ def settings_of(figures, freqs, path):
 
 def read_s2p(path, freqs, z0):
     """S21 of a Touchstone file at the conditions' frequencies: {freq label: complex}."""
-    if not path.is_file():
-        raise InputError(f"missing Touchstone file: {path}")
-    try:
-        ntwk = skrf.Network(str(path))
-    except Exception as err:  # scikit-rf raises many kinds on a malformed file
-        raise InputError(f"unreadable Touchstone file {path}: {type(err).__name__}: {err}") from err
-    if ntwk.nports != 2:
-        raise InputError(f"{path}: {ntwk.nports} ports, expected 2")
-    if not np.allclose(ntwk.z0, z0, rtol=0, atol=1e-9):
-        raise InputError(f"{path}: reference impedance {np.unique(ntwk.z0)} ohm, expected {z0}")
-    f = ntwk.f
-    if len(f) != len(freqs):
-        raise InputError(f"{path}: {len(f)} frequencies, expected {len(freqs)}")
-    s21 = {}
-    for i, label in enumerate(freqs):
-        want = float(label) * 1e9
-        if abs(f[i] - want) > 1e-6 * want:
-            raise InputError(f"{path}: frequency {f[i]} Hz, expected {label} GHz")
-        v = ntwk.s[i, 1, 0]
-        if not np.isfinite(v):
-            raise InputError(f"{path}: S21 not finite at {label} GHz")
-        s21[label] = complex(v)
-    return s21
+    return {label: complex(v) for label, v in zip(freqs, read_s21(path, freqs, z0))}
 
 
 def gain_db(s):
