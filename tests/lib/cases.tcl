@@ -40,6 +40,15 @@ proc case::real_gds {design dir} {
     return [file join $dir $design.gds]
 }
 
+# Run a command; returns {exit-code output} (255 when it could not start).
+proc case::run {args} {
+    if {[catch {exec {*}$args 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        return [list [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}] $out]
+    }
+    return [list 0 $out]
+}
+
 # Run a kit deck on at most two cores, its output to a file; returns its exit
 # code. A deck that cannot start is an error.
 proc case::run_deck {cmd out} {

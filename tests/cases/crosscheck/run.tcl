@@ -7,7 +7,7 @@
 #   agree     exit 0, crosscheck.tsv says 0 disagreements
 #   disagree  exit 1, a DISAGREE line naming the quantity, crosscheck.tsv says > 0 disagreements
 #   error     exit 1 with the message, and no crosscheck.tsv left (a stale one is planted first)
-source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set here [file normalize [file dirname [info script]]]
 set python [file join [nq::root] build venv-xcheck bin python]
@@ -58,8 +58,6 @@ proc disagreements {path} {
     return ""
 }
 
-set passed 0
-set failed 0
 foreach c $cases {
     lassign $c name want pattern deletions
     set dir [file join $work $name]
@@ -90,13 +88,6 @@ foreach c $cases {
         error    { set ok [expr {$code == 1 && ![file exists $summary]}] }
     }
     if {$ok && [string first $pattern $out] < 0} { set ok 0 }
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: expected $want ('$pattern'); exit $code, disagreements '$n', output:\n$out"
-    }
+    case::report $name $ok "expected $want ('$pattern'); exit $code, disagreements '$n', output: $out"
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+case::finish

@@ -16,28 +16,13 @@
 #   notrec    exit 1, the named figure's line says NOT_RECOMPUTED
 #   error     exit 1, no figures_xcheck.tsv left (the stale one removed)
 # Prints PASS <case> / FAIL <case> why; exits 1 on any unexpected outcome.
-source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set root [nq::root]
 set python [file join $root build venv-xcheck bin python]
 set figures [file join $root crosscheck figures.py]
 set work [file join $root build tests figures]
-set passed 0
-set failed 0
-proc report {name ok why} {
-    global passed failed
-    if {$ok} { incr passed; puts "PASS $name" } else { incr failed; puts "FAIL $name $why" }
-    flush stdout
-}
-proc run {args} {
-    set code 0
-    if {[catch {exec {*}$args 2>@1} out opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
-    }
-    return [list $code $out]
-}
-proc setup_fail {why} { report setup 0 $why; puts "$::passed passed, $::failed failed"; exit 1 }
+proc setup_fail {why} { case::report setup 0 $why; case::finish }
 
 if {![file executable $python]} { setup_fail "no cross-check venv at $python (make setup)" }
 if {![info exists ::env(PYTHON_EXE)]} { setup_fail "PYTHON_EXE is not set (klayout for the area case)" }
@@ -77,7 +62,7 @@ nq::spit [file join $tree build vga_slice pex vga_slice.pex.spice] [join {
     {.ends vga_slice}
 } \n]\n
 foreach n {schematic extracted} {
-    lassign [run tclsh [file join $tree flow sim.tcl] vga_slice $n --workers 2 --corners typ] code out
+    lassign [case::run tclsh [file join $tree flow sim.tcl] vga_slice $n --workers 2 --corners typ] code out
     if {$code != 0} { setup_fail "sim.tcl $n failed: [string range $out end-400 end]" }
 }
 set sim [file join $tree build vga_slice sim]
@@ -85,7 +70,7 @@ set base [file join $work base]
 file mkdir $base
 foreach n {schematic extracted} { file copy [file join $tree build vga_slice results sim_${n}_typ.tsv] $base }
 set rows slice_sense,slice_polarity_phase,slice_polarity_gain,slice_weight_range,slice_tail_constancy,hbt_vce,hbt_vbe,hbt_vbc,supply_current
-lassign [run tclsh [file join $root flow check.tcl] vga_slice --netlists schematic,extracted --gate schematic \
+lassign [case::run tclsh [file join $root flow check.tcl] vga_slice --netlists schematic,extracted --gate schematic \
              --corners typ --rows $rows --results $base] code out
 if {$code != 0} { setup_fail "check.tcl failed: [string range $out end-400 end]" }
 
@@ -99,7 +84,7 @@ c.shapes(ly.layer(7, 0)).insert(db.Box(2000, 3000, 4000, 5000))
 top.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Point(50000, 0))))
 ly.write(sys.argv[1])
 }
-lassign [run $::env(PYTHON_EXE) -c $py $gds] code out
+lassign [case::run $::env(PYTHON_EXE) -c $py $gds] code out
 if {$code != 0} { setup_fail "GDS writer: $out" }
 set pex [file join $work vga_slice.pex.spice]
 nq::spit $pex "* small extracted netlist: three parasitic C\n.subckt vga_slice vcc vee\nXQ1 vcc vcc vee vee npn13G2 Nx=1\nC1 vcc vee 1.5f\nC2 vcc 0 2f\n+\nc3 vee 0 0.1f\n.ends vga_slice\n"
@@ -235,11 +220,11 @@ foreach c $cases {
     set lines $check_lines
     set simdir $sim
     set extra {}
-    if {[catch {eval $script} err]} { report $name 0 "case setup: $err"; continue }
+    if {[catch {eval $script} err]} { case::report $name 0 "case setup: $err"; continue }
     if {[llength $lines]} { nq::spit [file join $dir check.tsv] "[join $lines \n]\n" }
     set outp [file join $dir figures_xcheck.tsv]
     nq::spit $outp "row\tterm\tcorner\tfreq\tnetlist\tfigure_tcl\tfigure_numpy\tdiff\tverdict\nstale\t-\t-\t-\t-\t0\t0\t0\tagree\n"
-    lassign [run $python $figures vga_slice --results $dir --sim $simdir --gds $gds --pex $pex {*}$extra] code out
+    lassign [case::run $python $figures vga_slice --results $dir --sim $simdir --gds $gds --pex $pex {*}$extra] code out
     set have [file exists $outp]
     set ok 0
     set why ""
@@ -271,7 +256,6 @@ foreach c $cases {
         }
     }
     if {!$ok} { append why "; output: [string range $out end-300 end]" }
-    report $name $ok $why
+    case::report $name $ok $why
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+case::finish

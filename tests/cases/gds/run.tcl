@@ -2,30 +2,22 @@
 # and the area step (flow/area.tcl): a good list renders and is measured; every
 # broken list, missing input or unknown name ends in an error, never a GDS or a
 # figure. Prints PASS/FAIL per case; exit 1 when any case is unexpected.
-source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. .. lib cases.tcl]
 set dir [file join [nq::build tests] gds_cases]
 file delete -force $dir; file mkdir $dir
 set writer [file join [nq::root] flow gds_writer.py]
 set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-set bad 0
 
-proc run {args} {
-    set code [catch {exec {*}$args 2>@1} out opts]
-    if {$code && [lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} { return [list 255 $out] }
-    return [list [expr {$code ? [lindex [dict get $opts -errorcode] 2] : 0}] $out]
-}
 proc expect {name want code out {also 1}} {
-    global bad
-    if {(($want eq "pass") == ($code == 0)) && $also} { puts "PASS $name"; return }
-    puts "FAIL $name: exit $code, wanted $want: [string range [string trim $out] end-200 end]"
-    set bad 1
+    case::report $name [expr {(($want eq "pass") == ($code == 0)) && $also}] \
+        "exit $code, wanted $want: [string range [string trim $out] end-200 end]"
 }
 # render one placement list; returns {exit output gds}
 proc render {name text} {
     set place [file join $::dir $name.place]
     set gds [file join $::dir $name.gds]
     nq::spit $place $text
-    lassign [run klayout -zz -rd place=$place -rd out=$gds -r $::writer] code out
+    lassign [case::run klayout -zz -rd place=$place -rd out=$gds -r $::writer] code out
     return [list $code $out $gds]
 }
 
@@ -48,11 +40,11 @@ foreach {name text} [list \
     lassign [render $name $text] code out gds
     expect writer_$name fail $code $out
 }
-lassign [run klayout -zz -rd place=[file join $dir nowhere.place] -rd out=[file join $dir nowhere.gds] -r $writer] code out
+lassign [case::run klayout -zz -rd place=[file join $dir nowhere.place] -rd out=[file join $dir nowhere.gds] -r $writer] code out
 expect writer_missing_list fail $code $out
 
 # area of the good box: 1.5 x 2.25 um, and its failures
-lassign [run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir good.gds]] code out
+lassign [case::run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir good.gds]] code out
 set res [file join [nq::results box] area.tsv]
 set ok [expr {$code == 0 && [file exists $res]}]
 if {$ok} {
@@ -62,12 +54,12 @@ if {$ok} {
 }
 expect area_good_box pass $code $out $ok
 file delete -force [nq::build box]
-lassign [run tclsh [file join [nq::root] flow area.tcl] nokit --gds [file join $dir good.gds]] code out
+lassign [case::run tclsh [file join [nq::root] flow area.tcl] nokit --gds [file join $dir good.gds]] code out
 expect area_cell_not_in_gds fail $code $out
-lassign [run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir nowhere.gds]] code out
+lassign [case::run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir nowhere.gds]] code out
 expect area_missing_gds fail $code $out
 nq::spit [file join $dir garbled.gds] "this is not a GDS stream\n"
-lassign [run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir garbled.gds]] code out
+lassign [case::run tclsh [file join [nq::root] flow area.tcl] box --gds [file join $dir garbled.gds]] code out
 expect area_garbled_gds fail $code $out
 file delete -force [nq::build nokit] [nq::build box]
 
@@ -76,8 +68,8 @@ file delete -force [nq::build nokit] [nq::build box]
 set stale [file join [nq::build nokit] gds nokit.gds]
 file mkdir [file dirname $stale]
 file copy -force [file join $dir good.gds] $stale
-lassign [run tclsh [file join [nq::root] flow gds.tcl] nokit] code out
+lassign [case::run tclsh [file join [nq::root] flow gds.tcl] nokit] code out
 expect gds_unknown_design fail $code $out
 expect gds_stale_gds_removed fail $code $out [expr {![file exists $stale]}]
 file delete -force [nq::build nokit]
-exit $bad
+case::finish

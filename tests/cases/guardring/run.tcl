@@ -4,15 +4,13 @@
 # Builds the case layouts with make_cases.py (kit PCells, about 1 s), then runs the
 # step on each. --judge-only reuses the layouts of an earlier run when they are
 # there and skips the cases that only test the step's input handling.
-source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set here [file normalize [file dirname [info script]]]
 set step [file join [nq::root] flow guardring.tcl]
 set work [file join [nq::root] build tests guardring]
 set judge_only [expr {"--judge-only" in $argv}]
 set only [lsearch -all -inline -not -glob $argv --*]
-set passed 0
-set failed 0
 
 # case  expected  pattern the step's output must hold (why it fails / what it counted)
 set cases {
@@ -40,10 +38,6 @@ set cases {
 }
 set input_cases {other_cell garbled_gds empty_gds missing_gds}
 
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} { incr passed; puts "PASS $name" } else { incr failed; puts "FAIL $name: $detail" }
-}
 
 file mkdir $work
 set lay [file join $work layouts]
@@ -53,9 +47,8 @@ if {!$judge_only || ![file exists [file join $lay ringed.gds]]} {
         set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
     }
     if {[catch {exec klayout -zz -r [file join $here make_cases.py] -rd out=$lay 2>@1} err]} {
-        report make_cases 0 $err
-        puts "$passed passed, $failed failed"
-        exit 1
+        case::report make_cases 0 $err
+        case::finish
     }
 }
 set mos_cdl [file join $work mos.cdl]
@@ -83,9 +76,8 @@ foreach {name want pattern} $cases {
     set tsv [file join [nq::build grcase] results guardring.tsv]
     if {[file exists $tsv]} { append out "\n" [nq::slurp $tsv] }
     set ok [expr {($want eq "pass" ? $code == 0 : $code == 1) && [regexp -- $pattern $out]}]
-    report $name $ok "exit $code, wanted $want and /$pattern/:\n$out"
+    case::report $name $ok "exit $code, wanted $want and /$pattern/:\n$out"
     file delete $tsv
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+case::finish

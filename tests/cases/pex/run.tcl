@@ -9,7 +9,7 @@
 # from the kit's PCells (make_layout.py), extracts it with kpex, loads the result
 # in ngspice and runs the step with kpex hidden from PATH.
 # kpex is taken from PATH, else from build/venv-kpex/bin.
-source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set here [file normalize [file dirname [info script]]]
 set step [file join [nq::root] flow pex.tcl]
@@ -17,13 +17,7 @@ set work [file join [nq::root] build tests pex]
 file delete -force $work
 file mkdir $work
 set judge_only [expr {"--judge-only" in $argv}]
-set passed 0
-set failed 0
 
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} { incr passed; puts "PASS $name" } else { incr failed; puts "FAIL $name: $detail" }
-}
 
 # Run the step; returns {exit-code output}.
 proc run_step {args} {
@@ -41,10 +35,10 @@ proc run_step {args} {
 proc expect {name result want {pattern ""}} {
     lassign $result code out
     if {$want eq "pass"} {
-        report $name [expr {$code == 0}] "exit $code: [string range $out end-400 end]"
+        case::report $name [expr {$code == 0}] "exit $code: [string range $out end-400 end]"
     } else {
         set ok [expr {$code == 1 && [regexp -- $pattern $out]}]
-        report $name $ok "exit $code, wanted 1 and /$pattern/: [string range $out end-400 end]"
+        case::report $name $ok "exit $code, wanted 1 and /$pattern/: [string range $out end-400 end]"
     }
 }
 
@@ -95,7 +89,7 @@ set want_lines {
 }
 set ok 1
 foreach l $want_lines { if {[string first $l $conv] < 0} { set ok 0 } }
-report converted-form $ok \
+case::report converted-form $ok \
     "converted netlist not in the expected form:\n$conv"
 expect zero-caps [judge zero-caps [netlist zero-caps "b c g vcc vee" $dev_x]] fail "no parasitic capacitor"
 expect device-missing [judge device-missing [netlist device-missing "b c g vcc vee" \
@@ -196,7 +190,7 @@ set L $slice_lines
 lassign [slice_judge slice-real $L] code out
 expect slice-real [list $code $out] pass
 set tsv [file join [nq::build pexslice] results pex.tsv]
-report slice-real-recorded [expr {$code == 0 && [file exists $tsv]
+case::report slice-real-recorded [expr {$code == 0 && [file exists $tsv]
     && [regexp {\tpex_netlist_match\t1\n} [nq::slurp $tsv]]
     && [file exists [file join [nq::build pexslice] pex pexslice.pex.spice]]}] "pex.tsv: [expr {[file exists $tsv] ? [nq::slurp $tsv] : {missing}}]"
 
@@ -206,7 +200,7 @@ set w [words [lindex $L $i]]
 set L2 [set_word [set_word $L $i 1 [lindex $w 3]] $i 3 [lindex $w 1]]
 lassign [slice_judge slice-npn-ce-swapped $L2] code out
 expect slice-npn-ce-swapped [list $code $out] fail {does not match the schematic.*npn13g2 [^\n]*<-> extracted npn13g2 X\$}
-report slice-npn-ce-swapped-recorded [expr {[file exists $tsv] && [regexp {\tpex_netlist_match\t0\n} [nq::slurp $tsv]]
+case::report slice-npn-ce-swapped-recorded [expr {[file exists $tsv] && [regexp {\tpex_netlist_match\t0\n} [nq::slurp $tsv]]
     && ![file exists [file join [nq::build pexslice] pex pexslice.pex.spice]]
     && ![file exists [file join [nq::build pexslice] pex pexslice.pex.candidate.spice]]}] \
     "wanted pex_netlist_match 0 and no converted netlist left"
@@ -282,7 +276,7 @@ if {!$judge_only} {
     }
     set lay [file join $work layout]
     if {[catch {exec klayout -zz -r [file join $here make_layout.py] -rd out=$lay 2>@1} err]} {
-        report make-layout 0 $err
+        case::report make-layout 0 $err
     } else {
         set args [list pexcase --gds [file join $lay pexcase.gds] --cdl [file join $lay pexcase.cdl] \
                   --ports [file join $lay ports.txt]]
@@ -303,7 +297,7 @@ if {!$judge_only} {
         # a collector voltage below vcc and a negative supply current: the circuit solved
         set ok [expr {$ok && [regexp {v\(c\) = ([-0-9.e+]+)} $out -> vc] && $vc > 0.5 && $vc < 2.5
                       && [regexp {i\(vcc\) = ([-0-9.e+]+)} $out -> ic] && $ic < 0}]
-        report ngspice-load $ok [string range $out end-600 end]
+        case::report ngspice-load $ok [string range $out end-600 end]
 
         # kpex hidden: every PATH folder that holds a kpex left out
         set path {}
@@ -320,7 +314,7 @@ if {!$judge_only} {
                        [file join [nq::build pexcase] pex pexcase.pex.spice]] {
             if {[file exists $f]} { lappend stale $f }
         }
-        report stale-results-removed [expr {![llength $stale]}] "left after a failed run: $stale"
+        case::report stale-results-removed [expr {![llength $stale]}] "left after a failed run: $stale"
 
         # a schematic with one npn more than the layout: the full step must fail on it
         set cdl2 [file join $work pexcase-extra.cdl]
@@ -337,5 +331,4 @@ if {!$judge_only} {
     }
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+case::finish

@@ -22,18 +22,11 @@
 # leave it to be judged as this run's. (Argument errors -- --workers 0, an unknown corner --
 # are not given this variant: nothing of the named corners' data is in question.)
 # Prints PASS <case> / FAIL <case> why; exits 1 on any unexpected outcome.
-source [file join [file dirname [info script]] .. .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set root [nq::root]
 set work [file join $root build tests sim]
 set tclsh [auto_execok tclsh]
-set passed 0
-set failed 0
-proc report {name ok why} {
-    global passed failed
-    if {$ok} { incr passed; puts "PASS $name" } else { incr failed; puts "FAIL $name $why" }
-    flush stdout
-}
 file delete -force $work
 file mkdir $work
 
@@ -107,7 +100,7 @@ if {![file exists $res]} {
         }
     }
 }
-report good [expr {![llength $why]}] [string map {"\n" " | "} [join [lrange $why 0 5] "; "]]
+case::report good [expr {![llength $why]}] [string map {"\n" " | "} [join [lrange $why 0 5] "; "]]
 set stale_text [expr {[file exists $res] ? [nq::slurp $res] : ""}]
 
 # ---- failure cases ---------------------------------------------------------------------------
@@ -135,10 +128,10 @@ foreach c $cases {
     set t [tree $name]
     set args [list $netlist --workers 2 --corners $corner]
     set nopath 0
-    if {[catch {eval $script} err]} { report $name 0 "case setup: $err"; continue }
+    if {[catch {eval $script} err]} { case::report $name 0 "case setup: $err"; continue }
     set resfile [file join [results_of $t] sim_${netlist}_$corner.tsv]
     if {$stale} {
-        if {$stale_text eq ""} { report $name 0 "no results of the good case to plant"; continue }
+        if {$stale_text eq ""} { case::report $name 0 "no results of the good case to plant"; continue }
         nq::spit $resfile [string map [list "schematic\ttyp\t" "$netlist\t$corner\t"] $stale_text]
     }
     set oldpath $::env(PATH)
@@ -162,7 +155,6 @@ foreach c $cases {
     }
     set msg [join $why "; "]
     if {[llength $why]} { append msg "; output: [string range [string trim $out] end-250 end]" }
-    report $name [expr {![llength $why]}] $msg
+    case::report $name [expr {![llength $why]}] $msg
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+case::finish
