@@ -44,9 +44,18 @@ proc case::real_gds {design dir} {
 proc case::run {args} {
     if {[catch {exec {*}$args 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]
+        # Tcl's own note on a non-zero exit is not the command's output
+        regsub {\n?child process exited abnormally$} $out "" out
         return [list [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}] $out]
     }
     return [list 0 $out]
+}
+
+# a step's result table (measurement form): quantity -> value
+proc case::table {path} {
+    set t [dict create]
+    foreach r [nq::read_tsv $path] { dict set t [dict get $r quantity] [dict get $r value] }
+    return $t
 }
 
 # Run a kit deck on at most two cores, its output to a file; returns its exit

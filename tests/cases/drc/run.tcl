@@ -146,26 +146,13 @@ set cases [list \
 
 proc run_step {file out} {
     global step design
-    set code 0
-    if {[catch {exec tclsh $step $design --judge-only $file --out $out 2>@1} text opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
-        regsub {\n?child process exited abnormally$} $text "" text
-    }
-    return [list $code $text]
-}
-
-# the --out table: quantity -> value
-proc table_of {path} {
-    set t [dict create]
-    foreach r [nq::read_tsv $path] { dict set t [dict get $r quantity] [dict get $r value] }
-    return $t
+    return [case::run tclsh $step $design --judge-only $file --out $out]
 }
 
 # compare the table with the expected per-rule counts; returns "" when right
 proc check_counts {path want} {
     if {![file exists $path]} { return "no --out table written" }
-    if {[catch {table_of $path} t]} { return "unreadable --out table: $t" }
+    if {[catch {case::table $path} t]} { return "unreadable --out table: $t" }
     set total 0
     set err {}
     dict for {c n} $want {

@@ -166,19 +166,7 @@ set cases {
 
 proc run_step {log db out} {
     global step design
-    set code 0
-    if {[catch {exec tclsh $step $design --judge-only $log $db --out $out 2>@1} text opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
-        regsub {\n?child process exited abnormally$} $text "" text
-    }
-    return [list $code $text]
-}
-
-proc table_of {path} {
-    set t [dict create]
-    foreach r [nq::read_tsv $path] { dict set t [dict get $r quantity] [dict get $r value] }
-    return $t
+    return [case::run tclsh $step $design --judge-only $log $db --out $out]
 }
 
 # the --out table must agree with the verdict; returns "" when it does
@@ -189,7 +177,7 @@ proc check_table {path want text} {
         return ""   ;# an input error writes no table; the exit code said enough
     }
     if {![file exists $path]} { return "no --out table written" }
-    if {[catch {table_of $path} t]} { return "unreadable --out table: $t" }
+    if {[catch {case::table $path} t]} { return "unreadable --out table: $t" }
     foreach q {lvs_match lvs_mismatch_items lvs_warnings} {
         if {![dict exists $t $q] || ![string is integer -strict [dict get $t $q]]} { return "$q missing or not a number" }
     }
