@@ -201,12 +201,15 @@ class Bench:
     """What one deck.cir says: DUT devices on bench nodes, port map, supply source."""
 
     def __init__(self, deck_path, design):
-        lines = spice_lines(read_text(deck_path), deck_path)
-        includes, xdut, sources = [], None, {}
+        deck = read_text(deck_path)
+        lines = spice_lines(deck, deck_path)
+        # file names keep their case (spice_lines folds everything to lower case)
+        includes = [Path(m.strip("'\"")) for m in re.findall(r"(?im)^\s*\.include\s+(\S+)", deck)]
+        xdut, sources = None, {}
         for line in lines:
             w = line.split()
             if w[0] == ".include":
-                includes.append(Path(w[1].strip("'\"")))
+                continue
             elif w[0] == "xdut":
                 xdut = w
             elif w[0].startswith("v") and len(w) >= 3:
