@@ -10,23 +10,13 @@
 # unparsable output, NaN or timeout ends the step with exit 1 and no results file for that corner.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib judge.tcl]
+source [file join [file dirname [info script]] lib netlist.tcl]
+source [file join [file dirname [info script]] lib ngspice.tcl]
 
 set nq::selects {straight crossed}
-# kit subcircuits the bench knows; any other subcircuit call that the DUT does not define is an error
-set nq::kit_hbt {npn13g2}
-set nq::kit_mos {sg13_lv_nmos sg13_lv_pmos}
-set nq::kit_other {rppd rsil rhigh cap_cmim}
-# ngspice name of the PSP instance inside the kit's MOS subcircuits (element Nsg13_lv_nmos)
-set nq::kit_mos_inner {sg13_lv_nmos nsg13_lv_nmos sg13_lv_pmos nsg13_lv_pmos}
 
 proc nq::usage {} {
     nq::die "usage: tclsh flow/sim.tcl <design> <schematic|extracted> \[--workers N\] \[--corners typ,slow,fast\]"
-}
-
-# A finite number or die: ngspice writes nan/inf when a solution blew up.
-proc nq::finite {v what} {
-    if {[catch {nq::num $v $what} x]} { nq::die $x }
-    return $x
 }
 
 proc nq::bench_settings {design} {
@@ -56,109 +46,6 @@ proc nq::corner_table {} {
     return $t
 }
 
-# ---- netlist reading -------------------------------------------------------------
-# Joined '+' continuations, comments dropped, lower case (ngspice is case-blind and
-# names its vectors in lower case).
-proc nq::spice_lines {text} {
-    set out {}
-    foreach raw [split $text "\n"] {
-        set l [string tolower [string trimright $raw]]
-        if {[string trim $l] eq "" || [string index [string trimleft $l] 0] eq "*"} continue
-        regsub {\s;.*$|^;.*$} $l "" l
-        regsub {\s\$\s.*$} $l "" l
-        if {[string index [string trimleft $l] 0] eq "+"} {
-            if {![llength $out]} { error "continuation line before any line: $raw" }
-            lset out end "[lindex $out end] [string range [string trimleft $l] 1 end]"
-        } else {
-            lappend out [string trim $l]
-        }
-    }
-    return $out
-}
-
-proc nq::words {line} { return [regexp -all -inline {\S+} $line] }
-
-# Subcircuits of the DUT text: name -> {ports body}
-proc nq::subckts {lines} {
-    set s {}
-    set cur ""
-    foreach l $lines {
-        set w [nq::words $l]
-        switch -- [lindex $w 0] {
-            .subckt {
-                if {$cur ne ""} { error ".subckt [lindex $w 1] inside $cur" }
-                set cur [lindex $w 1]
-                set ports {}
-                foreach p [lrange $w 2 end] {
-                    if {$p eq "params:" || [string first = $p] >= 0} break
-                    lappend ports $p
-                }
-                dict set s $cur [dict create ports $ports body {}]
-            }
-            .ends {
-                if {$cur eq ""} { error ".ends outside a subcircuit" }
-                set cur ""
-            }
-            default {
-                if {$cur ne ""} {
-                    dict with s $cur { lappend body $l }
-                }
-            }
-        }
-    }
-    if {$cur ne ""} { error "subcircuit $cur has no .ends" }
-    return $s
-}
-
-# Flatten the DUT instance Xdut. Returns dict hbt -> list of {dev c b e}, mos -> {dev model d g s b}
-# with nodes in ngspice's flat names (xdut.xcup.c1) and dev the path below the DUT (xcup.xqin).
-proc nq::flatten {subckts cell portmap prefix devpath resultVar} {
-    upvar $resultVar res
-    set ports [dict get $subckts $cell ports]
-    foreach l [dict get $subckts $cell body] {
-        set w [nq::words $l]
-        set name [lindex $w 0]
-        set first [string index $name 0]
-        if {$first in {q m}} {
-            error "device line '$name' in $cell: kit devices must be subcircuit calls (X...)"
-        }
-        if {$first ne "x"} continue
-        set pos {}
-        foreach t [lrange $w 1 end] {
-            if {$t eq "params:" || [string first = $t] >= 0} break
-            lappend pos $t
-        }
-        set model [lindex $pos end]
-        set nodes {}
-        foreach n [lrange $pos 0 end-1] {
-            if {[dict exists $portmap $n]} {
-                lappend nodes [dict get $portmap $n]
-            } elseif {$n in {0 gnd}} {
-                lappend nodes 0
-            } else {
-                lappend nodes $prefix$n
-            }
-        }
-        set dev [expr {$devpath eq "" ? $name : "$devpath.$name"}]
-        if {[dict exists $subckts $model]} {
-            set subports [dict get $subckts $model ports]
-            if {[llength $subports] != [llength $nodes]} {
-                error "$name in $cell: [llength $nodes] nodes, $model has [llength $subports] ports"
-            }
-            set m {}
-            foreach p $subports n $nodes { dict set m $p $n }
-            nq::flatten $subckts $model $m "$prefix$name." $dev res
-        } elseif {$model in $nq::kit_hbt} {
-            lassign $nodes c b e
-            dict lappend res hbt [list $dev $c $b $e]
-        } elseif {$model in $nq::kit_mos} {
-            lassign $nodes d g s b
-            dict lappend res mos [list $dev $model $d $g $s $b]
-        } elseif {$model ni $nq::kit_other} {
-            error "$name in $cell calls $model: neither a subcircuit of the netlist nor a known kit device"
-        }
-    }
-}
 
 # The DUT files and their flattened view for one netlist kind.
 proc nq::dut {design netlist} {
@@ -203,7 +90,6 @@ proc nq::dut {design netlist} {
 proc nq::bench_node {port} { return [expr {$port eq "vee" ? 0 : $port}] }
 
 # ---- deck ---------------------------------------------------------------------------
-proc nq::fmt {x} { return [format %.6g $x] }
 
 # Weight points: hi, m1..mK, lo with their control voltages.
 proc nq::weights {bench} {
@@ -289,7 +175,7 @@ proc nq::hbt_nodes {flat} {
 }
 
 proc nq::deck {design netlist corner select weight vctl bench cond corners dut s2p} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set models [nq::kit_models]
     set row [dict get $corners $corner]
     set flat [dict get $dut flat]
     set forced [nq::forced $bench $cond $select $vctl]
@@ -368,140 +254,6 @@ proc nq::deck {design netlist corner select weight vctl bench cond corners dut s
 }
 
 # ---- running ------------------------------------------------------------------------
-# Jobs run as `ngspice -b deck.cir` in their own folder, at most $workers at once; each is
-# killed after timeout_s of wall clock. Returns a dict id -> {status log}.
-proc nq::run_jobs {jobs workers timeout_s} {
-    variable queue $jobs
-    variable running 0
-    variable done {}
-    variable timeout_ms [expr {int($timeout_s * 1000)}]
-    variable finished 0
-    set total [llength $jobs]
-    # an error inside a file-event handler must end the step, not leave vwait waiting
-    interp bgerror {} [list apply {{msg opts} { nq::die "internal error while running jobs: $msg" }}]
-    for {set i 0} {$i < $workers} {incr i} { nq::start_next }
-    while {[dict size $done] < $total} { vwait ::nq::finished }
-    return $done
-}
-
-proc nq::start_next {} {
-    variable queue
-    variable running
-    variable timeout_ms
-    if {![llength $queue]} return
-    set job [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    set dir [dict get $job dir]
-    set here [pwd]
-    cd $dir   ;# ngspice reads .spiceinit from its working folder; the child keeps this folder
-    set chan [open |[list ngspice -b deck.cir 2>@1] r]
-    cd $here
-    fconfigure $chan -blocking 0
-    set timer [after $timeout_ms [list nq::kill_job $chan]]
-    variable logs
-    variable timers
-    variable ids
-    set logs($chan) ""
-    set timers($chan) $timer
-    set ids($chan) [dict get $job id]
-    incr running
-    fileevent $chan readable [list nq::on_output $chan]
-}
-
-proc nq::kill_job {chan} {
-    variable killed
-    set killed($chan) 1
-    foreach p [pid $chan] { catch {exec kill -KILL $p} }
-}
-
-proc nq::on_output {chan} {
-    variable logs
-    variable timers
-    variable ids
-    variable killed
-    variable done
-    variable running
-    append logs($chan) [read $chan]
-    if {![eof $chan]} return
-    after cancel $timers($chan)
-    fconfigure $chan -blocking 1
-    set status ok
-    if {[catch {close $chan} err]} {
-        # close reports a non-zero exit or a signal; stderr is already merged into the log
-        if {[lindex $::errorCode 0] in {CHILDSTATUS CHILDKILLED}} { set status "ngspice ended: $::errorCode" }
-    }
-    if {[info exists killed($chan)]} { set status "timeout: killed after the wall-clock limit" }
-    dict set done $ids($chan) [dict create status $status log $logs($chan)]
-    unset logs($chan) timers($chan) ids($chan)
-    if {[info exists killed($chan)]} { unset killed($chan) }   ;# channel names are reused
-    incr running -1
-    nq::start_next
-    set ::nq::finished [dict size $done]
-}
-
-# ---- reading ngspice's files -----------------------------------------------------------
-# wrdata with wr_vecnames/wr_singlescale: a header of names, then rows. The first column is the
-# scale (frequency; for op the first vector). A complex vector takes two columns (real,
-# imaginary), each headed by its name. Returns dict name -> list of the rows' values (a complex
-# value as {re im}), the scale under "scale".
-proc nq::read_wrdata {path want_complex} {
-    nq::need_file $path "ngspice output"
-    set lines {}
-    foreach l [split [nq::slurp $path] "\n"] { if {[string trim $l] ne ""} { lappend lines $l } }
-    if {[llength $lines] < 2} { nq::die "$path: no data rows" }
-    set head [nq::words [lindex $lines 0]]
-    set names [lrange $head 1 end]
-    if {$want_complex} {
-        set pairs {}
-        foreach {a b} $names {
-            if {$a ne $b} { nq::die "$path: header '$a $b' is not one complex vector" }
-            lappend pairs $a
-        }
-        set names $pairs
-    }
-    set out [dict create]
-    foreach l [lrange $lines 1 end] {
-        set f [nq::words $l]
-        if {[llength $f] != [llength $head]} { nq::die "$path: row has [llength $f] fields, header [llength $head]: $l" }
-        dict lappend out scale [nq::finite [lindex $f 0] "$path scale"]
-        set i 1
-        foreach name $names {
-            if {$want_complex} {
-                dict lappend out $name [list [nq::finite [lindex $f $i] "$path $name"] [nq::finite [lindex $f $i+1] "$path $name"]]
-                incr i 2
-            } else {
-                if {[dict exists $out $name] && [llength [dict get $out $name]] == [llength [dict get $out scale]]} {
-                    nq::die "$path: vector $name appears twice"
-                }
-                dict lappend out $name [nq::finite [lindex $f $i] "$path $name"]
-                incr i
-            }
-        }
-    }
-    return $out
-}
-
-proc nq::get {data name path} {
-    if {![dict exists $data $name]} { nq::die "$path: vector $name missing" }
-    return [dict get $data $name]
-}
-
-proc nq::db {c} { lassign $c re im; return [expr {20.0 * log10(hypot($re, $im))}] }
-proc nq::deg {c} {
-    lassign $c re im
-    set p [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-    if {$p <= -180.0} { set p [expr {$p + 360.0}] }
-    return $p
-}
-
-proc nq::check_freqs {scale freqs path} {
-    if {[llength $scale] != [llength $freqs]} {
-        nq::die "$path: [llength $scale] frequencies, conditions give [llength $freqs]"
-    }
-    foreach f $scale g $freqs {
-        if {abs($f - $g * 1e9) > 1e-6 * $g * 1e9} { nq::die "$path: frequency $f, expected ${g} GHz" }
-    }
-}
 
 # Measurements of one finished run.
 proc nq::measure {job flat freqs log} {
@@ -588,10 +340,6 @@ proc nq::main {argv} {
         foreach c [split $cornerlist ,] { file delete [file join $results sim_${netlist}_$c.tsv] }
     }
     nq::need_tool ngspice
-    if {![info exists ::env(PDK_ROOT)]} { nq::die "PDK_ROOT is not set" }
-    set ::env(PDK) ihp-sg13g2
-    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    nq::need_file $spiceinit "kit .spiceinit"
 
     set bench [nq::bench_settings $design]
     set cond [nq::conditions]
@@ -618,8 +366,7 @@ proc nq::main {argv} {
         foreach select $nq::selects {
             foreach {weight vctl} [nq::weights $bench] {
                 set dir [file join $cdir ${select}_$weight]
-                file mkdir $dir
-                file copy -force $spiceinit [file join $dir .spiceinit]
+                nq::ngspice_setup $dir
                 set s2p ${design}_${netlist}_${corner}_${select}_${weight}.s2p
                 nq::spit [file join $dir deck.cir] \
                     [nq::deck $design $netlist $corner $select $weight $vctl $bench $cond $corners $dut $s2p]

@@ -1,0 +1,116 @@
+# netlist.tcl: reading SPICE netlists (joined continuations, subcircuits, a flat
+# view of the kit devices below one instance), shared by the simulation step and
+# the analysis.
+namespace eval nq {}
+
+# kit subcircuits the bench knows; any other subcircuit call that the DUT does not define is an error
+set nq::kit_hbt {npn13g2}
+set nq::kit_mos {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+set nq::kit_other {rppd rsil rhigh cap_cmim}
+# ngspice name of the PSP instance inside the kit's MOS subcircuits (element Nsg13_lv_nmos)
+set nq::kit_mos_inner {sg13_lv_nmos nsg13_lv_nmos sg13_lv_pmos nsg13_lv_pmos
+                        sg13_hv_nmos nsg13_hv_nmos sg13_hv_pmos nsg13_hv_pmos}
+
+# ---- netlist reading -------------------------------------------------------------
+# Joined '+' continuations, comments dropped, lower case (ngspice is case-blind and
+# names its vectors in lower case).
+proc nq::spice_lines {text} {
+    set out {}
+    foreach raw [split $text "\n"] {
+        set l [string tolower [string trimright $raw]]
+        if {[string trim $l] eq "" || [string index [string trimleft $l] 0] eq "*"} continue
+        regsub {\s;.*$|^;.*$} $l "" l
+        regsub {\s\$\s.*$} $l "" l
+        if {[string index [string trimleft $l] 0] eq "+"} {
+            if {![llength $out]} { error "continuation line before any line: $raw" }
+            lset out end "[lindex $out end] [string range [string trimleft $l] 1 end]"
+        } else {
+            lappend out [string trim $l]
+        }
+    }
+    return $out
+}
+
+proc nq::words {line} { return [regexp -all -inline {\S+} $line] }
+
+# Subcircuits of the DUT text: name -> {ports body}
+proc nq::subckts {lines} {
+    set s {}
+    set cur ""
+    foreach l $lines {
+        set w [nq::words $l]
+        switch -- [lindex $w 0] {
+            .subckt {
+                if {$cur ne ""} { error ".subckt [lindex $w 1] inside $cur" }
+                set cur [lindex $w 1]
+                set ports {}
+                foreach p [lrange $w 2 end] {
+                    if {$p eq "params:" || [string first = $p] >= 0} break
+                    lappend ports $p
+                }
+                dict set s $cur [dict create ports $ports body {}]
+            }
+            .ends {
+                if {$cur eq ""} { error ".ends outside a subcircuit" }
+                set cur ""
+            }
+            default {
+                if {$cur ne ""} {
+                    dict with s $cur { lappend body $l }
+                }
+            }
+        }
+    }
+    if {$cur ne ""} { error "subcircuit $cur has no .ends" }
+    return $s
+}
+
+# Flatten the DUT instance Xdut. Returns dict hbt -> list of {dev c b e}, mos -> {dev model d g s b}
+# with nodes in ngspice's flat names (xdut.xcup.c1) and dev the path below the DUT (xcup.xqin).
+proc nq::flatten {subckts cell portmap prefix devpath resultVar} {
+    upvar $resultVar res
+    set ports [dict get $subckts $cell ports]
+    foreach l [dict get $subckts $cell body] {
+        set w [nq::words $l]
+        set name [lindex $w 0]
+        set first [string index $name 0]
+        if {$first in {q m}} {
+            error "device line '$name' in $cell: kit devices must be subcircuit calls (X...)"
+        }
+        if {$first ne "x"} continue
+        set pos {}
+        foreach t [lrange $w 1 end] {
+            if {$t eq "params:" || [string first = $t] >= 0} break
+            lappend pos $t
+        }
+        set model [lindex $pos end]
+        set nodes {}
+        foreach n [lrange $pos 0 end-1] {
+            if {[dict exists $portmap $n]} {
+                lappend nodes [dict get $portmap $n]
+            } elseif {$n in {0 gnd}} {
+                lappend nodes 0
+            } else {
+                lappend nodes $prefix$n
+            }
+        }
+        set dev [expr {$devpath eq "" ? $name : "$devpath.$name"}]
+        if {[dict exists $subckts $model]} {
+            set subports [dict get $subckts $model ports]
+            if {[llength $subports] != [llength $nodes]} {
+                error "$name in $cell: [llength $nodes] nodes, $model has [llength $subports] ports"
+            }
+            set m {}
+            foreach p $subports n $nodes { dict set m $p $n }
+            nq::flatten $subckts $model $m "$prefix$name." $dev res
+        } elseif {$model in $nq::kit_hbt} {
+            lassign $nodes c b e
+            dict lappend res hbt [list $dev $c $b $e]
+        } elseif {$model in $nq::kit_mos} {
+            lassign $nodes d g s b
+            dict lappend res mos [list $dev $model $d $g $s $b]
+        } elseif {$model ni $nq::kit_other} {
+            error "$name in $cell calls $model: neither a subcircuit of the netlist nor a known kit device"
+        }
+    }
+}
