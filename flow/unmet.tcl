@@ -5,10 +5,15 @@
 # each with its best figure where one exists; every binding block row that missed;
 # every listed test miss (tests/known_misses.tsv). Stretch rows are printed and
 # gate nothing. Exits 1 only when an input of its own is unreadable.
+# The hand analysis's evidence (spec/built.tsv "analysis:<item>") is read from
+# build/analysis/results/evidence.tsv (analysis/run.tcl) and crosscheck.tsv
+# (crosscheck/analysis.py); a core row not yet judged shows the analysis's estimate
+# where spec/estimates.tsv names one, marked as an estimate.
 source [file join [file dirname [info script]] lib common.tcl]
 
-proc nq::unmet_list {designs resdir_of} {
+proc nq::unmet_list {designs resdir_of {adir ""}} {
     set root [nq::root]
+    if {$adir eq ""} { set adir [file join $root build analysis results] }
     set inventory [nq::read_tsv [file join $root tests fixtures specification brief-inventory.tsv]]
     set built {}
     set scope {}
@@ -62,6 +67,30 @@ proc nq::unmet_list {designs resdir_of} {
             lappend notes "no fault results for $d ($faults): its faults count as not built"
         }
     }
+    # the hand analysis: item -> {status note}
+    set analysis {}
+    foreach f {evidence.tsv crosscheck.tsv} {
+        set path [file join $adir $f]
+        if {![file exists $path]} {
+            lappend notes "no analysis results $path: the items resting on it count as not built"
+            continue
+        }
+        foreach r [nq::read_tsv $path] {
+            if {[dict get $r status] ni {pass FAIL}} { error "$path: status '[dict get $r status]' of [dict get $r item]" }
+            dict set analysis [dict get $r item] [list [dict get $r status] [dict get $r note]]
+        }
+    }
+    # estimates of core rows from the analysis's figures (build/analysis/<section>/figures.tsv)
+    set estimate {}
+    foreach r [nq::read_tsv [file join $root spec estimates.tsv]] {
+        set path [file join [file dirname $adir] [dict get $r section] figures.tsv]
+        if {![file exists $path]} continue
+        foreach f [nq::read_tsv $path] {
+            if {[dict get $f name] eq [dict get $r figure]} {
+                dict set estimate [dict get $r id] "estimate only: [dict get $f value] [dict get $f unit] ([dict get $r what]; hand analysis, section [dict get $r section])"
+            }
+        }
+    }
     foreach r $inventory {
         set id [dict get $r id]
         set ok 0
@@ -72,6 +101,9 @@ proc nq::unmet_list {designs resdir_of} {
                     if {[string range $e 4 end] ni $passed} { set ok 0 }
                 } elseif {[string match fault:* $e]} {
                     if {[string range $e 6 end] ni $caught} { set ok 0 }
+                } elseif {[string match analysis:* $e]} {
+                    set item [string range $e 9 end]
+                    if {![dict exists $analysis $item] || [lindex [dict get $analysis $item] 0] ne "pass"} { set ok 0 }
                 } else {
                     error "spec/built.tsv: unknown evidence '$e' for $id"
                 }
@@ -80,18 +112,25 @@ proc nq::unmet_list {designs resdir_of} {
         if {$ok} continue
         set what [dict get $r what]
         set best "not built"
-        if {[dict get $r kind] eq "row"} {
+        if {[dict exists $built $id]} {
+            set best "evidence not met in this run: [dict get $built $id]"
+            foreach e [dict get $built $id] {
+                set item [string range $e 9 end]
+                if {[string match analysis:* $e] && [dict exists $analysis $item] && [lindex [dict get $analysis $item] 0] ne "pass"} {
+                    append best "; $item: [lindex [dict get $analysis $item] 1]"
+                }
+            }
+        } elseif {[dict get $r kind] eq "row"} {
             set best "no figure yet (the core is not built)"
             foreach d $designs {
                 if {[dict exists $worst $d.$id]} { set best "$d only: [dict get $worst $d.$id]" }
             }
-            if {[dict exists $kinds core.$id] && [dict get $kinds core.$id] eq "stretch"} {
-                set best "$best; stretch row, gates nothing"
-            }
-        } elseif {[dict exists $built $id]} {
-            set best "evidence not met in this run: [dict get $built $id]"
+            if {[dict exists $estimate $id]} { set best "$best; [dict get $estimate $id]" }
         } elseif {[dict exists $scope $id]} {
             set best "not built; what exists: [dict get $scope $id]"
+        }
+        if {[dict exists $kinds core.$id] && [dict get $kinds core.$id] eq "stretch"} {
+            set best "$best; stretch row, gates nothing"
         }
         lappend lines "UNMET $id\t[dict get $r kind] ([dict get $r release])\t$what\t$best"
     }

@@ -25,13 +25,22 @@ proc plant {name failing uncaught {run full} {absent {}}} {
     set t "fault\tcaught\twhy\n"
     foreach f $::faults { append t "$f\t[expr {$f in $uncaught ? "no" : "yes"}]\tplanted\n" }
     nq::spit $d/faults.tsv $t
+    # the hand analysis's evidence: every analysis item spec/built.tsv names, recorded as pass
+    set t "item\tstatus\tnote\n"
+    foreach r $::builtspec {
+        foreach e [dict get $r evidence] {
+            if {[string match analysis:* $e]} { append t "[string range $e 9 end]\tpass\tplanted\n" }
+        }
+    }
+    nq::spit $d/evidence.tsv $t
+    nq::spit $d/crosscheck.tsv "item\tstatus\tnote\n"
     return $d
 }
 proc listed {dir} {
-    lassign [nq::unmet_list vga_slice [list apply {{dir d} {return $dir}} $dir]] lines notes
+    lassign [nq::unmet_list vga_slice [list apply {{dir d} {return $dir}} $dir] $dir] lines notes
     return [lmap l $lines { lindex [split [string range $l 6 end] \t] 0 }]
 }
-proc lines_of {dir} { lindex [nq::unmet_list vga_slice [list apply {{dir d} {return $dir}} $dir]] 0 }
+proc lines_of {dir} { lindex [nq::unmet_list vga_slice [list apply {{dir d} {return $dir}} $dir] $dir] 0 }
 
 t::test unmet/no_results_lists_every_inventory_id {
     set d [file join $udir none]; file delete -force $d; file mkdir $d
@@ -95,4 +104,47 @@ t::test unmet/row_not_judged_is_listed {
     set lines [lines_of [plant absent {} {} full {slice_weight_range}]]
     set hit [lsearch -inline $lines "UNMET vga_slice.slice_weight_range*"]
     string match "*not judged*" $hit
+}
+
+# the hand analysis's evidence (analysis:<item> in spec/built.tsv)
+proc set_analysis {d item status note} {
+    set t "item\tstatus\tnote\n"
+    foreach r [nq::read_tsv $d/evidence.tsv] {
+        if {[dict get $r item] ne $item} { append t "[dict get $r item]\t[dict get $r status]\t[dict get $r note]\n" }
+    }
+    append t "$item\t$status\t$note\n"
+    nq::spit $d/evidence.tsv $t
+}
+t::test unmet/analysis_item_failed_is_listed_with_its_note {
+    set d [plant an_fail {} {}]
+    set_analysis $d lsb35 FAIL "35 uA LSB: core 49.9 mA against 25 mA"
+    set hit [lsearch -inline [lines_of $d] "UNMET dac_lsb_35uA\t*"]
+    if {![string match "*49.9 mA against 25 mA*" $hit]} { error "not listed with its note: $hit" }
+    set l [listed $d]
+    expr {"rms_tcl" ni $l && "hand_analysis" ni $l}
+}
+t::test unmet/analysis_item_absent_is_listed {
+    set d [plant an_absent {} {}]
+    nq::spit $d/evidence.tsv "item\tstatus\tnote\nrms_tcl\tpass\tplanted\n"
+    set l [listed $d]
+    expr {"hand_analysis" in $l && "code_table_tcl" in $l && "rms_tcl" ni $l}
+}
+t::test unmet/no_analysis_results_lists_analysis_items {
+    set d [plant an_none {} {}]
+    file delete $d/evidence.tsv $d/crosscheck.tsv
+    set l [listed $d]
+    expr {"hand_analysis" in $l && "rms_numpy_skrf" in $l && "signoff_drc" ni $l}
+}
+t::test unmet/garbled_analysis_status_is_an_error {
+    set d [plant an_garbled {} {}]
+    set_analysis $d rms_tcl maybe "?"
+    t::expect_error { listed $d } "*status*"
+}
+t::test unmet/core_row_shows_analysis_estimate {
+    set d [plant an_est {} {}]
+    set sec [file join [file dirname $d] branch_search]
+    file mkdir $sec
+    nq::spit $sec/figures.tsv "name\tvalue\tunit\tnote\nrms_phase_worst_deg\t3.75\tdeg\tplanted\n"
+    set hit [lsearch -inline [lines_of $d] "UNMET rms_phase_error\t*"]
+    string match "*estimate only: 3.75 deg*" $hit
 }
