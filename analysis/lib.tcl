@@ -20,6 +20,9 @@ proc nq::section_args {argv} {
         nq::die "--workers needs a positive integer"
     }
     file mkdir [dict get $o out]
+    # earlier sections are the siblings of this one's folder (tests run a section
+    # in a folder of their own with planted siblings)
+    set ::nq::analysis_top [file dirname [file normalize [dict get $o out]]]
     return $o
 }
 
@@ -48,10 +51,13 @@ proc nq::write_evidence {dir rows} {
     nq::spit [file join $dir evidence.tsv] $t
 }
 
-# One figure of an earlier section (build/analysis/<section>/figures.tsv); an
+# One figure of an earlier section (<top>/<section>/figures.tsv, top the folder
+# that holds this section's own folder, build/analysis in a normal run); an
 # absent file, an absent name or a value that is not a finite number is an error.
 proc nq::analysis_figure {section name {top ""}} {
-    if {$top eq ""} { set top [nq::analysis_dir] }
+    if {$top eq ""} {
+        set top [expr {[info exists ::nq::analysis_top] ? $::nq::analysis_top : [nq::analysis_dir]}]
+    }
     set path [file join $top $section figures.tsv]
     foreach r [nq::read_tsv $path] {
         if {[dict get $r name] eq $name} { return [nq::num [dict get $r value] "$section figure $name"] }
