@@ -1,6 +1,7 @@
 # One Makefile; targets are named after the flow's steps. DESIGN is the block.
 #   make all      the main job: layout, sign-off, extraction, simulation, check
 #   make test     every test: the flow as gates, the planted faults, the cases
+#   make analysis the hand analysis and its report analysis/REPORT.md
 DESIGN ?= vga_slice
 WORKERS ?= $(shell nproc)
 TCL := tclsh
@@ -8,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
-        crosscheck check figures unmet faults test setup ledger
+        crosscheck check figures unmet faults test setup ledger analysis crosscheck-analysis
 
 all: spec gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check figures unmet
 
@@ -46,6 +47,14 @@ figures:
 	build/venv-xcheck/bin/python crosscheck/figures.py $(DESIGN)
 unmet:
 	$(TCL) flow/unmet.tcl
+
+# the hand analysis (analysis/*.tcl): writes analysis/REPORT.md; the floor plan reads
+# the slice's measured box, so gds and area come first
+analysis: gds area
+	$(TCL) analysis/run.tcl --workers $(WORKERS)
+# its figures recomputed with numpy and scikit-rf
+crosscheck-analysis:
+	build/venv-xcheck/bin/python crosscheck/analysis.py
 faults:
 	$(TCL) tests/faults/run.tcl --jobs $(WORKERS)
 # add the rows this run's check met to the ledger (rows once met gate for good)
