@@ -35,6 +35,9 @@ namespace eval nq {
     # agreement asked of the hand model against ngspice
     variable pp_agree_phase_deg 0.5
     variable pp_agree_amp_db 0.1
+    # where the hand model puts rppd's end capacitance: inner (r3_cmc's place, behind the end
+    # resistance) or terminals (only to show the difference it makes)
+    variable pp_rppd_caps inner
 }
 
 # ---- the kit's model folder and corner libraries ---------------------------------------
@@ -427,6 +430,20 @@ proc nq::pp_valued {net kits values} {
     return [dict create elements $out outputs [dict get $net outputs]]
 }
 
+# rppd's two-port admittance {y11 y12} (y22 = y11, y21 = y12) at angular frequency w: end
+# resistance rend at each terminal, body rbody between, cend to the substrate at each inner node.
+# Y11 = gz - gz^2 p / (p^2 - q^2), Y12 = -gz^2 q / (p^2 - q^2), gz = 1/rend, q = 1/rbody,
+# p = gz + q + j w cend.
+proc nq::pp_rppd_y {rbody rend cend w} {
+    set gz [expr {1.0 / $rend}]
+    set q [expr {1.0 / $rbody}]
+    set p [list [expr {$gz + $q}] [expr {$w * $cend}]]
+    set den [nq::csub [nq::cmul $p $p] [list [expr {$q * $q}] 0.0]]
+    set y11 [nq::csub [list $gz 0.0] [nq::cdiv [nq::cmul [list [expr {$gz * $gz}] 0.0] $p] $den]]
+    set y12 [nq::cdiv [list [expr {-$gz * $gz * $q}] 0.0] $den]
+    return [list $y11 $y12]
+}
+
 # Hand solve at one frequency of a valued network: zload = complex load impedance of each
 # output node to ground (AC); rsrc = source resistance a side. Source: +-1/2 V behind rsrc on
 # in_p / in_n. zload_q, when given, loads the Q nodes instead (unequal loading).
@@ -463,12 +480,15 @@ proc nq::pp_solve {vnet f zload rsrc {zload_q ""}} {
             # capacitance cend to the substrate at each inner node (behind rend). As a two-port:
             # Y11 = Y22 = gz - gz^2 p / (p^2 - q^2), Y12 = Y21 = -gz^2 q / (p^2 - q^2), with
             # gz = 1/rend, p = gz + 1/rbody + j w cend, q = 1/rbody.
-            set gz [expr {1.0 / $v2}]
-            set q [expr {1.0 / $v1}]
-            set p [list [expr {$gz + $q}] [expr {$w * $v3}]]
-            set den [nq::csub [nq::cmul $p $p] [list [expr {$q * $q}] 0.0]]
-            set y11 [nq::csub [list $gz 0.0] [nq::cdiv [nq::cmul [list [expr {$gz * $gz}] 0.0] $p] $den]]
-            set y12 [nq::cdiv [list [expr {-$gz * $gz * $q}] 0.0] $den]
+            if {$nq::pp_rppd_caps eq "terminals"} {
+                # the placement the hand model does not use (kept to show its difference)
+                set yc [list 0.0 [expr {$w * $v3}]]
+                apply $stamp Y $ia $ib [list [expr {1.0 / ($v1 + 2.0 * $v2)}] 0.0]
+                apply $stamp Y $ia "" $yc
+                apply $stamp Y $ib "" $yc
+                continue
+            }
+            lassign [nq::pp_rppd_y $v1 $v2 $v3 $w] y11 y12
             # stamp: the two-port as a branch -y12 between a and b plus y11 + y12 from each to ground
             set m [list [expr {-[lindex $y12 0]}] [expr {-[lindex $y12 1]}]]
             apply $stamp Y $ia $ib $m
@@ -1041,6 +1061,25 @@ proc nq::pp_check_runs {dir tag stages corners models slice cond bench workers} 
     return [dict create rows $rows dc $dc soa $soa]
 }
 
+# Device deck (typ): one rppd and one cap_cmim of the chosen sizes as two-ports (port 1 driven,
+# port 2 shorted): r11, r21 (rppd), c11, c21 (cap_cmim) = -i(source) per volt.
+proc nq::pp_device_deck {row models cond rw rl cw cl} {
+    set d "* the chosen rppd and cap_cmim as two-ports (y11, y21), corner res [dict get $row res], cap [dict get $row cap]\n"
+    append d "* written by analysis/polyphase.tcl\n"
+    foreach {lib col} {cornerRES.lib res cornerCAP.lib cap} { append d ".lib [file join $models $lib] [dict get $row $col]\n" }
+    append d ".temp [dict get $cond temperature_C]\n"
+    append d "XR a b 0 rppd w=[format %.4fu [expr {$rw * 1e6}]] l=[format %.4fu [expr {$rl * 1e6}]]\n"
+    append d "Va a 0 dc 0 ac 1\nVb b 0 dc 0 ac 0\n"
+    append d "XC c d cap_cmim w=[format %.4fu [expr {$cw * 1e6}]] l=[format %.4fu [expr {$cl * 1e6}]]\n"
+    append d "Vc c 0 dc 0 ac 1\nVd d 0 dc 0 ac 0\n"
+    set f [dict get $cond frequencies_GHz]
+    append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append d "ac lin [llength $f] [lindex $f 0]G [lindex $f end]G\n"
+    append d "let r11 = -i(va)\nlet r21 = -i(vb)\nlet c11 = -i(vc)\nlet c21 = -i(vd)\n"
+    append d "wrdata dev.dat r11 r21 c11 c21\necho PP_DONE\n.endc\n.end\n"
+    return $d
+}
+
 # Hand against ngspice, row by row: dict rows {corner freq dphase damp dloss} worst_phase worst_amp worst_loss
 proc nq::pp_agreement {hand ng} {
     if {[llength $hand] != [llength $ng]} { error "agreement: [llength $hand] hand rows, [llength $ng] ngspice rows" }
@@ -1058,12 +1097,20 @@ proc nq::pp_agreement {hand ng} {
                 loss [nq::pp_worst $out dloss max]]
 }
 
+# Is the agreement asked for met (worst phase and amplitude balance differences)?
+proc nq::pp_agree_ok {agree} {
+    variable pp_agree_phase_deg
+    variable pp_agree_amp_db
+    return [expr {[dict get $agree phase value] <= $pp_agree_phase_deg && [dict get $agree amp value] <= $pp_agree_amp_db}]
+}
+
 # ---- the section -----------------------------------------------------------------------------
 
 proc nq::pp_c {z digits} {
     lassign $z re im
-    set s [expr {$im < 0 ? "-" : "+"}]
-    return "[nq::f $re $digits] $s j[nq::f [expr {abs($im)}] $digits]"
+    set m [nq::f [expr {abs($im)}] $digits]
+    set s [expr {$im < 0 && [string trim $m 0.] ne "" ? "-" : "+"}]
+    return "[nq::f $re $digits] $s j$m"
 }
 
 # A table of rows: corner, f, phase(I)-phase(Q)-90, amplitude balance, loss, loss from the source
@@ -1199,6 +1246,32 @@ proc nq::pp_main {argv} {
         }
     }
 
+    # the chosen devices as two-ports at typ: ngspice against the hand model
+    set st0 [lindex [dict get $designs $chosen] 0]
+    lassign $st0 drw drl dcw dcl
+    set ddir [file join $runs device]
+    nq::pp_run [dict create dev [dict create dir $ddir deck [nq::pp_device_deck [dict get $corners typ] $models $cond $drw $drl $dcw $dcl]]] 1 [dict get $bench run_timeout_s]
+    if {[catch {nq::pp_check_log $ddir [nq::slurp [file join $ddir run.log]]} err]} { nq::die $err }
+    set dev [nq::pp_read_ac [file join $ddir dev.dat] {r11 r21 c11 c21} $freqs]
+    set rr [nq::pp_rppd [dict get $kits rppd] [dict get $typ rsh_rppd] $drw $drl]
+    set cc [nq::pp_cmim [dict get $kits cmim] [dict get $typ cap_carea] $dcw $dcl]
+    set devrows {}
+    foreach f $freqs r11 [dict get $dev r11] r21 [dict get $dev r21] c11 [dict get $dev c11] c21 [dict get $dev c21] {
+        set w [expr {2.0 * acos(-1) * $f * 1e9}]
+        lassign [nq::pp_rppd_y [expr {[dict get $rr r] - 2.0 * [dict get $rr rend]}] [dict get $rr rend] [dict get $rr cend] $w] h11 h21
+        set t11 [list [expr {1.0 / [dict get $rr r]}] [expr {$w * [dict get $rr cend]}]]
+        set t21 [list [expr {-1.0 / [dict get $rr r]}] 0.0]
+        set y [nq::cdiv {1.0 0.0} [list [dict get $cc rs] [expr {-1.0 / ($w * [dict get $cc c])}]]]
+        set k11 $y
+        set k21 [list [expr {-[lindex $y 0]}] [expr {-[lindex $y 1]}]]
+        foreach {name h n t} [list rppd_y11 $h11 $r11 $t11 rppd_y21 $h21 $r21 $t21 cmim_y11 $k11 $c11 "" cmim_y21 $k21 $c21 ""] {
+            set e [expr {[nq::cabs [nq::csub $h $n]] / [nq::cabs $n]}]
+            set et [expr {$t eq "" ? "" : [nq::cabs [nq::csub $t $n]] / [nq::cabs $n]}]
+            lappend devrows [dict create corner $name freq $f hand $h ng $n err $e terr $et]
+        }
+    }
+    set dworst [nq::pp_worst $devrows err max]
+
     # ngspice check of both designs at every corner
     set ng {}
     set agree {}
@@ -1210,9 +1283,14 @@ proc nq::pp_main {argv} {
         dict set agree $k [nq::pp_agreement [dict get $hand $k] [dict get $r rows]]
     }
     set ok 1
-    foreach k {one two} {
-        if {[dict get $agree $k phase value] > $pp_agree_phase_deg || [dict get $agree $k amp value] > $pp_agree_amp_db} { set ok 0 }
+    foreach k {one two} { if {![nq::pp_agree_ok [dict get $agree $k]]} { set ok 0 } }
+    # the same comparison with the end capacitance at the terminals
+    set nq::pp_rppd_caps terminals
+    set alt {}
+    foreach {k st} $designs {
+        dict set alt $k [nq::pp_agreement [nq::pp_hand_rows $st $kits $cv $zin $freqs $rsrc] [dict get $ng $k rows]]
     }
+    set nq::pp_rppd_caps inner
 
     # ---- section.md
     set st [dict get $designs $chosen]
@@ -1246,12 +1324,24 @@ proc nq::pp_main {argv} {
     set ck [dict get $kits cmim]
     append md "\nFrom resistors_mod.lib (rppd): weff = [dict get $rp weff] (subcircuit) plus the model card's xw = [nq::f [dict get $rk xw] 4] um;\n"
     append md "leff = l (b = 0); end resistance rz = [dict get $rp rz] per end (rzspec = [dict get $rp rzspec]); end capacitance to the substrate\n"
-    append md "cax * a + cpx * p at each end (cax = [dict get $rp cax] F/um2, cpx = [dict get $rp cpx] F/um, a = [dict get $rp a0], p = [dict get $rp p0],\n"
-    append md "lhead = [dict get $rp lhead]). From capacitors_mod.lib (cap_cmim): C = cap_carea w l + CJSW 2 (w + l) with CJSW =\n"
+    append md "cax * a + cpx * p at each end of the body, behind the end resistance (cax = [dict get $rp cax] F/um2, cpx = [dict get $rp cpx] F/um,\n"
+    append md "a = [dict get $rp a0], p = [dict get $rp p0], lhead = [dict get $rp lhead]; the placement is r3_cmc's:\n"
+    append md "the device check below matches it; with the capacitance at the terminals instead, the hand model differs from\n"
+    append md "the ngspice check below by up to [nq::f [dict get $alt one amp value] 4] dB (one stage) and [nq::f [dict get $alt two amp value] 4] dB (two stages) in amplitude balance and\n"
+    append md "[nq::f [dict get $alt one phase value] 3] / [nq::f [dict get $alt two phase value] 3] deg in phase balance: the hand model was corrected to r3_cmc's placement). From capacitors_mod.lib (cap_cmim): C = cap_carea w l + CJSW 2 (w + l) with CJSW =\n"
     append md "[nq::f [expr {[dict get $ck cjsw] * 1e18}] 1] aF/um (not a corner parameter), series [nq::f [expr {[dict get $ck rs] * 1e3}] 1] mohm; cap_cpara is read but cap_cmim does not use it\n"
     append md "(only the kit's cparasitic subcircuit does). Kit limits (KLayout PCell technology file): rppd w, l >= [nq::f [expr {[dict get $lim rppd_minW] * 1e6}] 2] um,\n"
     append md "cap_cmim w, l >= [nq::f [expr {[dict get $lim cmim_minLW] * 1e6}] 2] um and C [nq::f [expr {[dict get $lim cmim_minC] * 1e15}] 0] fF to [nq::f [expr {[dict get $lim cmim_maxC] * 1e12}] 0] pF, grid [nq::f $grid 3] um.\n\n"
 
+    append md "### Device check (typ): the chosen rppd and cap_cmim (stage 1) as two-ports\n\n"
+    append md "| two-port term | f GHz | hand model mS | ngspice mS | difference % | with the end capacitance at the terminals % |\n|---|---|---|---|---|---|\n"
+    foreach r $devrows {
+        set tt [expr {[dict get $r terr] eq "" ? "-" : [nq::f [expr {100.0 * [dict get $r terr]}] 3]}]
+        set h [list [expr {1e3 * [lindex [dict get $r hand] 0]}] [expr {1e3 * [lindex [dict get $r hand] 1]}]]
+        set n [list [expr {1e3 * [lindex [dict get $r ng] 0]}] [expr {1e3 * [lindex [dict get $r ng] 1]}]]
+        append md "| [dict get $r corner] | [nq::f [dict get $r freq] 1] | [nq::pp_c $h 5] | [nq::pp_c $n 5] | [nq::f [expr {100.0 * [dict get $r err]}] 3] | $tt |\n"
+    }
+    append md "\nLargest difference [nq::f [expr {100.0 * [dict get $dworst value]}] 3] % ([dict get $dworst corner], [nq::f [dict get $dworst freq] 1] GHz).\n\n"
     append md "### Load: the slice's differential input impedance (ngspice, each corner)\n\n"
     append md "| corner | Zdiff 17.8 GHz ohm | Zdiff 19.0 GHz ohm | Zdiff 20.2 GHz ohm | Zdiff lowest weight 19.0 GHz ohm | Zload = Zdiff/4 at 19.0 GHz as C fF |\n|---|---|---|---|---|---|\n"
     set mid [expr {[llength $freqs] / 2}]
@@ -1350,14 +1440,14 @@ proc nq::pp_main {argv} {
     append md "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach k {one two} {
         foreach h [dict get $hand $k] n [dict get $ng $k rows] a [dict get $agree $k rows] {
-            append md "| $k | [dict get $h corner] | [nq::f [dict get $h freq] 1] | [nq::f [dict get $h phase] 3] | [nq::f [dict get $n phase] 3] | [nq::f [dict get $a dphase] 3] |"
-            append md " [nq::f [dict get $h amp] 4] | [nq::f [dict get $n amp] 4] | [nq::f [dict get $a damp] 4] | [nq::f [dict get $h loss] 3] | [nq::f [dict get $n loss] 3] | [nq::f [dict get $a dloss] 3] |\n"
+            append md "| $k | [dict get $h corner] | [nq::f [dict get $h freq] 1] | [nq::f [dict get $h phase] 3] | [nq::f [dict get $n phase] 3] | [nq::f [dict get $a dphase] 4] |"
+            append md " [nq::f [dict get $h amp] 4] | [nq::f [dict get $n amp] 4] | [nq::f [dict get $a damp] 5] | [nq::f [dict get $h loss] 3] | [nq::f [dict get $n loss] 3] | [nq::f [dict get $a dloss] 3] |\n"
         }
     }
     append md "\n"
     foreach k {one two} {
         set a [dict get $agree $k]
-        append md "- $k: largest differences [nq::f [dict get $a phase value] 3] deg ([nq::pp_where [dict get $a phase]]), [nq::f [dict get $a amp value] 4] dB amplitude\n"
+        append md "- $k: largest differences [nq::f [dict get $a phase value] 4] deg ([nq::pp_where [dict get $a phase]]), [nq::f [dict get $a amp value] 5] dB amplitude\n"
         append md "  ([nq::pp_where [dict get $a amp]]), [nq::f [dict get $a loss value] 3] dB loss ([nq::pp_where [dict get $a loss]])\n"
     }
     append md "- asked: within [nq::f $pp_agree_phase_deg 1] deg and [nq::f $pp_agree_amp_db 1] dB: [expr {$ok ? "met" : "NOT met"}]\n\n"
