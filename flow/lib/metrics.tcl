@@ -238,7 +238,10 @@ proc nq::core_gain {tables iq state} {
 #                [full] is each branch's code of largest |T|: the targets then
 #                start on the I axis the branches reach, so that states 0, 16,
 #                32, 48 (for 64 states) lie on the I and Q axes of the tables.
-#   window [8]   codes tried either side of the present code per move
+#   iwin [24]    I-pair sums tried either side of the target's alpha (below)
+#   qwin [8]     Q-pair sums tried either side of the beta an I sum leaves
+#   rounds [3]   most re-centrings of the I window (a limit by count)
+#   window [8]   codes tried either side of the present code per descent move
 #   sweeps [40]  most descent sweeps per state and select pair (a limit by count)
 # Amplitude A = amp_fraction * R, R = the largest amplitude reachable at every
 # target angle: for each target direction, the distance along it to the edge of
@@ -247,20 +250,28 @@ proc nq::core_gain {tables iq state} {
 # least over the count directions. (A model of the reachable region: the codes
 # between 0 and full scale are taken to fill it; the margin 1 - amp_fraction
 # covers the tables' low-code residue and their phase change with code.)
-# Method, per state (deterministic): for each select pair (sel_i, sel_q) whose
-# quadrant holds the target or lies next to it (the target's coordinates
-# alpha, beta on u, v both >= -0.15), start from the codes whose |T| is nearest
-# alpha*|T_full| (I pair) and beta*|T_full| (Q pair) and descend: per sweep,
-# each code alone over +-window, then each pair's codes in opposite directions
-# (c_p + d, c_n - d) over +-window, keeping a change only when it lowers the
-# cost; stop after a sweep without a change. The select pair with the lowest
-# cost wins (the first in the order straight/straight, straight/crossed,
+# Method, per state (deterministic). alpha, beta are a point's coordinates on
+# the basis u(sel_i), v(sel_q). Every sum of the I pair's two codes and every
+# sum of the Q pair's two codes is formed once per select (a pair whose two
+# branches share one table: the sums with c_p <= c_n only), then, per select
+# pair, the I sums are sorted by alpha and the Q sums by beta. For each select
+# pair (sel_i, sel_q) whose quadrant holds the target or lies next to it (the
+# target's alpha and beta both >= -0.15): the 2*iwin+1 I sums whose alpha lies
+# nearest alpha_target - alpha_Q (alpha_Q = 0 at first), each with the 2*qwin+1
+# Q sums whose beta lies nearest beta_target - beta of that I sum, are tried;
+# the I window is re-centred on the best Q sum's alpha until it stays (at most
+# rounds times). The best codes are then polished by coordinate descent: per
+# sweep each code alone over +-window, then each pair's codes in opposite
+# directions (c_p + d, c_n - d) over +-window, a change kept only when it lowers
+# the cost, until a sweep changes nothing. The select pair with the lowest cost
+# wins (the first in the order straight/straight, straight/crossed,
 # crossed/straight, crossed/crossed on a tie).
+# Run time: about 1.5 s for 256 codes a branch.
 # Returns states: list of dicts {sel_i sel_q codes {ip c in c qp c qn c}};
 # amplitude: A (linear); p0: deg; cost: the sum of the states' costs.
 proc nq::code_search {tables iq {opts {}}} {
     variable d2r; variable r2d
-    set o [dict create count 64 step 5.625 amp_fraction 0.9 p0 "" window 8 sweeps 40]
+    set o [dict create count 64 step 5.625 amp_fraction 0.9 p0 "" iwin 24 qwin 8 rounds 3 window 8 sweeps 40]
     foreach {k v} $opts {
         if {![dict exists $o $k]} { error "code_search: unknown option '$k'" }
         dict set o $k $v
@@ -272,7 +283,10 @@ proc nq::code_search {tables iq {opts {}}} {
     if {$frac <= 0 || $frac > 1} { error "code_search: amp_fraction $frac outside (0, 1]" }
     set W [dict get $o window]
     set maxsw [dict get $o sweeps]
-    foreach {k v} [list window $W sweeps $maxsw] {
+    set Mi [dict get $o iwin]
+    set Mq [dict get $o qwin]
+    set rounds [dict get $o rounds]
+    foreach {k v} [list window $W sweeps $maxsw iwin $Mi qwin $Mq rounds $rounds] {
         if {![string is integer -strict $v] || $v < 1} { error "code_search: $k '$v' is not a positive integer" }
     }
     nq::_check_tables $tables
@@ -311,6 +325,11 @@ proc nq::code_search {tables iq {opts {}}} {
             set F($pair,$s) [list $xr $xi]
             if {hypot($xr, $xi) < 1e-300} { error "code_search: the $pair pair's full-scale sum ($s) is zero" }
         }
+    }
+    # every pair sum of the I pair and of the Q pair, per select
+    foreach s $nq::selects {
+        nq::_pair_sums P PS i ip in $s
+        nq::_pair_sums P PS q qp qn $s
     }
     if {[dict get $o p0] eq ""} {
         lassign $F(u,straight) xr xi
@@ -357,23 +376,8 @@ proc nq::code_search {tables iq {opts {}}} {
             if {$ab eq ""} continue
             lassign $ab a b
             if {$a < -0.15 || $b < -0.15} continue
-            set a [expr {min(max($a, 0.0), 1.0)}]
-            set b [expr {min(max($b, 0.0), 1.0)}]
-            # starting codes: |T| nearest the wanted fraction of full scale
-            set codes {}
-            foreach br $nq::branches {
-                set s [expr {$br in {ip in} ? $si : $sq}]
-                set f [expr {$br in {ip in} ? $a : $b}]
-                set want [expr {$f * [lindex $P($br,$s,mag) $P($br,$s,full)]}]
-                set bc 0; set bd ""
-                set c 0
-                foreach m $P($br,$s,mag) {
-                    set dd [expr {abs($m - $want)}]
-                    if {$bd eq "" || $dd < $bd} { set bd $dd; set bc $c }
-                    incr c
-                }
-                lappend codes $bc
-            }
+            if {![info exists C($si,$sq,done)]} { nq::_combo_coords P PS C $si $sq $F(u,$si) $F(v,$sq) }
+            set codes [nq::_pair_search PS C $si $sq $a $b $tr $ti $Mi $Mq $rounds]
             set res [nq::_descend P $si $sq $codes $tr $ti $W $maxsw]
             lassign $res cost codes
             if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $si $sq $codes] }
@@ -385,6 +389,122 @@ proc nq::code_search {tables iq {opts {}}} {
         set total [expr {$total + $cost}]
     }
     return [dict create states $states amplitude $A p0 $p0 cost $total]
+}
+
+# Every sum of a pair's two branches for one select: PS(pair,s,re|im|ca|cb),
+# ca/cb the codes of the pair's first and second branch. When both branches
+# have the same table, only the sums with ca <= cb (the others repeat them).
+proc nq::_pair_sums {Pname PSname pair b1 b2 s} {
+    upvar 1 $Pname P $PSname PS
+    set same [expr {$P($b1,$s,re) eq $P($b2,$s,re) && $P($b1,$s,im) eq $P($b2,$s,im)}]
+    set re {}; set im {}; set ca {}; set cb {}
+    set n1 $P($b1,$s,n)
+    set n2 $P($b2,$s,n)
+    set r2 $P($b2,$s,re)
+    set i2 $P($b2,$s,im)
+    for {set a 0} {$a < $n1} {incr a} {
+        set ar [lindex $P($b1,$s,re) $a]
+        set ai [lindex $P($b1,$s,im) $a]
+        for {set b [expr {$same ? $a : 0}]} {$b < $n2} {incr b} {
+            lappend re [expr {$ar + [lindex $r2 $b]}]
+            lappend im [expr {$ai + [lindex $i2 $b]}]
+            lappend ca $a
+            lappend cb $b
+        }
+    }
+    set PS($pair,$s,re) $re
+    set PS($pair,$s,im) $im
+    set PS($pair,$s,ca) $ca
+    set PS($pair,$s,cb) $cb
+}
+
+# The pair sums' coordinates on the basis u (I full scale, sel_i = si), v (Q
+# full scale, sel_q = sq): C(si,sq,ia) alpha of each I sum, C(si,sq,ib) its beta,
+# C(si,sq,qa), C(si,sq,qb) the same of each Q sum; C(si,sq,iorder) the I sums'
+# indices in order of alpha and C(si,sq,ikey) those alphas; C(si,sq,qorder),
+# C(si,sq,qkey) the Q sums in order of beta.
+proc nq::_combo_coords {Pname PSname Cname si sq u v} {
+    upvar 1 $PSname PS $Cname C
+    lassign $u ur ui
+    lassign $v vr vi
+    set det [expr {double($ur * $vi - $ui * $vr)}]
+    foreach pair {i q} s [list $si $sq] {
+        set al {}; set be {}
+        foreach x $PS($pair,$s,re) y $PS($pair,$s,im) {
+            lappend al [expr {($x * $vi - $y * $vr) / $det}]
+            lappend be [expr {($ur * $y - $ui * $x) / $det}]
+        }
+        set C($si,$sq,${pair}a) $al
+        set C($si,$sq,${pair}b) $be
+    }
+    set C($si,$sq,iorder) [lsort -real -indices $C($si,$sq,ia)]
+    set C($si,$sq,ikey) [lsort -real $C($si,$sq,ia)]
+    set C($si,$sq,qorder) [lsort -real -indices $C($si,$sq,qb)]
+    set C($si,$sq,qkey) [lsort -real $C($si,$sq,qb)]
+    set C($si,$sq,done) 1
+}
+
+# first index of a sorted list whose value is >= x (llength when none)
+proc nq::_bsearch {sorted x} {
+    set lo 0
+    set hi [llength $sorted]
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $sorted $mid] < $x} { set lo [expr {$mid + 1}] } else { set hi $mid }
+    }
+    return $lo
+}
+
+# One state's codes for one select pair by the pair sums: the 2*Mi+1 I sums
+# whose alpha lies nearest the alpha the target leaves to the I pair
+# (alpha_t - alpha of the Q sum chosen so far, 0 at first), each with the 2*Mq+1
+# Q sums whose beta lies nearest beta_t - beta of that I sum; repeated, the I
+# window re-centred on the best Q sum's alpha, up to `rounds` times or until
+# it stays. Returns the codes {ip in qp qn} of the least cost.
+proc nq::_pair_search {PSname Cname si sq at bt tr ti Mi Mq rounds} {
+    upvar 1 $PSname PS $Cname C
+    set ikey $C($si,$sq,ikey)
+    set iord $C($si,$sq,iorder)
+    set qkey $C($si,$sq,qkey)
+    set qord $C($si,$sq,qorder)
+    set ib $C($si,$sq,ib)
+    set qa $C($si,$sq,qa)
+    set Ire $PS(i,$si,re); set Iim $PS(i,$si,im)
+    set Qre $PS(q,$sq,re); set Qim $PS(q,$sq,im)
+    set nI [llength $ikey]
+    set nQ [llength $qkey]
+    set t2 [expr {$tr * $tr + $ti * $ti}]
+    set best ""; set bi 0; set bq 0
+    set aq 0.0
+    set centre ""
+    for {set r 0} {$r < $rounds} {incr r} {
+        set pos [nq::_bsearch $ikey [expr {$at - $aq}]]
+        if {$pos eq $centre} break
+        set centre $pos
+        set lo [expr {max(0, $pos - $Mi)}]
+        set hi [expr {min($nI - 1, $pos + $Mi)}]
+        for {set k $lo} {$k <= $hi} {incr k} {
+            set ii [lindex $iord $k]
+            set xr [lindex $Ire $ii]
+            set xi [lindex $Iim $ii]
+            set qp [nq::_bsearch $qkey [expr {$bt - [lindex $ib $ii]}]]
+            set qlo [expr {max(0, $qp - $Mq)}]
+            set qhi [expr {min($nQ - 1, $qp + $Mq)}]
+            for {set m $qlo} {$m <= $qhi} {incr m} {
+                set jj [lindex $qord $m]
+                set yr [expr {$xr + [lindex $Qre $jj]}]
+                set yi [expr {$xi + [lindex $Qim $jj]}]
+                set rr [expr {($yr * $tr + $yi * $ti) / $t2}]
+                set ri [expr {($yi * $tr - $yr * $ti) / $t2}]
+                set m2 [expr {$rr * $rr + $ri * $ri}]
+                if {$m2 < 1e-300} continue
+                set cc [expr {(0.5 * log($m2)) ** 2 + atan2($ri, $rr) ** 2}]
+                if {$best eq "" || $cc < $best} { set best $cc; set bi $ii; set bq $jj }
+            }
+        }
+        set aq [lindex $qa $bq]
+    }
+    return [list [lindex $PS(i,$si,ca) $bi] [lindex $PS(i,$si,cb) $bi] [lindex $PS(q,$sq,ca) $bq] [lindex $PS(q,$sq,cb) $bq]]
 }
 
 # coordinates of a direction (dx, dy) on the vectors u, v: {alpha beta} with
