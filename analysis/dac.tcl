@@ -223,6 +223,9 @@ proc nq::dac::interface_deck {spec instances} {
     append d ".temp [dict get $cond temperature_C]\n"
     append d ".option warn=1 maxwarns=500\n"
     append d "Vsp sel_p 0 $vsp\nVsn sel_n 0 $vsn\n"
+    # a DC sweep of the input common mode (analysis/stack.tcl): one source for every instance
+    set sweep [expr {[info exists cm_sweep] ? $cm_sweep : ""}]
+    if {$sweep ne ""} { append d "Vcmsw cmsw 0 [lindex $sweep 0]\n" }
     set saves {}
     set ns {}
     set k 0
@@ -242,7 +245,11 @@ proc nq::dac::interface_deck {spec instances} {
         }
         if {$attempt ne "reuse"} { append d "Ibias_$k 0 ibias_$k [dict get $bench ibias_A]\n" }
         # balun as flow/sim.tcl, the port's source behind z0 written out as a resistor
-        append d "Vcm_$k incm_$k 0 $cm\n"
+        if {$sweep ne ""} {
+            append d "Vcm_$k incm_$k cmsw 0\n"
+        } else {
+            append d "Vcm_$k incm_$k 0 $cm\n"
+        }
         append d "Ebp_$k balp_$k incm_$k port1_$k 0 0.5\nEbn_$k incm_$k baln_$k port1_$k 0 0.5\n"
         append d "Vsp_$k balp_$k inp_$k 0\nVsn_$k baln_$k inn_$k 0\n"
         append d "Fbp_$k port1_$k 0 Vsp_$k 0.5\nFbn_$k port1_$k 0 Vsn_$k -0.5\n"
@@ -250,7 +257,7 @@ proc nq::dac::interface_deck {spec instances} {
         append d "Vso_$k port2_$k balo_$k 0\nEbo_$k balo_$k 0 outp_$k outn_$k 1\n"
         append d "Fbop_$k 0 outp_$k Vso_$k 1\nFbom_$k outn_$k 0 Vso_$k 1\n"
         append d "Rl_$k port2_$k 0 $nq::dac::z0\n"
-        lappend saves "@n.xd_$k.xs.xmtail.nsg13_lv_nmos\[ids\]"
+        lappend saves "@n.xd_$k.xs.xmtail.nsg13_lv_nmos\[ids\]" "@n.xd_$k.xs.xmtail.nsg13_lv_nmos\[vdss\]"
         # starting guesses: outputs, mirror gate, every emitter one vbe below its base
         set vbe [dict get $bench vbe_guess_V]
         set vout [dict get $bench vout_guess_V]
@@ -267,6 +274,22 @@ proc nq::dac::interface_deck {spec instances} {
     append d "\n.nodeset [join $ns]\n"
     append d ".save all [join $saves]\n"
     append d "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    if {$sweep ne ""} {
+        lassign $sweep lo hi step
+        set vecs {}
+        for {set i 0} {$i < $k} {incr i} {
+            lappend vecs v(xd_$i.xs.tail) "@n.xd_$i.xs.xmtail.nsg13_lv_nmos\[vdss\]" \
+                "v(inp_$i)-v(xd_$i.xs.xcup.c1)" "v(inn_$i)-v(xd_$i.xs.xcun.c1)"
+        }
+        append d "dc Vcmsw $lo $hi $step\n"
+        for {set i 0} {$i < $k} {incr i} {
+            append d "let tail_$i = v(xd_$i.xs.tail)\nlet vdss_$i = @n.xd_$i.xs.xmtail.nsg13_lv_nmos\[vdss\]\n"
+            append d "let vbcp_$i = v(inp_$i)-v(xd_$i.xs.xcup.c1)\nlet vbcn_$i = v(inn_$i)-v(xd_$i.xs.xcun.c1)\n"
+            append d "wrdata sweep$i.dat tail_$i vdss_$i vbcp_$i vbcn_$i\n"
+        }
+        append d "echo BENCH_DONE\n.endc\n.end\n"
+        return $d
+    }
     append d "op\nwrdata op.dat all\n"
     set n [llength $freqs]
     append d "ac lin $n [lindex $freqs 0]G [lindex $freqs end]G\n"
