@@ -936,12 +936,8 @@ proc nq::pp_pole_search {n kits cv zin freqs rsrc R w lo hi} {
         upvar kits kits cv cv zin zin freqs freqs rsrc rsrc R R w w typ typ best best count count
         set s [nq::pp_summary [nq::pp_hand_rows [nq::pp_stages $kits $typ $R $w $poles 0] $kits $cv $zin $freqs $rsrc]]
         incr count
-        set p [dict get $s phase value]
-        set q [dict get $s src_max value]
-        if {$best eq "" || $p < [dict get $best phase] - 0.005 ||
-            (abs($p - [dict get $best phase]) <= 0.005 && $q < [dict get $best src])} {
-            set best [dict create poles $poles phase $p src $q summary $s]
-        }
+        set cand [dict create poles $poles phase [dict get $s phase value] src [dict get $s src_max value] summary $s]
+        if {[nq::pp_better $cand $best]} { set best $cand }
     }}
     if {$n == 1} {
         for {set k 0} {$lo + 0.25 * $k <= $hi + 1e-9} {incr k} { apply $try [list [expr {$lo + 0.25 * $k}]] }
@@ -961,6 +957,47 @@ proc nq::pp_pole_search {n kits cv zin freqs rsrc R w lo hi} {
         }
     }
     return [dict create poles [dict get $best poles] summary [dict get $best summary] count $count]
+}
+
+# Is candidate a better than b (dicts phase, src; b may be "")? The lower worst phase balance
+# wins; within 0.005 deg, the lower worst loss from the source.
+proc nq::pp_better {a b} {
+    if {$b eq ""} { return 1 }
+    set pa [dict get $a phase]; set pb [dict get $b phase]
+    if {$pa < $pb - 0.005} { return 1 }
+    if {abs($pa - $pb) <= 0.005 && [dict get $a src] < [dict get $b src]} { return 1 }
+    return 0
+}
+
+# R of the least worst loss from the source: rtab = list of {R summary}; the first on a tie.
+proc nq::pp_pick_r {rtab} {
+    set v {}
+    foreach r $rtab { lappend v [dict get [lindex $r 1] src_max value] }
+    lassign [nq::argmin $v] best k
+    return [lindex $rtab $k 0]
+}
+
+# The stage count: the fewest stages (order of sums: dict name -> summary, fewest first) whose
+# worst phase and amplitude balance meet the block rows; error when none does.
+proc nq::pp_choose_stages {sums} {
+    variable pp_limit_phase_deg
+    variable pp_limit_amp_db
+    dict for {k s} $sums {
+        if {[dict get $s phase value] <= $pp_limit_phase_deg && [dict get $s amp value] <= $pp_limit_amp_db} { return $k }
+    }
+    error "no stage count meets phase balance <= $pp_limit_phase_deg deg and amplitude balance <= $pp_limit_amp_db dB in the hand model"
+}
+
+# Output common mode: dc = dict corner -> {node -> V}; the least and largest over the corners
+# and the output nodes: dict lo {value corner} hi {value corner} rows (per corner lo, hi).
+proc nq::pp_cm {dc outs} {
+    set rows {}
+    dict for {c v} $dc {
+        set x {}
+        foreach n $outs { lappend x [dict get $v $n] }
+        lappend rows [dict create corner $c freq 0 lo [lindex [nq::argmin $x] 0] hi [lindex [nq::argmax $x] 0] in [dict get $v in_p]]
+    }
+    return [dict create lo [nq::pp_worst $rows lo min] hi [nq::pp_worst $rows hi max] rows $rows]
 }
 
 # ---- the RMS effect of the I/Q errors --------------------------------------------------------
@@ -1174,16 +1211,13 @@ proc nq::pp_main {argv} {
     # the pole search (hand model), at 150 ohm first; then R with those poles; then the poles again
     # near the first result at the chosen R
     set w_rppd 6e-6
-    set s1 [nq::pp_pole_search 1 $kits $cv $zin $freqs $rsrc 150.0 $w_rppd 16.0 22.0]
     set s2 [nq::pp_pole_search 2 $kits $cv $zin $freqs $rsrc 150.0 $w_rppd 14.0 25.0]
     set rtab {}
-    set bestR ""
     foreach R {100.0 125.0 150.0 175.0 200.0 250.0} {
         set s [nq::pp_summary [nq::pp_hand_rows [nq::pp_stages $kits $typ $R $w_rppd [dict get $s2 poles] 0] $kits $cv $zin $freqs $rsrc]]
         lappend rtab [list $R $s]
-        if {$bestR eq "" || [dict get $s src_max value] < [dict get $bestS src_max value]} { set bestR $R; set bestS $s }
     }
-    set R $bestR
+    set R [nq::pp_pick_r $rtab]
     lassign [dict get $s2 poles] p1 p2
     set refine ""
     set nref 0
@@ -1192,11 +1226,8 @@ proc nq::pp_main {argv} {
             set poles [list [expr {$p1 + 0.25 * $a}] [expr {$p2 + 0.25 * $b}]]
             set s [nq::pp_summary [nq::pp_hand_rows [nq::pp_stages $kits $typ $R $w_rppd $poles 0] $kits $cv $zin $freqs $rsrc]]
             incr nref
-            set p [dict get $s phase value]
-            if {$refine eq "" || $p < [dict get $refine phase] - 0.005 ||
-                (abs($p - [dict get $refine phase]) <= 0.005 && [dict get $s src_max value] < [dict get $refine src])} {
-                set refine [dict create poles $poles phase $p src [dict get $s src_max value]]
-            }
+            set cand [dict create poles $poles phase [dict get $s phase value] src [dict get $s src_max value]]
+            if {[nq::pp_better $cand $refine]} { set refine $cand }
         }
     }
     set poles2 [dict get $refine poles]
@@ -1222,13 +1253,7 @@ proc nq::pp_main {argv} {
         dict set sum $k [nq::pp_summary [dict get $hand $k]]
     }
     # the stage count: the fewest stages that meet the block rows in the hand model
-    set chosen ""
-    foreach k {one two} {
-        if {$chosen eq "" && [dict get $sum $k phase value] <= $pp_limit_phase_deg && [dict get $sum $k amp value] <= $pp_limit_amp_db} {
-            set chosen $k
-        }
-    }
-    if {$chosen eq ""} { nq::die "neither one nor two stages meet phase <= $pp_limit_phase_deg deg and amplitude <= $pp_limit_amp_db dB in the hand model" }
+    if {[catch {nq::pp_choose_stages $sum} chosen]} { nq::die $chosen }
 
     # unequal loading (typ): I nodes at the highest weight's impedance, Q nodes at the lowest's, and the reverse
     set vn [nq::pp_valued [nq::pp_network [dict get $designs $chosen]] $kits $typ]
@@ -1416,21 +1441,14 @@ proc nq::pp_main {argv} {
     append md "small against w and l and the end capacitance near 2 % of the capacitors.\n\n"
 
     # common mode
-    set cmrows {}
-    set cmvals {}
     append md "### Output common mode (ngspice op of the check decks, chosen design)\n\n"
     append md "| corner | input pins V | outputs min V | outputs max V |\n|---|---|---|---|\n"
-    set outs [dict get [nq::pp_network $st] outputs]
-    dict for {c dc} [dict get $ng $chosen dc] {
-        set v {}
-        foreach n $outs { lappend v [dict get $dc $n] }
-        lassign [nq::argmin $v] vmin
-        lassign [nq::argmax $v] vmax
-        lappend cmrows [dict create corner $c freq 0 lo $vmin hi $vmax]
-        append md "| $c | [nq::f [dict get $dc in_p] 4] | [nq::f $vmin 4] | [nq::f $vmax 4] |\n"
+    set cm [nq::pp_cm [dict get $ng $chosen dc] [dict get [nq::pp_network $st] outputs]]
+    foreach r [dict get $cm rows] {
+        append md "| [dict get $r corner] | [nq::f [dict get $r in] 4] | [nq::f [dict get $r lo] 4] | [nq::f [dict get $r hi] 4] |\n"
     }
-    set cmlo [nq::pp_worst $cmrows lo min]
-    set cmhi [nq::pp_worst $cmrows hi max]
+    set cmlo [dict get $cm lo]
+    set cmhi [dict get $cm hi]
     append md "\niq_out_cm_min_V [nq::f [dict get $cmlo value] 4] ([dict get $cmlo corner]), iq_out_cm_max_V [nq::f [dict get $cmhi value] 4] ([dict get $cmhi corner]): the\n"
     append md "bench's [dict get $bench vin_cm_V] V less the base currents' drop in the source and the resistors. HBT SOA warnings in the check runs: 0.\n\n"
 
