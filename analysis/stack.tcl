@@ -8,8 +8,8 @@
 # mirror and the transistor-level DAC at its output compliance); the gain at 19 GHz against the
 # input HBTs' forward base-collector bias (quasi-saturation) at a few input common modes; the
 # input common-mode window (tail in saturation, input HBT's base-collector below 0.5 V forward).
-# Test-only environment variables: those of analysis/dac.tcl, and NQ_ANALYSIS_DIR (the folder
-# the polyphase section's figures are read from, in place of build/analysis).
+# Test-only environment variables: those of analysis/dac.tcl. The polyphase figures are read from
+# the polyphase folder beside --out (analysis/lib.tcl), so a test plants its own.
 set ::nq_lib_only 1
 source [file join [file dirname [info script]] dac.tcl]
 unset ::nq_lib_only
@@ -23,11 +23,10 @@ namespace eval nq::stack {
 }
 
 # The I/Q generator's output common modes {min max}: an absent figure is an error.
+# (the polyphase folder beside this section's own, analysis/lib.tcl)
 proc nq::stack::input_cm {} {
-    set top ""
-    if {[info exists ::env(NQ_ANALYSIS_DIR)] && $::env(NQ_ANALYSIS_DIR) ne ""} { set top $::env(NQ_ANALYSIS_DIR) }
-    set lo [nq::analysis_figure polyphase iq_out_cm_min_V $top]
-    set hi [nq::analysis_figure polyphase iq_out_cm_max_V $top]
+    set lo [nq::analysis_figure polyphase iq_out_cm_min_V]
+    set hi [nq::analysis_figure polyphase iq_out_cm_max_V]
     if {$lo > $hi} { error "polyphase figures: iq_out_cm_min_V $lo above iq_out_cm_max_V $hi" }
     return [list $lo $hi]
 }
