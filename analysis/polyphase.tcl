@@ -214,8 +214,11 @@ proc nq::pp_rppd_kit {models} {
             error "rppd model $model in [file tail $path]: $k is not $want"
         }
     }
-    if {![dict exists $ca xw]} { error "rppd model $model in [file tail $path]: xw not found" }
-    return [dict create params $params xw [nq::pp_eval [dict get $ca xw] "rppd xw"] rsh_name rsh_rppd]
+    foreach k {xw smm_w smm_l} {
+        if {![dict exists $ca $k]} { error "rppd model $model in [file tail $path]: $k not found" }
+    }
+    return [dict create params $params xw [nq::pp_eval [dict get $ca xw] "rppd xw"] rsh_name rsh_rppd \
+                smm_w [nq::pp_eval [dict get $ca smm_w] "rppd smm_w"] smm_l [nq::pp_eval [dict get $ca smm_l] "rppd smm_l"]]
 }
 
 # cap_cmim as the kit writes it (capacitors_mod.lib): series resistor R1, the core capacitor's
@@ -1437,8 +1440,15 @@ proc nq::pp_main {argv} {
         incr i
         append md "4 cap_cmim w=l=[nq::f [expr {[lindex $s 2] * 1e6}] 3]u (stage $i); "
     }
-    append md "drawn device area (sum of w x l,\ncontact heads and spacing not included) [nq::f $area 1] um2. rppd w = [nq::f [expr {$w_rppd * 1e6}] 1] um keeps the kit's 0.01 um absolute w and l sigma\n"
-    append md "small against w and l and the end capacitance near 2 % of the capacitors.\n\n"
+    set rr0 [nq::pp_rppd [dict get $kits rppd] [dict get $typ rsh_rppd] [lindex $st 0 0] [lindex $st 0 1]]
+    set cfr {}
+    foreach sg $st {
+        lappend cfr [expr {100.0 * [dict get $rr0 cend] / [dict get [nq::pp_cmim [dict get $kits cmim] [dict get $typ cap_carea] [lindex $sg 2] [lindex $sg 3]] c]}]
+    }
+    append md "drawn device area (sum of w x l,\ncontact heads and spacing not included) [nq::f $area 1] um2. rppd w = [nq::f [expr {$w_rppd * 1e6}] 1] um is design-probes.md's width, not searched:\n"
+    append md "the model card's absolute mismatch sigma of w and l (smm_w [nq::f [dict get $rk smm_w] 3] um, smm_l [nq::f [dict get $rk smm_l] 3] um) is\n"
+    append md "[nq::f [expr {100.0 * [dict get $rk smm_w] / ([lindex $st 0 0] * 1e6)}] 2] % of w and [nq::f [expr {100.0 * [dict get $rk smm_l] / ([lindex $st 0 1] * 1e6)}] 2] % of l; each end's capacitance to the substrate is\n"
+    append md "[join [lmap x $cfr {nq::f $x 1}] { and }] % of the stages' capacitors (it is in the hand model and the decks).\n\n"
 
     # common mode
     append md "### Output common mode (ngspice op of the check decks, chosen design)\n\n"
@@ -1537,6 +1547,7 @@ proc nq::pp_main {argv} {
     lappend figs [list rms_phase_from_iq_worst_deg [format %.6g [dict get $rp_ng value]] deg "ngspice I/Q, ideal VGAs, table exact at typ $fref GHz, [nq::pp_where $rp_ng]"]
     lappend figs [list rms_gain_from_iq_worst_dB [format %.6g [dict get $rg_ng value]] dB "ngspice I/Q, ideal VGAs, table exact at typ $fref GHz, [nq::pp_where $rg_ng]"]
     lappend figs [list phase_balance_unequal_load_deg [format %.6g [dict get $wu value]] deg "typ, change with I and Q loaded at the highest/lowest weight's impedance"]
+    lappend figs [list amplitude_balance_unequal_load_dB [format %.6g [dict get $wa value]] dB "typ, change with I and Q loaded at the highest/lowest weight's impedance"]
     lappend figs [list device_area_um2 [format %.6g $area] um2 "sum of w x l of the polyphase's rppd and cap_cmim"]
     lappend figs [list one_stage_phase_balance_worst_deg [format %.6g [dict get $sum one phase value]] deg "hand model, [nq::pp_where [dict get $sum one phase]]"]
     nq::write_figures $out $figs
