@@ -279,6 +279,82 @@ foreach {nm n ph rmsp rmsg} {search_linear_256 256 150.0 0.1 0.02 search_linear_
         list $ok "rms phase $p (< $rmsp) gain $g (< $rmsg) states $v amplitude [dict get $r amplitude] p0 [dict get $r p0] ($ms ms)"
     }
 }
+# a small table with amplitude-dependent phase, different tables per branch, a
+# low-code residue and crossed != -straight exactly: every state's cost equals
+# the least over all 4 x 6^4 settings (brute force here), for the search's own
+# amplitude and p0
+proc bent_tables {n} {
+    foreach b {ip in qp qn} a {1.0 1.04 0.97 1.02} {
+        set st {}; set cr {}
+        for {set c 0} {$c < $n} {incr c} {
+            set m [expr {$a * (0.03 + 0.97 * pow($c / double($n - 1), 1.6))}]
+            set p [expr {40.0 - 25.0 * (1 - $m)}]
+            lappend st [cx $m $p]
+            lappend cr [cx [expr {$m * 0.99}] [expr {$p + 181.0}]]
+        }
+        dict set T $b straight $st
+        dict set T $b crossed $cr
+    }
+    return $T
+}
+proc state_cost {T iq s t} {
+    lassign [nq::core_gain $T $iq $s] xr xi
+    lassign $t tr ti
+    set d [expr {$tr * $tr + $ti * $ti}]
+    set rr [expr {($xr * $tr + $xi * $ti) / $d}]
+    set ri [expr {($xi * $tr - $xr * $ti) / $d}]
+    return [expr {(0.5 * log($rr * $rr + $ri * $ri)) ** 2 + atan2($ri, $rr) ** 2}]
+}
+check search_equals_brute_force {
+    set n 6
+    set T [bent_tables $n]
+    set iq {i {1 0} q {0.03 -1}}
+    set r [nq::code_search $T $iq {}]
+    set A [dict get $r amplitude]
+    set worse 0; set first ""
+    set k 0
+    foreach s [dict get $r states] {
+        set th [expr {([dict get $r p0] + $k * 5.625) * $PI / 180}]
+        set t [list [expr {$A * cos($th)}] [expr {$A * sin($th)}]]
+        set mine [state_cost $T $iq $s $t]
+        set best ""
+        lassign $t tr ti
+        set t2 [expr {$tr * $tr + $ti * $ti}]
+        foreach sel {straight crossed} {
+            # the pairs' sums times the generator outputs, every code pair
+            foreach pair {i q} brs {{ip in} {qp qn}} {
+                lassign [dict get $iq $pair] gr gi
+                set L($pair,$sel) {}
+                foreach z1 [dict get $T [lindex $brs 0] $sel] {
+                    foreach z2 [dict get $T [lindex $brs 1] $sel] {
+                        set sr [expr {[lindex $z1 0] + [lindex $z2 0]}]
+                        set sj [expr {[lindex $z1 1] + [lindex $z2 1]}]
+                        lappend L($pair,$sel) [expr {$gr * $sr - $gi * $sj}] [expr {$gr * $sj + $gi * $sr}]
+                    }
+                }
+            }
+        }
+        foreach si {straight crossed} {
+            foreach sq {straight crossed} {
+                foreach {ar ai} $L(i,$si) {
+                    foreach {br bi} $L(q,$sq) {
+                        set xr [expr {$ar + $br}]; set xi [expr {$ai + $bi}]
+                        set rr [expr {($xr * $tr + $xi * $ti) / $t2}]
+                        set ri [expr {($xi * $tr - $xr * $ti) / $t2}]
+                        set x [expr {(0.5 * log($rr * $rr + $ri * $ri)) ** 2 + atan2($ri, $rr) ** 2}]
+                        if {$best eq "" || $x < $best} { set best $x }
+                    }
+                }
+            }
+        }
+        if {$mine > $best * (1 + 1e-9) + 1e-15} {
+            incr worse
+            if {$first eq ""} { set first "state $k cost $mine, least $best" }
+        }
+        incr k
+    }
+    list [expr {$worse == 0}] "$worse states above the least cost (first: $first)"
+}
 check search_deterministic {
     set T [lin_tables 64 10.0]
     set a [nq::code_search $T $IQ {}]
