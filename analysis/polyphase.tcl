@@ -1389,9 +1389,9 @@ proc nq::pp_main {argv} {
     append md "Pole search at R = 150 ohm (typ), rppd w = [nq::f [expr {$w_rppd * 1e6}] 1] um: the pole frequencies (nominal 1/(2 pi R C) at typ) that minimise the worst\n"
     append md "phase balance over all [dict size $corners] corners and [llength $freqs] frequencies (ties within 0.005 deg to the lower loss from the source). Two stages: 1 GHz\n"
     append md "grid over 14..25 GHz with f1 < f2, then 0.25 GHz steps within 1 GHz of the best ([dict get $s2 count] candidates); lower pole first (the\n"
-    append md "other order gives the same balance and more loss, see below). One stage: 0.25 GHz steps over 16..22 GHz. Then R (typ) over the list\n"
-    append md "below with those poles, chosen for the least worst loss from the source; then the two poles again in 0.25 GHz steps within\n"
-    append md "0.5 GHz at that R ($nref candidates).\n\n"
+    append md "other order gives the same balance and more loss, see below). Then R (typ) over the list below with those poles, chosen\n"
+    append md "for the least worst loss from the source; then the two poles again in 0.25 GHz steps within 0.5 GHz at that R ($nref\n"
+    append md "candidates). One stage: 0.25 GHz steps over 16..22 GHz at that R.\n\n"
     append md "| R ohm | worst phase balance deg | worst loss from pins dB | worst loss from source dB |\n|---|---|---|---|\n"
     foreach rr $rtab {
         lassign $rr rv s
