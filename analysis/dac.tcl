@@ -806,6 +806,8 @@ proc nq::dac::report {out a} {
     set alloc_ma 5.0
     set A {}
     set lawrows {}
+    set nover 0
+    set nterms 0
     foreach att $attempts {
         foreach lsb $lsbs {
             set dacref_ma [expr {16 * $lsb * 1e-3 + 0.02}]
@@ -833,6 +835,12 @@ proc nq::dac::report {out a} {
             dict set A $att $lsb core [expr {4 * $rail + $alloc_ma}]
             dict set A $att $lsb spread [nq::dac::spread $spreadv]
             dict set A $att $lsb soa [nq::dac::soa_summary $terms $limits]
+            foreach t $terms {
+                lassign $t dev model q v
+                set l [expr {$model eq "npn13g2" ? [dict get $limits hbt $q] : [dict get $limits $model $q]}]
+                if {[lindex [nq::dac::soa $v $l] 0]} { incr nover }
+                incr nterms
+            }
             dict set A $att $lsb dacref $dacref_ma
         }
     }
@@ -1022,8 +1030,8 @@ proc nq::dac::report {out a} {
     }
     append m "\nSOA limits read from the model cards: npn13G2 VCE/VBE/VBC [dict get $limits hbt vce]/[dict get $limits hbt vbe]/[dict get $limits hbt vbc] V;\n"
     append m "sg13_lv_nmos VGS/VGD/VDS/VDB/VSB [join [lmap q {vgs vgd vds vdb vsb} {dict get $limits sg13_lv_nmos $q}] /] V. HBT maxima over codes 255 .. 0 and the\n"
-    append m "three corners (straight); MOS margins of the slice's mirror (and (iii)'s added reference). Every HBT is inside\n"
-    append m "its SOA in every attempt; the margins to VCE 1.6 V are the table's.\n\n"
+    append m "three corners (straight); MOS margins of the slice's mirror (and (iii)'s added reference). Terminals beyond\n"
+    append m "their card's limit over all attempts, LSBs, codes and corners: $nover of $nterms.\n\n"
     append m "Weight law at 19.0 GHz, relative to code 255, typ (law.tsv has every corner and the phases): the RF weight is\n"
     append m "compressed against the DC split (ideal code/255: -6.02, -12.04, -24.08, -36.12, -48.13 dB) by the\n"
     append m "steering HBTs' emitter resistance; the code table absorbs a monotonic law.\n\n"
