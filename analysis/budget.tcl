@@ -14,7 +14,7 @@ namespace eval nq {}
 # Allotments for blocks not yet designed (mA), with where the number comes from.
 set nq::allot {
     subtractor_buffer {5.0 "allotment: a schematic sketch of a gain pair and an output pair drew 4.7 to 4.9 mA (../shared/notes/design-probes.md, not the project's figure); block_output_subtractor does not exist yet"}
-    bias {0.5 "allotment: the bias distribution that feeds the four 0.3 mA mirror references and the DAC references (mirrors of one reference, about 0.5 mA); not designed yet"}
+    bias {0.5 "allotment: the master reference and the mirror branches that hand its current to the slices' 0.3 mA references and the DACs' bias branches (those two are counted above); not designed yet"}
 }
 
 # The budget of one corner: list of {item count each_mA note}; the total is the sum
