@@ -10,9 +10,10 @@
 #    |S21|(vctl); the codes are placed so that |S21| at typ, 19.0 GHz steps evenly (linear
 #    amplitude) from the vctl_max end to the vctl_min end: a current DAC steps the weight
 #    linearly, and the vector sum's resolution is the step in linear amplitude. Evenly in vctl
-#    would spend about a third of the codes on the flat ends (full weight below about 1.55 V,
-#    below -50 dB above about 1.95 V) and leave steps of up to 2.5 % of full scale where the
-#    exponential control law is steep. The same vctl values serve every corner (one code axis).
+#    would spend about 40 % of the codes on the flat ends of the exponential control law (first
+#    run: below 1.55 V and above 1.93 V |S21| moves by less than 2 of the 255 even steps) and
+#    make the steps about 2.5 times the even step where the law is steepest; section.md states
+#    both from the run's own codes. The same vctl values serve every corner (one code axis).
 #    Runs: each ngspice deck holds $nq::bs_copies independent copies of the bench (own vctl,
 #    bias source, baluns and ports; supplies and selects shared, ideal sources), solved by one
 #    op + ac. Measured (typ, 1 thread): one process per point 0.21 s a point (parsing
@@ -364,6 +365,17 @@ proc nq::bs_write_tables {dir tables cond} {
     }
 }
 
+# A table written in full ends with a newline: a file cut inside its last row may still
+# parse (a number cut short is a number), so a missing final newline is an error.
+proc nq::bs_whole_file {path} {
+    nq::need_file $path "table"
+    set f [open $path rb]
+    seek $f -1 end
+    set last [read $f 1]
+    close $f
+    if {$last ne "\n"} { error "$path does not end with a newline (cut inside its last row?)" }
+}
+
 # Read tables_<corner>.tsv of every corner from dir. Every select x frequency must hold the
 # same codes 0..N-1 exactly once, every value finite. Returns {tables N}. Errors name the file.
 proc nq::bs_read_tables {dir corners freqs} {
@@ -372,6 +384,7 @@ proc nq::bs_read_tables {dir corners freqs} {
     foreach corner $corners {
         set path [file join $dir tables_$corner.tsv]
         if {![file exists $path]} { error "branch table of corner $corner missing: $path" }
+        nq::bs_whole_file $path
         set rows [nq::read_tsv $path]
         if {[llength $rows] && [dict keys [lindex $rows 0]] ne {select code freq_GHz re im}} {
             error "$path: header is not 'select code freq_GHz re im'"
@@ -419,6 +432,7 @@ proc nq::bs_iq_ideal {corners freqs} {
 
 proc nq::bs_read_iq {path corners freqs} {
     if {![file exists $path]} { error "I/Q table of the polyphase section missing: $path (run section polyphase first)" }
+    nq::bs_whole_file $path
     set rows [nq::read_tsv $path]
     set iq {}
     foreach r $rows {
@@ -551,7 +565,7 @@ proc nq::bs_main {argv} {
     # metrics: the project's library (flow/lib/metrics.tcl), never a copy of it here
     set metrics [file join [nq::root] flow lib metrics.tcl]
     if {[catch {nq::need_file $metrics "metrics library"} err]} { nq::die $err }
-    source $metrics
+    uplevel #0 [list source $metrics]   ;# at global level: a source inside namespace nq would nest nq::nq
     # the polyphase I/Q is an input: its absence ends the section before anything is simulated
     if {[catch {nq::bs_read_iq [dict get $o iq] $corners $freqs} iq_poly]} { nq::die $iq_poly }
     set iqs [dict create ideal [nq::bs_iq_ideal $corners $freqs] polyphase $iq_poly]
@@ -664,7 +678,7 @@ proc nq::bs_search_and_report {dir tables ncodes vctls source probe_note gmin iq
     set c0 $nq::bs_search_corner
     set bt [nq::bs_branch_tables $tables $c0 $f0]
     set opts [dict create count $count step $step amp_fraction 0.9]
-    if {[catch {nq::code_search $bt [dict get $iqs ideal $c0 $f0] $opts} search]} { nq::die "code_search: $search" }
+    if {[catch {nq::code_search $bt [dict get $iqs ideal $c0 $f0] $opts} search]} { puts stderr $::errorInfo; nq::die "code_search: $search" }
     set states [dict get $search states]
     if {[llength $states] != $count} { nq::die "code_search returned [llength $states] states, expected $count" }
     set t "state\tsel_i\tsel_q\tcode_ip\tcode_in\tcode_qp\tcode_qn\n"
@@ -707,6 +721,22 @@ proc nq::bs_search_and_report {dir tables ncodes vctls source probe_note gmin iq
     nq::spit [file join $dir results.tsv] $t
 
     nq::bs_report $dir $results $ncodes $vctls $source $probe_note $gmin $search $corners $freqs
+}
+
+# What evenly-in-vctl codes would have done, from the placed codes (vctl descending with
+# code): the share of the vctl range outside the span of codes 1..n-2 (where |S21| moves by
+# less than two even steps in all) and the steepest placed spacing against the even one.
+proc nq::bs_spacing_note {vctls} {
+    set n [llength $vctls]
+    set span [expr {[lindex $vctls 0] - [lindex $vctls end]}]
+    set flat [expr {$span - ([lindex $vctls 1] - [lindex $vctls end-1])}]
+    set dmin ""
+    for {set c 1} {$c < $n} {incr c} {
+        set d [expr {[lindex $vctls $c-1] - [lindex $vctls $c]}]
+        if {$dmin eq "" || $d < $dmin} { set dmin $d; set at $c }
+    }
+    set even [expr {$span / ($n - 1.0)}]
+    return "would put [nq::f [expr {100.0 * $flat / $span}] 0] % of the codes where |S21| moves by less than two even steps in all (vctl below [lindex $vctls end-1] V or above [lindex $vctls 1] V), and its [nq::f [expr {1000 * $even}] 2] mV step would be [nq::f [expr {$even / $dmin}] 1] times the placed spacing where the law is steepest (code $at), so [nq::f [expr {$even / $dmin}] 1] times the even amplitude step there"
 }
 
 proc nq::bs_where {r} { return "[dict get $r iq] I/Q, [dict get $r corner], [dict get $r freq_GHz] GHz" }
@@ -753,7 +783,7 @@ proc nq::bs_report {dir results ncodes vctls source probe_note gmin search corne
         append md "Code 0 = lowest weight = vctl [lindex $vctls 0] V; code [expr {$ncodes - 1}] = highest weight = vctl [lindex $vctls end] V.\n"
         append md "$ncodes codes, placed so that |S21| at typ, 19.0 GHz steps evenly in linear amplitude (the\n"
         append md "way a current DAC steps the weight; the search's resolution is the linear step). Evenly in vctl\n"
-        append md "would spend about a third of the codes on the flat ends of the exponential control law.\n"
+        append md "([nq::bs_spacing_note $vctls])\n"
         append md "$probe_note; codes.tsv lists each code's vctl.\n"
         append md "Runs that needed gmin or source stepping for their operating point: $gmin.\n"
         append md "Open point: the extracted slice lags about 5 deg more than the schematic (design-probes:\n"
