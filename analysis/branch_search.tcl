@@ -31,8 +31,9 @@
 # Options for the tests only (the analysis run uses none of them):
 #   --codes N     number of codes (default 256)
 #   --tables DIR  read tables_<corner>.tsv from DIR instead of simulating
-#   --runs DIR    read the ngspice outputs of an earlier run's run folders (DIR = its runs/)
-#                 instead of running ngspice (decks are still written, into DIR's copy: no)
+#   --runs DIR    copy an earlier run's run folders (DIR = a copy of its runs/) and read their
+#                 ngspice outputs instead of running ngspice; each copied deck.cir must equal
+#                 the deck this run would write
 #   --iq FILE     the polyphase I/Q table (default build/analysis/polyphase/iq.tsv)
 source [file join [file dirname [info script]] .. flow lib common.tcl]
 source [file join [file dirname [info script]] .. flow lib judge.tcl]
@@ -623,7 +624,7 @@ proc nq::bs_make_tables {o dir bench cond cornertab} {
         foreach j $jobs { foreach s [dict get $res [dict get $j id]] { lappend pa [expr {hypot(
             [lindex $s $fi 0], [lindex $s $fi 1])}] } }
         if {[catch {nq::bs_place_codes $pv $pa $vlo $vhi $ncodes} vctls]} { nq::die $vctls }
-        set probe_note "probe: [llength $pv] points, |S21| [nq::f [nq::db [list [lindex $pa 0] 0]] 2] dB at vctl [nq::f $vlo 2] V, [nq::f [nq::db [list [lindex $pa end] 0]] 2] dB at [nq::f $vhi 2] V (typ, straight, $nq::bs_search_freq GHz)"
+        set probe_note "The probe: [llength $pv] points, |S21| [nq::f [nq::db [list [lindex $pa 0] 0]] 2] dB at vctl [nq::f $vlo 2] V, [nq::f [nq::db [list [lindex $pa end] 0]] 2] dB at [nq::f $vhi 2] V (typ, straight, $nq::bs_search_freq GHz)"
         # 2. tables: every corner x select at the codes' vctl values
         set jobs {}
         foreach corner $corners {
@@ -736,7 +737,7 @@ proc nq::bs_spacing_note {vctls} {
         if {$dmin eq "" || $d < $dmin} { set dmin $d; set at $c }
     }
     set even [expr {$span / ($n - 1.0)}]
-    return "would put [nq::f [expr {100.0 * $flat / $span}] 0] % of the codes where |S21| moves by less than two even steps in all (vctl below [lindex $vctls end-1] V or above [lindex $vctls 1] V), and its [nq::f [expr {1000 * $even}] 2] mV step would be [nq::f [expr {$even / $dmin}] 1] times the placed spacing where the law is steepest (code $at), so [nq::f [expr {$even / $dmin}] 1] times the even amplitude step there"
+    return "would put [nq::f [expr {100.0 * $flat / $span}] 0] % of the codes where |S21| moves by less than two even steps\nin all (vctl below [lindex $vctls end-1] V or above [lindex $vctls 1] V), and its [nq::f [expr {1000 * $even}] 2] mV step would be [nq::f [expr {$even / $dmin}] 1] times the placed spacing where the law is steepest (code $at):\namplitude steps [nq::f [expr {$even / $dmin}] 1] times the even step there"
 }
 
 proc nq::bs_where {r} { return "[dict get $r iq] I/Q, [dict get $r corner], [dict get $r freq_GHz] GHz" }
@@ -778,16 +779,21 @@ proc nq::bs_report {dir results ncodes vctls source probe_note gmin search corne
     append md "### Branch tables\n\n"
     if {[llength $vctls]} {
         append md "The schematic netlist of cells/vga_slice (the analysis does not depend on the layout steps) in\n"
-        append md "flow/sim.tcl's bench (behavioural E/F baluns, 100 ohm differential ports, ac at\n"
-        append md "[join $freqs {, }] GHz), at [join $corners {, }], both selects, $source.\n"
+        append md "flow/sim.tcl's bench (the same bias, behavioural E/F baluns, 100 ohm differential ports, here\n"
+        append md "as a 1 V ac source behind 100 ohm and a 100 ohm load; ac at [join $freqs {, }] GHz), at\n"
+        append md "[join $corners {, }], both selects, $source.\n"
         append md "Code 0 = lowest weight = vctl [lindex $vctls 0] V; code [expr {$ncodes - 1}] = highest weight = vctl [lindex $vctls end] V.\n"
         append md "$ncodes codes, placed so that |S21| at typ, 19.0 GHz steps evenly in linear amplitude (the\n"
         append md "way a current DAC steps the weight; the search's resolution is the linear step). Evenly in vctl\n"
-        append md "([nq::bs_spacing_note $vctls])\n"
-        append md "$probe_note; codes.tsv lists each code's vctl.\n"
-        append md "Runs that needed gmin or source stepping for their operating point: $gmin.\n"
+        append md "[nq::bs_spacing_note $vctls].\n"
+        append md "$probe_note;\ncodes.tsv lists each code's vctl.\n"
+        append md "Runs that needed gmin or source stepping for their operating point: $gmin. The decks run ac\n"
+        append md "only (its operating point included), where the model's SOA warnings do not fire: the slice's\n"
+        append md "SOA stays with flow/sim.tcl's seven weights on the same bench.\n"
         append md "Open point: the extracted slice lags about 5 deg more than the schematic (design-probes:\n"
-        append md "4.6 to 5.4 deg); these tables are schematic, so that lag is not in them.\n\n"
+        append md "4.6 to 5.4 deg); these tables are schematic, so that lag is not in them. A lag common to all\n"
+        append md "codes only turns every state alike (p0 takes it up); how the extracted lag changes with the\n"
+        append md "weight is not known from here.\n\n"
     } else {
         append md "Branch tables $source ($ncodes codes).\n\n"
     }
