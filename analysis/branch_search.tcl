@@ -825,7 +825,7 @@ proc nq::bs_report {dir results ncodes vctls source probe_note gmin search corne
     set ns2p [llength [glob -nocomplain [file join $dir touchstone * * *.s2p]]]
     set want [expr {2 * [llength $corners] * 64}]
     set ok [expr {$ns2p == $want}]
-    lappend ev [list rms_tcl [expr {$ok ? "pass" : "FAIL"}] "nq::rms_phase_error, nq::rms_gain_error, nq::judge_states ran on the slice's branch data for [llength $results] cases; results.tsv, $ns2p of $want Touchstone files written"]
+    lappend ev [list rms_tcl [expr {$ok ? "pass" : "FAIL"}] "nq::rms_phase_error, nq::rms_gain_error, nq::judge_states ran on the slice's branch tables ($source) for [llength $results] cases; results.tsv, $ns2p of $want Touchstone files written"]
     lappend ev [list code_table_tcl [expr {$ok ? "pass" : "FAIL"}] "nq::code_search ran on the typ $f0 GHz branch tables ($ncodes codes); code_table.tsv written"]
     nq::write_evidence $dir $ev
 }
