@@ -19,6 +19,7 @@ set nq::plan {
     channel 20.0
     edge 10.0
     guard 3.0
+    decoder_h 15.0
     iq_overhead 3.0
     quad_strip 10.0
 }
@@ -26,6 +27,8 @@ set nq::plan {
 # channel:    between the DAC strip and the signal row: eight DAC outputs and bit lines in Metal2/3
 # edge:       all round the core (supply rails)
 # guard:      each DAC array's dummy-free margin: 2 um contacted p+ ring and 1 um space, each side
+# decoder_h:  a strip under each DAC array for its 4-to-15 thermometer decoder and bit latches
+#             (digital, not designed yet; the DAC section's 4+4 segmentation needs it)
 # iq_overhead: drawn area of the polyphase devices times this for spacing, symmetric routing, ring
 # quad_strip: a strip beside the VGA quad for the eight replica diodes of the steering interface
 
@@ -40,13 +43,13 @@ proc nq::floor_blocks {slice_w slice_h iq_area dac_nw dac_nh pitch_x pitch_y} {
     set quad_h [expr {2 * $slice_h + $g}]
     set iq_side [expr {sqrt($iq_area * [dict get $nq::plan iq_overhead])}]
     set dac_w [expr {$dac_nw * $pitch_x + 2 * [dict get $nq::plan guard]}]
-    set dac_h [expr {$dac_nh * $pitch_y + 2 * [dict get $nq::plan guard]}]
+    set dac_h [expr {$dac_nh * $pitch_y + 2 * [dict get $nq::plan guard] + [dict get $nq::plan decoder_h]}]
     return [list \
         [list iq_generator $iq_side $iq_side "polyphase devices x [dict get $nq::plan iq_overhead]"] \
         [list vga_quad $quad_w $quad_h "2 x 2 measured slices and the replica-diode strip"] \
         [list subtractor_buffer $slice_w [expr {2 * $slice_h}] "footprint of two slices (not designed yet)"] \
         [list bias 20.0 20.0 "footprint allotted (not designed yet)"] \
-        [list dac_array $dac_w $dac_h "one array: [format %g $dac_nw] x [format %g $dac_nh] unit pitches of $pitch_x x $pitch_y um and its guard margin; four of them"]]
+        [list dac_array $dac_w $dac_h "one array: [format %g $dac_nw] x [format %g $dac_nh] unit pitches of $pitch_x x $pitch_y um, its guard margin and a [dict get $nq::plan decoder_h] um decoder strip; four of them"]]
 }
 
 # The box of one arrangement of the DAC arrays: "strip" (the four side by side

@@ -80,7 +80,7 @@ case::report budget_no_dac_section [expr {$code != 0 && [string match "*table mi
 
 # area: the good case passes both limits; the box computed here for the strip arrangement
 lassign [run_section area [layout good $dac_good $poly_good]] code out f
-set dw [expr {18 * 4 + 6.0}]; set dh [expr {18 * 6 + 6.0}]
+set dw [expr {18 * 4 + 6.0}]; set dh [expr {18 * 6 + 6.0 + 15.0}]
 set row_w [expr {sqrt(600 * 3.0) + 5 + (2 * 24.1 + 5 + 10) + 5 + 24.1}]
 set row_h [expr {max(sqrt(1800.0), 2 * 32.8 + 5, 2 * 32.8 + 5 + 20)}]
 set w [expr {max($row_w, 4 * $dw + 15) + 20}]
