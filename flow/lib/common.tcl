@@ -48,14 +48,18 @@ proc nq::spit {path text} {
 }
 
 # Read a tab-separated table; '#' lines are comments; the first other line is the
-# header. Returns a list of dicts. A row with the wrong number of fields is an
-# error, never skipped.
+# header. Returns a list of dicts. A row with the wrong number of fields, or a
+# file whose last line has no end, is an error, never skipped.
 proc nq::read_tsv {path} {
     nq::need_file $path "table"
     set rows {}
     set header {}
     set n 0
-    foreach line [split [nq::slurp $path] "\n"] {
+    set text [nq::slurp $path]
+    # every writer ends its last line: a file cut inside its last number would
+    # otherwise still parse
+    if {[string index $text end] ne "\n"} { error "$path: the last line has no end (truncated?)" }
+    foreach line [split $text "\n"] {
         incr n
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         set fields [split $line "\t"]
