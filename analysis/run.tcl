@@ -16,6 +16,7 @@
 # compares the new report with FILE and records "report_current" in
 # build/analysis/results/evidence.tsv (pass only when identical).
 source [file join [file dirname [info script]] .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. flow lib judge.tcl]
 source [file join [file dirname [info script]] lib.tcl]
 
 set sections {marchand polyphase dac stack budget area constellation branch_search}
@@ -56,7 +57,9 @@ foreach s $sections {
     }
     set md [nq::slurp [file join $out section.md]]
     if {![string match "## *" $md]} { nq::die "section $s: section.md does not start with '## '" }
-    if {[catch {nq::read_tsv [file join $out figures.tsv]} err]} { nq::die "section $s: $err" }
+    if {[catch {
+        foreach r [nq::read_tsv [file join $out figures.tsv]] { nq::num [dict get $r value] "figure [dict get $r name]" }
+    } err]} { nq::die "section $s: $err" }
     set ev [file join $out evidence.tsv]
     if {[file exists $ev]} {
         if {[catch {nq::read_tsv $ev} recs]} { nq::die "section $s: $recs" }
