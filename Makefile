@@ -1,5 +1,5 @@
 # One Makefile; targets are named after the flow's steps. DESIGN is the block.
-#   make all      the main job: layout, sign-off, extraction, simulation, check
+#   make all      the main job: layout, sign-off, extraction, simulation, check, hand analysis
 #   make test     every test: the flow as gates, the planted faults, the cases
 #   make analysis the hand analysis and its report analysis/REPORT.md
 DESIGN ?= vga_slice
@@ -11,7 +11,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: all fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
         crosscheck check figures unmet faults test setup ledger analysis crosscheck-analysis
 
-all: spec gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check figures unmet
+all: spec gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check figures analysis crosscheck-analysis unmet
 
 # the brief's specification, copied by command; spec compares the project with it
 fixtures:

@@ -126,26 +126,9 @@ proc nq::bs_node {p k} {
 # (base - vbe_guess) over the HBTs that have it as emitter, from the forced nodes; outputs
 # at vout_guess, the mirror gate at ibias_guess.
 proc nq::bs_nodesets {bench forced hbts k} {
-    set vbe [dict get $bench vbe_guess_V]
     set guess [dict create out_p_$k [dict get $bench vout_guess_V] out_n_$k [dict get $bench vout_guess_V] \
                    ibias_$k [dict get $bench ibias_guess_V]]
-    for {set pass 0} {$pass < 20} {incr pass} {
-        set changed 0
-        foreach h $hbts {
-            lassign $h dev c b e
-            if {[dict exists $forced $e]} continue
-            if {[dict exists $forced $b]} { set vb [dict get $forced $b] } \
-            elseif {[dict exists $guess $b]} { set vb [dict get $guess $b] } \
-            else continue
-            set ve [expr {$vb - $vbe}]
-            if {![dict exists $guess $e] || $ve > [dict get $guess $e] + 1e-9} {
-                dict set guess $e $ve
-                set changed 1
-            }
-        }
-        if {!$changed} break
-    }
-    return $guess
+    return [nq::emitter_guesses $forced $guess $hbts [dict get $bench vbe_guess_V]]
 }
 
 # ---- decks --------------------------------------------------------------------------------

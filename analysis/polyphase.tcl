@@ -622,28 +622,6 @@ proc nq::pp_slice_instance {slice inst map} {
     return [list "$inst [join $nodes] vga_slice" [dict get $flat hbt]]
 }
 
-# .nodeset guesses: every HBT emitter at (base - vbe_guess) from forced/guessed bases,
-# propagated; returns the guess dict (forced nodes excluded).
-proc nq::pp_nodesets {forced guess hbts vbe} {
-    for {set pass 0} {$pass < 20} {incr pass} {
-        set changed 0
-        foreach h $hbts {
-            lassign $h dev c b e
-            if {[dict exists $forced $e]} continue
-            if {[dict exists $forced $b]} { set vb [dict get $forced $b] } \
-            elseif {[dict exists $guess $b]} { set vb [dict get $guess $b] } \
-            else continue
-            set ve [expr {$vb - $vbe}]
-            if {![dict exists $guess $e] || $ve > [dict get $guess $e] + 1e-9} {
-                dict set guess $e $ve
-                set changed 1
-            }
-        }
-        if {!$changed} break
-    }
-    return $guess
-}
-
 proc nq::pp_deck_head {title corner row models slice cond bench} {
     set d "* $title\n"
     append d "* corner $corner: [dict get $row hbt] [dict get $row mos] [dict get $row res] [dict get $row cap]\n"
@@ -707,7 +685,7 @@ proc nq::pp_zin_deck {corner row models slice cond bench} {
         append d "Vs${s}n e${s}_n in${s}_n 0\n"
     }
     set ns {}
-    dict for {node v} [nq::pp_nodesets $forced $guess $hbts [dict get $bench vbe_guess_V]] { lappend ns "v($node)=[nq::fmt $v]" }
+    dict for {node v} [nq::emitter_guesses $forced $guess $hbts [dict get $bench vbe_guess_V]] { lappend ns "v($node)=[nq::fmt $v]" }
     append d ".nodeset [join $ns]\n\n"
     set f [dict get $cond frequencies_GHz]
     append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
@@ -759,7 +737,7 @@ proc nq::pp_check_deck {title net corner row models slice cond bench} {
     append d [nq::pp_bias_lines $bench $cond [dict create vctl [dict get $forced vctl]]]
     foreach s {ip in qp qn} { append d "Iref_$s 0 ibias_$s [dict get $bench ibias_A]\n" }
     set ns {}
-    dict for {node v} [nq::pp_nodesets $forced $guess $hbts [dict get $bench vbe_guess_V]] { lappend ns "v($node)=[nq::fmt $v]" }
+    dict for {node v} [nq::emitter_guesses $forced $guess $hbts [dict get $bench vbe_guess_V]] { lappend ns "v($node)=[nq::fmt $v]" }
     append d ".nodeset [join $ns]\n\n"
     set f [dict get $cond frequencies_GHz]
     set outs [dict get $net outputs]

@@ -43,6 +43,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from tables import InputError, number as num, read_s21 as read_s21_z0, read_tsv as read_tsv_any
+
 ROOT = Path(__file__).resolve().parent.parent
 IQS = ("ideal", "polyphase")
 SELECTS = ("straight", "crossed")
@@ -63,47 +65,14 @@ SEARCH_WINDOW = 16
 BAND = 0.05
 
 
-class InputError(Exception):
-    """An input is missing, empty, garbled or not finite: nothing can be compared."""
-
-
-# ------------------------------------------------------------------ readers
+# ------------------------------------------------------------------ readers (crosscheck/tables.py)
 
 def read_tsv(path, header):
-    if not path.is_file():
-        raise InputError(f"missing file: {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as err:
-        raise InputError(f"unreadable file {path}: {err}") from err
-    rows, head = [], None
-    for n, line in enumerate(text.split("\n"), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split("\t")
-        if head is None:
-            head = fields
-            if head != header:
-                raise InputError(f"{path}: header {head}, expected {header}")
-            continue
-        if len(fields) != len(head):
-            raise InputError(f"{path}:{n}: {len(fields)} fields, header has {len(head)} (truncated or garbled)")
-        rows.append(dict(zip(head, fields)))
-    if head is None:
-        raise InputError(f"{path}: empty or no header line")
+    """tables.read_tsv with the header required and at least one row."""
+    rows = read_tsv_any(path, header)
     if not rows:
         raise InputError(f"{path}: no rows")
     return rows
-
-
-def num(text, where):
-    try:
-        v = float(text)
-    except (TypeError, ValueError) as err:
-        raise InputError(f"{where}: not a number: {text!r}") from err
-    if not math.isfinite(v):
-        raise InputError(f"{where}: not finite: {text!r}")
-    return v
 
 
 def integer(text, where):
@@ -286,22 +255,7 @@ def core_gain(tab, i, q, state):
 
 def read_s21(path, freqs):
     """S21 at the given frequencies from one Touchstone file (reference impedance 100 ohm)."""
-    if not path.is_file():
-        raise InputError(f"missing Touchstone file: {path}")
-    try:
-        net = skrf.Network(str(path))
-    except Exception as err:  # scikit-rf raises many kinds on a garbled file
-        raise InputError(f"unreadable Touchstone file {path}: {err}") from err
-    if net.nports != 2:
-        raise InputError(f"{path}: {net.nports} ports, expected 2")
-    if not np.allclose(net.z0, 100.0):
-        raise InputError(f"{path}: reference impedance {net.z0[0]} ohm, expected 100")
-    if not np.all(np.isfinite(net.s)):
-        raise InputError(f"{path}: not finite S-parameters")
-    f = net.f / 1e9
-    if len(f) != len(freqs) or not np.allclose(f, freqs, rtol=0, atol=1e-6):
-        raise InputError(f"{path}: frequencies {list(f)} GHz, expected {freqs}")
-    return net.s[:, 1, 0]
+    return read_s21_z0(path, freqs, 100.0)
 
 
 # ------------------------------------------------------------------ the separate numpy search

@@ -125,26 +125,9 @@ proc nq::forced {bench cond select vctl} {
 # self-heating: "temperature limiting function received NaN", op failed at slow).
 # Works from the flattened netlist, so extracted node names need no list of their own.
 proc nq::nodesets {bench forced flat} {
-    set vbe [dict get $bench vbe_guess_V]
     set guess [dict create out_p [dict get $bench vout_guess_V] out_n [dict get $bench vout_guess_V] \
                    ibias [dict get $bench ibias_guess_V]]
-    for {set pass 0} {$pass < 20} {incr pass} {
-        set changed 0
-        foreach h [dict get $flat hbt] {
-            lassign $h dev c b e
-            if {[dict exists $forced $e]} continue
-            if {[dict exists $forced $b]} { set vb [dict get $forced $b] } \
-            elseif {[dict exists $guess $b]} { set vb [dict get $guess $b] } \
-            else continue
-            set ve [expr {$vb - $vbe}]
-            if {![dict exists $guess $e] || $ve > [dict get $guess $e] + 1e-9} {
-                dict set guess $e $ve
-                set changed 1
-            }
-        }
-        if {!$changed} break
-    }
-    return $guess
+    return [nq::emitter_guesses $forced $guess [dict get $flat hbt] [dict get $bench vbe_guess_V]]
 }
 
 proc nq::tail_vectors {flat} {

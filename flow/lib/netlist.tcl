@@ -114,3 +114,28 @@ proc nq::flatten {subckts cell portmap prefix devpath resultVar} {
         }
     }
 }
+
+# Operating-point starting guesses (.nodeset) for HBT circuits: every emitter node
+# at the highest (base - vbe) over the HBTs that have it as emitter, propagated
+# from the forced nodes and the guesses given (without a guess the first
+# iterations blow up the HBTs' self-heating: "temperature limiting function
+# received NaN"). hbts: list of {dev c b e}. Returns guess with the emitters added.
+proc nq::emitter_guesses {forced guess hbts vbe} {
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set changed 0
+        foreach h $hbts {
+            lassign $h dev c b e
+            if {[dict exists $forced $e]} continue
+            if {[dict exists $forced $b]} { set vb [dict get $forced $b] } \
+            elseif {[dict exists $guess $b]} { set vb [dict get $guess $b] } \
+            else continue
+            set ve [expr {$vb - $vbe}]
+            if {![dict exists $guess $e] || $ve > [dict get $guess $e] + 1e-9} {
+                dict set guess $e $ve
+                set changed 1
+            }
+        }
+        if {!$changed} break
+    }
+    return $guess
+}

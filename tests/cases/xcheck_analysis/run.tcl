@@ -170,7 +170,7 @@ set cases {
     nan_result error "*results.tsv row 4 rms_gain_dB: not finite*" {
         tsv_edit [bs $d results.tsv] [row ideal slow 17.8] rms_gain_dB {x { return nan }}
     }
-    nan_touchstone error "*core_behav_polyphase_typ_s02.s2p: not finite S-parameters*" {
+    nan_touchstone error "*core_behav_polyphase_typ_s02.s2p: S21 not finite*" {
         s2p_edit [s2p $d polyphase typ 2] 20.2 {z { list nan 0.1 }}
     }
     nan_table error "*tables_slow.tsv row 5 re: not finite*" {
