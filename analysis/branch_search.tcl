@@ -153,9 +153,7 @@ proc nq::bs_deck {title corner select vctls bench cond corners dut} {
     append d "* $nq::bs_design schematic, corner $corner, select $select, [llength $vctls] independent bench copies\n"
     append d "* (one per vctl value); written by analysis/branch_search.tcl from cells/$nq::bs_design/bench.tsv,\n"
     append d "* spec/operating.tsv, spec/corners.tsv. Ideal sources and baluns (bench only).\n"
-    foreach {lib col} {cornerHBT.lib hbt cornerMOSlv.lib mos cornerRES.lib res cornerCAP.lib cap} {
-        append d ".lib [file join $models $lib] [dict get $row $col]\n"
-    }
+    append d [nq::corner_libs $models $row]
     foreach f [dict get $dut files] { append d ".include $f\n" }
     append d ".temp [dict get $cond temperature_C]\n"
     append d ".option warn=1 maxwarns=500 itl1=[dict get $bench op_itl1] itl2=[dict get $bench op_itl2]\n\n"

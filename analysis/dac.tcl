@@ -215,9 +215,7 @@ proc nq::dac::interface_deck {spec instances} {
     set d "* interface bench (analysis/dac.tcl): attempt $attempt, LSB $lsb_uA uA, replica Nx=$nx, corner $corner, select $select\n"
     append d "* ideal DAC current sources (stated): output 'code' sinks from the dump-side replica (vctl),\n"
     append d "* output '255 - code' from the cascode-side replica (vb2); one keep-alive unit on each output\n"
-    foreach {lib col} {cornerHBT.lib hbt cornerMOSlv.lib mos cornerRES.lib res cornerCAP.lib cap} {
-        append d ".lib [file join $models $lib] [dict get $row $col]\n"
-    }
+    append d [nq::corner_libs $models $row]
     foreach f [nq::dac::slice_files] { append d ".include $f\n" }
     append d ".include [file join $nq::dac::here circuits interface.spice]\n"
     append d ".temp [dict get $cond temperature_C]\n"
@@ -308,7 +306,7 @@ proc nq::dac::vb2fix_deck {lsb_uA nx corners cond} {
     set row [dict get $corners typ]
     set i0 [expr {$nq::dac::single_c0 * $lsb_uA * 1e-6}]
     set d "* fixed vb2 of attempt (ii): a replica npn13G2 Nx=$nx diode from vcc at $nq::dac::single_c0 LSB = [nq::fmt $i0] A, typ\n"
-    append d ".lib [file join $models cornerHBT.lib] [dict get $row hbt]\n"
+    append d [nq::corner_libs $models $row hbt]
     append d ".temp [dict get $cond temperature_C]\n"
     append d "Vcc vcc 0 [dict get $cond supply_voltage_V]\n"
     append d "XQ vcc vcc e 0 npn13G2 Nx=$nx le=0.9u we=0.07u\n"
@@ -347,8 +345,7 @@ proc nq::dac::dac_deck {spec outs} {
     set d "* DAC at its output compliance (analysis/dac.tcl): corner $corner, LSB $lsb_uA uA\n"
     append d "* outputs held by ideal sources at the replica emitters' voltages of the interface bench;\n"
     append d "* reference current, cascode base vcb and logic level von ideal (stated)\n"
-    append d ".lib [file join $models cornerHBT.lib] [dict get $row hbt]\n"
-    append d ".lib [file join $models cornerMOSlv.lib] [dict get $row mos]\n"
+    append d [nq::corner_libs $models $row {hbt mos}]
     append d ".include [file join $nq::dac::here circuits dac_unit.spice]\n"
     append d ".temp [dict get $cond temperature_C]\n"
     append d ".option warn=1 maxwarns=500\n"

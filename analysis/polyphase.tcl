@@ -626,9 +626,7 @@ proc nq::pp_deck_head {title corner row models slice cond bench} {
     set d "* $title\n"
     append d "* corner $corner: [dict get $row hbt] [dict get $row mos] [dict get $row res] [dict get $row cap]\n"
     append d "* written by analysis/polyphase.tcl (ideal sources and the balun are bench elements)\n"
-    foreach {lib col} {cornerHBT.lib hbt cornerMOSlv.lib mos cornerRES.lib res cornerCAP.lib cap} {
-        append d ".lib [file join $models $lib] [dict get $row $col]\n"
-    }
+    append d [nq::corner_libs $models $row]
     foreach f [dict get $slice files] { append d ".include $f\n" }
     append d ".temp [dict get $cond temperature_C]\n"
     append d ".option warn=1 maxwarns=100 itl1=[dict get $bench op_itl1] itl2=[dict get $bench op_itl2]\n\n"

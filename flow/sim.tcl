@@ -170,9 +170,7 @@ proc nq::deck {design netlist corner select weight vctl bench cond corners dut s
 
     set d "* $design $netlist bench: corner $corner, select $select, weight $weight (vctl [nq::fmt $vctl] V)\n"
     append d "* written by flow/sim.tcl from cells/$design/bench.tsv, spec/operating.tsv, spec/corners.tsv\n"
-    foreach {lib col} {cornerHBT.lib hbt cornerMOSlv.lib mos cornerRES.lib res cornerCAP.lib cap} {
-        append d ".lib [file join $models $lib] [dict get $row $col]\n"
-    }
+    append d [nq::corner_libs $models $row]
     foreach f [dict get $dut files] { append d ".include $f\n" }
     append d ".temp [dict get $cond temperature_C]\n"
     append d ".option warn=1 maxwarns=500 itl1=[dict get $bench op_itl1] itl2=[dict get $bench op_itl2]\n\n"

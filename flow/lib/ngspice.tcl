@@ -31,6 +31,17 @@ proc nq::kit_models {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 }
 
+# A deck's corner: one .lib line per kit corner library, each naming the section
+# that the corner's row (spec/corners.tsv: hbt mos res cap) gives; kinds chooses
+# which libraries a deck needs. One generated deck per corner: .if around .lib
+# does not select a section in ngspice.
+proc nq::corner_libs {models row {kinds {hbt mos res cap}}} {
+    set file {hbt cornerHBT.lib mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib}
+    set d ""
+    foreach k $kinds { append d ".lib [file join $models [dict get $file $k]] [dict get $row $k]\n" }
+    return $d
+}
+
 # Jobs run as `ngspice -b deck.cir` in their own folder, at most $workers at once; each is
 # killed after timeout_s of wall clock. Returns a dict id -> {status log}.
 proc nq::run_jobs {jobs workers timeout_s} {
