@@ -992,7 +992,7 @@ proc nq::dac::report {out a} {
 
     set ok [expr {$lsb_pick == $lsb_spec && [dict get $A ci $lsb_pick core] <= 25.0}]
     nq::write_evidence $out [list [list lsb35 [expr {$ok ? "pass" : "FAIL"}] \
-        "at $lsb_spec uA the least-drawing attempt ([dict get $aname $least]) needs [nq::f $lsb35_core 1] mA for the core (4 DACs [nq::f [expr {4 * $lsb35_dac}] 1] mA at the worst code) against 25 mA; the design uses [nq::f $lsb_pick 0] uA ([nq::f [dict get $A ci $lsb_pick core] 1] mA)"]]
+        "at $lsb_spec uA the least-drawing attempt ([dict get $aname $least]) needs [nq::f $lsb35_core 1] mA for the core (4 DACs [nq::f [expr {4 * $lsb35_dac}] 1] mA at the worst code) against 25 mA; the design uses [nq::f $lsb_pick 0] uA ([nq::f [dict get $A ci $lsb_pick core] 1] mA at typ in this section's count; the budget section's worst corner, with the bias allotment, is its total_worst_mA)"]]
 
     # ---- section.md
     set m "## DAC and steering interface (issue 5 c)\n\n"
