@@ -217,12 +217,7 @@ proc nq::bs_deck {title corner select vctls bench cond corners dut} {
 
 # S21 of every copy of one finished run: list (per copy) of lists (per frequency) of {re im}.
 proc nq::bs_read_run {dir ncopies freqs log} {
-    if {[string first BENCH_DONE $log] < 0} { nq::die "$dir: the deck did not reach its end (see run.log)" }
-    foreach l [split $log "\n"] {
-        if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small|ignored} $l]} {
-            nq::die "$dir: ngspice reported: [string trim $l]"
-        }
-    }
+    if {[catch {nq::check_run_log $dir $log BENCH_DONE} err]} { nq::die $err }
     set path [file join $dir ac.dat]
     set acd [nq::read_wrdata $path 1]
     nq::check_freqs [dict get $acd scale] $freqs $path

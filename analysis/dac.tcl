@@ -423,12 +423,7 @@ proc nq::dac::mc_deck {corners cond lsb_uA vna von} {
 
 # A run's log: the deck reached its end, ngspice reported no error
 proc nq::dac::check_log {dir log} {
-    if {[string first BENCH_DONE $log] < 0} { nq::die "$dir: the deck did not reach its end (see run.log)" }
-    foreach l [split $log \n] {
-        if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small|ignored|no such} $l]} {
-            nq::die "$dir: ngspice reported: [string trim $l]"
-        }
-    }
+    if {[catch {nq::check_run_log $dir $log BENCH_DONE} err]} { nq::die $err }
 }
 
 # Run a list of jobs {id dir deck}; returns id -> log. Any failure ends the section.

@@ -754,17 +754,8 @@ proc nq::pp_check_deck {title net corner row models slice cond bench} {
 # A finished run: the end marker reached, no error line. Returns the number of HBT SOA
 # warnings (the kit model's own check, .option warn=1).
 proc nq::pp_check_log {dir log} {
-    if {[string first PP_DONE $log] < 0} { error "$dir: the deck did not reach its end (see run.log)" }
-    foreach l [split $log "\n"] {
-        if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small|ignored|no such vector} $l]} {
-            error "$dir: ngspice reported: [string trim $l]"
-        }
-    }
-    set flagged {}
-    foreach l [split $log "\n"] {
-        if {[regexp {^Instance: (\S+) .*has exceeded} $l -> inst] && $inst ni $flagged} { lappend flagged $inst }
-    }
-    return [llength $flagged]
+    nq::check_run_log $dir $log PP_DONE
+    return [llength [nq::soa_flagged $log]]
 }
 
 # The complex vectors of an ac wrdata file at the band frequencies (a truncated file, a NaN,

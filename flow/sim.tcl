@@ -240,12 +240,7 @@ proc nq::deck {design netlist corner select weight vctl bench cond corners dut s
 proc nq::measure {job flat freqs log} {
     set dir [dict get $job dir]
     set tag [list [dict get $job netlist] [dict get $job corner] [dict get $job select] [dict get $job weight]]
-    if {[string first BENCH_DONE $log] < 0} { nq::die "$dir: the deck did not reach its end (see run.log)" }
-    foreach l [split $log "\n"] {
-        if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small|ignored} $l]} {
-            nq::die "$dir: ngspice reported: [string trim $l]"
-        }
-    }
+    if {[catch {nq::check_run_log $dir $log BENCH_DONE} err]} { nq::die $err }
     set m {}
     set path [file join $dir op.dat]
     set opd [nq::read_wrdata $path 0]
@@ -271,11 +266,7 @@ proc nq::measure {job flat freqs log} {
         lappend m [list {*}$tag - vbc:$dev [format %.6f [expr {$vb - $vc}]]]
     }
     # the kit model's own SOA check (.option warn=1) names each HBT beyond a limit
-    set flagged {}
-    foreach l [split $log "\n"] {
-        if {[regexp {^Instance: (\S+) .*has exceeded} $l -> inst] && $inst ni $flagged} { lappend flagged $inst }
-    }
-    lappend m [list {*}$tag - soa_warnings [llength $flagged]]
+    lappend m [list {*}$tag - soa_warnings [llength [nq::soa_flagged $log]]]
 
     set path [file join $dir ac.dat]
     set acd [nq::read_wrdata $path 1]

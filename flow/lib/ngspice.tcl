@@ -176,3 +176,23 @@ proc nq::check_freqs {scale freqs path} {
         if {abs($f - $g * 1e9) > 1e-6 * $g * 1e9} { nq::die "$path: frequency $f, expected ${g} GHz" }
     }
 }
+
+# A finished run's log: the deck reached its end marker (an echo as its last
+# command) and ngspice reported no error on the way. An error names the run folder.
+proc nq::check_run_log {dir log marker} {
+    if {[string first $marker $log] < 0} { error "$dir: the deck did not reach its end (see run.log)" }
+    foreach l [split $log "\n"] {
+        if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small|ignored|no such} $l]} {
+            error "$dir: ngspice reported: [string trim $l]"
+        }
+    }
+}
+
+# The HBTs that the kit model's own SOA check (.option warn=1) names in a log, each once.
+proc nq::soa_flagged {log} {
+    set flagged {}
+    foreach l [split $log "\n"] {
+        if {[regexp {^Instance: (\S+) .*has exceeded} $l -> inst] && $inst ni $flagged} { lappend flagged $inst }
+    }
+    return $flagged
+}
