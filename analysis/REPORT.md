@@ -1,6 +1,6 @@
 # Hand analysis report
 
-Written by `make analysis` (tclsh analysis/run.tcl) from the inputs of commit 4a45ab7
+Written by `make analysis` (tclsh analysis/run.tcl) from the inputs of commit 2977165
 (the last commit that changed analysis/, cells/, flow/lib/, spec/ or crosscheck/; the report itself excepted).
 tests/test_analysis.tcl regenerates it and fails on any difference. Each section names the
 netlists, corners and runs behind its figures.
