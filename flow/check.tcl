@@ -1,18 +1,26 @@
-# check.tcl: the specification check of one design.
+# check.tcl: the specification check of one design (any block).
 #   tclsh flow/check.tcl <design> [--results DIR] [--netlists schematic,extracted]
 #         [--gate extracted] [--ledger FILE] [--require id,id] [--table FILE]
 #         [--corners typ,slow,fast] [--rows id,id]
 # --corners and --rows narrow the check to some corners or rows (the planted-fault
 # runs use them); the full check, as the flow runs it, takes neither.
-# Reads every result the flow wrote, computes each block row's figure per netlist,
-# corner and frequency, prints one table (row, corner, frequency, netlist, figure,
-# limit, margin, verdict) and writes results/check.tsv and results/rows.tsv (one
-# line per row: its verdict on the gating netlist and its worst figure).
+# The block's simulation rows are computed by its own code, cells/<design>/rows.tcl
+# (namespace rows: which bench each row is judged on, one proc per row, and what a
+# complete run holds), from the results the simulation step wrote for every run of
+# that bench (cells/<design>/benches.tsv: one run per corner, or mc01..mcNN);
+# the sign-off rows (signoff_drc, signoff_lvs, guard_ring, signoff_pex, crosscheck,
+# area) are the same for every block and are computed here. Every row is judged
+# here by the relation and limit of spec/table.tsv. Prints one table (row, run,
+# frequency, netlist, figure, limit, margin, verdict) and writes results/check.tsv
+# and results/rows.tsv (one line per row: its verdict on the gating netlist and
+# its worst figure).
 # Exit 1 when a result is missing or does not parse, when a row of the ledger
 # (rows once met) is missed, or when a row named by --require is missed.
 # A row not yet met that is not in the ledger only goes on the unmet list.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib judge.tcl]
+source [file join [file dirname [info script]] lib ngspice.tcl]
+source [file join [file dirname [info script]] lib bench.tcl]
 
 proc usage {} { nq::die "usage: tclsh flow/check.tcl <design> \[--results DIR\] \[--netlists a,b\] \[--gate NETLIST\] \[--ledger FILE\] \[--require id,..\] \[--table FILE\]" }
 if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} usage
@@ -49,8 +57,10 @@ foreach r [nq::read_tsv [dict get $opt table]] {
 }
 if {[llength $rows] == 0} { nq::die "no rows of block $design in [dict get $opt table]" }
 
-# measurements: key netlist,corner,select,weight,freq,quantity -> value
-proc load_meas {path} {
+# ---- measurements -----------------------------------------------------------
+# M(netlist,run,select,weight,freq,quantity) -> value, from results/sim_<netlist>_<run>.tsv
+namespace eval check {}
+proc check::load_meas {path} {
     global M
     if {[catch {nq::read_tsv $path} recs]} { nq::die "result unreadable: $recs" }
     if {[llength $recs] == 0} { nq::die "result holds no measurement: $path" }
@@ -60,30 +70,74 @@ proc load_meas {path} {
         }
         set key [join [lmap c [lrange $nq::meas_header 0 5] {dict get $r $c}] ,]
         if {[catch {nq::num [dict get $r value] "$key in $path"} v]} { nq::die $v }
+        if {[info exists M($key)]} { nq::die "$path: measurement $key twice" }
         set M($key) $v
     }
 }
 array set M {}
-foreach n [dict get $opt netlists] {
-    foreach c $corners { load_meas [file join $resdir sim_${n}_$c.tsv] }
-}
 
-# What a complete result holds for one netlist and corner: both selects at
-# every weight of the bench (hi, m1..mK, lo), and every HBT of the design in
-# each. A largest or least value over an incomplete set is never judged.
-proc expected_settings {design} {
-    set b {}
-    foreach r [nq::read_tsv [file join [nq::celldir $design] bench.tsv]] { dict set b [dict get $r item] [dict get $r value] }
-    set k [dict get $b weight_points_between]
-    set w [list hi]
-    for {set i 1} {$i <= $k} {incr i} { lappend w m$i }
-    lappend w lo
+# one measurement, or die: a row never silently skips a missing point
+proc check::m {n c sel w f q} {
+    global M
+    set key "$n,$c,$sel,$w,$f,$q"
+    if {![info exists M($key)]} { nq::die "measurement missing: $key" }
+    return $M($key)
+}
+# every value of one quantity pattern for (netlist, run), with its setting
+proc check::m_all {n c qpat} {
+    global M
     set out {}
-    foreach sel {straight crossed} { foreach x $w { lappend out $sel/$x } }
+    foreach key [lsort [array names M "$n,$c,*"]] {
+        lassign [split $key ,] - - sel w f q
+        if {[string match $qpat $q]} { lappend out [list $M($key) "$sel/$w/$q"] }
+    }
+    if {[llength $out] == 0} { nq::die "no measurement $qpat for $n $c" }
     return $out
 }
+# the quantity names of one (netlist, run, setting) that match a pattern, sorted
+proc check::names {n c sel w qpat} {
+    global M
+    return [lsort [lmap k [array names M "$n,$c,$sel,$w,-,$qpat"] {lindex [split $k ,] 5}]]
+}
+
+# ---- items ----------------------------------------------------------------------
+# Each row proc adds items {id term run freq netlist figure note}.
+set items {}
+proc check::item {id term c f n fig note} {
+    global items
+    lappend items [list $id $term $c $f $n $fig $note]
+}
+
+# Rules that several blocks' rows use (cells/<design>/rows.tcl calls them).
+# The largest magnitude of a quantity over every setting of one run.
+proc check::largest_abs {id n c qpat} {
+    set all [check::m_all $n $c $qpat]
+    lassign [nq::argmax [lmap x $all {expr {abs([lindex $x 0])}}]] v i
+    check::item $id - $c - $n $v [lindex $all $i 1]
+}
+# The largest signed value (a forward bias: the most positive).
+proc check::largest {id n c qpat} {
+    set all [check::m_all $n $c $qpat]
+    lassign [nq::argmax [lmap x $all {lindex $x 0}]] v i
+    check::item $id - $c - $n $v [lindex $all $i 1]
+}
+# The sum over every setting of one run (warnings counted per setting).
+proc check::total {id n c qpat} {
+    set all [check::m_all $n $c $qpat]
+    set total 0
+    foreach x $all { set total [expr {$total + [lindex $x 0]}] }
+    check::item $id - $c - $n $total "[llength $all] settings"
+}
+# The largest supply current (A in the results, mA in the table); the sim step writes the
+# current the supply delivers: positive, or a sign is wrong.
+proc check::supply_max {id n c qpat} {
+    set all [check::m_all $n $c $qpat]
+    foreach x $all { if {[lindex $x 0] <= 0} { nq::die "$n $c: supply current [lindex $x 0] A at [lindex $x 1] is not positive" } }
+    lassign [nq::argmax [lmap x $all {expr {1000.0 * [lindex $x 0]}}]] v i
+    check::item $id - $c - $n $v [lindex $all $i 1]
+}
 # npn13G2 instances in the flattened schematic of the design
-proc hbt_count {design} {
+proc check::hbt_count {design} {
     set body {}; set cur ""
     foreach f [nq::design_netlists $design] {
         foreach line [split [nq::slurp $f] \n] {
@@ -96,122 +150,20 @@ proc hbt_count {design} {
             dict lappend body $cur $model
         }
     }
-    return [hbt_count_in $body $design]
+    return [check::hbt_count_in $body $design]
 }
-proc hbt_count_in {body cell} {
+proc check::hbt_count_in {body cell} {
     set n 0
+    if {![dict exists $body $cell]} { return 0 }
     foreach m [dict get $body $cell] {
-        if {[string tolower $m] eq "npn13g2"} { incr n } elseif {[dict exists $body $m]} { incr n [hbt_count_in $body $m] }
+        if {[string tolower $m] eq "npn13g2"} { incr n } elseif {[dict exists $body $m]} { incr n [check::hbt_count_in $body $m] }
     }
     return $n
 }
-proc need_complete {n c} {
-    global M
-    set devs {}
-    foreach s $::settings {
-        lassign [split $s /] sel w
-        foreach q {tail_a supply_a soa_warnings} { m $n $c $sel $w - $q }
-        foreach f $::freqs { m $n $c $sel $w $f s21_db; m $n $c $sel $w $f s21_deg }
-        foreach kind {vce vbe vbc} {
-            set here [lsort [lmap k [array names M "$n,$c,$sel,$w,-,$kind:*"] {lindex [split $k ,] 5}]]
-            if {[llength $here] != $::nhbt} {
-                nq::die "$n $c $sel/$w: [llength $here] HBTs with $kind, the design has $::nhbt"
-            }
-            if {[dict exists $devs $kind] && [dict get $devs $kind] ne $here} {
-                nq::die "$n $c $sel/$w: the HBTs with $kind differ from another setting's"
-            }
-            dict set devs $kind $here
-        }
-    }
-    set extra [lsort -unique [lmap k [array names M "$n,$c,*"] {
-        lassign [split $k ,] - - sel w
-        expr {"$sel/$w" in $::settings ? [continue] : "$sel/$w"}
-    }]]
-    if {$extra ne ""} { nq::die "$n $c: settings the bench does not have: $extra" }
-}
 
-# one measurement, or die: a row never silently skips a missing point
-proc m {n c sel w f q} {
-    global M
-    set key "$n,$c,$sel,$w,$f,$q"
-    if {![info exists M($key)]} { nq::die "measurement missing: $key" }
-    return $M($key)
-}
-# every value of one quantity pattern for (netlist, corner), with its setting
-proc m_all {n c qpat} {
-    global M
-    set out {}
-    foreach key [lsort [array names M "$n,$c,*"]] {
-        lassign [split $key ,] - - sel w f q
-        if {[string match $qpat $q]} { lappend out [list $M($key) "$sel/$w/$q"] }
-    }
-    if {[llength $out] == 0} { nq::die "no measurement $qpat for $n $c" }
-    return $out
-}
-
-# ---- the rows ---------------------------------------------------------------
-# Each row proc returns a list of items {term corner freq netlist figure note}.
-set items {}
-proc item {id term c f n fig note} {
-    global items
-    lappend items [list $id $term $c $f $n $fig $note]
-}
-
-proc row_slice_sense {n c} {
-    foreach f $::freqs {
-        item slice_sense straight $c $f $n [nq::wrap [m $n $c straight hi $f s21_deg] -180] ""
-        item slice_sense crossed $c $f $n [nq::wrap [m $n $c crossed hi $f s21_deg] -90] ""
-    }
-}
-proc row_slice_polarity_phase {n c} {
-    foreach f $::freqs {
-        set d [expr {[m $n $c crossed hi $f s21_deg] - [m $n $c straight hi $f s21_deg] - 180.0}]
-        item slice_polarity_phase - $c $f $n [expr {abs([nq::wrap $d -180])}] ""
-    }
-}
-proc row_slice_polarity_gain {n c} {
-    foreach f $::freqs {
-        item slice_polarity_gain - $c $f $n [expr {abs([m $n $c crossed hi $f s21_db] - [m $n $c straight hi $f s21_db])}] ""
-    }
-}
-proc row_slice_weight_range {n c} {
-    foreach f $::freqs {
-        set ranges {}
-        foreach sel {straight crossed} {
-            lappend ranges [expr {[m $n $c $sel hi $f s21_db] - [m $n $c $sel lo $f s21_db]}]
-        }
-        lassign [nq::argmin $ranges] worst i
-        item slice_weight_range - $c $f $n $worst "worse select [lindex {straight crossed} $i]"
-    }
-}
-proc row_slice_tail_constancy {n c} {
-    set v [lmap x [m_all $n $c tail_a] {lindex $x 0}]
-    item slice_tail_constancy - $c - $n [nq::spread_pct $v] "[llength $v] settings"
-}
-proc largest_abs {id n c qpat} {
-    set all [m_all $n $c $qpat]
-    lassign [nq::argmax [lmap x $all {expr {abs([lindex $x 0])}}]] v i
-    item $id - $c - $n $v [lindex $all $i 1]
-}
-proc row_hbt_soa_warnings {n c} {
-    set all [m_all $n $c soa_warnings]
-    set total 0
-    foreach x $all { set total [expr {$total + [lindex $x 0]}] }
-    item hbt_soa_warnings - $c - $n $total "[llength $all] settings"
-}
-proc row_hbt_vce {n c} { largest_abs hbt_vce $n $c vce:* }
-proc row_hbt_vbe {n c} { largest_abs hbt_vbe $n $c vbe:* }
-proc row_hbt_vbc {n c} { largest_abs hbt_vbc $n $c vbc:* }
-proc row_supply_current {n c} {
-    set all [m_all $n $c supply_a]
-    # the sim step writes the current the supply delivers: positive, or a sign is wrong
-    foreach x $all { if {[lindex $x 0] <= 0} { nq::die "$n $c: supply current [lindex $x 0] A at [lindex $x 1] is not positive" } }
-    lassign [nq::argmax [lmap x $all {expr {1000.0 * [lindex $x 0]}}]] v i
-    item supply_current - $c - $n $v [lindex $all $i 1]
-}
-
-# sign-off results: one quantity from one result file
-proc result_value {file quantity} {
+# ---- sign-off rows (every block) --------------------------------------------------
+# one quantity from one result file
+proc check::result_value {file quantity} {
     set path [file join $::resdir $file]
     if {[catch {nq::read_tsv $path} recs]} { nq::die "result unreadable: $recs" }
     set found {}
@@ -223,26 +175,26 @@ proc result_value {file quantity} {
     if {[catch {nq::num [lindex $found 0] "$quantity in $path"} v]} { nq::die $v }
     return $v
 }
-proc row_signoff_drc {} { item signoff_drc - - - layout [result_value drc.tsv drc_errors] "" }
-proc row_signoff_lvs {} { item signoff_lvs - - - layout [result_value lvs.tsv lvs_match] "" }
-proc row_guard_ring {} { item guard_ring - - - layout [result_value guardring.tsv mos_groups_unringed] "of [result_value guardring.tsv mos_groups] groups" }
+proc check::row_signoff_drc {} { check::item signoff_drc - - - layout [check::result_value drc.tsv drc_errors] "" }
+proc check::row_signoff_lvs {} { check::item signoff_lvs - - - layout [check::result_value lvs.tsv lvs_match] "" }
+proc check::row_guard_ring {} { check::item guard_ring - - - layout [check::result_value guardring.tsv mos_groups_unringed] "of [check::result_value guardring.tsv mos_groups] groups" }
 # the extraction counts only when its netlist matched the schematic (flow/pex.tcl
 # compares connectivity and sizes); a mismatch is an error, never a figure
-proc row_signoff_pex {} {
-    if {[result_value pex.tsv pex_netlist_match] != 1} { nq::die "pex.tsv: the extracted netlist does not match the schematic" }
-    item signoff_pex - - - extracted [result_value pex.tsv pex_cap_count] "[result_value pex.tsv pex_cap_total_fF] fF in all, netlist matches the schematic"
+proc check::row_signoff_pex {} {
+    if {[check::result_value pex.tsv pex_netlist_match] != 1} { nq::die "pex.tsv: the extracted netlist does not match the schematic" }
+    check::item signoff_pex - - - extracted [check::result_value pex.tsv pex_cap_count] "[check::result_value pex.tsv pex_cap_total_fF] fF in all, netlist matches the schematic"
 }
-# The cross-check must cover every netlist of this check, each with every
-# setting's S21 at every frequency (gain and phase) at every corner.
-proc row_crosscheck {} {
+# The cross-check must cover every netlist of this check, each with at least the
+# number of figures the block's rows.tcl says its runs make (rows::crosscheck_need).
+proc check::row_crosscheck {} {
     set path [file join $::resdir crosscheck.tsv]
     if {[catch {nq::read_tsv $path} recs]} { nq::die "result unreadable: $recs" }
     set tag ""
     foreach r $recs { if {[dict get $r quantity] eq "compared"} { set tag [dict get $r netlist] } }
     set want [join $::netlists +]
     if {[lsort [split $tag +]] ne [lsort $::netlists]} { nq::die "$path covers '$tag', the check needs $want" }
-    set need [expr {[llength $::settings] * [llength $::freqs] * 2 * [llength $::corners]}]
     foreach n $::netlists {
+        set need [rows::crosscheck_need $n $::corner_runs]
         set got {}
         foreach r $recs {
             if {[dict get $r netlist] eq $n && [dict get $r quantity] eq "compared_netlist"} { lappend got [dict get $r value] }
@@ -251,26 +203,70 @@ proc row_crosscheck {} {
             nq::die "$path: netlist $n compared '$got' figures, at least $need needed"
         }
     }
-    item crosscheck - - - both [result_value crosscheck.tsv disagreements] "of [result_value crosscheck.tsv compared] figures"
+    check::item crosscheck - - - both [check::result_value crosscheck.tsv disagreements] "of [check::result_value crosscheck.tsv compared] figures"
 }
-proc row_area {} {
-    set w [result_value area.tsv width_um]
-    set h [result_value area.tsv height_um]
-    item area - - - layout [expr {$w * $h}] [format "%.2f x %.2f um" $w $h]
+proc check::row_area {} {
+    set w [check::result_value area.tsv width_um]
+    set h [check::result_value area.tsv height_um]
+    check::item area - - - layout [expr {$w * $h}] [format "%.2f x %.2f um" $w $h]
 }
+set signoff_rows {signoff_drc signoff_lvs guard_ring signoff_pex crosscheck area}
 
-if {[catch {expected_settings $design} settings]} { nq::die "bench settings of $design: $settings" }
-if {[catch {hbt_count $design} nhbt] || $nhbt < 1} { nq::die "no HBT count for $design: $nhbt" }
-set per_netlist {slice_sense slice_polarity_phase slice_polarity_gain slice_weight_range
-    slice_tail_constancy hbt_vce hbt_vbe hbt_vbc hbt_soa_warnings supply_current}
+# ---- the block's rows ----------------------------------------------------------------
+set rowsfile [file join [nq::celldir $design] rows.tcl]
+if {[catch {nq::need_file $rowsfile "rows of $design"} e]} { nq::die $e }
+namespace eval ::rows {}
+if {[catch {source $rowsfile} err]} { nq::die "$rowsfile: $err" }
+foreach p {bench_of complete crosscheck_need} {
+    if {[info procs ::rows::$p] eq ""} { nq::die "$rowsfile defines no rows::$p" }
+}
+# rows judged per netlist and run: id -> bench
+if {[catch {rows::bench_of} per_run]} { nq::die "$rowsfile: $per_run" }
 set netlists [dict get $opt netlists]
-foreach n $netlists { foreach c $corners { need_complete $n $c } }
+set benches {}
+if {[dict size $per_run]} {
+    if {[catch {nq::bench_table $design} btab]} { nq::die $btab }
+    foreach b $btab { dict set benches [dict get $b bench] $b }
+}
+# the (netlist, run) pairs each judged row needs, each loaded once and checked complete
+set pairs {}
+set row_pairs {}
+set corner_runs {}
 foreach r $rows {
     set id [dict get $r id]
-    if {$id in $per_netlist} {
-        foreach n [dict get $opt netlists] { foreach c $corners { row_$id $n $c } }
-    } elseif {[info procs row_$id] ne ""} {
-        row_$id
+    if {![dict exists $per_run $id]} continue
+    set bname [dict get $per_run $id]
+    if {![dict exists $benches $bname]} { nq::die "row $id: bench $bname not in cells/$design/benches.tsv" }
+    set b [dict get $benches $bname]
+    set runs [lmap x [nq::bench_runs $b [dict get $opt corners]] {dict get $x name}]
+    if {![llength $runs]} { nq::die "row $id: no run of bench $bname at corners [dict get $opt corners]" }
+    if {[dict get $b mc_runs] == 0} { foreach x $runs { if {$x ni $corner_runs} { lappend corner_runs $x } } }
+    set these {}
+    foreach n $netlists {
+        if {$n ni [split [dict get $b netlists] ,]} continue
+        foreach x $runs {
+            lappend these [list $n $x]
+            if {[list $bname $n $x] ni $pairs} { lappend pairs [list $bname $n $x] }
+        }
+    }
+    dict set row_pairs $id $these
+}
+foreach p $pairs {
+    lassign $p bname n x
+    check::load_meas [file join $resdir sim_${n}_$x.tsv]
+}
+foreach p $pairs {
+    lassign $p bname n x
+    if {[catch {rows::complete $bname $n $x} err]} { nq::die "$n $x: incomplete results: $err" }
+}
+
+foreach r $rows {
+    set id [dict get $r id]
+    if {[dict exists $per_run $id]} {
+        if {[info procs ::rows::row_$id] eq ""} { nq::die "$rowsfile has no rule for row $id (rows::row_$id)" }
+        foreach p [dict get $row_pairs $id] { rows::row_$id {*}$p }
+    } elseif {$id in $signoff_rows} {
+        check::row_$id
     } else {
         nq::die "no rule computes row $id of $design"
     }
@@ -298,7 +294,7 @@ foreach it $items {
     append table "[format {%-22s %-9s %-5s %-6s %-10s %12.5g %-14s %10s  %-7s %s} $id $term $c $f $n $fig "$rel $lim" $margin $verdict $note]\n"
     lappend lines [list $design $id $term $c $f $n $fig "$rel $lim" $margin $verdict $note]
     # per-netlist rows gate on the gating netlist; sign-off rows always gate
-    if {$n eq $gate || $id ni $per_netlist} {
+    if {$n eq $gate || ![dict exists $per_run $id]} {
         if {$verdict eq "info"} continue
         if {![dict exists $rowstate $id]} { dict set rowstate $id [list pass {} {}] }
         lassign [dict get $rowstate $id] v wm wf

@@ -139,3 +139,46 @@ proc nq::emitter_guesses {forced guess hbts vbe} {
     }
     return $guess
 }
+
+# The same guesses where some forced values are the names of a deck's .param (a setting that
+# a .control loop changes): dict node -> value, a number (as nq::fmt writes it) where every
+# candidate is a number, else an ngspice expression in braces, {max(0.87,vctl_v-0.88)}.
+proc nq::emitter_guess_exprs {forced guess hbts vbe} {
+    set cand {}
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set changed 0
+        foreach h $hbts {
+            lassign $h dev c b e
+            if {[dict exists $forced $e]} continue
+            if {[dict exists $forced $b]} { set vb [dict get $forced $b] } \
+            elseif {[dict exists $cand $b]} { set vb [nq::guess_combine [dict get $cand $b]] } \
+            elseif {[dict exists $guess $b]} { set vb [dict get $guess $b] } \
+            else continue
+            set t [expr {[string is double -strict $vb] ? [expr {$vb - $vbe}] : "$vb-$vbe"}]
+            if {![dict exists $cand $e] || $t ni [dict get $cand $e]} {
+                dict lappend cand $e $t
+                set changed 1
+            }
+        }
+        if {!$changed} break
+    }
+    set out {}
+    dict for {n v} $guess { if {![dict exists $cand $n]} { dict set out $n [nq::fmt $v] } }
+    dict for {n terms} $cand {
+        if {[dict exists $guess $n]} { lappend terms [dict get $guess $n] }
+        set v [nq::guess_combine $terms]
+        dict set out $n [expr {[string is double -strict $v] ? [nq::fmt $v] : "{$v}"}]
+    }
+    return $out
+}
+
+# The largest of candidate values: a number when all are numbers, else a max() expression.
+proc nq::guess_combine {terms} {
+    set nums {}
+    set exprs {}
+    foreach t $terms { if {[string is double -strict $t]} { lappend nums $t } else { lappend exprs $t } }
+    if {![llength $exprs]} { return [tcl::mathfunc::max {*}$nums] }
+    set v [expr {[llength $nums] ? [nq::fmt [tcl::mathfunc::max {*}$nums]] : ""}]
+    foreach x $exprs { set v [expr {$v eq "" ? $x : "max($v,$x)"}] }
+    return $v
+}
