@@ -133,8 +133,22 @@ proc check::total {id n c qpat} {
 proc check::supply_max {id n c qpat} {
     set all [check::m_all $n $c $qpat]
     foreach x $all { if {[lindex $x 0] <= 0} { nq::die "$n $c: supply current [lindex $x 0] A at [lindex $x 1] is not positive" } }
-    lassign [nq::argmax [lmap x $all {expr {1000.0 * [lindex $x 0]}}]] v i
+    set ma [lmap x $all {expr {1000.0 * [lindex $x 0]}}]
+    lassign [nq::argmax $ma] v i
     check::item $id - $c - $n $v [lindex $all $i 1]
+    foreach x $all y $ma { check::span $id $n $y "$c [lindex $x 1]" }
+}
+# The least and the greatest value of a quantity over every setting and run, per netlist,
+# printed under the table (a range quoted in the README comes from here, never from the
+# per-run worst figures).
+array set span {}
+proc check::span {id n v where} {
+    global span
+    if {![info exists span($id,$n)]} { set span($id,$n) [list $v $where $v $where]; return }
+    lassign $span($id,$n) lo lw hi hw
+    if {$v < $lo} { set lo $v; set lw $where }
+    if {$v > $hi} { set hi $v; set hw $where }
+    set span($id,$n) [list $lo $lw $hi $hw]
 }
 # npn13G2 instances in the flattened schematic of the design
 proc check::hbt_count {design} {
@@ -304,6 +318,11 @@ foreach it $items {
     }
 }
 puts $table
+foreach k [lsort [array names span]] {
+    lassign [split $k ,] id n
+    lassign $span($k) lo lw hi hw
+    puts "range $id $n: least [format %.6g $lo] ($lw), greatest [format %.6g $hi] ($hw), over every setting and run"
+}
 
 set out "block\tid\tterm\tcorner\tfreq_GHz\tnetlist\tfigure\tlimit\tmargin\tverdict\tnote\n"
 foreach l $lines { append out [join $l \t]\n }
