@@ -88,12 +88,39 @@ proc nq::run_deck {design bench text netlist run dut corners cond} {
         if {[catch {cell::hints $bench $netlist $dut} hints]} { nq::die "cell $design: dut_hints: $hints" }
         dict set fills dut_hints $hints
     }
-    dict set fills names "set tag = ${design}_${netlist}_[dict get $run name]"
-    if {[dict get $run seed] ne "-"} { dict set fills seed "setseed [dict get $run seed]" }
+    set marks [nq::deck_marks $text]
+    if {[dict exists $marks names]} { dict set fills names "set tag = ${design}_${netlist}_[dict get $run name]" }
+    if {[dict get $run seed] ne "-"} {
+        dict set fills seed "setseed [dict get $run seed]"
+    } elseif {[dict exists $marks seed]} {
+        dict set fills seed "* corner run [dict get $run name]: no Monte Carlo draw"
+    }
     if {[catch {nq::fill_deck $text $fills} deck]} {
         nq::die "deck [dict get $bench deck] of $design: $deck"
     }
+    if {[catch {nq::absolute_includes $deck [nq::celldir $design]} deck]} {
+        nq::die "deck [dict get $bench deck] of $design: $deck"
+    }
     return $deck
+}
+
+# A deck runs by hand from its cell's folder, so its own .include lines (the bench's parts,
+# outside the marked places) name files relative to that folder: the run's copy names them
+# absolutely. A file that is not there is an error here, not an ngspice warning later.
+proc nq::absolute_includes {deck celldir} {
+    set out {}
+    foreach line [split $deck "\n"] {
+        if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> head path]} {
+            set path [string trim $path "'\""]
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file normalize [file join $celldir $path]]
+                if {![file exists $path]} { error "included file missing: $path" }
+                set line "$head$path"
+            }
+        }
+        lappend out $line
+    }
+    return [join $out "\n"]
 }
 
 # The deck text of a bench, checked where it can be checked before any run: the marked places,
@@ -103,7 +130,7 @@ proc nq::bench_text {design bench cond} {
     if {[catch {nq::need_file $path "bench deck"} e]} { nq::die $e }
     set text [nq::slurp $path]
     if {[catch {nq::deck_marks $text} marks]} { nq::die "$path: $marks" }
-    foreach need {corner dut names} {
+    foreach need {corner dut} {
         if {![dict exists $marks $need]} { nq::die "$path: marked place '$need' missing ('*@begin $need' ... '*@end $need')" }
     }
     if {[dict get $bench mc_runs] > 0 && ![dict exists $marks seed]} {
