@@ -1,17 +1,25 @@
-# One Makefile; targets are named after the flow's steps. DESIGN is the block.
-#   make all      the main job: layout, sign-off, extraction, simulation, check, hand analysis
+# One Makefile; targets are named after the flow's steps. DESIGN is the block (a folder of
+# cells/ with parts.txt, ports.txt, layout.tcl, benches.tsv, bench.tcl, rows.tcl); DESIGNS are
+# the blocks the main job signs off, in order.
+#   make all      the main job: every block of DESIGNS through the flow, hand analysis, unmet list
+#   make block    one block (DESIGN=...) through layout, sign-off, extraction, simulation, check
 #   make test     every test: the flow as gates, the planted faults, the cases
 #   make analysis the hand analysis and its report analysis/REPORT.md
 DESIGN ?= vga_slice
+DESIGNS := vga_slice iq_generator
 WORKERS ?= $(shell nproc)
 TCL := tclsh
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
+.PHONY: all block fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
         crosscheck check figures unmet faults test setup ledger analysis crosscheck-analysis
 
-all: spec gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check figures analysis crosscheck-analysis unmet
+all: spec
+	for d in $(DESIGNS); do $(MAKE) block DESIGN=$$d || exit 1; done
+	$(MAKE) analysis crosscheck-analysis
+	$(MAKE) unmet
+block: gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check figures
 
 # the brief's specification, copied by command; spec compares the project with it
 fixtures:
@@ -50,16 +58,17 @@ unmet:
 
 # the hand analysis (analysis/*.tcl): writes analysis/REPORT.md; the floor plan reads
 # the slice's measured box, so gds and area come first
-analysis: gds area
+analysis:
+	$(MAKE) gds area DESIGN=vga_slice
 	$(TCL) analysis/run.tcl --workers $(WORKERS)
 # its figures recomputed with numpy and scikit-rf
 crosscheck-analysis:
 	build/venv-xcheck/bin/python crosscheck/analysis.py
 faults:
 	$(TCL) tests/faults/run.tcl --jobs $(WORKERS)
-# add the rows this run's check met to the ledger (rows once met gate for good)
+# add the rows this run's check met to the ledger (rows once met gate for good), every block
 ledger:
-	$(TCL) flow/ledger.tcl $(DESIGN)
+	for d in $(DESIGNS); do $(TCL) flow/ledger.tcl $$d || exit 1; done
 
 # Python venvs for the cross-check (numpy, scikit-rf) and for klayout-pex
 setup:

@@ -1,5 +1,5 @@
 # unmet.tcl: the one printed list of what is not yet met or built.
-#   tclsh flow/unmet.tcl [--results DIR] [--designs vga_slice] [--out FILE]
+#   tclsh flow/unmet.tcl [--results DIR] [--designs vga_slice,iq_generator] [--out FILE]
 # Holds every id of the brief's inventory (tests/fixtures/specification/
 # brief-inventory.tsv) whose evidence in spec/built.tsv does not hold in this run,
 # each with its best figure where one exists; every binding block row that missed;
@@ -30,7 +30,7 @@ proc nq::unmet_list {designs resdir_of {adir ""}} {
     }
 
     # this run's facts: rows passed, worst figures, faults caught
-    set passed {}; set worst {}; set caught {}; set lines {}; set notes {}
+    set passed {}; set worst {}; set caught {}; set lines {}; set notes {}; set faultfiles {}
     foreach d $designs {
         set dir [{*}$resdir_of $d]
         set rows [file join $dir rows.tsv]
@@ -58,14 +58,18 @@ proc nq::unmet_list {designs resdir_of {adir ""}} {
                 if {$id ni $judged} { lappend lines "UNMET $d.$id\tblock row\tnot judged in this run" }
             }
         }
+        # the planted-fault runner writes one file for every block's faults (tests/faults/run.tcl:
+        # build/vga_slice/results/faults.tsv); any design's folder may hold one
         set faults [file join $dir faults.tsv]
         if {[file exists $faults]} {
+            lappend faultfiles $faults
             foreach r [nq::read_tsv $faults] {
                 if {[dict get $r caught] eq "yes"} { lappend caught [dict get $r fault] }
             }
-        } else {
-            lappend notes "no fault results for $d ($faults): its faults count as not built"
         }
+    }
+    if {![llength $faultfiles]} {
+        lappend notes "no fault results (faults.tsv) in the results of [join $designs {, }]: every fault counts as not built"
     }
     # the hand analysis: item -> {status note}
     set analysis {}
@@ -142,7 +146,7 @@ proc nq::unmet_list {designs resdir_of {adir ""}} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "unmet.tcl"} {
-    set opt [dict create results "" designs vga_slice out ""]
+    set opt [dict create results "" designs vga_slice,iq_generator out ""]
     foreach {k v} $argv {
         set k [string trimleft $k -]
         if {![dict exists $opt $k]} { nq::die "usage: tclsh flow/unmet.tcl \[--results DIR\] \[--designs a,b\] \[--out FILE\]" }

@@ -5,26 +5,33 @@ source [file join $t::root flow unmet.tcl]
 set udir [file join [nq::build tests] unmet]
 set inventory [lmap r [nq::read_tsv [file join $t::root tests fixtures specification brief-inventory.tsv]] {dict get $r id}]
 set builtspec [nq::read_tsv [file join $t::root spec built.tsv]]
-set binding [lmap r [nq::read_tsv [file join $t::root spec table.tsv]] {
-    expr {[dict get $r block] eq "vga_slice" && [dict get $r kind] eq "binding" ? [dict get $r id] : [continue]}
-}]
+# the binding block rows of every block the main job signs off, block -> ids
+set designs {vga_slice iq_generator}
+set binding {}
+foreach r [nq::read_tsv [file join $t::root spec table.tsv]] {
+    if {[dict get $r block] in $designs && [dict get $r kind] eq "binding"} { dict lappend binding [dict get $r block] [dict get $r id] }
+}
 set faults {vq_swap layout_device_missized layout_net_short layout_net_open layout_spacing_cut
-    lvs_size_tolerance lvs_port_swap layout_guard_ring_deleted}
+    lvs_size_tolerance lvs_port_swap layout_guard_ring_deleted ppf_cap_double}
 
-# write rows.tsv / faults.tsv; failing: rows that missed; uncaught: faults missed
+# write <dir>/<block>/rows.tsv for every block, <dir>/vga_slice/faults.tsv (the fault runner's
+# one file) and the analysis's files in <dir>; failing: row ids that missed (in any block);
+# uncaught: faults missed; absent: row ids left out
 proc plant {name failing uncaught {run full} {absent {}}} {
     set d [file join $::udir $name]
     file delete -force $d; file mkdir $d
-    set t "block\tid\tkind\tverdict\tworst\trun\n"
-    foreach id $::binding {
-        if {$id in $absent} continue
-        set v [expr {$id in $failing ? "FAIL" : "pass"}]
-        append t "vga_slice\t$id\tbinding\t$v\t1.25 (typ - GHz extracted)\t$run\n"
+    dict for {block ids} $::binding {
+        set t "block\tid\tkind\tverdict\tworst\trun\n"
+        foreach id $ids {
+            if {$id in $absent} continue
+            set v [expr {$id in $failing ? "FAIL" : "pass"}]
+            append t "$block\t$id\tbinding\t$v\t1.25 (typ - GHz extracted)\t$run\n"
+        }
+        nq::spit $d/$block/rows.tsv $t
     }
-    nq::spit $d/rows.tsv $t
     set t "fault\tcaught\twhy\n"
     foreach f $::faults { append t "$f\t[expr {$f in $uncaught ? "no" : "yes"}]\tplanted\n" }
-    nq::spit $d/faults.tsv $t
+    nq::spit $d/vga_slice/faults.tsv $t
     # the hand analysis's evidence: every analysis item spec/built.tsv names, recorded as pass
     set t "item\tstatus\tnote\n"
     foreach r $::builtspec {
@@ -37,10 +44,10 @@ proc plant {name failing uncaught {run full} {absent {}}} {
     return $d
 }
 proc listed {dir} {
-    lassign [nq::unmet_list vga_slice [list apply {{dir d} {return $dir}} $dir] $dir] lines notes
+    lassign [nq::unmet_list $::designs [list apply {{dir d} {file join $dir $d}} $dir] $dir] lines notes
     return [lmap l $lines { lindex [split [string range $l 6 end] \t] 0 }]
 }
-proc lines_of {dir} { lindex [nq::unmet_list vga_slice [list apply {{dir d} {return $dir}} $dir] $dir] 0 }
+proc lines_of {dir} { lindex [nq::unmet_list $::designs [list apply {{dir d} {file join $dir $d}} $dir] $dir] 0 }
 
 t::test unmet/no_results_lists_every_inventory_id {
     set d [file join $udir none]; file delete -force $d; file mkdir $d
@@ -88,12 +95,12 @@ t::test unmet/stretch_rows_marked {
 }
 t::test unmet/garbled_rows_file_is_an_error {
     set d [plant garbled {} {}]
-    nq::spit $d/rows.tsv "block\tid\tkind\tverdict\tworst\trun\nvga_slice\tslice_sense\tbinding\n"
+    nq::spit $d/vga_slice/rows.tsv "block\tid\tkind\tverdict\tworst\trun\nvga_slice\tslice_sense\tbinding\n"
     t::expect_error { listed $d } "*fields*"
 }
 t::test unmet/garbled_faults_file_is_an_error {
     set d [plant garbled2 {} {}]
-    nq::spit $d/faults.tsv "fault\tcaught\twhy\nvq_swap\n"
+    nq::spit $d/vga_slice/faults.tsv "fault\tcaught\twhy\nvq_swap\n"
     t::expect_error { listed $d } "*fields*"
 }
 t::test unmet/narrowed_check_counts_nothing {
@@ -147,4 +154,12 @@ t::test unmet/core_row_shows_analysis_estimate {
     nq::spit $sec/figures.tsv "name\tvalue\tunit\tnote\nrms_phase_worst_deg\t3.75\tdeg\tplanted\n"
     set hit [lsearch -inline [lines_of $d] "UNMET rms_phase_error\t*"]
     string match "*estimate only: 3.75 deg*" $hit
+}
+# a second block: its missed row lists that block's items only
+t::test unmet/iq_row_missed_lists_the_iq_block {
+    set d [plant iq_missed {mc_iq_phase_balance} {}]
+    set l [listed $d]
+    set hit [lsearch -inline [lines_of $d] "UNMET iq_generator.mc_iq_phase_balance*"]
+    if {![string match "*1.25*" $hit]} { error "row not listed with its figure: $hit" }
+    expr {"block_iq_generator" in $l && "signoff_pex" in $l && "cell_polyphase_section" ni $l && "cell_cascode_unit" ni $l}
 }

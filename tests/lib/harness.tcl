@@ -22,20 +22,23 @@ proc t::load_misses {} {
 proc t::test {name script} {
     variable passed; variable failed; variable unexpected; variable misses; variable only
     if {$only ne "" && ![string match $only $name]} return
+    set t0 [clock milliseconds]
     set code [catch {uplevel #0 $script} res]
+    # each test's time is printed: CI must stay well inside its hour on two cores
+    set took [format "%.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
     # code 2 is a 'return' from the test script: a normal end
     set ok [expr {($code == 0 || $code == 2) && ![string is false -strict $res]}]
     if {$ok} {
         incr passed
-        puts "PASS $name"
+        puts "PASS $name ($took)"
     } else {
         incr failed
         set why [string range [lindex [split $res \n] 0] 0 200]
         if {$name in $misses} {
-            puts "MISS $name (listed in tests/known_misses.tsv): $why"
+            puts "MISS $name ($took; listed in tests/known_misses.tsv): $why"
         } else {
             incr unexpected
-            puts "FAIL $name: $why"
+            puts "FAIL $name ($took): $why"
         }
     }
     flush stdout
