@@ -2,7 +2,7 @@
 #   tclsh analysis/branch_search.tcl --out DIR [--workers N] [--codes N]
 #       [--tables DIR] [--runs DIR] [--iq FILE]
 # 1. Branch tables: the SCHEMATIC netlist of cells/vga_slice (the analysis does not depend on
-#    the layout steps) in flow/sim.tcl's bench (behavioural E/F baluns, 100 ohm differential
+#    the layout steps) in the bench of cells/vga_slice/bench_sp.cir (behavioural E/F baluns, 100 ohm differential
 #    ports, op + ac), at every corner of spec/corners.tsv, both selects, the band frequencies of
 #    spec/operating.tsv, with the control port vctl swept as the code axis: code 0 = lowest
 #    weight = vctl_max (2.05 V), code N-1 = highest weight = vctl_min (1.40 V).
@@ -122,7 +122,7 @@ proc nq::bs_node {p k} {
     }
 }
 
-# .nodeset guesses of one copy, as in flow/sim.tcl: every HBT emitter at the highest
+# .nodeset guesses of one copy, as in cells/vga_slice/bench_sp.cir: every HBT emitter at the highest
 # (base - vbe_guess) over the HBTs that have it as emitter, from the forced nodes; outputs
 # at vout_guess, the mirror gate at ibias_guess.
 proc nq::bs_nodesets {bench forced hbts k} {
@@ -178,7 +178,7 @@ proc nq::bs_deck {title corner select vctls bench cond corners dut} {
         append d "Xdut_$k [join $nodes] $nq::bs_design\n"
         append d "Vvctl_$k vctl_$k 0 [nq::fmt $v]\n"
         append d "Ibias_$k 0 ibias_$k [dict get $bench ibias_A]\n"
-        # input balun (as flow/sim.tcl): half the port voltage on each input around the common mode
+        # input balun (as cells/vga_slice/bench_sp.cir): half the port voltage on each input around the common mode
         append d "Ebp_$k balp_$k incm p1_$k 0 0.5\n"
         append d "Ebn_$k incm baln_$k p1_$k 0 0.5\n"
         append d "Vsp_$k balp_$k ${ip}_$k 0\n"
@@ -755,7 +755,7 @@ proc nq::bs_report {dir results ncodes vctls source probe_note gmin search corne
     append md "### Branch tables\n\n"
     if {[llength $vctls]} {
         append md "The schematic netlist of cells/vga_slice (the analysis does not depend on the layout steps) in\n"
-        append md "flow/sim.tcl's bench (the same bias, behavioural E/F baluns, 100 ohm differential ports, here\n"
+        append md "the bench of cells/vga_slice/bench_sp.cir (the same bias, behavioural E/F baluns, 100 ohm differential ports, here\n"
         append md "as a 1 V ac source behind 100 ohm and a 100 ohm load; ac at [join $freqs {, }] GHz), at\n"
         append md "[join $corners {, }], both selects, $source.\n"
         append md "Code 0 = lowest weight = vctl [lindex $vctls 0] V; code [expr {$ncodes - 1}] = highest weight = vctl [lindex $vctls end] V.\n"

@@ -3,7 +3,7 @@
 # Writes section.md, figures.tsv, evidence.tsv, law.tsv in --out; ngspice run folders under
 # --out/runs/. Benches: cells/vga_slice (the landed slice) inside the interface cells of
 # analysis/circuits/interface.spice, ideal DAC current sources (stated), behavioural baluns
-# as in flow/sim.tcl; the unit cell of analysis/circuits/dac_unit.spice with the kit's MOS
+# as in cells/vga_slice/bench_sp.cir; the unit cell of analysis/circuits/dac_unit.spice with the kit's MOS
 # mismatch sections for the Monte Carlo.
 # Test-only environment variables (never set by the flow):
 #   NQ_MODELS_DIR   the folder the kit's model files are READ from for the hand numbers
@@ -242,7 +242,7 @@ proc nq::dac::interface_deck {spec instances} {
             append d "Icomp_$k comp_$k $sink [nq::fmt $icomp]\n"
         }
         if {$attempt ne "reuse"} { append d "Ibias_$k 0 ibias_$k [dict get $bench ibias_A]\n" }
-        # balun as flow/sim.tcl, the port's source behind z0 written out as a resistor
+        # balun as cells/vga_slice/bench_sp.cir, the port's source behind z0 written out as a resistor
         if {$sweep ne ""} {
             append d "Vcm_$k incm_$k cmsw 0\n"
         } else {
@@ -993,7 +993,7 @@ proc nq::dac::report {out a} {
     set m "## DAC and steering interface (issue 5 c)\n\n"
     append m "Written by analysis/dac.tcl. Benches: cells/vga_slice inside the interface cells of\n"
     append m "analysis/circuits/interface.spice, one ngspice deck per attempt, LSB, corner and select with one\n"
-    append m "instance per code; 17.8/19.0/20.2 GHz; the behavioural baluns of flow/sim.tcl (100-ohm ports).\n"
+    append m "instance per code; 17.8/19.0/20.2 GHz; the behavioural baluns of cells/vga_slice/bench_sp.cir (100-ohm ports).\n"
     append m "The DAC is ideal current sources in the interface benches (stated): output 'code' sinks (code + 1) LSB\n"
     append m "from the dump-side replica (vctl), output '255 - code' sinks (256 - code) LSB from the cascode-side\n"
     append m "replica (vb2): the + 1 is one keep-alive unit on each output. The translinear loop gives\n"

@@ -7,13 +7,16 @@
 #   cells/<cell>/bench.tcl     the cell's own code for its benches (namespace cell): what goes into
 #                              the dut_hints place, and what each run's output files measure
 #   cells/<cell>/rows.tcl      the cell's block rows (namespace rows), read by flow/check.tcl
-# Marked places the step fills:
+# Marked places the step fills (corner and dut in every deck; the others where the deck has them):
 #   corner     the corner's .lib lines (spec/corners.tsv; a Monte Carlo bench's mismatch sections)
 #   dut        the .include lines of the DUT netlist (schematic files or the extracted netlist)
 #   dut_hints  lines that name the DUT's own nodes or devices (op guesses, device probes): they
 #              differ between schematic and extracted netlists, so the cell's code writes them
 #   names      '.control' lines naming the run's output files: set tag = <design>_<netlist>_<run>
-#   seed       '.control' lines of a Monte Carlo run: setseed <seed>
+#   seed       '.control' lines of a Monte Carlo run: setseed <seed>; in a corner run of the same
+#              deck a comment saying there is no draw
+# The deck's other .include lines (the bench's own parts, e.g. the loads) name files relative to
+# the cell's folder, as a designer runs the deck there by hand; the step makes them absolute.
 namespace eval nq {}
 
 set nq::bench_marks {corner dut dut_hints names seed}
