@@ -765,7 +765,7 @@ proc nq::bs_report {dir results ncodes vctls source probe_note gmin search corne
         append md "$probe_note;\ncodes.tsv lists each code's vctl.\n"
         append md "Runs that needed gmin or source stepping for their operating point: $gmin. The decks run ac\n"
         append md "only (its operating point included), where the model's SOA warnings do not fire: the slice's\n"
-        append md "SOA stays with flow/sim.tcl's seven weights on the same bench.\n"
+        append md "SOA stays with the seven weights of cells/vga_slice/bench_sp.cir on the same bench.\n"
         append md "Open point: the extracted slice lags about 5 deg more than the schematic (design-probes:\n"
         append md "4.6 to 5.4 deg); these tables are schematic, so that lag is not in them. A lag common to all\n"
         append md "codes only turns every state alike (p0 takes it up); how the extracted lag changes with the\n"
