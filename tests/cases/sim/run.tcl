@@ -7,7 +7,12 @@
 #                      14 settings (straight|crossed x hi,m1..m5,lo), tail_a, supply_a, vctl_v,
 #                      soa_warnings, vce/vbe/vbc of each of the 12 HBTs, and s21_db, s21_deg,
 #                      s11_db, s22_db at 17.8, 19.0, 20.2 GHz: 728 finite values, no other
-#                      line; vctl_v 1.40 V at hi and 2.05 V at lo; a Touchstone file per setting
+#                      line; vctl_v 1.40 V at hi and 2.05 V at lo; the run folder
+#                      build/vga_slice/sim/sp/schematic/typ/ (bench sp) holds deck.cir (the typ
+#                      corner's .lib lines and the run's tag filled, the marks kept), run.log,
+#                      .spiceinit and, per setting, op_/ac_/sp_<select>_<weight>.dat and
+#                      vga_slice_schematic_typ_<select>_<weight>.s2p, nothing else; no folder of
+#                      the old form (sim/<netlist>/<corner>/<select>_<weight>/)
 # Failure cases: exit 1, the cause named in the output, and no results file for the run's
 # netlist and corner (nor a .tmp) afterwards:
 #   extracted_missing  'extracted' while build/vga_slice/pex/vga_slice.pex.spice does not exist
@@ -52,7 +57,27 @@ proc sim {t args} {
 set good [tree good]
 lassign [sim $good schematic --workers 2 --corners typ] code out
 set res [file join [results_of $good] sim_schematic_typ.tsv]
+# the run folder: build/<design>/sim/<bench>/<netlist>/<run>/
+set rundir [file join $good build vga_slice sim sp schematic typ]
 set why {}
+foreach f {deck.cir run.log .spiceinit} {
+    if {![file exists [file join $rundir $f]]} { lappend why "no $f in $rundir" }
+}
+# exactly the files of 14 settings (op, ac, sp, Touchstone) and the deck, its log and .spiceinit
+set files [glob -nocomplain -tails -directory $rundir * .*]
+set files [lsearch -all -inline -not -regexp $files {^\.\.?$}]
+if {[llength $files] != 14 * 4 + 3} { lappend why "[llength $files] files in $rundir, expected [expr {14 * 4 + 3}]" }
+# the old form's folders (sim/<netlist>/<corner>/<select>_<weight>/) are gone
+if {[file exists [file join $good build vga_slice sim schematic]]} { lappend why "old-form folder sim/schematic written" }
+# the run's deck shows what was filled: the typ corner's four .lib lines and the run's tag
+if {[file exists [file join $rundir deck.cir]]} {
+    set deck [nq::slurp [file join $rundir deck.cir]]
+    foreach {lib sec} {cornerHBT.lib hbt_typ cornerMOSlv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ} {
+        if {![regexp -line "^\\.lib \\S+/$lib $sec\$" $deck]} { lappend why "deck.cir lacks '.lib .../$lib $sec'" }
+    }
+    if {![regexp -line {^set tag = vga_slice_schematic_typ$} $deck]} { lappend why "deck.cir lacks 'set tag = vga_slice_schematic_typ'" }
+    if {![regexp -line {^\*@begin corner$} $deck] || ![regexp -line {^\*@end corner$} $deck]} { lappend why "deck.cir lost the corner marks" }
+}
 if {$code != 0} { lappend why "exit $code: [string range $out end-300 end]" }
 if {![file exists $res]} {
     lappend why "no results file $res"
@@ -68,8 +93,10 @@ if {![file exists $res]} {
             foreach f {17.8 19.0 20.2} {
                 foreach q {s21_db s21_deg s11_db s22_db} { dict set want "$sel $w $f $q" 1 }
             }
-            set s2p [file join $good build vga_slice sim schematic typ ${sel}_$w vga_slice_schematic_typ_${sel}_$w.s2p]
-            if {![file exists $s2p] || [file size $s2p] == 0} { lappend why "no Touchstone file $s2p" }
+            foreach f [list op_${sel}_$w.dat ac_${sel}_$w.dat sp_${sel}_$w.dat vga_slice_schematic_typ_${sel}_$w.s2p] {
+                set p [file join $rundir $f]
+                if {![file exists $p] || [file size $p] == 0} { lappend why "no file $f in $rundir" }
+            }
         }
     }
     if {[catch {nq::read_tsv $res} recs]} {
