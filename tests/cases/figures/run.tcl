@@ -3,7 +3,7 @@
 # Builds its inputs at test time, all under build/tests/figures/:
 #   tree/    a copy of flow/ cells/ spec/ in which flow/sim.tcl runs the slice at the typ
 #            corner (2 x 14 ngspice runs, 2 workers), schematic and a hand-flattened
-#            'extracted' netlist with extraction-style names -> tree/build/vga_slice/sim
+#            'extracted' netlist with extraction-style names -> tree/build/vga_slice/sim/sp/...
 #   base/    flow/check.tcl's check.tsv of the simulation rows on those results
 #   gds, pex a small GDS (one 10 x 20 um box in cell vga_slice, via $PYTHON_EXE + klayout)
 #            and a small extracted netlist with three C elements, for the area and
@@ -15,6 +15,12 @@
 #   disagree  exit 1, the changed figure's line says DISAGREE
 #   notrec    exit 1, the named figure's line says NOT_RECOMPUTED
 #   error     exit 1, no figures_xcheck.tsv left (the stale one removed)
+# Run folders are the sim step's: sim/<bench>/<netlist>/<run>/ (here sim/sp/schematic/typ/ and
+# sim/sp/extracted/typ/, with op_/ac_/sp_<select>_<weight>.dat, the Touchstone files, deck.cir
+# and run.log). The module_* cases run figures.py of a copy of crosscheck/ and spec/ whose cell
+# module crosscheck/cells/vga_slice.py is removed or garbled: exit 1 with the message
+# ("no cross-check module for vga_slice", SyntaxError, the import's exception, "defines no
+# figure"), no figures_xcheck.tsv left.
 # Prints PASS <case> / FAIL <case> why; exits 1 on any unexpected outcome.
 source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
@@ -69,7 +75,7 @@ set sim [file join $tree build vga_slice sim]
 set base [file join $work base]
 file mkdir $base
 foreach n {schematic extracted} { file copy [file join $tree build vga_slice results sim_${n}_typ.tsv] $base }
-set rows slice_sense,slice_polarity_phase,slice_polarity_gain,slice_weight_range,slice_tail_constancy,hbt_vce,hbt_vbe,hbt_vbc,supply_current
+set rows slice_sense,slice_polarity_phase,slice_polarity_gain,slice_weight_range,slice_tail_constancy,hbt_vce,hbt_vbe,hbt_vbc,hbt_vbc_forward,supply_current
 lassign [case::run tclsh [file join $root flow check.tcl] vga_slice --netlists schematic,extracted --gate schematic \
              --corners typ --rows $rows --results $base] code out
 if {$code != 0} { setup_fail "check.tcl failed: [string range $out end-400 end]" }
@@ -146,6 +152,8 @@ set i_sense_c [find $check_lines slice_sense crossed typ 19.0]
 set i_range [find $check_lines slice_weight_range - typ 19.0]
 set i_vce [find $check_lines hbt_vce - typ -]
 set i_vbe [find $check_lines hbt_vbe - typ -]
+set i_vbc [find $check_lines hbt_vbc - typ -]
+set i_vbcf [find $check_lines hbt_vbc_forward - typ -]
 set i_tail [find $check_lines slice_tail_constancy - typ -]
 set i_supply [find $check_lines supply_current - typ -]
 set i_area [find $check_lines area - - -]
@@ -185,10 +193,18 @@ set cases {
         {set simdir [file join $dir nosim]}}
     {missing_sim_folder notrec {slice_weight_range - typ 19.0}
         {set simdir [file join $dir sim]; file copy $sim $simdir
-         file delete -force [file join $simdir schematic typ straight_m3]}}
+         file delete -force [file join $simdir sp schematic typ]}}
+    {missing_setting_files notrec {slice_weight_range - typ 19.0}
+        {set simdir [file join $dir sim]; file copy $sim $simdir
+         foreach f {op_straight_m3.dat ac_straight_m3.dat sp_straight_m3.dat vga_slice_schematic_typ_straight_m3.s2p} {
+             file delete [file join $simdir sp schematic typ $f]
+         }}}
     {missing_op_dat notrec {hbt_vbc - typ -}
         {set simdir [file join $dir sim]; file copy $sim $simdir
-         file delete [file join $simdir schematic typ crossed_lo op.dat]}}
+         file delete [file join $simdir sp schematic typ op_crossed_lo.dat]}}
+    {missing_s2p notrec {slice_sense crossed typ 19.0}
+        {set simdir [file join $dir sim]; file copy $sim $simdir
+         file delete [file join $simdir sp schematic typ vga_slice_schematic_typ_crossed_hi.s2p]}}
     {missing_gds notrec {area - - -}
         {set extra [list --gds [file join $dir none.gds]]}}
     {unknown_row notrec {hbt_vcc - typ -}
@@ -201,7 +217,12 @@ set cases {
          set lines [set_figure $lines $i [expr {[field $lines $i 6] / 3.0}]]}}
     {extracted_sim_absent notrec {hbt_vce - typ - extracted}
         {set simdir [file join $dir sim]; file copy $sim $simdir
-         file delete -force [file join $simdir extracted]}}
+         file delete -force [file join $simdir sp extracted]}}
+    {vbc_forward_abs disagree {hbt_vbc_forward - typ -}
+        {set lines [set_figure $lines $i_vbcf [field $lines $i_vbc 6]]}}
+    {vbc_forward_factor2 disagree {hbt_vbc_forward - typ - extracted}
+        {set i [find $lines hbt_vbc_forward - typ - extracted]
+         set lines [set_figure $lines $i [expr {2 * [field $lines $i 6]}]]}}
     {garbled_line error {} {set lines [linsert $lines 5 "vga_slice\tslice_sense\tstraight\ttyp"]}}
     {garbled_figure error {}
         {set lines [set_figure $lines $i_vbe 0.8x]}}
@@ -257,5 +278,33 @@ foreach c $cases {
     }
     if {!$ok} { append why "; output: [string range $out end-300 end]" }
     case::report $name $ok $why
+}
+
+# ---- the cell's cross-check module removed or garbled ---------------------------------------
+# figures.py of a copy of crosscheck/ and spec/ whose crosscheck/cells/vga_slice.py is removed
+# or garbled, on the good check.tsv: exit 1 with the message, no figures_xcheck.tsv left.
+set module_cases {
+    {module_missing   {file delete $mod} "no cross-check module for vga_slice"}
+    {module_syntax    {nq::spit $mod "[nq::slurp $mod]\nthis is not python (\n"} "SyntaxError"}
+    {module_raises    {nq::spit $mod "[nq::slurp $mod]\n_ = 1 / 0\n"} "ZeroDivisionError"}
+    {module_no_figure {
+        set text [nq::slurp $mod]
+        if {![regsub -line {^def figure\(} $text {def figure_renamed(} text]} { error "no 'def figure(' in $mod" }
+        nq::spit $mod $text} "defines no figure"}
+}
+foreach c $module_cases {
+    lassign $c name edit pattern
+    set dir [file join $work cases $name]
+    file mkdir $dir
+    foreach d {crosscheck spec} { file copy [file join $root $d] $dir }
+    foreach d [glob -nocomplain -type d [file join $dir crosscheck __pycache__] [file join $dir crosscheck cells __pycache__]] { file delete -force $d }
+    set mod [file join $dir crosscheck cells vga_slice.py]
+    if {[catch {eval $edit} err]} { case::report $name 0 "case setup: $err"; continue }
+    nq::spit [file join $dir check.tsv] "[join $check_lines \n]\n"
+    set outp [file join $dir figures_xcheck.tsv]
+    nq::spit $outp "row\tterm\tcorner\tfreq\tnetlist\tfigure_tcl\tfigure_numpy\tdiff\tverdict\nstale\t-\t-\t-\t-\t0\t0\t0\tagree\n"
+    lassign [case::run $python [file join $dir crosscheck figures.py] vga_slice --results $dir --sim $sim --gds $gds --pex $pex] code out
+    set ok [expr {$code == 1 && ![file exists $outp] && [string first $pattern $out] >= 0}]
+    case::report $name $ok "expected exit 1 with '$pattern' and no figures_xcheck.tsv; exit $code, left: [file exists $outp], output: [string range $out end-300 end]"
 }
 case::finish
