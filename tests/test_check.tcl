@@ -39,7 +39,9 @@ t::test check/nominal_all_pass {
     lassign [run_check nominal {}] code rows out
     if {$code != 0} { error "exit $code: $out" }
     dict for {id r} $rows { if {[lindex $r 0] ne "pass"} { error "$id: $r" } }
-    expr {[dict size $rows] == 14}
+    if {[dict size $rows] != 15} { error "[dict size $rows] binding rows judged, expected 15: [dict keys $rows]" }
+    if {![dict exists $rows hbt_vbc_forward]} { error "hbt_vbc_forward not judged" }
+    return 1
 }
 
 # slice_sense: each term, each side, one item (extracted, slow, 20.2 GHz)
@@ -252,3 +254,99 @@ t::test check/full_run_marked {
     expr {$code == 0 && [lsort -unique [lmap x $r {dict get $x run}]] eq "full"}
 }
 must_break pex_netlist_mismatch {{- - - - - =pex.tsv:pex_netlist_match 0}} {}
+
+# ---- hbt_vbc_forward: the largest signed vb - vc (forward bias), <= 0.5 V -----------------------
+# the row's items on one netlist of a case's check.tsv: corner -> verdict
+proc items_of {name row netlist} {
+    set out {}
+    foreach r [nq::read_tsv [file join $::casedir $name check.tsv]] {
+        if {[dict get $r id] eq $row && [dict get $r netlist] eq $netlist} { dict set out [dict get $r corner] [dict get $r verdict] }
+    }
+    return $out
+}
+# each extracted corner just past the limit alone: that corner's item FAIL, the other two pass,
+# the row FAIL (exit 1 with --require) and its worst figure names that corner
+foreach c {typ slow fast} {
+    t::test check/vbc_forward_past_${c}_alone [list apply {{c} {
+        set name vbcf_past_$c
+        lassign [run_check $name [list [list extracted $c crossed lo - vbc:xcun.xqdump 0.5001]] {} {--require hbt_vbc_forward}] code rows out
+        if {$code != 1} { error "exit $code, expected 1" }
+        lassign [dict get $rows hbt_vbc_forward] v worst
+        if {$v ne "FAIL"} { error "row verdict $v" }
+        if {![string match "0.5001 ($c *" $worst]} { error "worst '$worst' does not name 0.5001 at $c" }
+        set items [items_of $name hbt_vbc_forward extracted]
+        foreach k {typ slow fast} {
+            set want [expr {$k eq $c ? "FAIL" : "pass"}]
+            if {![dict exists $items $k] || [dict get $items $k] ne $want} { error "item $k: '[expr {[dict exists $items $k] ? [dict get $items $k] : {none}}]', expected $want" }
+        }
+        return 1
+    }} $c]
+    case vbc_forward_at_limit_$c   hbt_vbc_forward pass [list [list $X $c straight hi - vbc:xswp.xqb 0.5]]
+    case vbc_forward_inside_$c     hbt_vbc_forward pass [list [list $X $c straight hi - vbc:xswp.xqb 0.4999]]
+}
+# one device in one setting is enough, whichever select and weight
+case vbc_forward_past_straight_m3 hbt_vbc_forward FAIL [list [list $X slow straight m3 - vbc:xcup.xqin 0.5001]]
+# signed, not abs: a large reverse bias does not fail the forward row (and passes hbt_vbc's 5.1)
+case vbc_forward_reverse_passes   hbt_vbc_forward pass [list [list $X fast crossed lo - vbc:xswn.xqa -4.9]]
+# schematic-only excess is printed (its item FAIL) but does not gate
+t::test check/vbc_forward_schematic_only {
+    lassign [run_check vbcf_schem [list [list schematic slow crossed lo - vbc:xcun.xqdump 0.7]] {} {--require hbt_vbc_forward}] code rows out
+    if {$code != 0} { error "exit $code: [string range $out end-300 end]" }
+    if {[lindex [dict get $rows hbt_vbc_forward] 0] ne "pass"} { error "row [dict get $rows hbt_vbc_forward]" }
+    set items [items_of vbcf_schem hbt_vbc_forward schematic]
+    if {[dict get $items slow] ne "FAIL"} { error "schematic slow item [dict get $items slow], expected FAIL (printed)" }
+    return 1
+}
+# the worst forward value over devices and corners, in both orders
+t::test check/vbc_forward_worst_first_device {
+    string match "0.48*xcup.xqdump*" [worst_of vf1 hbt_vbc_forward [list [list $X typ straight lo - vbc:xcup.xqdump 0.48] [list $X typ straight lo - vbc:xswp.xqa 0.45]]]
+}
+t::test check/vbc_forward_worst_last_device {
+    string match "0.48*xswp.xqa*" [worst_of vf2 hbt_vbc_forward [list [list $X typ straight lo - vbc:xcup.xqdump 0.45] [list $X typ straight lo - vbc:xswp.xqa 0.48]]]
+}
+t::test check/vbc_forward_worst_slow_over_typ {
+    string match "0.48 (slow *" [worst_of vf3 hbt_vbc_forward [list [list $X typ crossed m1 - vbc:xcun.xqin 0.45] [list $X slow crossed m1 - vbc:xcun.xqin 0.48]]]
+}
+t::test check/vbc_forward_worst_typ_over_slow {
+    string match "0.48 (typ *" [worst_of vf4 hbt_vbc_forward [list [list $X typ crossed m1 - vbc:xcun.xqin 0.48] [list $X slow crossed m1 - vbc:xcun.xqin 0.45]]]
+}
+must_break vbc_forward_missing_device {} {extracted,fast,straight,m2,-,vbc:xcup.xqdump}
+
+# ---- the 'range supply_current' line: least and greatest over every setting and run --------------
+# "range supply_current <netlist>: least <mA> (<run> <select>/<weight>/supply_a), greatest ..."
+proc range_line {name overrides netlist} {
+    lassign [run_check $name $overrides] code rows out
+    set found [regexp -all -inline -line "^range supply_current $netlist: .*\$" $out]
+    if {[llength $found] != 1} { error "[llength $found] range lines of $netlist (exit $code): [string range $out end-300 end]" }
+    return [lindex $found 0]
+}
+proc range_is {line lo lw hi hw} {
+    set want "least $lo ($lw), greatest $hi ($hw), over every setting and run"
+    if {[string first $want $line] < 0} { error "'$line' is not '... $want'" }
+    return 1
+}
+# low at the first run, high at the last, then swapped
+t::test check/range_low_typ_high_fast {
+    range_is [range_line rg1 [list [list $X typ crossed m2 - supply_a 2.0e-3] [list $X fast straight m4 - supply_a 4.0e-3]] extracted] \
+        2 "typ crossed/m2/supply_a" 4 "fast straight/m4/supply_a"
+}
+t::test check/range_high_typ_low_fast {
+    range_is [range_line rg2 [list [list $X typ crossed m2 - supply_a 4.0e-3] [list $X fast straight m4 - supply_a 2.0e-3]] extracted] \
+        2 "fast straight/m4/supply_a" 4 "typ crossed/m2/supply_a"
+}
+# within one run: low at its first setting and high at its last, then swapped
+t::test check/range_low_first_setting_of_slow {
+    range_is [range_line rg3 [list [list $X slow crossed hi - supply_a 2.5e-3] [list $X slow straight m5 - supply_a 3.5e-3]] extracted] \
+        2.5 "slow crossed/hi/supply_a" 3.5 "slow straight/m5/supply_a"
+}
+t::test check/range_high_first_setting_of_slow {
+    range_is [range_line rg4 [list [list $X slow crossed hi - supply_a 3.5e-3] [list $X slow straight m5 - supply_a 2.5e-3]] extracted] \
+        2.5 "slow straight/m5/supply_a" 3.5 "slow crossed/hi/supply_a"
+}
+# each netlist has its own range: a schematic extreme does not enter the extracted line
+t::test check/range_per_netlist {
+    set o [list [list schematic slow crossed lo - supply_a 1.0e-3] [list schematic fast crossed lo - supply_a 5.0e-3] \
+                [list $X typ straight hi - supply_a 2.9e-3] [list $X slow straight hi - supply_a 3.3e-3]]
+    range_is [range_line rg5 $o extracted] 2.9 "typ straight/hi/supply_a" 3.3 "slow straight/hi/supply_a"
+    range_is [range_line rg5 $o schematic] 1 "slow crossed/lo/supply_a" 5 "fast crossed/lo/supply_a"
+}

@@ -1,6 +1,7 @@
 # results.tcl: writes a complete, passing set of flow results for the check step
 # into a folder, with chosen measurements replaced, so that each test case plants
-# exactly one change. Nominal figures sit well inside every limit.
+# exactly one change. Nominal figures sit well inside every limit (the check's 15
+# binding rows of vga_slice pass on it, hbt_vbc_forward included).
 #   nq::case_results DIR ?overrides? ?drop?
 # overrides: list of {netlist corner select weight freq quantity value} that
 #   replace (or add) a measurement; quantity "=file:QUANTITY" replaces a value in
@@ -35,7 +36,10 @@ proc nq::case_results {dir {overrides {}} {drop {}}} {
                     foreach d $devices {
                         lappend nominal [list $n $c $sel $w - vce:$d 1.2]
                         lappend nominal [list $n $c $sel $w - vbe:$d 0.9]
-                        lappend nominal [list $n $c $sel $w - vbc:$d -1.0]
+                        # the dump HBTs' base-collector junctions a little forward (as in the
+                        # slice at the lo weight), the others reverse: hbt_vbc_forward is judged
+                        # on signed values of both signs, hbt_vbc on magnitudes
+                        lappend nominal [list $n $c $sel $w - vbc:$d [expr {[string match *.xqdump $d] ? 0.3 : -1.0}]]
                     }
                 }
             }
