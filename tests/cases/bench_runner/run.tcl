@@ -35,6 +35,8 @@
 #                           kills its own ngspice process by id)
 #   run_error_in_control    a .control line ngspice reports as an error (a vector that
 #                           does not exist), the run otherwise complete
+#   end_not_reached         'quit' before 'echo BENCH_DONE': the log lacks the end marker
+#   run_timeout             timeout_s 2 in benches.tsv and a deck that waits 5 s (shell sleep)
 #   setting_echo_removed    'echo SETTING ...' removed: no setting in the log
 # benches.tsv garbled (each also with a planted stale results file, *_stale):
 #   benches_unknown_netlist   netlists 'schematic,layout'
@@ -241,6 +243,11 @@ set cases {
         edit [deck $t] {^(echo BENCH_DONE)$} "shell sh $h\n\\1"}}
     {run_error_in_control vga_slice typ "ngspice reported: " {
         edit [deck $t] {^(echo BENCH_DONE)$} "let nokit_vec = v(nokit_node)\n\\1"}}
+    {end_not_reached vga_slice typ "the deck did not reach its end" {
+        edit [deck $t] {^(echo BENCH_DONE)$} "quit\n\\1"}}
+    {run_timeout vga_slice typ "timeout: killed after the wall-clock limit" {
+        edit [benches $t] {\t600$} "\t2"
+        edit [deck $t] {^(echo BENCH_DONE)$} "shell sleep 5\n\\1"}}
     {setting_echo_removed vga_slice typ "the log shows no setting straight_hi (echo SETTING straight_hi)" {
         drop [deck $t] {^\s*echo SETTING .*}}}
     {benches_unknown_netlist vga_slice {} "netlist 'layout' is not schematic or extracted" {
