@@ -5,8 +5,8 @@
 # build/tests/bench_runner/<case>/ (common.tcl roots every path at the copy: the project's
 # build/ is never touched), schematic netlist, typ corner, 2 workers, with one thing changed.
 #
-# Failure cases (vga_slice, bench sp): exit 1, the message named below in the output (a Tcl
-# crash -- "while executing" -- is never a catch), and no results file (nor a .tmp) of that
+# Failure cases (vga_slice, bench sp): exit 1, an 'ERROR: ' line with the message named below in
+# the output (a Tcl crash -- "while executing" -- is never a catch), and no results file (nor a .tmp) of that
 # netlist afterwards. A stale results file of an earlier run (sim_schematic_typ.tsv) is planted
 # before each: a failed step must not leave it to be judged as this run's.
 #   deck_missing            cells/vga_slice/bench_sp.cir removed
@@ -293,6 +293,7 @@ foreach c $cases {
     set why {}
     if {$code != 1} { lappend why "exit $code (expected 1)" }
     if {[string first "while executing" $out] >= 0} { lappend why "a Tcl crash" }
+    if {![regexp -line {^ERROR: } $out]} { lappend why "no 'ERROR: ' line (the step's own stop, nq::die)" }
     foreach p [list $pattern $extra_pattern] {
         if {$p ne "" && [string first $p $out] < 0} { lappend why "output lacks '$p'" }
     }
