@@ -350,3 +350,29 @@ t::test check/range_per_netlist {
     range_is [range_line rg5 $o extracted] 2.9 "typ straight/hi/supply_a" 3.3 "slow straight/hi/supply_a"
     range_is [range_line rg5 $o schematic] 1 "slow crossed/lo/supply_a" 5 "fast crossed/lo/supply_a"
 }
+
+# ---- the block's rows file (cells/<design>/rows.tcl) removed or garbled: exit 1 with the cause ----
+# each on a copy of flow/ cells/ spec/ (the check roots every path at its copy) with nominal results
+proc rows_case {name edit pattern} {
+    t::test check/$name [list apply {{name edit pattern} {
+        set tree [file join $::casedir tree_$name]
+        file delete -force $tree
+        file mkdir $tree
+        foreach d {flow cells spec} { file copy [file join $t::root $d] $tree }
+        set rows [file join $tree cells vga_slice rows.tcl]
+        eval $edit
+        set d [file join $::casedir $name]
+        nq::case_results $d
+        lassign [t::run tclsh [file join $tree flow check.tcl] vga_slice --results $d --ledger $::empty_ledger] code out
+        if {$code != 1} { error "exit $code (expected 1): [string range $out end-200 end]" }
+        if {[string first $pattern $out] < 0} { error "output lacks '$pattern': [string range $out end-200 end]" }
+        if {[file exists [file join $d rows.tsv]]} { error "rows.tsv written" }
+        return 1
+    }} $name $edit $pattern]
+}
+rows_case rows_file_missing   {file delete $rows} "rows of vga_slice missing"
+rows_case rows_file_garbled   {nq::spit $rows "[nq::slurp $rows]\nproc rows::broken \{"} "rows.tcl: missing close-brace"
+rows_case rows_no_complete    {nq::spit $rows [string map {"proc rows::complete " "proc rows::complete_renamed "} [nq::slurp $rows]]} "defines no rows::complete"
+rows_case rows_rule_missing   {nq::spit $rows [string map {"proc rows::row_hbt_vbc_forward " "proc rows::row_renamed "} [nq::slurp $rows]]} "has no rule for row hbt_vbc_forward (rows::row_hbt_vbc_forward)"
+rows_case rows_bench_unknown  {nq::spit $rows [string map {"dict set d $id sp" "dict set d $id nokit_bench"} [nq::slurp $rows]]} "bench nokit_bench not in cells/vga_slice/benches.tsv"
+rows_case benches_garbled     {nq::spit [file join $tree cells vga_slice benches.tsv] "bench\tdeck\nsp\n"} "benches of vga_slice: "
