@@ -85,7 +85,7 @@ proc nq::run_deck {design bench text netlist run dut corners cond} {
     foreach f [dict get $dut files] { append inc ".include $f\n" }
     dict set fills dut $inc
     if {[dict exists [nq::deck_marks $text] dut_hints]} {
-        if {[catch {cell::hints $bench $netlist $dut} hints]} { nq::die "cell $design: dut_hints: $hints" }
+        if {[catch {::cell::hints $bench $netlist $dut} hints]} { nq::die "cell $design: dut_hints: $hints" }
         dict set fills dut_hints $hints
     }
     set marks [nq::deck_marks $text]
@@ -100,6 +100,12 @@ proc nq::run_deck {design bench text netlist run dut corners cond} {
     }
     if {[catch {nq::absolute_includes $deck [nq::celldir $design]} deck]} {
         nq::die "deck [dict get $bench deck] of $design: $deck"
+    }
+    # a Monte Carlo run draws through its seed place only; a corner run draws nothing
+    set seeds [llength [regexp -all -inline -line {^\s*setseed\M} $deck]]
+    set want [expr {[dict get $run seed] eq "-" ? 0 : 1}]
+    if {$seeds != $want} {
+        nq::die "deck [dict get $bench deck] of $design, run [dict get $run name]: $seeds setseed lines, a [expr {$want ? {Monte Carlo} : {corner}}] run needs $want (the seed place only)"
     }
     return $deck
 }
@@ -133,6 +139,9 @@ proc nq::bench_text {design bench cond} {
     foreach need {corner dut} {
         if {![dict exists $marks $need]} { nq::die "$path: marked place '$need' missing ('*@begin $need' ... '*@end $need')" }
     }
+    if {[regexp {\{\$tag\}|\$tag\M} $text] && ![dict exists $marks names]} {
+        nq::die "$path: the deck uses {\$tag} but has no marked place 'names' ('*@begin names' ... '*@end names')"
+    }
     if {[dict get $bench mc_runs] > 0 && ![dict exists $marks seed]} {
         nq::die "$path: a Monte Carlo bench needs the marked place 'seed'"
     }
@@ -142,8 +151,8 @@ proc nq::bench_text {design bench cond} {
     }
     if {![regexp -line {^\s*set num_threads=1\s*$} $text]} { nq::die "$path: the .control section must 'set num_threads=1'" }
     if {![regexp -line {^\s*echo BENCH_DONE\s*$} $text]} { nq::die "$path: no end marker 'echo BENCH_DONE'" }
-    if {[info procs cell::check_deck] ne ""} {
-        if {[catch {cell::check_deck $bench $text} err]} { nq::die "$path: $err" }
+    if {[info procs ::cell::check_deck] ne ""} {
+        if {[catch {::cell::check_deck $bench $text} err]} { nq::die "$path: $err" }
     }
     return $text
 }
@@ -164,7 +173,11 @@ proc nq::main {argv} {
         }
     }
     if {![string is integer -strict $workers] || $workers < 1} { nq::die "--workers needs a positive integer" }
-    if {[catch {nq::bench_table $design} benches]} { nq::die $benches }
+    if {[catch {nq::bench_table $design} benches]} {
+        # no earlier result of this netlist may stand when the benches cannot be read
+        foreach f [glob -nocomplain [file join [nq::results $design] sim_${netlist}_*.tsv] [file join [nq::results $design] sim_${netlist}_*.tsv.tmp]] { file delete $f }
+        nq::die $benches
+    }
     foreach b $benchlist {
         if {$b ni [lmap r $benches {dict get $r bench}]} { nq::die "no bench $b in cells/$design/benches.tsv" }
     }
@@ -233,7 +246,7 @@ proc nq::main {argv} {
         set dir [dict get $job dir]
         if {[catch {nq::check_run_log $dir [dict get $r log] BENCH_DONE} err]} { nq::die $err }
         set name [dict get $job run name]
-        if {[catch {cell::measure [dict get $job bench] $netlist [dict get $job run] $dir $dut [dict get $r log]} m]} {
+        if {[catch {::cell::measure [dict get $job bench] $netlist [dict get $job run] $dir $dut [dict get $r log]} m]} {
             nq::die "$dir: $m"
         }
         if {![llength $m]} { nq::die "$dir: the cell's code measured nothing" }

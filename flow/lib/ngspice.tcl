@@ -85,7 +85,8 @@ proc nq::start_next {} {
 proc nq::kill_job {chan} {
     variable killed
     set killed($chan) 1
-    foreach p [pid $chan] { catch {exec kill -KILL $p} }
+    # its children too (a 'shell' command of the deck holds the output pipe open)
+    foreach p [pid $chan] { catch {exec pkill -KILL -P $p}; catch {exec kill -KILL $p} }
 }
 
 proc nq::on_output {chan} {

@@ -25,7 +25,7 @@
 #   bias_vb2, bias_incm, bias_ibias, param_sel_p, alterparam_sel
 #                           Vvb2, Vcm, Ibias, '.param sel_p_v', one 'alterparam sel_n_v' off
 #                           bench.tsv (cell::check_deck)
-#   seed_place_unfilled     a corner bench whose deck has a seed place
+#   seed_outside_place      a corner bench whose deck sets a seed outside a seed place
 #   empty_wrdata            the deck empties ac_crossed_m3.dat with ngspice's shell command
 #                           after the loop (truncate -s 0)
 #   missing_wrdata          the deck removes op_straight_m5.dat (shell rm) after the loop
@@ -201,7 +201,7 @@ set cases {
     {deck_missing vga_slice typ "bench deck missing: " {file delete [deck $t]}}
     {place_missing_corner vga_slice typ "marked place 'corner' missing" {drop [deck $t] {^\*@(begin|end) corner}}}
     {place_missing_dut vga_slice typ "marked place 'dut' missing" {drop [deck $t] {^\*@(begin|end) dut}}}
-    {place_missing_names vga_slice typ "marked place 'names' missing" {drop [deck $t] {^\*@(begin|end) names}}}
+    {place_missing_names vga_slice typ "the deck uses {\$tag} but has no marked place 'names'" {drop [deck $t] {^\*@(begin|end) names}}}
     {garbled_mark vga_slice typ "garbled mark '*@begn corner'" {edit [deck $t] {^\*@begin corner$} {*@begn corner}}}
     {unclosed_mark vga_slice typ "place names has no '*@end names'" {drop [deck $t] {^\*@end names}}}
     {unknown_mark vga_slice typ "unknown marked place 'corners'" {edit [deck $t] {^\*@(begin|end) corner$} {*@\1 corners}}}
@@ -222,8 +222,8 @@ set cases {
     {bias_ibias vga_slice typ "ibias in the deck is not bench.tsv's ibias_A" {edit [deck $t] {^Ibias 0 ibias 0\.3e-3$} {Ibias 0 ibias 0.35e-3}}}
     {param_sel_p vga_slice typ ".param sel_p_v=2.2, bench.tsv gives 2.3" {edit [deck $t] {^\.param sel_p_v=2\.3 } {.param sel_p_v=2.2 }}}
     {alterparam_sel vga_slice typ "alterparam sel_n_v = 2.2 is neither select level of bench.tsv" {edit [deck $t] {^(\s*alterparam sel_n_v =) 2\.3$} {\1 2.2}}}
-    {seed_place_unfilled vga_slice typ "the deck's marked place 'seed' is not filled by this bench" {
-        edit [deck $t] {^(set num_threads=1)$} "\\1\n*@begin seed\nsetseed 1\n*@end seed"}}
+    {seed_outside_place vga_slice typ "1 setseed lines, a corner run needs 0 (the seed place only)" {
+        edit [deck $t] {^(set num_threads=1)$} "\\1\nsetseed 1"}}
     {empty_wrdata vga_slice typ "ngspice output empty: " {
         set extra_pattern ac_crossed_m3.dat
         edit [deck $t] {^(echo BENCH_DONE)$} "shell truncate -s 0 ac_crossed_m3.dat\n\\1"}}
