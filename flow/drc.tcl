@@ -10,7 +10,16 @@
 #   layout - - - - drc_density_checked 0   density rules were not run (why below)
 # Exit 0 only on a readable report with zero items. A missing GDS, a missing,
 # empty, truncated or unparsable report, a missing tool or a tool exit that the
-# report does not explain all end in exit 1 with a message, never in a pass.
+# report does not explain all end in exit 1 with a message, never in a pass;
+# when the kit's runner failed, the message quotes its log's cause line (the
+# first error line and what the runner printed on exit, nq::kit_log_cause).
+# The step's own rule, before the kit runs: the design cell must hold geometry
+# (a shape other than a text, on any layer, anywhere in its hierarchy). A cell
+# that holds none fails with "DRC FAIL: cell <design> holds no geometry",
+# whatever the kit deck would say (it finds no violation in an empty cell); the
+# table then counts it as rule empty_design_cell and the kit is not run. A layout
+# this check cannot read, or without the cell, goes to the kit, whose failure
+# is reported; the step never passes a layout this check did not see.
 # --judge-only judges an existing report only (for hand-made test cases); it
 # writes the table only when --out is given.
 source [file join [file dirname [info script]] lib common.tcl]
@@ -121,6 +130,65 @@ proc drc::write_results {path counts} {
     close $f
 }
 
+# Does cell $cell of $gds hold geometry? Reads the layout with KLayout's Python
+# module ($py, the kit runner's Python). Returns "geometry", "empty", or
+# "unknown: <why>" (unreadable layout, no such cell, the check did not run).
+proc drc::geometry {py gds cell} {
+    set script {
+import sys
+import klayout.db as db
+path, name = sys.argv[1], sys.argv[2]
+ly = db.Layout()
+try:
+    ly.read(path)
+except Exception as e:
+    print("unknown: layout unreadable: " + (str(e).splitlines() or ["?"])[0])
+    sys.exit(0)
+c = ly.cell(name)
+if c is None:
+    print("unknown: no cell " + name + " in the layout")
+    sys.exit(0)
+for li in ly.layer_indexes():
+    it = c.begin_shapes_rec(li)
+    while not it.at_end():
+        if not it.shape().is_text():
+            print("geometry")
+            sys.exit(0)
+        it.next()
+print("empty")
+}
+    if {[catch {exec $py -c $script $gds $cell 2>@1} out]} {
+        return "unknown: the geometry check did not run: [string range [string trim $out] 0 300]"
+    }
+    set out [string trim $out]
+    set verdict [lindex [split $out "\n"] end]
+    if {$verdict in {geometry empty} || [string match "unknown: *" $verdict]} { return $verdict }
+    return "unknown: the geometry check printed no verdict: [string range $out 0 300]"
+}
+
+# The verdict on a design cell without geometry: the table counts it as the
+# step's own rule empty_design_cell (the kit's rules were not run on it).
+proc drc::empty_cell_fail {design gds tsv} {
+    nq::write_meas $tsv [list [list layout - - - - drc_errors 1] \
+                             [list layout - - - - drc_errors:empty_design_cell 1] \
+                             [list layout - - - - drc_density_checked 0]]
+    set f [open $tsv a]
+    puts $f "# rules: flow/drc.tcl's own rule empty_design_cell; the kit's run_drc.py was not run (nothing to check)"
+    puts $f "# $::density_reason"
+    close $f
+    puts "results: $tsv"
+    puts "DRC FAIL: cell $design holds no geometry (no shape on any layer in its hierarchy: $gds)"
+    return 1
+}
+
+# The failure message of a kit run: what went wrong, where the log is, and the
+# log's cause line(s).
+proc drc::run_failed {what rundir} {
+    set out [file join $rundir run_drc.out]
+    set logs [concat [list $out] [lsort [glob -nocomplain -directory $rundir *.log]]]
+    nq::die "$what: see $out\n[join [nq::kit_log_cause $logs] \n]"
+}
+
 # ---- arguments
 if {[llength $argv] < 1} { nq::die "usage: tclsh flow/drc.tcl <design> \[--gds PATH\] | <design> --judge-only REPORT.lyrdb \[--out FILE\]" }
 set design [lindex $argv 0]
@@ -154,6 +222,11 @@ if {[catch {nq::kit_runner drc} kit]} { nq::die $kit }
 set rundir [file join [nq::build $design] drc]
 file delete -force $rundir
 file mkdir $rundir
+
+# the step's own rule first: a design cell without geometry fails here
+set geometry [drc::geometry [lindex $kit 0] $gds $design]
+if {$geometry eq "empty"} { exit [drc::empty_cell_fail $design $gds [file join [nq::results $design] drc.tsv]] }
+if {$geometry ne "geometry"} { puts "note: geometry of cell $design not checked before the kit run ($geometry)" }
 # antenna rules are off by default in run_drc.py; they cost seconds here and
 # judge the gates the block itself wires, so they run too. --density_thr also
 # sets the antenna deck's thread count (default: every core): one thread, since
@@ -167,22 +240,29 @@ if {[catch {exec {*}$cmd > [file join $rundir run_drc.out] 2>@1} msg opts]} {
 }
 set reports [glob -nocomplain -directory $rundir *.lyrdb]
 if {[llength $reports] == 0} {
-    nq::die "run_drc.py (exit $rc) wrote no .lyrdb report: see [file join $rundir run_drc.out]"
+    drc::run_failed "run_drc.py (exit $rc) wrote no .lyrdb report" $rundir
 }
 set counts [dict create]
 foreach r $reports {
-    if {[catch {drc::judge_report $r $design} c]} { nq::die $c }
+    if {[catch {drc::judge_report $r $design} c]} {
+        if {$rc != 0} { drc::run_failed "run_drc.py (exit $rc): $c" $rundir }
+        nq::die $c
+    }
     dict for {k n} $c { dict incr counts $k $n }
 }
 set total 0
 dict for {k n} $counts { incr total $n }
 # run_drc.py exits 1 when it finds violations and 0 when it finds none; any
 # other combination means the run itself went wrong.
-if {$rc != 0 && $total == 0} { nq::die "run_drc.py exit $rc but its report has no violation: see [file join $rundir run_drc.out]" }
-if {$rc == 0 && $total > 0} { nq::die "run_drc.py exit 0 but its report has $total violations: see [file join $rundir run_drc.out]" }
+if {$rc != 0 && $total == 0} { drc::run_failed "run_drc.py exit $rc but its report has no violation" $rundir }
+if {$rc == 0 && $total > 0} { drc::run_failed "run_drc.py exit 0 but its report has $total violations" $rundir }
 set log [nq::slurp [file join $rundir run_drc.out]]
 if {$total == 0 && ![string match "*No DRC violations*" $log]} {
-    nq::die "run_drc.py did not report a completed clean run: see [file join $rundir run_drc.out]"
+    drc::run_failed "run_drc.py did not report a completed clean run" $rundir
+}
+# a clean kit run never passes a layout whose design cell the step did not see
+if {$total == 0 && $geometry ne "geometry"} {
+    nq::die "run_drc.py found no violation, but the design cell's geometry was not checked ($geometry)"
 }
 
 set tsv [file join [nq::results $design] drc.tsv]

@@ -140,3 +140,42 @@ proc nq::kit_runner {step} {
     nq::need_file $runner "kit [string toupper $step] runner"
     return [list $::env(PYTHON_EXE) $runner]
 }
+
+# The cause of a failed kit runner (run_drc.py, run_lvs.py), from its logs (the
+# captured output first, then the kit's own .log files): the first error line and
+# the last thing the runner printed on its way out (a Python exception line, or
+# the runner's own last ERROR line; the summary's repeats of KLayout's stderr are
+# left out). An error line is one of KLayout's ("ERROR: ..."), one of the
+# runner's logger at level ERROR, or a Python exception line. Returns text lines
+# to append to a step's failure message, each cut to 300 characters; says so
+# when no log holds an error line.
+proc nq::kit_log_cause {logs} {
+    set first ""
+    set exit ""
+    set last ""
+    set seen {}
+    foreach log $logs {
+        if {![file readable $log]} continue
+        lappend seen $log
+        foreach raw [split [nq::slurp $log] "\n"] {
+            set l [string trim $raw]
+            # the runners' logger prefix: "17-Dec-2026 11:33:09 | ERROR   | text"
+            set level ""
+            if {[regexp {^\d\d-\w+-\d{4} [\d:]+ \| (\w+)\s*\| ?(.*)$} $l -> level l]} { set l [string trim $l] }
+            if {$l eq "" || [regexp {^[-=+| ]*$} $l]} continue
+            set last $l
+            # KLayout's "ERROR: ..." lines, the logger's ERROR lines, Python exceptions
+            set pyexc [regexp {^[A-Za-z_][\w.]*(Error|Exception|Exit)(:|$)} $l]
+            if {$first eq "" && ($level eq "ERROR" || [regexp {^ERROR\M} $l] || $pyexc)} { set first $l }
+            if {$pyexc} { set exit $l }
+            if {$level eq "ERROR" && ![regexp {^(Key errors:|- |KLayout stderr:)} $l]} { set exit $l }
+        }
+        if {$first ne ""} break
+    }
+    set cut {{s} {expr {[string length $s] > 300 ? "[string range $s 0 179] ... [string range $s end-99 end]" : $s}}}
+    if {![llength $seen]} { return [list "  kit log: none readable ([join $logs {, }])"] }
+    if {$first eq ""} { return [list "  kit log: no error line in [join $seen {, }]; its last line: [apply $cut $last]"] }
+    set out [list "  kit log, first error: [apply $cut $first]"]
+    if {$exit ne "" && $exit ne $first} { lappend out "  runner on exit: [apply $cut $exit]" }
+    return $out
+}

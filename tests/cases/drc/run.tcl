@@ -1,4 +1,5 @@
-# run.tcl: hand-made cases of the DRC step's verdict (flow/drc.tcl --judge-only).
+# run.tcl: hand-made cases of the DRC step's verdict (flow/drc.tcl --judge-only),
+# and full runs of the step on planted layouts.
 #   tclsh tests/cases/drc/run.tcl [--regen] [case ...]
 # Prints "PASS <case>" or "FAIL <case> <why>" per case and "N passed, N failed";
 # exits 1 when any case is unexpected. PASS means the step's verdict was the
@@ -10,6 +11,10 @@
 # build/vga_slice/gds/vga_slice.gds, cached in build/tests/drc_src/ and made
 # again when absent or with --regen (about 20 s, 2 cores). Every damaged
 # variant is made from that report here, by string edits, at test time.
+# The full_* cases run the whole step (kit included) on layouts, in a copy of
+# flow/ (see below): the real layout (about 25 s, every time), two design cells
+# without geometry (the step's own rule; the kit is not run) and two layouts
+# the kit's runner cannot read (a few seconds each).
 source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set design vga_slice
@@ -198,6 +203,87 @@ foreach {name want counts script} $cases {
     }
     if {$why ne ""} { append why " | step said: [string trim $text]" }
     case::report $name [expr {$why eq ""}] $why
+}
+
+# ---- full runs of the step (the kit's run_drc.py on a layout)
+# Each runs `tclsh flow/drc.tcl vga_slice --gds X` in a copy of flow/ under
+# build/tests/drc_full/tree, so that build/vga_slice of the checkout is never
+# written. Layouts: the real one (must still pass), a design cell that holds no
+# geometry and one that holds only an instance of an empty cell (both must fail
+# with the step's own verdict, whatever the kit deck says), a layout without the
+# design's cell and a truncated one (both must fail, and the step must print the
+# cause line the kit's runner logged, as the kit prints it).
+set full [file join [nq::root] build tests drc_full]
+proc full_setup {} {
+    global full design
+    file delete -force $full
+    file mkdir [file join $full tree]
+    file copy [file join [nq::root] flow] [file join $full tree flow]
+    set real [case::real_gds $design $full]
+    # layouts made with KLayout's Python module (the Python the kit's runner uses)
+    set py [lindex [nq::kit_runner drc] 0]
+    set script {
+import sys, klayout.db as db
+real, out, design = sys.argv[1], sys.argv[2], sys.argv[3]
+ly = db.Layout(); ly.dbu = 0.001
+ly.create_cell(design)
+ly.write(out + "/empty_cell.gds")
+ly = db.Layout(); ly.dbu = 0.001
+top = ly.create_cell(design); hollow = ly.create_cell("hollow")
+top.insert(db.CellInstArray(hollow.cell_index(), db.Trans()))
+ly.write(out + "/empty_instance.gds")
+ly = db.Layout(); ly.read(real)
+for name in (design, design + "_lvs"):
+    c = ly.cell(name)
+    if c is not None: c.name = "renamed_" + name
+ly.write(out + "/no_design_cell.gds")
+}
+    exec $py -c $script $real $full $design 2>@1
+    # the real layout cut in the middle of its records
+    set f [open $real rb]; set bytes [read $f]; close $f
+    set f [open [file join $full truncated.gds] wb]
+    puts -nonewline $f [string range $bytes 0 [expr {[string length $bytes] / 2 - 1}]]
+    close $f
+    return $real
+}
+# case  gds  want  patterns (each a regexp the step's words must hold)
+set full_cases {
+    full_real_layout       real               pass {{(?n)^DRC PASS: 0 violations}}
+    full_empty_cell        empty_cell         fail {{(?n)^DRC FAIL: cell vga_slice holds no geometry}}
+    full_empty_instance    empty_instance     fail {{(?n)^DRC FAIL: cell vga_slice holds no geometry}}
+    full_no_design_cell    no_design_cell     fail {{Cell name vga_slice not found in input layout} {returned non-zero exit status 1}}
+    full_truncated_gds     truncated          fail {{Unexpected end-of-file \(position=[0-9]+} {returned non-zero exit status 1}}
+}
+set want_full 0
+foreach {name -  - -} $full_cases { if {[case::wanted $name]} { set want_full 1 } }
+if {$want_full} {
+    if {[catch full_setup real]} {
+        case::report full_setup 0 "could not make the layouts: $real"
+    } else {
+        set tstep [file join $full tree flow drc.tcl]
+        set tsv [file join $full tree build $design results drc.tsv]
+        foreach {name gds want pats} $full_cases {
+            if {![case::wanted $name]} continue
+            set path [expr {$gds eq "real" ? $real : [file join $full $gds.gds]}]
+            set cmd [list tclsh $tstep $design --gds $path]
+            if {[auto_execok taskset] ne ""} { set cmd [concat [list taskset -c 0,1] $cmd] }
+            lassign [case::run {*}$cmd] code text
+            set why ""
+            if {$want eq "pass" && $code != 0} { set why "exit $code, wanted 0 (pass)" }
+            if {$want eq "fail" && $code != 1} { set why "exit $code, wanted 1 (fail)" }
+            foreach p $pats {
+                if {$why eq "" && ![regexp -- $p $text]} { set why "the step's words lack /$p/" }
+            }
+            # a failed run leaves no table that a later check could read as clean
+            if {$why eq "" && $want eq "fail" && [file exists $tsv]} {
+                if {[catch {dict get [case::table $tsv] drc_errors} n] || ![string is integer -strict $n] || $n < 1} {
+                    set why "a failed run left drc.tsv without a drc_errors count >= 1 ($n)"
+                }
+            }
+            if {$why ne ""} { append why " | step said: [string trim $text]" }
+            case::report $name [expr {$why eq ""}] $why
+        }
+    }
 }
 
 case::finish
