@@ -19,12 +19,59 @@
 #   layout - - - - lvs_mismatch_items N     non-match pairs + error log entries
 #   layout - - - - lvs_warnings N           warning pairs + warning log entries
 # Exit 0 only on a match. A missing GDS or tool, a missing, empty, truncated or
-# unparsable log or .lvsdb end in exit 1 with a message, never in a pass.
+# unparsable log or .lvsdb end in exit 1 with a message, never in a pass; when
+# the kit's runner failed, the message quotes its log's cause line (the first
+# error line and what the runner printed on exit, nq::kit_log_cause).
+# The schematic must be well formed (nq::netlist_form, flow/lib/netlist.tcl: every
+# .subckt closed, every called subcircuit defined or a kit device, none defined
+# twice, the top .subckt line with the ports of cells/<design>/ports.txt in that
+# order). A fault is printed before the kit runs and fails the step with
+# "LVS FAIL: schematic netlist not well formed", whatever the compare says; the
+# compare still runs and prints its own verdict (a port swap in the .subckt line
+# is a fault of form and, through the positional wrapper, a mismatch).
 # --judge-only judges an existing log + .lvsdb (for hand-made test cases); it
 # writes the table only when --out is given.
 source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib netlist.tcl]
 
 namespace eval lvs {}
+
+# Faults of form of the design's schematic netlists (empty list: well formed).
+proc lvs::schematic_faults {design} {
+    if {[catch {
+        set pf [file join [nq::celldir $design] ports.txt]
+        nq::need_file $pf "port list"
+        set faults [nq::netlist_form [nq::design_netlists $design] $design \
+                        [regexp -all -inline {\S+} [nq::slurp $pf]] $pf]
+    } err]} { return [list $err] }
+    return $faults
+}
+
+# The verdict when the schematic is not well formed: the compare's own verdict
+# is printed as it stands, the step fails on the form; the table counts the
+# faults as mismatch items.
+proc lvs::form_report {res faults what out} {
+    lassign $res match mism warns msgs
+    if {$match} {
+        puts "kit compare: netlists match ($what), on a schematic that is not well formed"
+    } else {
+        lvs::report $res $what ""
+    }
+    nq::write_meas $out [list \
+        [list layout - - - - lvs_match 0] \
+        [list layout - - - - lvs_mismatch_items [expr {$mism + [llength $faults]}]] \
+        [list layout - - - - lvs_warnings $warns]]
+    puts "LVS FAIL: schematic netlist not well formed ([llength $faults] fault(s)):"
+    foreach f $faults { puts "  $f" }
+    return 1
+}
+
+# The failure message of a kit run: what went wrong, where the log is, and the
+# log's cause line(s).
+proc lvs::run_failed {what log rundir} {
+    set logs [concat [list $log] [lsort [glob -nocomplain -directory $rundir *.log]]]
+    nq::die "$what: see $log\n[join [nq::kit_log_cause $logs] \n]"
+}
 
 # The cells the design is built of (parts.txt), in lower case.
 proc lvs::own_cells {design} {
@@ -274,6 +321,11 @@ if {[catch {exec tclsh [file join [nq::root] flow cdl.tcl] $design $cdl --wrappe
     nq::die "cdl.tcl failed: $msg"
 }
 if {[catch {nq::need_file $cdl "CDL"} e]} { nq::die $e }
+set form_faults [lvs::schematic_faults $design]
+if {[llength $form_faults]} {
+    puts "schematic netlist not well formed (the step will fail; the kit's compare runs all the same):"
+    foreach f $form_faults { puts "  $f" }
+}
 
 set log [file join $rundir run_lvs.out]
 set cmd [list {*}$kit --layout=$gds --netlist=$cdl --run_dir=$rundir \
@@ -286,12 +338,16 @@ if {[catch {exec {*}$cmd > $log 2>@1} msg opts]} {
 }
 set dbs [glob -nocomplain -directory $rundir *.lvsdb]
 if {[llength $dbs] != 1} {
-    nq::die "run_lvs.py (exit $rc) wrote [llength $dbs] .lvsdb files, expected one: see $log"
+    lvs::run_failed "run_lvs.py (exit $rc) wrote [llength $dbs] .lvsdb files, expected one" $log $rundir
 }
-if {$rc != 0} { nq::die "run_lvs.py exit $rc: see $log" }
+if {$rc != 0} { lvs::run_failed "run_lvs.py exit $rc" $log $rundir }
 if {[catch {lvs::judge $log [lindex $dbs 0] $design} res]} { nq::die $res }
 set tsv [file join [nq::results $design] lvs.tsv]
-set code [lvs::report $res "cell ${design}_lvs, kit run_lvs.py deep mode" $tsv]
+if {[llength $form_faults]} {
+    set code [lvs::form_report $res $form_faults "cell ${design}_lvs, kit run_lvs.py deep mode" $tsv]
+} else {
+    set code [lvs::report $res "cell ${design}_lvs, kit run_lvs.py deep mode" $tsv]
+}
 puts "results: $tsv"
 puts "database: [lindex $dbs 0]"
 exit $code

@@ -10,7 +10,9 @@
 # cell but the kit's device cells flattened into it, named <design>. The schematic
 # is the design's CDL (flow/cdl.tcl).
 # Writes build/<design>/pex/<design>.pex.spice and build/<design>/results/pex.tsv
-# (+ pex-notes.txt). Exit 1 when kpex is missing, crashes, times out or writes no
+# (+ pex-notes.txt). Exit 1, before the schematic is used, when it is
+# not well formed (nq::netlist_form: the design's netlists, or the --cdl file;
+# ports as in --ports). Exit 1 when kpex is missing, crashes, times out or writes no
 # netlist; when the netlist has no parasitic capacitor; when its device counts per
 # model differ from the schematic's; when a port of the design is missing; when
 # the converted netlist is not connected and sized like the schematic, or that
@@ -25,6 +27,9 @@
 # is not part of the verdict; --rc-probe tries it once more and records the outcome
 # in pex-notes.txt.
 source [file join [file dirname [info script]] lib common.tcl]
+# nq::netlist_form; sourced before this file's own procs (its nq::spice_lines,
+# a different reader, is defined below and stands for this step)
+source [file join [file dirname [info script]] lib netlist.tcl]
 source [file join [file dirname [info script]] cdl.tcl]
 set nq::pex_flow [file dirname [file normalize [info script]]]
 
@@ -235,6 +240,16 @@ proc nq::pex_main {argv} {
     if {$portsfile eq ""} { set portsfile [file join [nq::celldir $design] ports.txt] }
     nq::need_file $portsfile "port list"
     set ports [regexp -all -inline {\S+} [nq::slurp $portsfile]]
+
+    # the schematic must be well formed (nq::netlist_form, flow/lib/netlist.tcl):
+    # the design's netlists, or the CDL given with --cdl
+    if {[dict get $opt cdl] eq ""} {
+        if {[catch {nq::design_netlists $design} form_files]} { nq::die $form_files }
+    } else {
+        set form_files [list [dict get $opt cdl]]
+    }
+    set faults [nq::netlist_form $form_files $design $ports $portsfile]
+    if {[llength $faults]} { nq::die "schematic netlist not well formed:\n  [join $faults "\n  "]" }
 
     # schematic: the CDL the extraction's LVS compares against, and the device counts
     set cdl [dict get $opt cdl]

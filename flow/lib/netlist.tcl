@@ -139,3 +139,120 @@ proc nq::emitter_guesses {forced guess hbts vbe} {
     }
     return $guess
 }
+
+# ---- form of a schematic ------------------------------------------------------------
+# Is a design's schematic well formed? files: its netlists (ngspice form, X calls
+# of the kit devices, or CDL form, device lines Q/R/C/M), read in order as the LVS
+# and extraction steps read them; top: the design's cell; ports: its interface
+# (cells/<design>/ports.txt, named in the messages as portsfile). Checks that
+#   - every .subckt is closed by its .ends within its file (a named .ends names it;
+#     no .subckt inside another, no .ends outside one),
+#   - no subcircuit is defined twice,
+#   - every X line calls a subcircuit the files define or a kit device the flow
+#     knows (nq::kit_hbt, nq::kit_mos, nq::kit_other),
+#   - the top cell's .subckt line is there with exactly those ports in that order.
+# SPICE is case-blind: names are compared in lower case. Comments (*, ; and $)
+# are skipped, '+' lines join the line before. Returns a list of faults, each
+# naming the file (and line) and the fault; an empty list: well formed. A missing
+# or empty file is a fault.
+proc nq::netlist_form {files top ports {portsfile "the port list"}} {
+    set faults {}
+    set kit [concat $nq::kit_hbt $nq::kit_mos $nq::kit_other]
+    set defined [dict create]   ;# name -> file:line of its .subckt
+    set calls {}                ;# {file:line instance model}
+    set tops {}                 ;# {file line ports} of each .subckt $top
+    set top [string tolower $top]
+    foreach f $files {
+        if {![file exists $f]} { lappend faults "$f: netlist missing"; continue }
+        if {[file size $f] == 0} { lappend faults "$f: netlist empty"; continue }
+        # logical lines: {line-number text}
+        set lines {}
+        set n 0
+        foreach raw [split [nq::slurp $f] "\n"] {
+            incr n
+            set l [string tolower [string trim $raw]]
+            if {$l eq "" || [string index $l 0] eq "*"} continue
+            regsub {(^|\s);.*$} $l "" l
+            regsub {(^|\s)\$(\s.*)?$} $l "" l
+            set l [string trim $l]
+            if {$l eq ""} continue
+            if {[string index $l 0] eq "+"} {
+                if {[llength $lines]} {
+                    lset lines end 1 "[lindex $lines end 1] [string range $l 1 end]"
+                    continue
+                }
+                lappend faults "$f:$n: continuation line before any line"
+                continue
+            }
+            lappend lines [list $n $l]
+        }
+        set open ""     ;# the open subcircuit's name
+        set open_at 0
+        foreach nl $lines {
+            lassign $nl n l
+            set w [regexp -all -inline {\S+} $l]
+            set key [lindex $w 0]
+            if {$key eq ".subckt"} {
+                set name [lindex $w 1]
+                if {$open ne ""} {
+                    lappend faults "$f:$open_at: .subckt $open is not closed by .ends before .subckt $name (line $n)"
+                }
+                if {$name eq ""} { lappend faults "$f:$n: .subckt without a name"; set open ""; continue }
+                if {[dict exists $defined $name]} {
+                    lappend faults "$f:$n: .subckt $name defined twice (first at [dict get $defined $name])"
+                } else {
+                    dict set defined $name $f:$n
+                }
+                set p {}
+                foreach x [lrange $w 2 end] {
+                    if {$x eq "params:" || [string first = $x] >= 0} break
+                    lappend p $x
+                }
+                if {$name eq $top} { lappend tops [list $f $n $p] }
+                set open $name
+                set open_at $n
+            } elseif {$key eq ".ends"} {
+                set name [lindex $w 1]
+                if {$open eq ""} {
+                    lappend faults "$f:$n: .ends[expr {$name ne "" ? " $name" : ""}] outside any .subckt"
+                } elseif {$name ne "" && $name ne $open} {
+                    lappend faults "$f:$n: .ends $name closes .subckt $open (line $open_at)"
+                }
+                set open ""
+            } elseif {[string index $key 0] eq "x"} {
+                # the called subcircuit: the last word before the parameters
+                set pos {}
+                foreach x [lrange $w 1 end] {
+                    if {$x eq "params:" || [string first = $x] >= 0} break
+                    if {$x ne "/"} { lappend pos $x }
+                }
+                if {[llength $pos] < 2} {
+                    lappend faults "$f:$n: $key calls no subcircuit (no nodes and name)"
+                } else {
+                    lappend calls [list $f:$n $key [lindex $pos end]]
+                }
+            }
+        }
+        if {$open ne ""} { lappend faults "$f:$open_at: .subckt $open is not closed by .ends (the file ends)" }
+    }
+    foreach c $calls {
+        lassign $c at inst model
+        if {![dict exists $defined $model] && $model ni $kit} {
+            lappend faults "$at: $inst calls subcircuit $model: neither defined in the netlists nor a kit device the flow knows"
+        }
+    }
+    set want [lmap p $ports {string tolower $p}]
+    if {![llength $tops]} {
+        lappend faults "no .subckt $top line (the top cell) in [join $files {, }]"
+    }
+    foreach t $tops {
+        lassign $t f n have
+        if {$have eq $want} continue
+        set i 0
+        while {$i < [llength $have] && $i < [llength $want] && [lindex $have $i] eq [lindex $want $i]} { incr i }
+        set h [expr {$i < [llength $have] ? [lindex $have $i] : "nothing"}]
+        set x [expr {$i < [llength $want] ? [lindex $want $i] : "nothing"}]
+        lappend faults "$f:$n: .subckt $top ports '[join $have { }]' are not those of $portsfile in that order ('[join $want { }]'): position [expr {$i + 1}] holds $h, wanted $x"
+    }
+    return $faults
+}

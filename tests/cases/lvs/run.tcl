@@ -1,4 +1,6 @@
-# run.tcl: hand-made cases of the LVS step's verdict (flow/lvs.tcl --judge-only).
+# run.tcl: hand-made cases of the LVS step's verdict (flow/lvs.tcl --judge-only),
+# and full runs of the step on two layouts the kit's runner cannot read (full_*,
+# a few seconds each; see the end of this file).
 #   tclsh tests/cases/lvs/run.tcl [--regen] [case ...]
 # Prints "PASS <case>" or "FAIL <case> <why>" per case and "N passed, N failed";
 # exits 1 when any case is unexpected. PASS means the step's verdict was the
@@ -213,6 +215,63 @@ foreach {name want pattern logscript dbscript} $cases {
     if {$why eq "" && $pattern ne "" && ![regexp -nocase -- $pattern $text]} { set why "the step's words lack /$pattern/" }
     if {$why ne ""} { append why " | step said: [string trim $text]" }
     case::report $name [expr {$why eq ""}] $why
+}
+
+# ---- full runs of the step on layouts the kit's runner cannot read
+# `tclsh flow/lvs.tcl vga_slice --gds X` in a copy of flow/ and cells/ under
+# build/tests/lvs_full/tree (build/vga_slice of the checkout is never written):
+# a layout without the design's cells (vga_slice, vga_slice_lvs renamed) and a
+# truncated one. run_lvs.py fails on both; the step must fail and print the
+# cause line of the kit's log and what the runner printed on its way out, as
+# the kit prints them.
+set full [file join [nq::root] build tests lvs_full]
+proc full_setup {} {
+    global full design
+    file delete -force $full
+    file mkdir [file join $full tree]
+    foreach d {flow cells} { file copy [file join [nq::root] $d] [file join $full tree $d] }
+    set real [case::real_gds $design $full]
+    set py [lindex [nq::kit_runner lvs] 0]
+    set script {
+import sys, klayout.db as db
+real, out, design = sys.argv[1], sys.argv[2], sys.argv[3]
+ly = db.Layout(); ly.read(real)
+for name in (design, design + "_lvs"):
+    c = ly.cell(name)
+    if c is not None: c.name = "renamed_" + name
+ly.write(out + "/no_design_cell.gds")
+}
+    exec $py -c $script $real $full $design 2>@1
+    set f [open $real rb]; set bytes [read $f]; close $f
+    set f [open [file join $full truncated.gds] wb]
+    puts -nonewline $f [string range $bytes 0 [expr {[string length $bytes] / 2 - 1}]]
+    close $f
+}
+set full_cases {
+    full_no_design_cell    no_design_cell     {{Cell name vga_slice_lvs not found in input layout} {KLayout run failed with exit code 1}}
+    full_truncated_gds     truncated          {{Unexpected end-of-file \(position=[0-9]+} {KLayout run failed with exit code 1}}
+}
+set want_full 0
+foreach {name - -} $full_cases { if {[case::wanted $name]} { set want_full 1 } }
+if {$want_full} {
+    if {[catch full_setup err]} {
+        case::report full_setup 0 "could not make the layouts: $err"
+    } else {
+        set tstep [file join $full tree flow lvs.tcl]
+        foreach {name gds pats} $full_cases {
+            if {![case::wanted $name]} continue
+            set cmd [list tclsh $tstep $design --gds [file join $full $gds.gds]]
+            if {[auto_execok taskset] ne ""} { set cmd [concat [list taskset -c 0,1] $cmd] }
+            lassign [case::run {*}$cmd] code text
+            set why ""
+            if {$code != 1} { set why "exit $code, wanted 1 (fail)" }
+            foreach p $pats {
+                if {$why eq "" && ![regexp -- $p $text]} { set why "the step's words lack /$p/" }
+            }
+            if {$why ne ""} { append why " | step said: [string trim $text]" }
+            case::report $name [expr {$why eq ""}] $why
+        }
+    }
 }
 
 case::finish
