@@ -181,6 +181,7 @@ proc nq::guess_combine {terms} {
     set v [expr {[llength $nums] ? [nq::fmt [tcl::mathfunc::max {*}$nums]] : ""}]
     foreach x $exprs { set v [expr {$v eq "" ? $x : "max($v,$x)"}] }
     return $v
+}
 
 # ---- form of a schematic ------------------------------------------------------------
 # Is a design's schematic well formed? files: its netlists (ngspice form, X calls
