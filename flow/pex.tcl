@@ -27,8 +27,8 @@
 # is not part of the verdict; --rc-probe tries it once more and records the outcome
 # in pex-notes.txt.
 source [file join [file dirname [info script]] lib common.tcl]
-# nq::netlist_form; sourced before this file's own procs (its nq::spice_lines,
-# a different reader, is defined below and stands for this step)
+# nq::netlist_form (this step's own reader of extracted netlists is nq::pex_lines: it keeps every
+# line as kpex writes it, case and comments, unlike netlist.tcl's nq::spice_lines)
 source [file join [file dirname [info script]] lib netlist.tcl]
 source [file join [file dirname [info script]] cdl.tcl]
 set nq::pex_flow [file dirname [file normalize [info script]]]
@@ -54,8 +54,8 @@ proc nq::spice_num {s} {
     return $v
 }
 
-# Netlist text -> list of logical lines (continuation '+' lines joined).
-proc nq::spice_lines {text} {
+# Netlist text -> list of logical lines (continuation '+' lines joined), as written.
+proc nq::pex_lines {text} {
     set out {}
     foreach line [split $text "\n"] {
         set line [string trimright $line "\r"]
@@ -81,7 +81,7 @@ proc nq::model_of {words} {
 proc nq::device_counts {text cell} {
     set body {}
     set cur ""
-    foreach line [nq::spice_lines $text] {
+    foreach line [nq::pex_lines $text] {
         set w [regexp -all -inline {\S+} $line]
         if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
         set key [string tolower [lindex $w 0]]
@@ -170,7 +170,7 @@ proc nq::convert_pex {text cell} {
     set found 0
     set r [dict create ports {} lines {} caps 0 cap_F 0.0 counts {} fingers 0]
     set mos_seen {}
-    foreach line [nq::spice_lines $text] {
+    foreach line [nq::pex_lines $text] {
         set w [regexp -all -inline {\S+} $line]
         if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
         set key [string tolower [lindex $w 0]]
