@@ -8,6 +8,7 @@
 # and the list beside it (<design>.place). Every geometry decision is made here
 # and in the layout.tcl files; the writer only draws.
 source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib tiler.tcl]
 
 namespace eval lay {
     # GDS layer/datatype of the kit's layers that the layouts draw on
@@ -23,6 +24,8 @@ namespace eval lay {
         Metal4 50/0 Metal4.pin 50/2 Metal4.text 50/25
         Via4 66/0
         Metal5 67/0 Metal5.pin 67/2 Metal5.text 67/25
+        TopVia1 125/0
+        TopMetal1 126/0 TopMetal1.pin 126/2 TopMetal1.text 126/25
         TEXT 63/0
     }
     variable order {}     ;# cells in the order they were begun
@@ -36,7 +39,7 @@ namespace eval lay {
     # Kit rules the helpers lean on (IHP SG13G2 layout rules, as checked by
     # the kit's KLayout DRC deck): Cont 0.16 square, space 0.18 (0.20 in
     # arrays > 4x4); Via1..Via4 0.19 square, space 0.22.
-    variable cut_size {Cont 0.16 Via1 0.19 Via2 0.19 Via3 0.19 Via4 0.19}
+    variable cut_size {Cont 0.16 Via1 0.19 Via2 0.19 Via3 0.19 Via4 0.19 TopVia1 0.42}
 
     # npn13G2 (Nx=1) as the SG13_dev PCell draws it, relative to the instance
     # origin at r0 (measured by instantiating it alone): the p+ Activ ring is
@@ -226,6 +229,17 @@ proc lay::write_place {path design} {
     nq::spit $path $out
 }
 
+# The layout cells a part's layout.tcl must draw: the subcircuits of its netlist
+# cells/<part>/<part>.spice (one part may hold several cells, such as the two
+# sizes of polyphase_section), else the part's own name.
+proc lay::part_cells {part} {
+    set f [file join [nq::celldir $part] $part.spice]
+    if {![file exists $f]} { return [list $part] }
+    set cells [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} [nq::slurp $f]]
+    set names [lmap {- c} $cells {set c}]
+    return [expr {[llength $names] ? $names : [list $part]}]
+}
+
 proc lay::build {design} {
     variable order
     variable pins
@@ -239,7 +253,9 @@ proc lay::build {design} {
         if {[catch {uplevel #0 [list source $script]} err]} {
             nq::die "layout of $cell ($script): $err"
         }
-        if {$cell ni $order} { nq::die "$script did not draw cell $cell (lay::cell $cell)" }
+        foreach c [lay::part_cells $cell] {
+            if {$c ni $order} { nq::die "$script did not draw cell $c (lay::cell $c)" }
+        }
     }
     if {$design ni $order} { nq::die "no layout drawn for $design" }
     # every port of the design needs a pin label, and no label may name a non-port

@@ -26,9 +26,29 @@ source [file join [file dirname [info script]] lib common.tcl]
 
 namespace eval lvs {}
 
-# The cells the design is built of (parts.txt), in lower case.
+# The cells the design is built of, in lower case: the subcircuits of the
+# netlists of cells/<design>/parts.txt (a part may define several, such as the
+# two sizes of polyphase_section), each with 1 when its own body holds a kit
+# device (such a cell matched without devices is a black box) and 0 when it only
+# calls other cells (iq_generator). A part without a netlist stands for itself.
 proc lvs::own_cells {design} {
-    return [lmap c [nq::design_parts $design] {string tolower $c}]
+    set kit {npn13g2 rppd rsil rhigh cap_cmim sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+    set out {}
+    foreach part [nq::design_parts $design] {
+        set f [file join [nq::celldir $part] $part.spice]
+        if {![file exists $f]} { lappend out [string tolower $part] 1; continue }
+        set cur ""
+        foreach line [split [string tolower [nq::slurp $f]] "\n"] {
+            set w [regexp -all -inline {\S+} $line]
+            if {[lindex $w 0] eq ".subckt"} { set cur [lindex $w 1]; dict set out $cur 0; continue }
+            if {[lindex $w 0] eq ".ends"} { set cur ""; continue }
+            if {$cur eq "" || [string index [lindex $w 0] 0] ne "x"} continue
+            set model ""
+            foreach x $w { if {[string first = $x] < 0} { set model $x } }
+            if {$model in $kit} { dict set out $cur 1 }
+        }
+    }
+    return $out
 }
 
 # Judge the log printed by run_lvs.py. Returns 1 (match) or 0. The log must be
@@ -191,14 +211,14 @@ proc lvs::judge {log lvsdb design} {
     }
     # circuit pairs: the wrapper and every own cell matched by the same name,
     # own cells with matched devices (a black box has none)
-    foreach c [concat [list $wrapper] [lvs::own_cells $design]] {
+    foreach {c has_devs} [concat [list $wrapper 0] [lvs::own_cells $design]] {
         set ok 0
         dict for {lname info} $circuits {
             if {$lname ne $c || [llength $info] < 3} continue
             lassign $info rname st devs
             if {$rname ne $c} { lappend msgs "layout cell $lname paired with schematic $rname"; break }
             if {$st ne "1" && $st ne "match"} break
-            if {$c ne $wrapper && $devs == 0} { lappend msgs "cell $c matched without devices (black box?)"; break }
+            if {$has_devs && $devs == 0} { lappend msgs "cell $c matched without devices (black box?)"; break }
             set ok 1
         }
         if {!$ok} {
