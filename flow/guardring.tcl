@@ -10,7 +10,9 @@
 # Writes build/<design>/results/guardring.tsv (mos_groups, mos_groups_unringed) and
 # build/<design>/guardring/guardring.log (one line per group with its place).
 # Exit 1 when a group is unringed, when no MOSFET is found in a layout whose
-# schematic has MOSFETs, or when the GDS is missing, empty or unreadable.
+# schematic has MOSFETs, or when the GDS is missing, empty or unreadable. A
+# design with no MOSFET in layout and schematic (iq_generator) prints "no MOSFET
+# in <design>: nothing to ring" and exits 0 with mos_groups 0.
 source [file join [file dirname [info script]] lib common.tcl]
 set nq::guardring_flow [file dirname [file normalize [info script]]]
 
@@ -83,6 +85,10 @@ proc nq::guardring_main {argv} {
     set fails {}
     if {$bad} { lappend fails "$bad of $n MOS groups not inside a closed, contacted p+ guard ring" }
     if {$n == 0 && $want_mos} { lappend fails "no MOSFET found in the layout, but the schematic has MOSFETs" }
+    if {$n == 0 && !$want_mos} {
+        # neither layout nor schematic has a MOSFET: say so, not a bare PASS
+        append log "no MOSFET in $design: nothing to ring (0 MOS groups; the schematic has no MOSFET either)\n"
+    }
     append log [expr {[llength $fails] ? "FAIL: [join $fails {; }]" : "PASS"}] "\n"
     nq::spit [file join $dir guardring.log] $log
     puts -nonewline $log

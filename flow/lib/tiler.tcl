@@ -130,20 +130,6 @@ proc tiler::check {entries abut} {
         dict set placed $name [list $cell $x $y $o $box]
         lappend order $name
     }
-    # overlaps: any two boxes sharing area (edges may touch)
-    set n [llength $order]
-    for {set i 0} {$i < $n} {incr i} {
-        set a [lindex $order $i]
-        lassign [dict get $placed $a] ca - - - ba
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set b [lindex $order $j]
-            lassign [dict get $placed $b] cb - - - bb
-            if {[lindex $ba 0] < [lindex $bb 2] && [lindex $bb 0] < [lindex $ba 2] &&
-                [lindex $ba 1] < [lindex $bb 3] && [lindex $bb 1] < [lindex $ba 3]} {
-                error "tiler: $a ($ca) at [fbox [um_box $ba]] overlaps $b ($cb) at [fbox [um_box $bb]]"
-            }
-        }
-    }
     # abutment requests
     foreach r $abut {
         if {[llength $r] != 3} { error "tiler: abutment request '$r' is not {NAME_A SIDE NAME_B}" }
@@ -167,6 +153,21 @@ proc tiler::check {entries abut} {
         if {$d < 0} { error "tiler: $what do not abut on the $side side of $a: overlap of [expr {-$d}] nm" }
         if {$o1 != 0 || $o2 != 0} {
             error "tiler: $what do not abut on the $side side of $a: edges offset along $along by [expr {$o1}] nm (start) and [expr {$o2}] nm (end)"
+        }
+    }
+    # overlaps: any two boxes sharing area (edges may touch); checked after the
+    # abutment requests, so that a pair asked to abut is told how it misses
+    set n [llength $order]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $order $i]
+        lassign [dict get $placed $a] ca - - - ba
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set b [lindex $order $j]
+            lassign [dict get $placed $b] cb - - - bb
+            if {[lindex $ba 0] < [lindex $bb 2] && [lindex $bb 0] < [lindex $ba 2] &&
+                [lindex $ba 1] < [lindex $bb 3] && [lindex $bb 1] < [lindex $ba 3]} {
+                error "tiler: $a ($ca) at [fbox [um_box $ba]] overlaps $b ($cb) at [fbox [um_box $bb]]"
+            }
         }
     }
     return $placed

@@ -37,6 +37,7 @@ set cases {
     missing_gds            fail {layout GDS missing}
 }
 set input_cases {other_cell garbled_gds empty_gds missing_gds}
+# and after the table: iq_generator_no_mos (the real iq_generator layout)
 
 
 file mkdir $work
@@ -78,6 +79,27 @@ foreach {name want pattern} $cases {
     set ok [expr {($want eq "pass" ? $code == 0 : $code == 1) && [regexp -- $pattern $out]}]
     case::report $name $ok "exit $code, wanted $want and /$pattern/:\n$out"
     file delete $tsv
+}
+
+# A block without any MOSFET (the real iq_generator: rppd and cap_cmim only, in a
+# p+ ring): the step must say so plainly, count 0 groups and exit 0, neither fail
+# nor print a bare PASS.
+set name iq_generator_no_mos
+if {(![llength $only] || $name in $only)} {
+    set dir [file join $work $name]
+    file delete -force $dir
+    file mkdir $dir
+    if {[catch {case::real_gds iq_generator $dir} gds]} {
+        case::report $name 0 "could not build the iq_generator layout: $gds"
+    } else {
+        lassign [case::run tclsh $step iq_generator --gds $gds] code out
+        set tsv [file join [nq::build iq_generator] results guardring.tsv]
+        set t [expr {[file exists $tsv] ? [case::table $tsv] : {}}]
+        set ok [expr {$code == 0 && [regexp -line {^no MOSFET in iq_generator: nothing to ring} $out]
+                      && [dict exists $t mos_groups] && [dict get $t mos_groups] == 0
+                      && [dict get $t mos_groups_unringed] == 0}]
+        case::report $name $ok "exit $code, wanted 0 and 'no MOSFET in iq_generator: nothing to ring', mos_groups 0:\n$out\n$t"
+    }
 }
 
 case::finish
