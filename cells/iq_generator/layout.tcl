@@ -20,10 +20,11 @@
 # Via2 on each of its own tracks), so all four stage-1-to-stage-2 jumpers have
 # the same length and crossings, as do in_p and in_n; each has one vee line
 # and its complement as neighbours (the leaf's bus order continued into the
-# strip: net0/net2 and net1/net3 are the pairs 180 degrees apart). Every signal
-# track of every bus runs from the strip's left end (x -2.70) across the
-# sections; the outputs (stage 2's b0 b2 b1 b3 = q_p q_n i_p i_n) run on to the
-# right edge over the ring, all four the same length. in_p and in_n leave
+# strip: net0/net2 and net1/net3 are the pairs 180 degrees apart). The four
+# signal tracks of a bus reach equally far into the strip (to its farthest
+# line: in_n's lead, the last jumper; none for stage 2's outputs); the outputs
+# (stage 2's b0 b2 b1 b3 = q_p q_n i_p i_n) run on to the right edge over the
+# ring, all four the same length. in_p and in_n leave
 # downwards over the ring, the same length. The shields reach the ring on
 # both sides (vee straps over the ring's left and right sides, Via2 to every
 # shield, Via1 to the ring), and the slot-2 vee line runs the full height.
@@ -61,12 +62,17 @@ set ry1 -0.95
 set ry2 [expr {$Ht + 0.95}]
 lay::ptap_ring $rx1 $ry1 $rx2 $ry2 0.1
 
-# --- tracks continued: every signal track to the strip's left end; the
-#     shields to the vee straps on both sides; the outputs to the right edge
+# --- tracks continued: each bus's signal tracks as far left as its farthest
+#     strip line (all four of a bus alike: the s1 input bus to in_n's lead, the
+#     s1-output / s2-input buses to the last jumper; the s2 output bus has none
+#     there); the shields to the vee straps on both sides; the outputs to the
+#     right edge
+set reach [list 0 [slotx 1] $yo1 [slotx 4] $H1 [slotx 4] $yo2 {}]
 foreach y0 $buses {
+    set xl [dict get $reach $y0]
     foreach k $slots {
         set y [ty $y0 $k]
-        lay::rect Metal3 [expr {[slotx 4] - $m - 0.05}] [expr {$y - $t}] 0 [expr {$y + $t}]
+        if {$xl ne ""} { lay::rect Metal3 [expr {$xl - $m - 0.05}] [expr {$y - $t}] 0 [expr {$y + $t}] }
     }
     foreach k {0 3 6} {
         set y [ty $y0 $k]

@@ -35,7 +35,8 @@
 #   uncoupled).
 # - The capacitor plates (the outputs) have a grounded Metal5 shield on both
 #   sides, the end columns too: without them neighbouring plates coupled
-#   (0.7 fF in the first extraction), b0-b1, b1-b2, b2-b3 but never b3-b0.
+#   (about 0.7 fF each in an extraction without them), b0-b1, b1-b2, b2-b3
+#   but never b3-b0.
 # - The outer shields are centred on the cell's bottom and top edges, so two
 #   cells stacked by the tiler share that shield (as standard cells share
 #   their rails); it sticks out half a track at the ends of a stack. The Metal5
@@ -44,12 +45,14 @@
 #   the cell, and to the substrate there by a p+ tap (the cell's sub port; the
 #   block ties them to vee).
 # Not symmetric: the capacitor top plates (TopMetal1: a_(i-1) of column i)
-#   cannot be shielded (TopMetal1 width and space 1.64 um); neighbouring
-#   columns' top plates couple a3-a0, a0-a1, a1-a2 but not a2-a3 (about
-#   0.15 fF in the extraction of the iq_generator, against 35 fF and 51 fF
-#   capacitors). The end columns have one neighbouring column, the inner ones
-#   two. The output bus of s1 lies 0.2 um above the capacitor plates' top edge,
-#   nearer to b0/b2's tracks than to b1/b3's (one track pitch apart).
+#   cannot be shielded (TopMetal1 width and space 1.64 um): neighbouring
+#   columns' top plates couple, and column 0's has no neighbour on its left to
+#   close the ring with column 3's. In the extraction of iq_generator (make pex,
+#   kpex 2.5D CC) quadrature neighbours couple 0.47 to 0.64 fF between stage 1's
+#   outputs and 0.07 to 0.12 fF between the block's outputs (the capacitors are
+#   51 and 35 fF). The end columns have one neighbouring column, the inner ones
+#   two. The output bus lies above the capacitor plates' top edge: b0's and
+#   b2's tracks 0.91 and 1.47 um above it, b1's and b3's 2.59 and 3.15 um.
 #
 # Devices (kit PCells, r0): rppd w=6u l=4.355u (body 6 x 4.355, heads Metal1
 # 0.3 high at y -0.43 and 4.485 from its origin); cmim w=l=s (MIM s x s, Metal5
@@ -58,7 +61,7 @@
 # its plate, then Via4..Via2 down to the capacitor's stub. The resistor's top
 # head goes up by Via1..Via4 into the plate above it (the plate and the top
 # head are both b_i). Tracks and stubs are 0.2 um wide (the minimum: 0.3 um
-# gave 25 % more parasitic capacitance in the extraction).
+# gave about 23 % more parasitic capacitance in the extraction).
 
 namespace eval pps {
     # column pitch: a Metal5 plate of up to 7.0 um (cap side <= 5.8 um), 0.24
@@ -84,9 +87,8 @@ namespace eval pps {
 proc pps::track_y {y0 k} { variable p; return [expr {$y0 + $k * $p}] }
 proc pps::slot_of {n} { variable slot; return [dict get $slot $n] }
 
-# The cell's height for capacitor side s: the output bus sits 0.35 um above
-# the capacitor plates (Metal5 plate top = 5.16 + s + 0.6; bottom shield centre 0.35
-# above it, i.e. its lower edge 0.2 above the plate).
+# The cell's height for capacitor side s: the output bus's bottom shield is
+# centred 0.35 um above the capacitor plates' top edge (5.16 + s + 0.6).
 proc pps::yo {s} { return [expr {5.16 + $s + 0.6 + 0.35}] }
 proc pps::height {s} { variable p; return [expr {[yo $s] + 6 * $p}] }
 
