@@ -25,9 +25,10 @@
 source [file join [file dirname [info script]] lib common.tcl]
 
 # Density rules (M1.j/k and the other fill-density rules) belong to a finished
-# tile with its fill; vga_slice is a block that a tile will be built around, so
-# its metal density alone says nothing about the tile.
-set density_reason "density rules not run (--no_density): vga_slice is a block, not a finished tile with fill"
+# tile with its fill; every design this step runs on so far (vga_slice, iq_generator)
+# is a block that a tile will be built around, so its metal density alone says
+# nothing about the tile.
+set density_reason "density rules not run (--no_density): the design is a block, not a finished tile with fill"
 
 namespace eval drc {}
 proc drc::decode {s} {
