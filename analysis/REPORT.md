@@ -1,6 +1,6 @@
 # Hand analysis report
 
-Written by `make analysis` (tclsh analysis/run.tcl) from the inputs of commit 2977165
+Written by `make analysis` (tclsh analysis/run.tcl) from the inputs of commit 3078936
 (the last commit that changed analysis/, cells/, flow/lib/, spec/ or crosscheck/; the report itself excepted).
 tests/test_analysis.tcl regenerates it and fails on any difference. Each section names the
 netlists, corners and runs behind its figures.
@@ -311,7 +311,7 @@ generator's share alone (ideal VGAs, no quantisation, no mismatch).
 
 Written by analysis/dac.tcl. Benches: cells/vga_slice inside the interface cells of
 analysis/circuits/interface.spice, one ngspice deck per attempt, LSB, corner and select with one
-instance per code; 17.8/19.0/20.2 GHz; the behavioural baluns of flow/sim.tcl (100-ohm ports).
+instance per code; 17.8/19.0/20.2 GHz; the behavioural baluns of cells/vga_slice/bench_sp.cir (100-ohm ports).
 The DAC is ideal current sources in the interface benches (stated): output 'code' sinks (code + 1) LSB
 from the dump-side replica (vctl), output '255 - code' sinks (256 - code) LSB from the cascode-side
 replica (vb2): the + 1 is one keep-alive unit on each output. The translinear loop gives
@@ -594,7 +594,7 @@ the extracted core and are quoted for orientation only.
 ### Branch tables
 
 The schematic netlist of cells/vga_slice (the analysis does not depend on the layout steps) in
-flow/sim.tcl's bench (the same bias, behavioural E/F baluns, 100 ohm differential ports, here
+the bench of cells/vga_slice/bench_sp.cir (the same bias, behavioural E/F baluns, 100 ohm differential ports, here
 as a 1 V ac source behind 100 ohm and a 100 ohm load; ac at 17.8, 19.0, 20.2 GHz), at
 typ, slow, fast, both selects, simulated (48 table decks of up to 32 copies).
 Code 0 = lowest weight = vctl 2.0500 V; code 255 = highest weight = vctl 1.4000 V.
@@ -607,7 +607,7 @@ The probe: 66 points, |S21| 3.64 dB at vctl 1.40 V, -129.27 dB at 2.05 V (typ, s
 codes.tsv lists each code's vctl.
 Runs that needed gmin or source stepping for their operating point: 0. The decks run ac
 only (its operating point included), where the model's SOA warnings do not fire: the slice's
-SOA stays with flow/sim.tcl's seven weights on the same bench.
+SOA stays with the seven weights of cells/vga_slice/bench_sp.cir on the same bench.
 Open point: the extracted slice lags about 5 deg more than the schematic (design-probes:
 4.6 to 5.4 deg); these tables are schematic, so that lag is not in them. A lag common to all
 codes only turns every state alike (p0 takes it up); how the extracted lag changes with the
