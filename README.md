@@ -8,14 +8,16 @@ quadrant-switch pairs of "A 17.8–20.2 GHz Compact Vector-Sum Phase Shifter in
 
 ## Fresh machine: two commands
 
-    make setup all      # the main job on the default design, vga_slice, and the hand analysis
+    make setup all      # the main job: every block (vga_slice, iq_generator) and the hand analysis
     make setup test     # every test; closes with "N passed, M failed"
 
 `make setup` makes the two Python venvs in build/ (numpy and scikit-rf for the
-cross-check; klayout-pex on the image's Python 3.12). `make all` builds the layout,
-runs DRC, LVS, the guard-ring check, extraction, the simulations at every corner on
-the schematic and the extracted netlist, the numpy/scikit-rf cross-checks, and
-prints the specification table and the unmet list. `make test` runs the same steps
+cross-check; klayout-pex on the image's Python 3.12). `make all` takes every block of
+the Makefile's DESIGNS through `make block DESIGN=<block>`: it builds the layout,
+runs DRC, LVS, the guard-ring check, extraction, the block's benches at every corner
+(and Monte Carlo run) on the schematic and the extracted netlist, the numpy/scikit-rf
+cross-checks, and prints the specification table; then the hand analysis and the
+unmet list. `make test` runs the same steps
 as gates, then the test cases of every step and the planted faults. CI runs
 `bash .ci/run`, which installs the Debian packages it uses, checks that the image's
 tools (ngspice, klayout, magic, netgen) and the kit are there, runs
@@ -29,12 +31,47 @@ or built is printed at the end of every CI run and by `make unmet`
 and every block row missed. Rows once met are in `spec/ledger.tsv` and fail CI
 when missed.
 
-The block built so far is `vga_slice`, the smallest form of the VGA quad: one
+Two blocks are built and signed off: `vga_slice` and `iq_generator`.
+
+`vga_slice` is the smallest form of the VGA quad: one
 differential cascode VGA of npn13G2 HBTs on an NMOS-mirror tail, a current-steering
 weight control at the cascode node (`vctl` against `vb2`; the dump path reaches
 vcc through a diode-connected HBT so that the dump HBT stays inside its SOA), one quadrant-switch
 pair per side on top (`sel_p` high: straight, non-inverting; `sel_n` high:
 crossed), rppd loads to vcc. Its rows are the block rows of `spec/table.tsv`.
+
+`iq_generator` is the differential two-stage RC-CR polyphase I/Q generator the hand
+analysis sized: 8 rppd and 8 cap_cmim in two `polyphase_section` leaves (one
+hand-drawn placement list, two cells: the stages' capacitors differ), stacked by the
+Tcl tiler (`flow/lib/tiler.tcl`) inside a p+ ring tied to `vee`. Inputs `in_p`/`in_n`,
+outputs `i_p`/`i_n`/`q_p`/`q_n`; Q lags I by 90 degrees (the sense the core's quadrant
+map assumes: `iq_sense` holds phase(I) - phase(Q) in (0, 180) deg). It has no MOSFET,
+so the guard-ring check has nothing to judge (the step says so) and the block has no
+guard_ring row.
+
+## Benches
+
+Each simulated cell brings its own benches: ngspice decks with a `.control` section
+(`cells/<cell>/bench_*.cir`) that a designer runs by hand from the cell's folder with the
+kit's `.spiceinit` (the command is in each deck's head), the list of its benches
+(`benches.tsv`: deck, netlists, corners, Monte Carlo runs and seed), the code that reads a
+run's output files (`bench.tcl`) and the code of its block rows (`rows.tcl`). A deck has a
+few marked places (`*@begin <name>` ... `*@end <name>`) that the one cell-agnostic runner
+(`flow/sim.tcl`, `flow/lib/bench.tcl`) fills for each run: the corner's four `.lib` lines,
+the DUT include (schematic or extracted), the DUT's own node and device names (`dut_hints`:
+op guesses and probes, which differ between the netlists), the run's output name tag and a
+Monte Carlo run's seed. One deck per corner (or Monte Carlo run), one thread and one folder
+per run (`build/<block>/sim/<bench>/<netlist>/<run>/`); any failed run, missing or
+unparsable output, NaN or time-out fails the step. `flow/check.tcl` judges any block's rows
+by the relation and limit of `spec/table.tsv` and prints one table; the cross-check scripts
+call the block's own numpy module (`crosscheck/cells/<block>.py`).
+
+vga_slice's deck loops over both selects and seven weights in its `.control` section
+(`alterparam` and `reset`, so each setting starts from its own op guesses, as a deck of its
+own would). Moved to this form, vga_slice's check table came out equal to the one of the
+per-setting decks before it in every line (compared file to file on this machine,
+2026-12-17; of the 4368 raw measurements, two phases differ by 1e-6 deg in the last written
+digit).
 
 ## Hand analysis: what it chose
 
@@ -78,12 +115,12 @@ its output cascodes' base and its 1.2 V switch levels are ideal sources in the a
 
 ## vga_slice figures
 
-From `make all WORKERS=4` on commit 872875a, on this project's 8-core build
-machine, 2026-12-17; a clean clone's `bash .ci/run` on commit 3cefed3, held to two
-cores (taskset), gave the same rows to every printed digit (409 tests passed, 0
-failed, 378 s). The full table is printed by `make check` and written to
-build/vga_slice/results/check.tsv. Gating netlist: the extracted one (C only, see
-below); worst item over typ/slow/fast and 17.8/19.0/20.2 GHz.
+From `make block DESIGN=vga_slice WORKERS=3` on commit e1ab4b8 (the bench in its new
+form), on this project's 8-core build machine, 2026-12-17; every row's worst figure
+equals the one of `make all WORKERS=4` on commit 872875a (the per-setting decks). The
+full table is printed by `make check` and written to build/vga_slice/results/check.tsv.
+Gating netlist: the extracted one (C only, see below); worst item over typ/slow/fast and
+17.8/19.0/20.2 GHz.
 
 | row | limit | worst (extracted) | where |
 |---|---|---|---|
@@ -94,6 +131,7 @@ below); worst item over typ/slow/fast and 17.8/19.0/20.2 GHz.
 | slice_weight_range | >= 30 dB | 85.6 dB | slow, 20.2 GHz, crossed |
 | slice_tail_constancy | <= 1 % | 0.16 % | slow |
 | hbt_vce / hbt_vbe / hbt_vbc | <= 1.6 / 1.6 / 5.1 V | 1.10 / 0.92 / 0.80 V | slow, slow, fast |
+| hbt_vbc_forward (base above collector) | <= 0.5 V | 0.463 V | slow, the dump HBT at the lowest weight |
 | hbt_soa_warnings | == 0 | 0 | every corner |
 | signoff_drc (main, extra, antenna; no density) | 0 | 0 | |
 | signoff_lvs (positional wrapper) | match | match | |
@@ -101,15 +139,18 @@ below); worst item over typ/slow/fast and 17.8/19.0/20.2 GHz.
 | signoff_pex | >= 1 C, netlist matches | 113 C, 62.5 fF | |
 | crosscheck (numpy/scikit-rf vs Tcl) | 0 disagreements | 0 of 558 | |
 
-Measured and printed, no limit yet (the budget comes with the hand analysis):
-supply current from vcc 2.69 to 2.81 mA (slow to fast; the bench feeds the
-0.3 mA ibias reference itself); layout 24.10 x 32.80 um = 790 um2. Gain at the
+Measured and printed, no limit here (the core's budget is the hand analysis's):
+supply current from vcc, least 2.678 mA (slow, crossed, highest weight) and greatest
+2.807 mA (fast, crossed, lowest weight) over every setting and corner (the check's
+`range supply_current` line; the bench feeds the 0.3 mA ibias reference itself; the
+earlier 2.69 mA was the slow corner's largest value, not the least); layout
+24.10 x 32.80 um = 790 um2. Gain at the
 highest weight, 19.0 GHz, extracted: 2.4 dB (slow), 3.6 dB (typ), 5.0 dB (fast).
 
 Per-state S-parameters for system models: every run writes one Touchstone file
 per netlist, corner, select and weight (100-ohm reference, 2-port:
 differential in, differential out) as
-build/vga_slice/sim/<netlist>/<corner>/<select>_<weight>/vga_slice_<netlist>_<corner>_<select>_<weight>.s2p.
+build/vga_slice/sim/sp/<netlist>/<corner>/vga_slice_<netlist>_<corner>_<select>_<weight>.s2p.
 
 Open limits of this block, written down rather than hidden:
 - Extraction is capacitance only: klayout-pex's RC mode stops on the npn13G2
@@ -126,19 +167,76 @@ Open limits of this block, written down rather than hidden:
   come later). S11 is about -0.15 dB: the bench drives the bases directly.
 - The stack is tight on 2.5 V: at the highest weight (typ, schematic) the input
   HBTs sit at 0.50 V VCE with the base-collector junction 0.40 V forward, the
-  steering HBTs at 0.55 V with 0.35 V forward; each input HBT carries 1.4 mA,
-  below the 1.6 to 3.8 mA per Nx where the model's fT is within 95 % of its peak
-  (../shared/notes/toolchain-facts.md).
+  steering HBTs at 0.55 V with 0.35 V forward; each input HBT carries 1.4 mA.
+  At that VCE (about 0.5 V) the model's fT peaks near 1.9 mA per Nx at typ (about
+  304 GHz; 1.7 mA and 247 GHz at slow) and falls off above about 2.3 mA
+  (../shared/notes/toolchain-facts.md); the 1.6 to 3.8 mA window of 95 % of peak fT
+  holds at VCE 1 V only and does not apply here. The input HBTs' fT at 1.4 mA and
+  0.5 V is not simulated in this project yet.
 - The out_p/out_n crossing at the axis is the one asymmetric piece of the layout
   (out_n bridges in Metal4); its share of the 0.28 deg polarity error is not
   separated.
 - Density and fill rules are not run: the slice is a block, not a finished tile.
 
+## iq_generator figures
+
+From `make block DESIGN=iq_generator WORKERS=3` on commit e1ab4b8, on this project's
+8-core build machine, 2026-12-17. Gating netlist: the extracted one (C only); worst item
+over typ/slow/fast and 17.8/19.0/20.2 GHz; the Monte Carlo rows over 30 runs (seeds 101
+to 130, the kit's rppd and cap_cmim mismatch sections, typ, 19.0 GHz). Bench:
+cells/iq_generator/bench_ac.cir, a behavioural differential source with 50 ohm on each
+side around the slices' input common mode, the outputs loaded by four vga_slice
+instances (schematic) at their bench bias, full weight. Transfers si, sq = 2 v(I) / vd,
+2 v(Q) / vd (the S21 into the loads, referred to the source's available wave).
+
+| row | limit | worst (extracted) | where | schematic |
+|---|---|---|---|---|
+| iq_sense: phase(I) - phase(Q) | in (0, 180) deg | 88.83 deg (least; greatest 90.92) | slow, 20.2 GHz | 89.04 to 90.97 deg |
+| iq_phase_balance | <= 3.0 deg | 1.17 deg | slow, 20.2 GHz | 0.97 deg (typ, 19.0 GHz) |
+| iq_amplitude_balance | <= 0.5 dB | 0.0031 dB | typ, 20.2 GHz | 0.0048 dB (slow, 20.2 GHz) |
+| mc_iq_phase_balance | <= 3.0 deg | 1.01 deg | run mc21 | mean 0.91, sd 0.065 deg |
+| mc_iq_amplitude_balance | <= 0.5 dB | 0.015 dB | run mc06 | mean 0.006 dB |
+| signoff_drc (main, extra, antenna; no density) | 0 | 0 | | |
+| signoff_lvs (positional wrapper) | match | match | | |
+| signoff_pex | >= 1 C, netlist matches | 57 C, 115.9 fF | | |
+| crosscheck (numpy from raw node voltages vs Tcl) | 0 disagreements | 0 of 108 | | |
+
+Printed, no limit (iq_loss feeds the mean-gain stretch row): 20 log |S21| from the
+input to each output, extracted -5.43 to -6.35 dB (schematic -3.21 to -4.06 dB), I and
+Q within 0.01 dB of each other; layout 35.38 x 31.79 um = 1125 um2.
+
+Planted faults: an output-section capacitor doubled in the schematic (`ppf_cap_double`)
+is caught by the iq rows (phase balance 7.7 deg at slow, 20.2 GHz, schematic); the same
+doubling drawn in the layout, a net opened between the sections and i_p/q_p swapped in
+the subcircuit line are caught by LVS. A first-section capacitor doubled
+(`ppf_cap_double_first`, XC0 of stage 1) is not caught: the second section absorbs most
+of it, every row still passes (worst phase balance 2.96 deg at fast, 20.2 GHz,
+schematic), and only the loss moves (4.13 dB against 3.66 dB at typ, 19.0 GHz). It
+stays in as a listed miss (tests/known_misses.tsv) and on the unmet list.
+
+Open limits of this block:
+- Extraction is capacitance only in the verdict. kpex's RC mode does run on this
+  layout (no npn13G2: 781 R, 3145 C; `pex.tcl --rc-probe`), but the flow does not yet
+  simulate that netlist.
+- The parasitics cost about 2.2 dB of loss (extracted against schematic): 8 fF on
+  each output and 19 fF on each node between the stages. Sharing stage 1's output bus
+  with stage 2's input bus would take off some 4 fF a node and 12 % of the area; not
+  done.
+- The loads are the schematic slice at one weight and select; the slice's input
+  impedance moves with its weight (the hand analysis: up to 0.62 deg and 0.22 dB of I/Q
+  balance with unequal weights on I and Q), which this bench does not sweep.
+- The TopMetal1 top plates cannot be shielded (width and space rules): quadrature
+  neighbours between the stages couple 0.47 to 0.64 fF.
+
 ## Layout route
 
 Leaf cells and placement are Tcl (`cells/*/layout.tcl`) that write a placement
 list; one small KLayout Python writer (`flow/gds_writer.py`) renders it with the
-kit's SG13_dev PCells for every primitive device. Magic is not used for layout:
+kit's SG13_dev PCells for every primitive device. Arrays of leaf cells go through the
+one Tcl tiler, `flow/lib/tiler.tcl`: a placement list of (cell, position, orientation)
+checked against each leaf's declared boundary (no overlap; abutment where asked), rows
+and columns with mirroring and dummy positions; iq_generator uses it for its two
+sections, the DAC arrays and the VGA quad will. Magic is not used for layout:
 its npn13g2 generator in this kit swaps the C and B labels, leaves the emitter
 unconnected in extraction, loses Nx and writes nBuLay (so the kit's KLayout LVS
 skips the device), and its rppd lacks pSD and EXTBlock, so the kit's LVS does not
@@ -146,18 +244,20 @@ extract it (../shared/notes/toolchain-facts.md).
 
 ## House
 
-    cells/<cell>/      netlist (.spice), layout.tcl, bench settings, parts/ports lists
+    cells/<cell>/      netlist (.spice), layout.tcl, parts/ports lists; a simulated block also
+                       benches.tsv, bench_*.cir (ngspice decks), bench.tcl, rows.tcl
     flow/              one Tcl script per step: gds, drc, lvs, guardring, area, pex,
-                       sim, check, unmet, ledger, spec_compare; lib/ shared Tcl (metrics.tcl:
-                       RMS errors, state order, code-table search, constellation)
+                       sim, check, unmet, ledger, spec_compare; lib/ shared Tcl (bench.tcl:
+                       benches and marked places; tiler.tcl; metrics.tcl: RMS errors, state
+                       order, code-table search, constellation)
     analysis/          the hand analysis: run.tcl and one script a section; circuits/ its decks;
                        REPORT.md (committed, regenerated by every CI run)
     spec/              table.tsv (brief rows + block rows), operating.tsv (supply,
                        frequencies, states, temperature, impedance), corners.tsv,
                        ledger.tsv (rows once met), built.tsv (evidence per inventory item),
                        estimates.tsv (analysis figures printed beside unjudged core rows)
-    crosscheck/        numpy + scikit-rf recomputation from the Touchstone files (xcheck.py,
-                       figures.py) and of the hand analysis (analysis.py)
+    crosscheck/        numpy + scikit-rf recomputation of every figure (xcheck.py, figures.py;
+                       cells/<block>.py per block) and of the hand analysis (analysis.py)
     tests/             run.tcl (harness), test_*.tcl, cases/, fixtures/, faults/
 
 Generated views live in build/ (never committed).
