@@ -34,14 +34,11 @@ exit 1 on any disagreement, any figure not recomputed, or a missing/garbled chec
 """
 
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from tables import InputError, read_text, read_tsv, number, wrap
 from spice import spice_lines, subcircuits

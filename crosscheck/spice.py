@@ -1,10 +1,9 @@
 """What the cross-check's per-cell modules share: their own reader of SPICE netlists and of
-ngspice's wrdata files (none of the Tcl flow's code), and the run folders of a bench."""
+ngspice's files (none of the Tcl flow's code)."""
 
 import re
-from pathlib import Path
 
-from tables import InputError, read_text, read_tsv, number
+from tables import InputError, read_text, number
 
 HBT_MODELS = ("npn13g2", "npn13g2l", "npn13g2v")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -172,10 +171,3 @@ def soa_flagged(text):
             names.add(m.group(1))
     return len(names)
 
-
-def bench_runs(root, design, bench):
-    """(deck, netlists, corners, mc_runs) of one bench of cells/<design>/benches.tsv."""
-    for r in read_tsv(root / "cells" / design / "benches.tsv"):
-        if r["bench"] == bench:
-            return r
-    raise InputError(f"cells/{design}/benches.tsv has no bench {bench}")

@@ -81,3 +81,21 @@ def read_s21(path, freqs, z0):
     if not np.all(np.isfinite(s21)) or np.any(s21 == 0):
         raise InputError(f"{path}: S21 not finite or zero")
     return s21
+
+
+class Tally:
+    """The compared points of one cross-check run: measurement lines (<what>_xcheck, the numpy
+    value; <what>_diff, numpy minus Tcl, folded into (-180, 180] for an angle), the count, and a
+    message for each difference beyond its tolerance. digits: the messages' precision."""
+
+    def __init__(self, digits):
+        self.lines, self.msgs, self.compared, self.digits = [], [], 0, digits
+
+    def compare(self, tag, what, mine, tcl, tol, circular):
+        self.compared += 1
+        d = wrap(mine - tcl, -180.0) if circular else mine - tcl
+        self.lines.append(list(tag) + [f"{what}_xcheck", f"{mine:.6f}"])
+        self.lines.append(list(tag) + [f"{what}_diff", f"{d:.6f}"])
+        if abs(d) > tol:
+            p = self.digits
+            self.msgs.append(f"{' '.join(tag)} {what}: numpy {mine:.{p}f}, Tcl {tcl:.{p}f}, differ by {d:.{p}f} (> {tol})")

@@ -22,8 +22,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from tables import InputError, read_tsv, number
 from cellmodule import cell_module
 

@@ -29,7 +29,7 @@ import re
 import numpy as np
 
 from spice import InputError, read_complex, check_freqs
-from tables import read_text, read_tsv, number, wrap
+from tables import Tally, read_text, read_tsv, number, wrap
 
 SETTING = ("-", "-")
 HEADER = ["netlist", "corner", "select", "weight", "freq_GHz", "quantity", "value"]
@@ -171,17 +171,8 @@ def crosscheck_run(design, netlist, corner, resdir, simdir, freqs, z0):
     root = Path(__file__).resolve().parent.parent.parent
     tcl = read_sim(resdir / f"sim_{netlist}_{corner}.tsv", netlist, corner, freqs)
     r = Run(root, design, netlist, corner, simdir, freqs)
-    lines, msgs = [], []
-    compared = 0
-
-    def compare(tag, what, a, b, tol, circular):
-        nonlocal compared
-        compared += 1
-        d = fold(a - b) if circular else a - b
-        lines.append(list(tag) + [f"{what}_xcheck", f"{a:.6f}"])
-        lines.append(list(tag) + [f"{what}_diff", f"{d:.6f}"])
-        if abs(d) > tol:
-            msgs.append(f"{' '.join(tag)} {what}: numpy {a:.6f}, Tcl {b:.6f}, differ by {d:.6f} (> {tol})")
+    t = Tally(6)
+    compare = t.compare
 
     for i, f in enumerate(freqs):
         tag = (netlist, corner, "-", "-", f)
@@ -194,4 +185,4 @@ def crosscheck_run(design, netlist, corner, resdir, simdir, freqs, z0):
         tcl_db = abs(tcl[("si_db", f)] - tcl[("sq_db", f)])
         compare(tag, "phase_balance_deg", r.balance_deg(i), tcl_ph, 2 * XTOL_DEG, False)
         compare(tag, "amplitude_balance_db", r.balance_db(i), tcl_db, 2 * XTOL_DB, False)
-    return lines, compared, msgs
+    return t.lines, t.compared, t.msgs

@@ -45,7 +45,7 @@ import numpy as np
 
 from spice import (InputError, read_op, log_by_setting, soa_flagged, spice_lines, positional,
                    subcircuits, flatten)
-from tables import read_text, read_tsv, number, read_s21, wrap
+from tables import Tally, read_text, read_tsv, number, read_s21, wrap
 
 BENCH = "sp"
 SELECTS = ("straight", "crossed")
@@ -356,10 +356,6 @@ def s2p_path(simdir, design, netlist, corner, select, weight):
     return simdir / BENCH / netlist / corner / f"{design}_{netlist}_{corner}_{select}_{weight}.s2p"
 
 
-def fmt(v):
-    return f"{v:.6f}"
-
-
 def wrap180(d):
     """Angle difference folded into (-180, 180]."""
     return wrap(d, -180.0)
@@ -387,17 +383,8 @@ def crosscheck_run(design, netlist, corner, resdir, simdir, freqs, z0):
         for f in freqs:
             py[(s, w, f)] = (gain_db(s21[f]), phase_deg(s21[f]))
 
-    lines, msgs = [], []
-    compared = 0
-
-    def compare(tag, what, a, b, tol, circular):
-        nonlocal compared
-        compared += 1
-        d = wrap180(a - b) if circular else a - b
-        lines.append(list(tag) + [f"{what}_xcheck", fmt(a)])
-        lines.append(list(tag) + [f"{what}_diff", fmt(d)])
-        if abs(d) > tol:
-            msgs.append(f"{' '.join(tag)} {what}: numpy {a:.4f}, Tcl {b:.4f}, differ by {d:.4f} (> {tol})")
+    t = Tally(4)
+    compare = t.compare
 
     for (s, w, f), (gdb, gdeg) in sorted(py.items()):
         tag = (netlist, corner, s, w, f)
@@ -412,6 +399,6 @@ def crosscheck_run(design, netlist, corner, resdir, simdir, freqs, z0):
         for q, tol in (("polarity_phase_deg", 2 * TOL_DEG), ("polarity_gain_db", 2 * TOL_DB),
                        ("weight_range_db", 2 * TOL_DB)):
             compare(tag, q, fig_py[q], fig_tcl[q], tol, False)
-    return lines, compared, msgs
+    return t.lines, t.compared, t.msgs
 
 

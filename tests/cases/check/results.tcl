@@ -53,6 +53,13 @@ proc nq::case_results {dir {overrides {}} {drop {}}} {
         crosscheck.tsv {disagreements 0 compared 558}
         area.tsv {width_um 60.0 height_um 45.0}
     }
+    nq::case_write $dir $nominal $files $overrides $drop
+}
+
+# Writes a planted result set: nominal measurements {netlist run select weight freq quantity
+# value} into sim_<netlist>_<run>.tsv files, the sign-off files (files: name -> {quantity
+# value ...}), with the overrides and drops of nq::case_results applied.
+proc nq::case_write {dir nominal files overrides drop} {
     # apply overrides
     set byfile {}
     foreach o $overrides {
