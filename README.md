@@ -216,8 +216,9 @@ stays in as a listed miss (tests/known_misses.tsv) and on the unmet list.
 
 Open limits of this block:
 - Extraction is capacitance only in the verdict. kpex's RC mode does run on this
-  layout (no npn13G2: 781 R, 3145 C; `pex.tcl --rc-probe`), but the flow does not yet
-  simulate that netlist.
+  layout, which has no npn13G2 (`pex.tcl iq_generator --rc-probe` on commit ec03b15:
+  exit 0, 781 R, 3145 C, 16 devices), but the flow neither compares nor simulates that
+  netlist yet.
 - The parasitics cost about 2.2 dB of loss (extracted against schematic): 8 fF on
   each output and 19 fF on each node between the stages. Sharing stage 1's output bus
   with stage 2's input bus would take off some 4 fF a node and 12 % of the area; not
