@@ -72,4 +72,18 @@ lassign [case::run tclsh [file join [nq::root] flow gds.tcl] nokit] code out
 expect gds_unknown_design fail $code $out
 expect gds_stale_gds_removed fail $code $out [expr {![file exists $stale]}]
 file delete -force [nq::build nokit]
+
+# a part whose netlist defines two cells (polyphase_section: _s1 and _s2) must draw both: a
+# copy of the tree whose layout.tcl draws only _s1 stops the gds step of iq_generator
+set tree [file join $dir tree_part_cells]
+file delete -force $tree; file mkdir $tree
+foreach d {flow cells spec} { file copy [file join [nq::root] $d] $tree }
+set lt [file join $tree cells polyphase_section layout.tcl]
+set text [nq::slurp $lt]
+if {[string first "\npps::draw polyphase_section_s2 4.805" $text] < 0} { case::report gds_part_cell_not_drawn 0 "setup: the draw line of polyphase_section_s2 is not in layout.tcl" } else {
+    nq::spit $lt [string map [list "\npps::draw polyphase_section_s2 4.805" ""] $text]
+    lassign [case::run tclsh [file join $tree flow gds.tcl] iq_generator] code out
+    expect gds_part_cell_not_drawn fail $code $out [string match "*did not draw cell polyphase_section_s2*" $out]
+}
+file delete -force $tree
 case::finish
