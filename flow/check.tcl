@@ -41,10 +41,10 @@ set gate [dict get $opt gate]
 if {$gate ni [dict get $opt netlists]} { nq::die "gating netlist $gate is not among --netlists" }
 
 # ---- inputs -----------------------------------------------------------------
+# --corners narrows the corner runs (and a Monte Carlo bench's runs by its corner)
 set corners {}
 foreach r [nq::read_tsv [file join [nq::root] spec corners.tsv]] { lappend corners [dict get $r corner] }
 foreach c [dict get $opt corners] { if {$c ni $corners} { nq::die "unknown corner $c" } }
-if {[dict get $opt corners] ne ""} { set corners [dict get $opt corners] }
 set conds {}
 foreach r [nq::read_tsv [file join [nq::root] spec operating.tsv]] { dict set conds [dict get $r item] [dict get $r value] }
 set freqs [dict get $conds frequencies_GHz]
