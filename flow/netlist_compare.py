@@ -1,5 +1,6 @@
 # netlist_compare.py: is the extracted netlist connected and sized like the schematic?
-#   python flow/netlist_compare.py schematic=X.cdl extracted=Y.spice cell=NAME
+#   python flow/netlist_compare.py schematic=X.cdl extracted=Y.spice cell=NAME [pairs=FILE]
+# pairs: on a match, FILE gets one line per paired device: extracted name, schematic name.
 # schematic: the design's CDL (flow/cdl.tcl; M/Q/R/C device lines, subcircuits of
 # the design called by X and flattened here). extracted: the converted netlist of
 # flow/pex.tcl (kit devices called as X, parasitic capacitors as plain C elements,
@@ -373,6 +374,17 @@ def main(argv):
     if findings:
         print("netlist_compare: MISMATCH (%d findings)" % len(findings))
         return 1
+    if "pairs" in args:
+        # each extracted device with its schematic partner (devices the compare combined,
+        # MOS fingers, stand for themselves and are not listed): flow/pex.tcl orders the
+        # extracted netlist's device lines by their partners, so that a Monte Carlo draw
+        # per instance falls on the same device whatever order the extraction wrote
+        with open(args["pairs"], "w") as fh:
+            for cp in xref.each_circuit_pair():
+                for dp in xref.each_device_pair(cp):
+                    a, b = dp.first(), dp.second()
+                    if a is not None and b is not None:
+                        fh.write("%s\t%s\n" % (b.name, a.expanded_name()))
     print("netlist_compare: MATCH")
     return 0
 

@@ -349,7 +349,18 @@ proc nq::pex_main {argv} {
     # first: $out exists only after every check passed.
     set candidate [file join $pexdir $design.pex.candidate.spice]
     nq::spit $candidate $sp
-    lassign [nq::netlist_compare $cdl $candidate $cell] match report
+    set pairs [file join $pexdir $design.pairs.tsv]
+    file delete $pairs
+    lassign [nq::netlist_compare $cdl $candidate $cell $pairs] match report
+    if {$match} {
+        # the kit devices in the order of their schematic partners (the extraction's own order
+        # can differ between runs; the kit's mismatch models draw per instance in line order, so
+        # a fixed seed gives the same draw to the same device only in a fixed order), then
+        # checked again: the compared text is the text handed to simulation
+        if {[catch {nq::pex_in_schematic_order $sp $pairs} sp]} { nq::die "ordering the extracted devices: $sp" }
+        nq::spit $candidate $sp
+        lassign [nq::netlist_compare $cdl $candidate $cell] match report
+    }
     puts $report
     if {!$match} {
         lappend fails "extracted netlist does not match the schematic (flow/netlist_compare.py):\n[nq::compare_summary $report]"
@@ -386,15 +397,50 @@ proc nq::klayout_python {} {
 # flow/netlist_compare.py on the schematic CDL and the converted netlist -> {match
 # report}: match 1 only when the script ran and printed MATCH with exit 0. Exit 1
 # (mismatch), 2 (could not compare) or anything else is 0; so is no Python.
-proc nq::netlist_compare {cdl netlist cell} {
+# The converted netlist text with its paired device lines (pairs file of flow/netlist_compare.py:
+# extracted name, schematic name) first, in the order of the schematic names, every other line
+# (unpaired devices, parasitic capacitors) after them as it stood. Nothing is added or lost.
+proc nq::pex_in_schematic_order {text pairs} {
+    set partner {}
+    foreach line [split [string trim [nq::slurp $pairs]] "\n"] {
+        lassign [split $line "\t"] ext sch
+        if {$ext eq "" || $sch eq ""} { error "$pairs: garbled line '$line'" }
+        dict set partner [string toupper $ext] $sch
+    }
+    set head {}; set paired {}; set rest {}; set tail {}
+    set where head
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        set w [string toupper [lindex [nq::words $line] 0]]
+        if {$where eq "head"} {
+            lappend head $line
+            if {[string tolower $w] eq ".subckt"} { set where body }
+        } elseif {[string tolower $w] eq ".ends"} {
+            lappend tail $line
+            set where tail
+        } elseif {$where eq "tail"} {
+            lappend tail $line
+        } elseif {[dict exists $partner $w]} {
+            lappend paired [list [dict get $partner $w] $line]
+            dict unset partner $w
+        } else {
+            lappend rest $line
+        }
+    }
+    if {[dict size $partner]} { error "paired devices not in the netlist: [join [dict keys $partner] {, }]" }
+    set body [lmap p [lsort -dictionary -index 0 $paired] {lindex $p 1}]
+    return "[join [concat $head $body $rest $tail] \n]\n"
+}
+
+proc nq::netlist_compare {cdl netlist cell {pairs ""}} {
     set py [nq::klayout_python]
     if {$py eq ""} {
         return [list 0 "netlist_compare: CANNOT COMPARE: no Python with KLayout's module (PYTHON_EXE unset or not executable, no kpex on PATH)"]
     }
     set script [file join $nq::pex_flow netlist_compare.py]
     set code 0
+    set extra [expr {$pairs eq "" ? {} : [list pairs=[file normalize $pairs]]}]
     if {[catch {exec $py $script schematic=[file normalize $cdl] extracted=[file normalize $netlist] \
-                    cell=$cell 2>@1} out opts]} {
+                    cell=$cell {*}$extra 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "$ec"}]
         # Tcl's exec adds this line to the output of a child that exits non-zero
