@@ -180,8 +180,9 @@ Open limits of this block, written down rather than hidden:
 
 ## iq_generator figures
 
-From `make block DESIGN=iq_generator WORKERS=3` on commit e1ab4b8, on this project's
-8-core build machine, 2026-12-17. Gating netlist: the extracted one (C only); worst item
+From `make block DESIGN=iq_generator WORKERS=4` on commit 3dc17de, on this project's
+8-core build machine, 2026-12-17 (the corner rows equal those of the run on e1ab4b8; the
+Monte Carlo rows moved when the extracted devices got a fixed order, see below). Gating netlist: the extracted one (C only); worst item
 over typ/slow/fast and 17.8/19.0/20.2 GHz; the Monte Carlo rows over 30 runs (seeds 101
 to 130, the kit's rppd and cap_cmim mismatch sections, typ, 19.0 GHz). Bench:
 cells/iq_generator/bench_ac.cir, a behavioural differential source with 50 ohm on each
@@ -194,8 +195,8 @@ instances (schematic) at their bench bias, full weight. Transfers si, sq = 2 v(I
 | iq_sense: phase(I) - phase(Q) | in (0, 180) deg | 88.83 deg (least; greatest 90.92) | slow, 20.2 GHz | 89.04 to 90.97 deg |
 | iq_phase_balance | <= 3.0 deg | 1.17 deg | slow, 20.2 GHz | 0.97 deg (typ, 19.0 GHz) |
 | iq_amplitude_balance | <= 0.5 dB | 0.0031 dB | typ, 20.2 GHz | 0.0048 dB (slow, 20.2 GHz) |
-| mc_iq_phase_balance | <= 3.0 deg | 1.01 deg | run mc21 | mean 0.91, sd 0.065 deg |
-| mc_iq_amplitude_balance | <= 0.5 dB | 0.015 dB | run mc06 | mean 0.006 dB |
+| mc_iq_phase_balance | <= 3.0 deg | 1.006 deg | run mc07 | mean 0.90, sd 0.058 deg |
+| mc_iq_amplitude_balance | <= 0.5 dB | 0.014 dB | run mc26 | mean 0.006 dB |
 | signoff_drc (main, extra, antenna; no density) | 0 | 0 | | |
 | signoff_lvs (positional wrapper) | match | match | | |
 | signoff_pex | >= 1 C, netlist matches | 57 C, 115.9 fF | | |
@@ -213,6 +214,14 @@ the subcircuit line are caught by LVS. A first-section capacitor doubled
 of it, every row still passes (worst phase balance 2.96 deg at fast, 20.2 GHz,
 schematic), and only the loss moves (4.13 dB against 3.66 dB at typ, 19.0 GHz). It
 stays in as a listed miss (tests/known_misses.tsv) and on the unmet list.
+
+Fixed seeds, fixed draws: the kit's mismatch models draw per device instance in the order
+the netlist lists them, and the extraction's own device order differed between runs (the
+same seeds gave 1.010 or 1.014 deg at mc21). The extraction step now writes the kit devices
+in the order of their schematic partners (from the netlist compare's pairing, compared
+again after the reorder), so a seed gives the same draw to the same device. MOS fingers,
+which the compare combines, are not paired and keep the extraction's order (no MOS here;
+the DAC arrays will need it).
 
 Open limits of this block:
 - Extraction is capacitance only in the verdict. kpex's RC mode does run on this
