@@ -43,7 +43,9 @@ crossed), rppd loads to vcc. Its rows are the block rows of `spec/table.tsv`.
 `iq_generator` is the differential two-stage RC-CR polyphase I/Q generator the hand
 analysis sized: 8 rppd and 8 cap_cmim in two `polyphase_section` leaves (one
 hand-drawn placement list, two cells: the stages' capacitors differ), stacked by the
-Tcl tiler (`flow/lib/tiler.tcl`) inside a p+ ring tied to `vee`. Inputs `in_p`/`in_n`,
+Tcl tiler (`flow/lib/tiler.tcl`) inside a p+ ring tied to `vee`; no dummy devices (the
+analysis asks for none: each section's four branches are matched by equal wiring, with
+grounded shield tracks at the bus edges and between the capacitor plates). Inputs `in_p`/`in_n`,
 outputs `i_p`/`i_n`/`q_p`/`q_n`; Q lags I by 90 degrees (the sense the core's quadrant
 map assumes: `iq_sense` holds phase(I) - phase(Q) in (0, 180) deg). It has no MOSFET,
 so the guard-ring check has nothing to judge (the step says so) and the block has no
