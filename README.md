@@ -118,8 +118,9 @@ its output cascodes' base and its 1.2 V switch levels are ideal sources in the a
 ## vga_slice figures
 
 From `make block DESIGN=vga_slice WORKERS=3` on commit e1ab4b8 (the bench in its new
-form), on this project's 8-core build machine, 2026-12-17; every row's worst figure
-equals the one of `make all WORKERS=4` on commit 872875a (the per-setting decks). The
+form), on this project's 8-core build machine, 2026-12-17; every line of its check table
+equals the one the per-setting decks gave in this build folder before the change (file
+compare), and the worst figures below are those of `make all WORKERS=4` on commit 872875a. The
 full table is printed by `make check` and written to build/vga_slice/results/check.tsv.
 Gating netlist: the extracted one (C only, see below); worst item over typ/slow/fast and
 17.8/19.0/20.2 GHz.
