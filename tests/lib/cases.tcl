@@ -40,6 +40,26 @@ proc case::real_gds {design dir} {
     return [file join $dir $design.gds]
 }
 
+# Two layouts a kit runner cannot use, made from the real one into dir: no_design_cell.gds
+# (the design's cell and its wrapper renamed) and truncated.gds (cut in the middle of its
+# records). py: a Python with KLayout's module (the kit runner's).
+proc case::unreadable_gds {py real dir design} {
+    set script {
+import sys, klayout.db as db
+real, out, design = sys.argv[1], sys.argv[2], sys.argv[3]
+ly = db.Layout(); ly.read(real)
+for name in (design, design + "_lvs"):
+    c = ly.cell(name)
+    if c is not None: c.name = "renamed_" + name
+ly.write(out + "/no_design_cell.gds")
+}
+    exec $py -c $script $real $dir $design 2>@1
+    set f [open $real rb]; set bytes [read $f]; close $f
+    set f [open [file join $dir truncated.gds] wb]
+    puts -nonewline $f [string range $bytes 0 [expr {[string length $bytes] / 2 - 1}]]
+    close $f
+}
+
 # Run a command; returns {exit-code output} (255 when it could not start).
 proc case::run {args} {
     if {[catch {exec {*}$args 2>@1} out opts]} {

@@ -232,18 +232,9 @@ ly = db.Layout(); ly.dbu = 0.001
 top = ly.create_cell(design); hollow = ly.create_cell("hollow")
 top.insert(db.CellInstArray(hollow.cell_index(), db.Trans()))
 ly.write(out + "/empty_instance.gds")
-ly = db.Layout(); ly.read(real)
-for name in (design, design + "_lvs"):
-    c = ly.cell(name)
-    if c is not None: c.name = "renamed_" + name
-ly.write(out + "/no_design_cell.gds")
 }
     exec $py -c $script $real $full $design 2>@1
-    # the real layout cut in the middle of its records
-    set f [open $real rb]; set bytes [read $f]; close $f
-    set f [open [file join $full truncated.gds] wb]
-    puts -nonewline $f [string range $bytes 0 [expr {[string length $bytes] / 2 - 1}]]
-    close $f
+    case::unreadable_gds $py $real $full $design
     return $real
 }
 # case  gds  want  patterns (each a regexp the step's words must hold)

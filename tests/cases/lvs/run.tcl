@@ -231,21 +231,7 @@ proc full_setup {} {
     file mkdir [file join $full tree]
     foreach d {flow cells} { file copy [file join [nq::root] $d] [file join $full tree $d] }
     set real [case::real_gds $design $full]
-    set py [lindex [nq::kit_runner lvs] 0]
-    set script {
-import sys, klayout.db as db
-real, out, design = sys.argv[1], sys.argv[2], sys.argv[3]
-ly = db.Layout(); ly.read(real)
-for name in (design, design + "_lvs"):
-    c = ly.cell(name)
-    if c is not None: c.name = "renamed_" + name
-ly.write(out + "/no_design_cell.gds")
-}
-    exec $py -c $script $real $full $design 2>@1
-    set f [open $real rb]; set bytes [read $f]; close $f
-    set f [open [file join $full truncated.gds] wb]
-    puts -nonewline $f [string range $bytes 0 [expr {[string length $bytes] / 2 - 1}]]
-    close $f
+    case::unreadable_gds [lindex [nq::kit_runner lvs] 0] $real $full $design
 }
 set full_cases {
     full_no_design_cell    no_design_cell     {{Cell name vga_slice_lvs not found in input layout} {KLayout run failed with exit code 1}}
