@@ -231,15 +231,16 @@ Open limits of this block:
   layout, which has no npn13G2 (`pex.tcl iq_generator --rc-probe` on commit ec03b15:
   exit 0, 781 R, 3145 C, 16 devices), but the flow neither compares nor simulates that
   netlist yet.
-- The parasitics cost about 2.2 dB of loss (extracted against schematic): 8 fF on
-  each output and 19 fF on each node between the stages. Sharing stage 1's output bus
+- The parasitics cost about 2.2 dB of loss (extracted against schematic): 8.1 fF on
+  each output and 19.2 to 19.3 fF on each node between the stages (sums of the
+  extracted capacitors of the run on 3dc17de). Sharing stage 1's output bus
   with stage 2's input bus would take off some 4 fF a node and 12 % of the area; not
   done.
 - The loads are the schematic slice at one weight and select; the slice's input
   impedance moves with its weight (the hand analysis: up to 0.62 deg and 0.22 dB of I/Q
   balance with unequal weights on I and Q), which this bench does not sweep.
 - The TopMetal1 top plates cannot be shielded (width and space rules): quadrature
-  neighbours between the stages couple 0.47 to 0.64 fF.
+  neighbours between the stages couple 0.47 to 0.64 fF (the same extraction).
 
 ## Layout route
 
