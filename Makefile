@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all block fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
-        crosscheck check figures unmet faults test setup ledger analysis crosscheck-analysis
+        crosscheck check figures unmet faults mutants test setup ledger analysis crosscheck-analysis
 
 all: spec
 	for d in $(DESIGNS); do $(MAKE) block DESIGN=$$d || exit 1; done
@@ -66,6 +66,9 @@ crosscheck-analysis:
 	build/venv-xcheck/bin/python crosscheck/analysis.py
 faults:
 	$(TCL) tests/faults/run.tcl --jobs $(WORKERS)
+# the fixed list of mutants of the flow's own code, each killed by its named tests
+mutants:
+	$(TCL) tests/mutants/run.tcl --jobs $(WORKERS)
 # add the rows this run's check met to the ledger (rows once met gate for good), every block
 ledger:
 	for d in $(DESIGNS); do $(TCL) flow/ledger.tcl $$d || exit 1; done

@@ -12,7 +12,7 @@ foreach r [nq::read_tsv [file join $t::root spec table.tsv]] {
     if {[dict get $r block] in $designs && [dict get $r kind] eq "binding"} { dict lappend binding [dict get $r block] [dict get $r id] }
 }
 set faults {vq_swap layout_device_missized layout_net_short layout_net_open layout_spacing_cut
-    lvs_size_tolerance lvs_port_swap layout_guard_ring_deleted ppf_cap_double}
+    lvs_size_tolerance lvs_port_swap lvs_port_swap_outputs iq_lvs_port_swap_outputs layout_guard_ring_deleted ppf_cap_double}
 
 # write <dir>/<block>/rows.tsv for every block, <dir>/vga_slice/faults.tsv (the fault runner's
 # one file) and the analysis's files in <dir>; failing: row ids that missed (in any block);
@@ -67,12 +67,14 @@ t::test unmet/all_evidence_removes_exactly_the_built_items {
 foreach f $faults {
     t::test unmet/uncaught_$f [list apply {{f} {
         set l [listed [plant uncaught_$f {} [list $f]]]
-        set inv [lindex [lmap r $::builtspec {expr {[dict get $r evidence] eq "fault:$f" ? [dict get $r id] : [continue]}}] 0]
+        set inv [lindex [lmap r $::builtspec {expr {"fault:$f" in [dict get $r evidence] ? [dict get $r id] : [continue]}}] 0]
         if {$inv eq ""} { error "no inventory item rests on fault $f" }
         if {$inv ni $l} { error "$inv not listed" }
         foreach g $::faults {
             if {$g eq $f} continue
-            set other [lindex [lmap r $::builtspec {expr {[dict get $r evidence] eq "fault:$g" ? [dict get $r id] : [continue]}}] 0]
+            set other [lindex [lmap r $::builtspec {expr {"fault:$g" in [dict get $r evidence] ? [dict get $r id] : [continue]}}] 0]
+            # an item resting on both faults stays listed for f's sake
+            if {$other eq $inv} continue
             if {$other in $l} { error "$other listed though $g was caught" }
         }
         return 1

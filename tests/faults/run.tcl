@@ -1,14 +1,17 @@
 # run.tcl: apply each planted fault of tests/faults/faults.tsv to its own copy of
 # the tree and run its steps there.
-#   tclsh tests/faults/run.tcl [--jobs N] [--list FILE --out FILE] [fault ...]
+#   tclsh tests/faults/run.tcl [--jobs N] [--list FILE --out FILE] [--max-polls N] [fault ...]
 # --list and --out point the runner at another list (the runner's own tests use
 # them); patches are looked up beside the list.
 # Writes build/vga_slice/results/faults.tsv (fault, caught yes|no, why) and
 # prints one line per fault. Exit 1 when any fault was not caught.
-source [file join [file dirname [info script]] .. .. flow lib common.tcl]
+source [file join [file dirname [info script]] .. lib tree.tcl]
 
 set jobs 1
 set only {}
+# a fault whose steps have not ended after this many half-second polls (40 min)
+# counts as not caught
+set max_polls 4800
 set listfile [file join [nq::root] tests faults faults.tsv]
 set outfile ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -16,30 +19,18 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     if {$a eq "--jobs"} { set jobs [lindex $argv [incr i]]; continue }
     if {$a eq "--list"} { set listfile [file normalize [lindex $argv [incr i]]]; continue }
     if {$a eq "--out"} { set outfile [file normalize [lindex $argv [incr i]]]; continue }
+    if {$a eq "--max-polls"} { set max_polls [lindex $argv [incr i]]; continue }
     lappend only $a
 }
 if {$outfile eq ""} { set outfile [file join [nq::results vga_slice] faults.tsv] }
 # no result of an earlier run may stand in for this one, whatever happens next
 file delete $outfile
 if {![string is integer -strict $jobs] || $jobs < 1} { nq::die "--jobs needs a whole number >= 1" }
+if {![string is integer -strict $max_polls] || $max_polls < 1} { nq::die "--max-polls needs a whole number >= 1" }
 if {[catch {nq::read_tsv $listfile} list]} { nq::die $list }
 if {[llength $list] == 0} { nq::die "no fault in $listfile" }
 set known [lmap r $list {dict get $r fault}]
 foreach o $only { if {$o ni $known} { nq::die "no such fault: $o" } }
-
-# the tree as the working copy has it (tracked and untracked, ignored left out)
-proc copy_tree {dest} {
-    file delete -force $dest
-    file mkdir $dest
-    # safe.directory: CI runs with an empty HOME, so no git setting of the
-    # machine's user trusts a checkout owned by someone else
-    set files [split [exec git -c safe.directory=[nq::root] -C [nq::root] ls-files --cached --others --exclude-standard] \n]
-    foreach f $files {
-        if {$f eq "" || ![file exists [file join [nq::root] $f]]} continue
-        file mkdir [file dirname [file join $dest $f]]
-        file copy [file join [nq::root] $f] [file join $dest $f]
-    }
-}
 
 # Prepare one fault's copy and write a shell script that runs its steps; the
 # verdict is read from the exit codes the script records.
@@ -48,12 +39,9 @@ proc prepare {r} {
     set base [file join [nq::root] build faults $name]
     file delete -force $base
     set tree [file join $base tree]
-    copy_tree $tree
-    set patch [file join [file dirname $::listfile] [dict get $r patch]]
-    if {![file exists $patch]} { return [list $base "patch file missing: [dict get $r patch]"] }
-    if {[catch {exec patch -d $tree -p1 --batch --forward --fuzz=0 -i $patch 2>@1} out]} {
-        return [list $base "patch does not apply: $out"]
-    }
+    nq::copy_tree $tree
+    set problem [nq::apply_patch $tree [file join [file dirname $::listfile] [dict get $r patch]]]
+    if {$problem ne ""} { return [list $base $problem] }
     set steps [split [string map {" ; " \x01} [dict get $r steps]] \x01]
     file delete $base/done
     set sh "#!/bin/bash\ntrap 'touch [list $base/done]' EXIT\ncd [list $tree]\n"
@@ -97,29 +85,28 @@ foreach r $list {
     lappend todo [list $r $base]
 }
 # run the scripts, $jobs at a time
-# a fault whose steps have not ended after this many half-second polls (40 min)
-# counts as not caught
-set max_polls 4800
 set running {}
 set queue $todo
 while {[llength $queue] || [llength $running]} {
     while {[llength $running] < $jobs && [llength $queue]} {
         lassign [lindex $queue 0] r base
         set queue [lrange $queue 1 end]
-        exec bash $base/run.sh > $base/run.out 2>@1 &
-        lappend running [list $r $base 0]
+        # its own process group (setsid), so that a hang is ended with all its children
+        set pid [exec setsid bash $base/run.sh > $base/run.out 2>@1 &]
+        lappend running [list $r $base 0 $pid]
     }
     after 500
     set still {}
     foreach p $running {
-        lassign $p r base polls
+        lassign $p r base polls pid
         # run.sh touches 'done' on its way out, whatever way it ends
         if {[file exists $base/done]} {
             dict set results [dict get $r fault] [verdict $r $base]
-        } elseif {$polls > $::max_polls} {
-            # a hang is never a catch; its processes are left to the CI's end
+        } elseif {$polls >= $::max_polls} {
+            # a hang is never a catch
+            catch {exec kill -KILL -- -$pid}
             dict set results [dict get $r fault] [list no "timed out after $polls polls"]
-        } else { lappend still [list $r $base [incr polls]] }
+        } else { lappend still [list $r $base [incr polls] $pid] }
     }
     set running $still
 }
