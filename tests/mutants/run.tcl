@@ -4,8 +4,9 @@
 # prints FAIL, and survives when every named test passes, when a named test prints
 # no verdict at all (a crash of its runner is not a kill) or when its patch does
 # not apply.
-#   tclsh tests/mutants/run.tcl [--jobs N] [--dir DIR] [--out FILE] [--max-polls N] [mutant ...]
-# --dir points the runner at another folder of patches (its own cases use it).
+#   tclsh tests/mutants/run.tcl [--jobs N] [--dir DIR] [--work DIR] [--out FILE] [--max-polls N] [mutant ...]
+# --dir points the runner at another folder of patches and --work at another folder
+# for the copies (build/tests/mutants/ by default; its own cases use both).
 # Writes build/tests/mutants.tsv (mutant, killed yes|no, why) and prints one line
 # per mutant. Exit 1 when any mutant survived.
 #
@@ -105,6 +106,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set only {}
     set dir [file join [nq::root] tests mutants]
     set outfile [file join [nq::build tests] mutants.tsv]
+    set work [file join [nq::build tests] mutants]
     # a mutant whose tests have not ended after this many half-second polls counts
     # as survived (a hang is never a kill); 2400 polls are 20 minutes
     set max_polls 2400
@@ -114,6 +116,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             --jobs { set jobs [lindex $argv [incr i]] }
             --dir { set dir [file normalize [lindex $argv [incr i]]] }
             --out { set outfile [file normalize [lindex $argv [incr i]]] }
+            --work { set work [file normalize [lindex $argv [incr i]]] }
             --max-polls { set max_polls [lindex $argv [incr i]] }
             default { lappend only $a }
         }
@@ -133,7 +136,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set name [file rootname [file tail $p]]
         if {$only ne "" && $name ni $only} continue
         if {[catch {mut::header $p} h]} { dict set results $name [list no "bad header: $h"]; continue }
-        set base [file join [nq::build tests] mutants $name]
+        set base [file join $work $name]
         set tree [file join $base tree]
         nq::copy_tree $tree
         set problem [nq::apply_patch $tree $p]
