@@ -1,6 +1,9 @@
 # run.tcl: cases of the pex step (flow/pex.tcl). Prints PASS|FAIL <case> per case
 # and "N passed, N failed"; exits 1 on any unexpected outcome.
-#   tclsh tests/cases/pex/run.tcl [--judge-only]
+#   tclsh tests/cases/pex/run.tcl [--judge-only] [case ...]
+# Named cases: only those run (with the cases they read the results of); the
+# kpex cases run only when named or when no case is named and --judge-only is not
+# given.
 # --judge-only runs only the cases that feed a written netlist to the step's judge
 # (no kpex; about 6 s, most of it the netlist compare's Python starting per case):
 # a small hand-written circuit (pexcase) and the real vga_slice extraction
@@ -17,6 +20,13 @@ set work [file join [nq::root] build tests pex]
 file delete -force $work
 file mkdir $work
 set judge_only [expr {"--judge-only" in $argv}]
+
+# Run body (at global level) when one of the cases it reports is asked for.
+proc when {names body} {
+    foreach n $names {
+        if {[case::wanted $n]} { uplevel #0 $body; return }
+    }
+}
 
 
 # Run the step; returns {exit-code output}.
@@ -76,30 +86,86 @@ proc judge {name f} {
     return [run_step pexcase --judge-only $f --cdl $cdl --ports $portsfile]
 }
 
-expect judge-kpex-form [judge kpex-form [netlist kpex-form "b c g vcc vee" [concat $dev_x $caps]]] pass
-expect judge-lvs-form [judge lvs-form [netlist lvs-form "b c g vcc vee" [concat $dev_lvs $caps]]] pass
-# the converted LVS form must be X calls with lower-case MOS parameters
-set conv [nq::slurp [file join [nq::build pexcase] pex pexcase.pex.spice]]
-set want_lines {
-    ".subckt pexcase vcc vee g b c\n"
-    "XM$3 vee g \\$3 vee sg13_lv_nmos l=0.5u w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=0\n"
-    "XR$1 c vcc vee rppd w=2u l=2u ps=0u b=0 m=1\n"
-    "XQ$2 c b \\$3 vee npn13G2 we=70n le=900n Nx=1 m=1\n"
-    "Cext_1 \\$3 b 0.094134f\n"
+# The parasitic capacitors of a netlist file, read here on their own (not with the
+# step's reader): {count total_fF} of its lines "C<name> n1 n2 value" (value a SPICE
+# number, f p n u or none as its scale)
+proc cap_sum {path} {
+    set n 0
+    set total 0.0
+    foreach line [split [nq::slurp $path] "\n"] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != 4 || ![string match -nocase c* [lindex $w 0]]} continue
+        if {![regexp -nocase {^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnu]?)$} [lindex $w 3] -> num sc]} {
+            error "$path: capacitor value [lindex $w 3] not read"
+        }
+        set mul [dict get {f 1.0 p 1e3 n 1e6 u 1e9 {} 1e15} [string tolower $sc]]
+        set total [expr {$total + $num * $mul}]
+        incr n
+    }
+    return [list $n $total]
 }
-set ok 1
-foreach l $want_lines { if {[string first $l $conv] < 0} { set ok 0 } }
-case::report converted-form $ok \
-    "converted netlist not in the expected form:\n$conv"
-expect zero-caps [judge zero-caps [netlist zero-caps "b c g vcc vee" $dev_x]] fail "no parasitic capacitor"
-expect device-missing [judge device-missing [netlist device-missing "b c g vcc vee" \
-    [concat [lrange $dev_x 0 0] [lrange $dev_x 2 end] $caps]]] fail {device count npn13G2: extracted 0, schematic 1}
-expect device-extra [judge device-extra [netlist device-extra "b c g vcc vee" \
-    [concat $dev_x [list "X\$9 c g vee vee sg13_lv_nmos w=1e-06 l=5e-07"] $caps]]] fail {device count sg13_lv_nmos: extracted 2, schematic 1}
-expect port-missing [judge port-missing [netlist port-missing "b c g vee" [concat $dev_x $caps]]] fail {port vcc of pexcase is missing}
-expect port-extra [judge port-extra [netlist port-extra "b c g vcc vee sub!" [concat $dev_x $caps]]] fail {extracted port sub! is not a port}
-expect garbled-cap [judge garbled-cap [netlist garbled-cap "b c g vcc vee" [concat $dev_x {"Cext_1 b c 0.1zz"}]]] fail {not a SPICE number}
-expect unknown-device [judge unknown-device [netlist unknown-device "b c g vcc vee" [concat $dev_x $caps {"D1 b c dantenna"}]]] fail {not a kit device}
+# the step's recorded capacitance against a count and total (fF) found otherwise:
+# "" when they agree (the total to the 6 digits it is written with)
+proc cap_recorded {tsv n total} {
+    if {![file exists $tsv]} { return "no $tsv" }
+    set t [case::table $tsv]
+    foreach q {pex_cap_count pex_cap_total_fF} {
+        if {![dict exists $t $q]} { return "$tsv has no $q" }
+    }
+    set why ""
+    if {[dict get $t pex_cap_count] != $n} { append why "pex_cap_count [dict get $t pex_cap_count], counted $n; " }
+    set v [dict get $t pex_cap_total_fF]
+    if {![string is double -strict $v] || abs($v - $total) > 1e-5 * abs($total)} {
+        append why "pex_cap_total_fF $v, summed [format %.6g $total] fF"
+    }
+    return $why
+}
+
+when {judge-kpex-form cap-total-known} {
+    expect judge-kpex-form [judge kpex-form [netlist kpex-form "b c g vcc vee" [concat $dev_x $caps]]] pass
+    # three capacitors of 0.094134, 0.68 and 0.43 fF
+    set why [cap_recorded [file join [nq::build pexcase] results pex.tsv] 3 1.204134]
+    case::report cap-total-known [expr {$why eq ""}] $why
+}
+# the converted LVS form must be X calls with lower-case MOS parameters
+when {judge-lvs-form converted-form} {
+    expect judge-lvs-form [judge lvs-form [netlist lvs-form "b c g vcc vee" [concat $dev_lvs $caps]]] pass
+    set conv [nq::slurp [file join [nq::build pexcase] pex pexcase.pex.spice]]
+    set want_lines {
+        ".subckt pexcase vcc vee g b c\n"
+        "XM$3 vee g \\$3 vee sg13_lv_nmos l=0.5u w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=0\n"
+        "XR$1 c vcc vee rppd w=2u l=2u ps=0u b=0 m=1\n"
+        "XQ$2 c b \\$3 vee npn13G2 we=70n le=900n Nx=1 m=1\n"
+        "Cext_1 \\$3 b 0.094134f\n"
+    }
+    set ok 1
+    foreach l $want_lines { if {[string first $l $conv] < 0} { set ok 0 } }
+    case::report converted-form $ok \
+        "converted netlist not in the expected form:\n$conv"
+}
+when zero-caps {
+    expect zero-caps [judge zero-caps [netlist zero-caps "b c g vcc vee" $dev_x]] fail "no parasitic capacitor"
+}
+when device-missing {
+    expect device-missing [judge device-missing [netlist device-missing "b c g vcc vee" \
+        [concat [lrange $dev_x 0 0] [lrange $dev_x 2 end] $caps]]] fail {device count npn13G2: extracted 0, schematic 1}
+}
+when device-extra {
+    expect device-extra [judge device-extra [netlist device-extra "b c g vcc vee" \
+        [concat $dev_x [list "X\$9 c g vee vee sg13_lv_nmos w=1e-06 l=5e-07"] $caps]]] fail {device count sg13_lv_nmos: extracted 2, schematic 1}
+}
+when port-missing {
+    expect port-missing [judge port-missing [netlist port-missing "b c g vee" [concat $dev_x $caps]]] fail {port vcc of pexcase is missing}
+}
+when port-extra {
+    expect port-extra [judge port-extra [netlist port-extra "b c g vcc vee sub!" [concat $dev_x $caps]]] fail {extracted port sub! is not a port}
+}
+when garbled-cap {
+    expect garbled-cap [judge garbled-cap [netlist garbled-cap "b c g vcc vee" [concat $dev_x {"Cext_1 b c 0.1zz"}]]] fail {not a SPICE number}
+}
+when unknown-device {
+    expect unknown-device [judge unknown-device [netlist unknown-device "b c g vcc vee" [concat $dev_x $caps {"D1 b c dantenna"}]]] fail {not a kit device}
+}
 # a two-finger nmos as kpex writes it (one device per finger, source and drain
 # alternating): one device; a "finger" on another gate net: a second device
 set fingers {
@@ -108,13 +174,45 @@ set fingers {
     "X\$3 \\\$3 g vee vee sg13_lv_nmos w=1e-06 l=5e-07"
     "X\$4 vee g \\\$3 vee sg13_lv_nmos w=1e-06 l=5e-07"
 }
-expect mos-fingers-one-device [judge mos-fingers [netlist mos-fingers "b c g vcc vee" [concat $fingers $caps]]] pass
-expect mos-fingers-other-gate [judge mos-fingers-other-gate [netlist mos-fingers-other-gate "b c g vcc vee" \
-    [concat [lrange $fingers 0 2] [list "X\$4 vee b \\\$3 vee sg13_lv_nmos w=1e-06 l=5e-07"] $caps]]] \
-    fail {device count sg13_lv_nmos: extracted 2, schematic 1}
+when mos-fingers-one-device {
+    expect mos-fingers-one-device [judge mos-fingers [netlist mos-fingers "b c g vcc vee" [concat $fingers $caps]]] pass
+}
+when mos-fingers-other-gate {
+    expect mos-fingers-other-gate [judge mos-fingers-other-gate [netlist mos-fingers-other-gate "b c g vcc vee" \
+        [concat [lrange $fingers 0 2] [list "X\$4 vee b \\\$3 vee sg13_lv_nmos w=1e-06 l=5e-07"] $caps]]] \
+        fail {device count sg13_lv_nmos: extracted 2, schematic 1}
+}
 set empty [file join $work empty.spice]
 nq::spit $empty ""
-expect empty-netlist [judge empty $empty] fail {empty}
+when empty-netlist {
+    expect empty-netlist [judge empty $empty] fail {empty}
+}
+
+# ---- flow/netlist_compare.py run on its own (the step stops some of these faults
+# before its compare does): the verdict line and the finding it names
+proc ncompare {name f want pattern} {
+    global cdl
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    lassign [case::run $py [file join [nq::root] flow netlist_compare.py] schematic=$cdl extracted=$f cell=pexcase] code out
+    set last [lindex [split [string trim $out] "\n"] end]
+    if {$want eq "pass"} {
+        set ok [expr {$code == 0 && $last eq "netlist_compare: MATCH"}]
+    } else {
+        set ok [expr {$code == 1 && [string match "netlist_compare: MISMATCH (*" $last] && [regexp -- $pattern $out]}]
+    }
+    case::report $name $ok "exit $code, wanted [expr {$want eq "pass" ? "0 and MATCH" : "1, MISMATCH and /$pattern/"}]: [string range $out end-400 end]"
+}
+when ncompare-match {
+    ncompare ncompare-match [netlist nc-match "b c g vcc vee" [concat $dev_x $caps]] pass ""
+}
+when ncompare-extra-port {
+    ncompare ncompare-extra-port [netlist nc-extra-port "b c g vcc vee sub!" [concat $dev_x $caps]] fail \
+        {port SUB! of the extracted netlist is not a port of the schematic}
+}
+when ncompare-missing-port {
+    ncompare ncompare-missing-port [netlist nc-missing-port "b c g vee" [concat $dev_x $caps]] fail \
+        {port VCC of the schematic is not a port of the extracted netlist}
+}
 
 # ---- judge-only cases on the real slice: connectivity and sizes -------------------
 # slice.pex.spice is the converted netlist flow/pex.tcl wrote for vga_slice, and
@@ -187,72 +285,141 @@ proc param_edit {lines i key script} {
 }
 
 set L $slice_lines
-lassign [slice_judge slice-real $L] code out
-expect slice-real [list $code $out] pass
 set tsv [file join [nq::build pexslice] results pex.tsv]
-case::report slice-real-recorded [expr {$code == 0 && [file exists $tsv]
-    && [regexp {\tpex_netlist_match\t1\n} [nq::slurp $tsv]]
-    && [file exists [file join [nq::build pexslice] pex pexslice.pex.spice]]}] "pex.tsv: [expr {[file exists $tsv] ? [nq::slurp $tsv] : {missing}}]"
+when {slice-real slice-real-recorded slice-cap-total-recomputed} {
+    lassign [slice_judge slice-real $L] code out
+    expect slice-real [list $code $out] pass
+    case::report slice-real-recorded [expr {$code == 0 && [file exists $tsv]
+        && [regexp {\tpex_netlist_match\t1\n} [nq::slurp $tsv]]
+        && [file exists [file join [nq::build pexslice] pex pexslice.pex.spice]]}] "pex.tsv: [expr {[file exists $tsv] ? [nq::slurp $tsv] : {missing}}]"
+    # the recorded count and total, recomputed from the converted netlist and from the
+    # extraction it was converted from
+    set conv [file join [nq::build pexslice] pex pexslice.pex.spice]
+    set why ""
+    if {![file exists $conv]} { set why "no converted netlist $conv" } else {
+        lassign [cap_sum $conv] n total
+        lassign [cap_sum [file join $here slice.pex.spice]] n0 total0
+        if {$n != $n0 || abs($total - $total0) > 1e-9 * $total0} {
+            set why "the converted netlist holds $n capacitors, [format %.6g $total] fF; its source $n0, [format %.6g $total0] fF"
+        } elseif {$n < 100} {
+            set why "only $n capacitors read from $conv"
+        } else {
+            set why [cap_recorded $tsv $n $total]
+        }
+    }
+    case::report slice-cap-total-recomputed [expr {$why eq ""}] $why
+}
 
 # collector and emitter of one npn swapped
 set i [first_of $L npn13G2]
 set w [words [lindex $L $i]]
 set L2 [set_word [set_word $L $i 1 [lindex $w 3]] $i 3 [lindex $w 1]]
-lassign [slice_judge slice-npn-ce-swapped $L2] code out
-expect slice-npn-ce-swapped [list $code $out] fail {does not match the schematic.*npn13g2 [^\n]*<-> extracted npn13g2 X\$}
-case::report slice-npn-ce-swapped-recorded [expr {[file exists $tsv] && [regexp {\tpex_netlist_match\t0\n} [nq::slurp $tsv]]
-    && ![file exists [file join [nq::build pexslice] pex pexslice.pex.spice]]
-    && ![file exists [file join [nq::build pexslice] pex pexslice.pex.candidate.spice]]}] \
-    "wanted pex_netlist_match 0 and no converted netlist left"
+when {slice-npn-ce-swapped slice-npn-ce-swapped-recorded} {
+    lassign [slice_judge slice-npn-ce-swapped $L2] code out
+    expect slice-npn-ce-swapped [list $code $out] fail {does not match the schematic.*npn13g2 [^\n]*<-> extracted npn13g2 X\$}
+    case::report slice-npn-ce-swapped-recorded [expr {[file exists $tsv] && [regexp {\tpex_netlist_match\t0\n} [nq::slurp $tsv]]
+        && ![file exists [file join [nq::build pexslice] pex pexslice.pex.spice]]
+        && ![file exists [file join [nq::build pexslice] pex pexslice.pex.candidate.spice]]}] \
+        "wanted pex_netlist_match 0 and no converted netlist left"
+}
 
 # one npn's Nx
-expect slice-npn-nx [slice_judge slice-npn-nx [param_edit $L $i Nx {expr {$v + 1}}]] \
-    fail {sizes differ \(schematic/extracted: NX 1/2\)}
+when slice-npn-nx {
+    expect slice-npn-nx [slice_judge slice-npn-nx [param_edit $L $i Nx {expr {$v + 1}}]] \
+        fail {sizes differ \(schematic/extracted: NX 1/2\)}
+}
 # one finger of a MOS 25 % wider: the combined W differs
 set m [first_of $L sg13_lv_nmos]
-expect slice-mos-finger-w [slice_judge slice-mos-finger-w \
-    [param_edit $L $m w {format %g [expr {$v * 1.25}]}]] \
-    fail {sizes differ \(schematic/extracted: W [0-9.]+/[0-9.]+\): schematic sg13_lv_nmos}
+when slice-mos-finger-w {
+    expect slice-mos-finger-w [slice_judge slice-mos-finger-w \
+        [param_edit $L $m w {format %g [expr {$v * 1.25}]}]] \
+        fail {sizes differ \(schematic/extracted: W [0-9.]+/[0-9.]+\): schematic sg13_lv_nmos}
+}
 # one finger's L: that finger no longer combines (a device more)
-expect slice-mos-finger-l [slice_judge slice-mos-finger-l \
-    [param_edit $L $m l {format %g [expr {$v * 2}]}]] \
-    fail {device unmatched: schematic - <-> extracted sg13_lv_nmos}
+when slice-mos-finger-l {
+    expect slice-mos-finger-l [slice_judge slice-mos-finger-l \
+        [param_edit $L $m l {format %g [expr {$v * 2}]}]] \
+        fail {device unmatched: schematic - <-> extracted sg13_lv_nmos}
+}
 # a net split: the base of one npn whose base net has other terminals, on a net of its own
 set i [first_of $L npn13G2 2 2]
 set base [lindex [words [lindex $L $i]] 2]
-expect slice-net-split [slice_judge slice-net-split [set_word $L $i 2 ${base}_split]] \
-    fail "net unmatched: schematic - <-> extracted [string toupper ${base}]_SPLIT"
+when slice-net-split {
+    expect slice-net-split [slice_judge slice-net-split [set_word $L $i 2 ${base}_split]] \
+        fail "net unmatched: schematic - <-> extracted [string toupper ${base}]_SPLIT"
+}
 # two nets merged: the collector net of the first npn into its emitter net
 set i [first_of $L npn13G2]
 lassign [lrange [words [lindex $L $i]] 1 3] c b e
 if {$c in $slice_ports || $e in $slice_ports} { error "fixture: first npn's collector or emitter is a port" }
-expect slice-nets-merged [slice_judge slice-nets-merged [rename_net $L $c $e]] \
-    fail {does not match the schematic.*(unmatched|not connected alike)}
+when slice-nets-merged {
+    expect slice-nets-merged [slice_judge slice-nets-merged [rename_net $L $c $e]] \
+        fail {does not match the schematic.*(unmatched|not connected alike)}
+}
 # a port missing from the extracted subcircuit line
 set s [lsearch -glob $L ".subckt pexslice *"]
 set L2 $L
 lset L2 $s [string map {" vctl" ""} [lindex $L $s]]
-expect slice-port-missing [slice_judge slice-port-missing $L2] fail {port vctl of pexslice is missing}
+when slice-port-missing {
+    expect slice-port-missing [slice_judge slice-port-missing $L2] fail {port vctl of pexslice is missing}
+}
 # a port whose label was lost: the net has a made-up name and is no port
-expect slice-port-label-lost [slice_judge slice-port-label-lost [rename_net $L2 vctl {\$999}]] \
-    fail {port vctl of pexslice is missing.*net unmatched: schematic VCTL}
+when slice-port-label-lost {
+    expect slice-port-label-lost [slice_judge slice-port-label-lost [rename_net $L2 vctl {\$999}]] \
+        fail {port vctl of pexslice is missing.*net unmatched: schematic VCTL}
+}
 # ports of the same name but swapped in the extracted wiring (mirror pair): by name, a mismatch
-expect slice-ports-swapped [slice_judge slice-ports-swapped \
-    [rename_net [rename_net [rename_net $L in_p @tmp] in_n in_p] @tmp in_n]] \
-    fail {does not match the schematic}
+when slice-ports-swapped {
+    expect slice-ports-swapped [slice_judge slice-ports-swapped \
+        [rename_net [rename_net [rename_net $L in_p @tmp] in_n in_p] @tmp in_n]] \
+        fail {does not match the schematic}
+}
+
+# sizes just past the compare's tolerance (1 ppm, relative) on each side fail, sizes
+# inside it pass: one npn's emitter length and one rppd's width, up and down
+set q [first_of $L npn13G2]
+set rp [first_of $L rppd]
+foreach {name idx key ppm want} {
+    slice-npn-le-plus-2ppm    q  le  2    fail
+    slice-npn-le-minus-2ppm   q  le -2    fail
+    slice-npn-le-plus-1p5ppm  q  le  1.5  fail
+    slice-npn-le-minus-1p5ppm q  le -1.5  fail
+    slice-npn-le-plus-0p5ppm  q  le  0.5  pass
+    slice-npn-le-minus-0p5ppm q  le -0.5  pass
+    slice-rppd-w-plus-2ppm    rp w   2    fail
+    slice-rppd-w-minus-1p5ppm rp w  -1.5  fail
+    slice-rppd-w-plus-0p5ppm  rp w   0.5  pass
+} {
+    when $name {
+        set edited [param_edit $L [set $idx] $key "format %.12g \[expr {\$v * (1 + $ppm * 1e-6)}\]"]
+        set K [string toupper $key]
+        expect $name [slice_judge $name $edited] $want "sizes differ \\(schematic/extracted: $K \[0-9.\]+/\[0-9.\]+\\)"
+    }
+}
+# a size of zero is no size
+when slice-npn-le-zero {
+    expect slice-npn-le-zero [slice_judge slice-npn-le-zero [param_edit $L $q le {string cat 0}]] \
+        fail {CANNOT COMPARE: .*element X\$[0-9]+ \(NPN13G2\): le=0 is not positive}
+}
 
 # garbled input
-expect slice-garbled-param [slice_judge slice-garbled-param [param_edit $L $i le {string cat $v x}]] \
-    fail {CANNOT COMPARE: .*not a SPICE number: [0-9.e+-]+x}
+when slice-garbled-param {
+    expect slice-garbled-param [slice_judge slice-garbled-param [param_edit $L $i le {string cat $v x}]] \
+        fail {CANNOT COMPARE: .*not a SPICE number: [0-9.e+-]+x}
+}
 set text [join $L "\n"]
 set cut [string first [lindex $L $i] $text]
 nq::spit [file join $work slice-truncated.spice] [string range $text 0 [expr {$cut + 12}]]
-expect slice-truncated [run_step pexslice --judge-only [file join $work slice-truncated.spice] \
-    --cdl $slice_cdl --ports $slice_portsfile] fail {converting .*not a kit device}
+when slice-truncated {
+    expect slice-truncated [run_step pexslice --judge-only [file join $work slice-truncated.spice] \
+        --cdl $slice_cdl --ports $slice_portsfile] fail {converting .*not a kit device}
+}
 set bad_cdl [file join $work slice-garbled.cdl]
 nq::spit $bad_cdl [regsub {(Nx=1 le=0.9u) } [nq::slurp $slice_cdl] {\1zz }]
-expect slice-garbled-schematic [slice_judge slice-garbled-schematic $L $bad_cdl] \
-    fail {CANNOT COMPARE: schematic}
+when slice-garbled-schematic {
+    expect slice-garbled-schematic [slice_judge slice-garbled-schematic $L $bad_cdl] \
+        fail {CANNOT COMPARE: schematic}
+}
 # the compare cannot run: a Python that fails, kpex out of reach
 set saved_py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : ""}]
 set saved_path $env(PATH)
@@ -260,14 +427,19 @@ set path {}
 foreach d [split $env(PATH) :] { if {![file exists [file join $d kpex]]} { lappend path $d } }
 set env(PATH) [join $path :]
 set env(PYTHON_EXE) [auto_execok false]
-expect compare-python-fails [slice_judge compare-python-fails $L] fail {CANNOT COMPARE: .* failed}
+when compare-python-fails {
+    expect compare-python-fails [slice_judge compare-python-fails $L] fail {CANNOT COMPARE: .* failed}
+}
 unset env(PYTHON_EXE)
-expect compare-no-python [slice_judge compare-no-python $L] fail {CANNOT COMPARE: no Python with KLayout's module}
+when compare-no-python {
+    expect compare-no-python [slice_judge compare-no-python $L] fail {CANNOT COMPARE: no Python with KLayout's module}
+}
 set env(PATH) $saved_path
 if {$saved_py ne ""} { set env(PYTHON_EXE) $saved_py }
 
 # ---- full cases: real layout, real kpex -----------------------------------------
-if {!$judge_only} {
+set full_cases {make-layout kpex-extract ngspice-load kpex-missing stale-results-removed kpex-count-mismatch garbled-gds}
+if {[llength $case::only] ? [llength [lmap n $full_cases {expr {[case::wanted $n] ? $n : [continue]}}]] : !$judge_only} {
     if {[auto_execok kpex] eq "" && [file executable [file join [nq::root] build venv-kpex bin kpex]]} {
         set env(PATH) [file join [nq::root] build venv-kpex bin]:$env(PATH)
     }
