@@ -430,6 +430,11 @@ set env(PYTHON_EXE) [auto_execok false]
 when compare-python-fails {
     expect compare-python-fails [slice_judge compare-python-fails $L] fail {CANNOT COMPARE: .* failed}
 }
+# a "Python" that ends with exit 0 and prints nothing: no MATCH line, no match
+set env(PYTHON_EXE) [auto_execok true]
+when compare-python-says-nothing {
+    expect compare-python-says-nothing [slice_judge compare-python-says-nothing $L] fail {CANNOT COMPARE: exit 0 without a MATCH line}
+}
 unset env(PYTHON_EXE)
 when compare-no-python {
     expect compare-no-python [slice_judge compare-no-python $L] fail {CANNOT COMPARE: no Python with KLayout's module}
