@@ -14,6 +14,14 @@ foreach r [nq::read_tsv [file join $t::root spec table.tsv]] {
 set faults {vq_swap layout_device_missized layout_net_short layout_net_open layout_spacing_cut
     lvs_size_tolerance lvs_port_swap lvs_port_swap_outputs iq_lvs_port_swap_outputs layout_guard_ring_deleted ppf_cap_double}
 
+# the planted worst figure of a block row: each row its own number and words
+set figures {}
+set figure_n 0
+dict for {block ids} $binding {
+    foreach id $ids { dict set figures $block.$id "[format %.2f [expr {1.25 + 0.01 * [incr figure_n]}]] (typ 19.0 GHz extracted, $block.$id)" }
+}
+proc figure {key} { dict get $::figures $key }
+
 # write <dir>/<block>/rows.tsv for every block, <dir>/vga_slice/faults.tsv (the fault runner's
 # one file) and the analysis's files in <dir>; failing: row ids that missed (in any block);
 # uncaught: faults missed; absent: row ids left out
@@ -25,7 +33,7 @@ proc plant {name failing uncaught {run full} {absent {}}} {
         foreach id $ids {
             if {$id in $absent} continue
             set v [expr {$id in $failing ? "FAIL" : "pass"}]
-            append t "$block\t$id\tbinding\t$v\t1.25 (typ - GHz extracted)\t$run\n"
+            append t "$block\t$id\tbinding\t$v\t[figure $block.$id]\t$run\n"
         }
         nq::spit $d/$block/rows.tsv $t
     }
@@ -83,13 +91,51 @@ foreach f $faults {
 t::test unmet/missed_row_listed_with_figure {
     set lines [lines_of [plant missed {slice_polarity_phase} {}]]
     set hit [lsearch -inline $lines "UNMET vga_slice.slice_polarity_phase*"]
-    if {$hit eq "" || ![string match "*1.25*" $hit]} { error "not listed with its figure: $lines" }
+    t::eq $hit "UNMET vga_slice.slice_polarity_phase\tblock row\tworst figure: [figure vga_slice.slice_polarity_phase]"
     set l [listed [file join $udir missed]]
     expr {"signoff_pex" in $l && "bench_ac" ni $l}
 }
 t::test unmet/core_row_shows_slice_figure {
     set hit [lsearch -inline [lines_of [plant fig {} {}]] "UNMET hbt_vce\t*"]
-    string match "*vga_slice only: 1.25*" $hit
+    string match "*\tvga_slice only: [figure vga_slice.hbt_vce]" $hit
+}
+# every missed row of both blocks at once: each line carries its own row's figure
+t::test unmet/each_missed_row_carries_its_own_figure {
+    set all [concat {*}[dict values $binding]]
+    set lines [lines_of [plant every_row [lsort -unique $all] {}]]
+    set n 0
+    dict for {block ids} $binding {
+        foreach id $ids {
+            set want "UNMET $block.$id\tblock row\tworst figure: [figure $block.$id]"
+            if {$want ni $lines} { error "no line '$want': [lsearch -all -inline $lines "UNMET $block.$id\t*"]" }
+            incr n
+        }
+    }
+    expr {$n > 10}
+}
+# every core row that a block row of the same id judges: the block's own figure
+t::test unmet/core_rows_carry_their_own_slice_figure {
+    set lines [lines_of [plant core_figs {} {}]]
+    set core [lmap r [nq::read_tsv [file join $t::root spec table.tsv]] {expr {[dict get $r block] eq "core" ? [dict get $r id] : [continue]}}]
+    set n 0
+    foreach id $core {
+        if {![dict exists $::figures vga_slice.$id]} continue
+        set hit [lsearch -inline $lines "UNMET $id\t*"]
+        if {![string match "*\tvga_slice only: [figure vga_slice.$id]" $hit]} { error "$id: $hit" }
+        incr n
+    }
+    expr {$n >= 3}
+}
+# the listed test misses, each with its reason
+t::test unmet/known_misses_listed {
+    set lines [lines_of [plant misses {} {}]]
+    set misses [nq::read_tsv [file join $t::root tests known_misses.tsv]]
+    if {![llength $misses]} { error "tests/known_misses.tsv lists no miss" }
+    foreach r $misses {
+        set want "UNMET test:[dict get $r test]\tlisted test miss\t[dict get $r reason]"
+        if {$want ni $lines} { error "not listed: $want" }
+    }
+    return 1
 }
 t::test unmet/stretch_rows_marked {
     set hit [lsearch -inline [lines_of [plant st {} {}]] "UNMET s22\t*"]
@@ -107,6 +153,16 @@ t::test unmet/garbled_faults_file_is_an_error {
 }
 t::test unmet/narrowed_check_counts_nothing {
     set l [listed [plant narrowed {} {} narrowed]]
+    expr {"signoff_drc" in $l && "cell_cascode_unit" in $l}
+}
+# one row of a block marked narrowed (the first) makes the whole file count as unmet
+t::test unmet/narrowed_first_row_counts_nothing {
+    set d [plant narrowed_first {} {}]
+    set f $d/vga_slice/rows.tsv
+    set rows [split [string trimright [nq::slurp $f] \n] \n]
+    lset rows 1 [regsub {\tfull$} [lindex $rows 1] "\tnarrowed"]
+    nq::spit $f "[join $rows \n]\n"
+    set l [listed $d]
     expr {"signoff_drc" in $l && "cell_cascode_unit" in $l}
 }
 t::test unmet/row_not_judged_is_listed {
@@ -162,6 +218,6 @@ t::test unmet/iq_row_missed_lists_the_iq_block {
     set d [plant iq_missed {mc_iq_phase_balance} {}]
     set l [listed $d]
     set hit [lsearch -inline [lines_of $d] "UNMET iq_generator.mc_iq_phase_balance*"]
-    if {![string match "*1.25*" $hit]} { error "row not listed with its figure: $hit" }
+    t::eq $hit "UNMET iq_generator.mc_iq_phase_balance\tblock row\tworst figure: [figure iq_generator.mc_iq_phase_balance]"
     expr {"block_iq_generator" in $l && "signoff_pex" in $l && "cell_polyphase_section" ni $l && "cell_cascode_unit" ni $l}
 }
