@@ -49,16 +49,16 @@ proc results {out} {
 }
 proc last_line {text} { lindex [split [string trim $text] \n] end }
 
-set list_cases {caught check_passes crash_before not_applying no_patch patched_copy wrong_words right_words some_missed_exit_1}
+set list_cases {caught slow_caught check_passes crash_before not_applying no_patch patched_copy wrong_words right_words some_missed_exit_1}
 when $list_cases {
     set out [file join $work list.tsv]
     lassign [run_runner list 240 --jobs 2 --list $here/list.tsv --out $out] code log
     set got [results $out]
-    foreach {fault want} {caught yes check_passes no crash_before no not_applying no no_patch no patched_copy yes wrong_words no right_words yes} {
+    foreach {fault want} {caught yes slow_caught yes check_passes no crash_before no not_applying no no_patch no patched_copy yes wrong_words no right_words yes} {
         set have [expr {[dict exists $got $fault] ? [lindex [dict get $got $fault] 0] : "none"}]
         case::report $fault [expr {$have eq $want}] "caught=$have, wanted $want"
     }
-    # five of the eight are missed: exit 1 and the count as the last line
+    # five of the nine are missed: exit 1 and the count as the last line
     case::report some_missed_exit_1 [expr {$code eq "1" && [last_line $log] eq "faults: 5 not caught"}] \
         "exit $code, last line '[last_line $log]'; wanted exit 1 and 'faults: 5 not caught'"
 }
@@ -75,7 +75,7 @@ when {hang_timed_out hang_exit_1 hang_processes_gone} {
     set out [file join $work hang.tsv]
     set pidfile [file join [nq::root] build faults hang hang.pid]
     file delete $pidfile
-    lassign [run_runner hang 40 --list $here/hang.tsv --out $out --max-polls 4] code log
+    lassign [run_runner hang 20 --list $here/hang.tsv --out $out --max-polls 4] code log
     set got [results $out]
     set r [expr {[dict exists $got hang] ? [dict get $got hang] : {none none}}]
     case::report hang_timed_out [expr {[lindex $r 0] eq "no" && [string match "timed out after 4 polls*" [lindex $r 1]]}] \
