@@ -108,6 +108,73 @@ if {[case::wanted unit_real_design_files]} {
     }
 }
 
+# ---- the readers the simulation step uses (nq::spice_lines, nq::subckts, nq::flatten)
+#      and nq::emitter_guesses, on small netlists written here
+# script returns a list of problems (empty: pass); an error is a failure
+proc unit_check {name script} {
+    if {![case::wanted $name]} return
+    if {[catch {uplevel #0 $script} why]} { case::report $name 0 "error: $why"; return }
+    case::report $name [expr {![llength $why]}] [join $why "; "]
+}
+# a problem text as a list of problems
+proc problems {p} { expr {$p eq "" ? {} : [list $p]} }
+# the error of a script, matched against a glob: "" when it matches
+proc error_like {script pattern} {
+    if {![catch {uplevel #0 $script} msg]} { return "no error" }
+    if {![string match $pattern $msg]} { return "error '$msg', wanted '$pattern'" }
+    return ""
+}
+set flat_text "* two levels\n.subckt pair e a b vee\nXQa a b n1 vee npn13G2 Nx=1\n+ le=0.9u\n* a comment line\nXM1 n1 b e vee sg13_lv_nmos w=1u l=0.5u ; a comment\n.ends pair\n.SUBCKT Topc vcc vee in out\nXP1 t1 in out vee pair\nXP2 t2 out in vee pair\nXR1 out vcc vee rppd w=2u l=2u\n.ends topc\n"
+unit_check flatten_nodes {
+    set why {}
+    set subs [nq::subckts [nq::spice_lines $::flat_text]]
+    set flat {}
+    nq::flatten $subs topc {vcc vcc vee 0 in nin out nout} xdut. "" flat
+    # ports of the top cell on the bench's nodes (vee on 0), other nodes with the prefix and
+    # the instance path; c b e of each npn, model d g s b of each MOS
+    set want_hbt {{xp1.xqa nin nout xdut.xp1.n1} {xp2.xqa nout nin xdut.xp2.n1}}
+    set want_mos {{xp1.xm1 sg13_lv_nmos xdut.xp1.n1 nout xdut.t1 0} {xp2.xm1 sg13_lv_nmos xdut.xp2.n1 nin xdut.t2 0}}
+    if {[dict get $flat hbt] ne $want_hbt} { lappend why "hbt [dict get $flat hbt], wanted $want_hbt" }
+    if {[dict get $flat mos] ne $want_mos} { lappend why "mos [dict get $flat mos], wanted $want_mos" }
+    set why
+}
+unit_check spice_lines_joined {
+    set l [nq::spice_lines $::flat_text]
+    set why {}
+    set q [lsearch -inline $l "xqa *"]
+    if {[nq::words $q] ne {xqa a b n1 vee npn13g2 nx=1 le=0.9u}} { lappend why "continuation not joined: '$q'" }
+    set m [lsearch -inline $l "xm1 *"]
+    if {[nq::words $m] ne {xm1 n1 b e vee sg13_lv_nmos w=1u l=0.5u}} { lappend why "comment not dropped: '$m'" }
+    if {[llength $l] != 9} { lappend why "[llength $l] lines, wanted 9: $l" }
+    set why
+}
+unit_check flatten_port_count {
+    set subs [nq::subckts [nq::spice_lines [string map {"XP2 t2 out in vee pair" "XP2 t2 out in pair"} $::flat_text]]]
+    problems [error_like {set f {}; nq::flatten $subs topc {} "" "" f} "xp2 in topc: 3 nodes, pair has 4 ports"]
+}
+unit_check flatten_unknown_model {
+    set subs [nq::subckts [nq::spice_lines [string map {"vee rppd" "vee nokit_res"} $::flat_text]]]
+    problems [error_like {set f {}; nq::flatten $subs topc {} "" "" f} "xr1 in topc calls nokit_res: neither a subcircuit of the netlist nor a known kit device"]
+}
+unit_check flatten_device_line {
+    set subs [nq::subckts [nq::spice_lines [string map {"XQa a b n1" "Qa a b n1"} $::flat_text]]]
+    problems [error_like {set f {}; nq::flatten $subs topc {} "" "" f} "device line 'qa' in pair: kit devices must be subcircuit calls (X...)"]
+}
+unit_check subckt_not_closed {
+    problems [error_like {nq::subckts [nq::spice_lines [string map {".ends topc\n" ""} $::flat_text]]} "subcircuit topc has no .ends"]
+}
+# every emitter at the highest (base - vbe) over its HBTs, in both orders of the list
+foreach {name hbts} {
+    guess_highest_first {{qa c1 b_hi e} {qb c2 b_lo e}}
+    guess_highest_last  {{qb c2 b_lo e} {qa c1 b_hi e}}
+} {
+    unit_check $name [list apply {{hbts} {
+        set g [nq::emitter_guesses {b_hi 2.0 b_lo 1.5} {} $hbts 0.88]
+        if {![dict exists $g e] || abs([dict get $g e] - 1.12) > 1e-9} { return [list "e guessed [expr {[dict exists $g e] ? [dict get $g e] : {nothing}}], wanted 1.12"] }
+        return {}
+    }} $hbts]
+}
+
 # ---- step cases -----------------------------------------------------------------
 set slice_pex [file join [nq::root] tests cases pex slice.pex.spice]
 set top_net [file join cells $design $design.spice]
