@@ -214,6 +214,55 @@ when ncompare-missing-port {
         {port VCC of the schematic is not a port of the extracted netlist}
 }
 
+# ---- flow/pex_flatten.py on a small made-up hierarchy (no kit cell): blk_lvs holds
+# a label vcc and two instances of sub; sub holds a box, a label in_p and an instance
+# of leaf; leaf a box. The flattened blk must hold no instance, the four boxes, and
+# the wrapper's label only; the first of the cells named that the layout holds is taken.
+proc flatten_case {name cells want} {
+    global work
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set src [file join $work flatten-src.gds]
+    if {![file exists $src]} {
+        set make {
+import sys, klayout.db as db
+ly = db.Layout(); ly.dbu = 0.001
+m1 = ly.layer(8, 0); t = ly.layer(8, 25)
+leaf = ly.create_cell("leaf"); leaf.shapes(m1).insert(db.Box(0, 0, 100, 100))
+sub = ly.create_cell("sub"); sub.shapes(m1).insert(db.Box(0, 0, 500, 200))
+sub.shapes(t).insert(db.Text("in_p", 10, 10))
+sub.insert(db.CellInstArray(leaf.cell_index(), db.Trans(200, 0)))
+top = ly.create_cell("blk_lvs"); top.shapes(t).insert(db.Text("vcc", 0, 0))
+top.insert(db.CellInstArray(sub.cell_index(), db.Trans(0, 0)))
+top.insert(db.CellInstArray(sub.cell_index(), db.Trans(1000, 0)))
+ly.write(sys.argv[1])
+}
+        exec $py -c $make $src 2>@1
+    }
+    set out [file join $work $name.gds]
+    file delete $out
+    lassign [case::run $py [file join [nq::root] flow pex_flatten.py] src=$src cells=$cells name=blk out=$out] code said
+    set read {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+c = ly.cell("blk")
+boxes = sum(1 for li in ly.layer_indexes() for s in c.shapes(li).each() if s.is_box())
+texts = sorted(s.text_string for li in ly.layer_indexes() for s in c.shapes(li).each() if s.is_text())
+print("instances %d boxes %d texts %s" % (c.child_instances(), boxes, ",".join(texts)))
+}
+    if {$code != 0} {
+        set got "exit $code: $said"
+    } elseif {[catch {exec $py -c $read $out 2>@1} got]} {
+        set got "unreadable: $got"
+    }
+    case::report $name [expr {$got eq $want}] "got '$got', wanted '$want'"
+}
+when flatten-hierarchy {
+    flatten_case flatten-hierarchy blk_lvs,blk "instances 0 boxes 4 texts vcc"
+}
+when flatten-second-cell-name {
+    flatten_case flatten-second-cell-name nokit_cell,blk_lvs "instances 0 boxes 4 texts vcc"
+}
+
 # ---- judge-only cases on the real slice: connectivity and sizes -------------------
 # slice.pex.spice is the converted netlist flow/pex.tcl wrote for vga_slice, and
 # slice.cdl the schematic it was compared with (both as written, header comments
