@@ -4,11 +4,13 @@
 # Named cases: only those run (with the cases they read the results of); the
 # kpex cases run only when named or when no case is named and --judge-only is not
 # given.
-# --judge-only runs only the cases that feed a written netlist to the step's judge
-# (no kpex; about 6 s, most of it the netlist compare's Python starting per case):
-# a small hand-written circuit (pexcase) and the real vga_slice extraction
-# (slice.pex.spice with its schematic slice.cdl) edited into each fault the
-# compare must catch. The full set also builds a small layout
+# --judge-only runs only the cases that need no kpex (about 13 s on this machine,
+# most of it the netlist compare's Python starting per case): a small hand-written
+# circuit (pexcase) and the real vga_slice extraction (slice.pex.spice with its
+# schematic slice.cdl) edited into each fault the compare must catch, sizes just
+# past and just inside the compare's 1 ppm on both sides, the recorded capacitance
+# count and total recomputed here from the netlists, flow/netlist_compare.py run on
+# its own, and flow/pex_flatten.py on a made-up hierarchy. The full set also builds a small layout
 # from the kit's PCells (make_layout.py), extracts it with kpex, loads the result
 # in ngspice and runs the step with kpex hidden from PATH.
 # kpex is taken from PATH, else from build/venv-kpex/bin.
