@@ -7,11 +7,7 @@ source [file join [file dirname [info script]] .. .. flow lib common.tcl]
 proc nq::copy_tree {dest} {
     file delete -force $dest
     file mkdir $dest
-    # safe.directory: CI runs with an empty HOME, so no git setting of the
-    # machine's user trusts a checkout owned by someone else
-    set files [split [exec git -c safe.directory=[nq::root] -C [nq::root] ls-files --cached --others --exclude-standard] \n]
-    foreach f $files {
-        if {$f eq "" || ![file exists [file join [nq::root] $f]]} continue
+    foreach f [nq::tree_files] {
         file mkdir [file dirname [file join $dest $f]]
         file copy [file join [nq::root] $f] [file join $dest $f]
     }
@@ -22,6 +18,34 @@ proc nq::copy_tree {dest} {
             file link -symbolic [file join $dest build $venv] $v
         }
     }
+}
+
+# The files of the tree, relative to its root. A checkout: the files git lists
+# (tracked and untracked, ignored left out). A tree that is no checkout of its own (a
+# copy the fault or mutant runner made under the ignored build/, whose git would list
+# nothing there): every file but those under build/.
+proc nq::tree_files {} {
+    set root [nq::root]
+    # safe.directory: CI runs with an empty HOME, so no git setting of the
+    # machine's user trusts a checkout owned by someone else
+    if {![catch {exec git -c safe.directory=$root -C $root rev-parse --show-toplevel} top]
+        && [file normalize $top] eq $root} {
+        set files [split [exec git -c safe.directory=$root -C $root ls-files --cached --others --exclude-standard] \n]
+        return [lmap f $files {expr {$f ne "" && [file exists [file join $root $f]] ? $f : [continue]}}]
+    }
+    set out {}
+    set todo [list ""]
+    while {[llength $todo]} {
+        set rel [lindex $todo 0]
+        set todo [lrange $todo 1 end]
+        foreach p [lsort [glob -nocomplain -directory [file join $root $rel] -tails * .*]] {
+            if {$p in {. ..}} continue
+            set r [expr {$rel eq "" ? $p : "$rel/$p"}]
+            if {$r in {build .git}} continue
+            if {[file type [file join $root $r]] eq "directory"} { lappend todo $r } else { lappend out $r }
+        }
+    }
+    return $out
 }
 
 # Apply a patch file to a tree exactly (no fuzz, no reversed hunks); returns "" or

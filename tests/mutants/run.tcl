@@ -137,6 +137,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$only ne "" && $name ni $only} continue
         if {[catch {mut::header $p} h]} { dict set results $name [list no "bad header: $h"]; continue }
         set base [file join $work $name]
+        # nothing of an earlier run (its done mark, its outputs) may stand in for this one
+        file delete -force $base
         set tree [file join $base tree]
         nq::copy_tree $tree
         set problem [nq::apply_patch $tree $p]

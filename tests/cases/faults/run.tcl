@@ -10,14 +10,6 @@ set here [file dirname [file normalize [info script]]]
 set runner [file join [nq::root] tests faults run.tcl]
 set work [file join [nq::build tests] faults_runner]
 file mkdir $work
-# The runner copies the files git lists in the tree (nq::copy_tree, tests/lib/tree.tcl).
-# A tree that is no checkout of its own (a copy that the mutant runner made under
-# build/, inside the checkout's ignored folder) lists nothing: it is made a git
-# repository first, its files left untracked, so that the copy holds them.
-if {[catch {exec git -c safe.directory=* -C [nq::root] rev-parse --show-toplevel} top] || [file normalize $top] ne [nq::root]} {
-    exec git -C [nq::root] init -q
-}
-
 # Run when one of the named cases is asked for.
 proc when {names body} {
     foreach n $names { if {[case::wanted $n]} { uplevel #0 $body; return } }
