@@ -43,7 +43,10 @@ proc nq::corner_libs {models row {kinds {hbt mos res cap}}} {
 }
 
 # Jobs run as `ngspice -b deck.cir` in their own folder, at most $workers at once; each is
-# killed after timeout_s of wall clock. Returns a dict id -> {status log}.
+# killed after timeout_s of wall clock. Returns a dict id -> {status log}. The log is what ngspice
+# wrote to stdout, whole and in its order, then what it wrote to stderr: one pipe for both cut
+# stdout's lines wherever its buffer was flushed (a model's SOA warning line was cut by a stderr
+# note, and a parser that reads whole lines missed it).
 proc nq::run_jobs {jobs workers timeout_s} {
     variable queue $jobs
     variable running 0
@@ -68,16 +71,19 @@ proc nq::start_next {} {
     set dir [dict get $job dir]
     set here [pwd]
     cd $dir   ;# ngspice reads .spiceinit from its working folder; the child keeps this folder
-    set chan [open |[list ngspice -b deck.cir 2>@1] r]
+    set errf [file normalize [file join $dir ngspice.stderr]]
+    set chan [open |[list ngspice -b deck.cir 2> $errf] r]
     cd $here
     fconfigure $chan -blocking 0
     set timer [after $timeout_ms [list nq::kill_job $chan]]
     variable logs
     variable timers
     variable ids
+    variable errfiles
     set logs($chan) ""
     set timers($chan) $timer
     set ids($chan) [dict get $job id]
+    set errfiles($chan) $errf
     incr running
     fileevent $chan readable [list nq::on_output $chan]
 }
@@ -93,6 +99,7 @@ proc nq::on_output {chan} {
     variable logs
     variable timers
     variable ids
+    variable errfiles
     variable killed
     variable done
     variable running
@@ -106,8 +113,14 @@ proc nq::on_output {chan} {
         if {[lindex $::errorCode 0] in {CHILDSTATUS CHILDKILLED}} { set status "ngspice ended: $::errorCode" }
     }
     if {[info exists killed($chan)]} { set status "timeout: killed after the wall-clock limit" }
-    dict set done $ids($chan) [dict create status $status log $logs($chan)]
-    unset logs($chan) timers($chan) ids($chan)
+    set log $logs($chan)
+    if {[file exists $errfiles($chan)]} {
+        set err [nq::slurp $errfiles($chan)]
+        file delete $errfiles($chan)
+        if {$err ne ""} { append log [expr {$log eq "" || [string index $log end] eq "\n" ? "" : "\n"}] $err }
+    }
+    dict set done $ids($chan) [dict create status $status log $log]
+    unset logs($chan) timers($chan) ids($chan) errfiles($chan)
     if {[info exists killed($chan)]} { unset killed($chan) }   ;# channel names are reused
     incr running -1
     nq::start_next
@@ -190,10 +203,20 @@ proc nq::check_run_log {dir log marker} {
 }
 
 # The HBTs that the kit model's own SOA check (.option warn=1) names in a log, each once.
+# ngspice prints one line per limit exceeded, e.g.
+#   Instance: q.xdut.xq1.qnpn13g2 Model: xdut.xq1:npn13g2_nx_vbic |Vce|=1.94 has exceeded Vce_max=1.6
+# A line that looks like such a warning (it names an instance, says 'exceeded' or gives a
+# '<x>_max=' limit) but does not parse is an error: a warning the parser cannot read is never
+# counted as none.
 proc nq::soa_flagged {log} {
     set flagged {}
     foreach l [split $log "\n"] {
-        if {[regexp {^Instance: (\S+) .*has exceeded} $l -> inst] && $inst ni $flagged} { lappend flagged $inst }
+        if {![regexp -nocase {instance:|exceed|_max\s*=} $l]} continue
+        if {![regexp {^Instance: (\S+) Model: \S+ \|?(\w+)\|?=(\S+) has exceeded (\w+)_max=(\S+)\s*$} $l -> inst q v qmax lim]
+            || ![string equal -nocase $q $qmax] || ![string is double -strict $v] || ![string is double -strict $lim]} {
+            error "unparsed SOA warning line: '[string trim $l]'"
+        }
+        if {$inst ni $flagged} { lappend flagged $inst }
     }
     return $flagged
 }
