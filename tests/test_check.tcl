@@ -205,7 +205,7 @@ foreach {sel end v} {straight lo -24.9999 crossed lo -24.9999 straight hi -5.000
     incr k
 }
 # slice_tail_constancy: one setting's tail high, or one low, at each corner
-foreach {c sel w} {typ straight m2 slow crossed lo fast straight hi} {
+foreach {c sel w} {typ straight m2 slow crossed hi fast straight lo} {
     alone tail_high_$c slice_tail_constancy [list $X - $c -] [list [list $X $c $sel $w - tail_a 2.62601e-3]]
     alone tail_low_$c  slice_tail_constancy [list $X - $c -] [list [list $X $c $sel $w - tail_a 2.574e-3]]
 }
@@ -334,6 +334,15 @@ foreach sel {straight crossed} { foreach w {hi m1 m2 m3 m4 m5 lo} { foreach q {s
 must_break missing_17g8_group_schematic {} $group "measurement missing: schematic,fast,straight,hi,17.8,s21_db"
 must_break missing_mid_weight_point {} {extracted,typ,crossed,m3,19.0,s21_deg} "measurement missing: extracted,typ,crossed,m3,19.0,s21_deg"
 must_break missing_supply_point   {} {extracted,fast,crossed,m4,-,supply_a} "measurement missing: extracted,fast,crossed,m4,-,supply_a"
+must_break missing_mid_weight_20g2 {} {extracted,fast,straight,m4,20.2,s21_db} "measurement missing: extracted,fast,straight,m4,20.2,s21_db"
+# a sign-off quantity twice in its file (0 and 3): which one is meant is unknown
+t::test check/drc_count_twice {
+    set d [file join $casedir drc_twice]
+    nq::case_results $d
+    set f [open $d/drc.tsv a]; puts $f "layout\t-\t-\t-\t-\tdrc_errors\t3"; close $f
+    lassign [t::run tclsh $check vga_slice --results $d --ledger $empty_ledger] code out
+    expect_stop $out $code "drc.tsv: expected one 'drc_errors', found 2"
+}
 t::test check/truncated_line {
     set d [file join $casedir truncated]
     nq::case_results $d
@@ -383,18 +392,39 @@ t::test judge/argmax_empty_is_error { t::expect_error { nq::argmax {} } "*empty*
 t::test judge/spread_both_orders { expr {abs([nq::spread_pct {1.0 1.01}] - 1.0) < 1e-9 && abs([nq::spread_pct {1.01 1.0}] - 1.0) < 1e-9} }
 t::test judge/spread_nonpositive_is_error { t::expect_error { nq::spread_pct {0 1} } "*non-positive*" }
 t::test judge/wrap { expr {[nq::wrap 190 -180] == -170 && [nq::wrap -180 -180] == 180 && [nq::wrap -150 -90] == 210 && [nq::wrap 270 -90] == 270} }
-foreach {v rel lim want} {
-    4.2 <= 4.2 pass  4.2001 <= 4.2 FAIL  -10 < -10 FAIL  -10.001 < -10 pass
-    30 >= 30 pass  29.999 >= 30 FAIL  64 == 64 pass  63 == 64 FAIL  65 == 64 FAIL
-    0 within 0,1 pass  -0.001 within 0,1 FAIL  1.001 within 0,1 FAIL
-    0 within_open 0,1 FAIL  1 within_open 0,1 FAIL  0.5 within_open 0,1 pass
+# each relation at, just past and just inside its limit, on both sides where it has two; the
+# margin's sign with the verdict (> 0 inside; 0 at the limit of a closed relation). Test names
+# spell the relation (le lt ge gt eq within within_open), so that they are plain words.
+foreach {v rel lim want m} {
+    4.2 <= 4.2 pass 0  4.2001 <= 4.2 FAIL -0.0001  4.1999 <= 4.2 pass 0.0001
+    -10 < -10 FAIL 0  -10.001 < -10 pass 0.001  -9.999 < -10 FAIL -0.001
+    30 >= 30 pass 0  29.999 >= 30 FAIL -0.001  30.001 >= 30 pass 0.001
+    5 > 5 FAIL 0  5.001 > 5 pass 0.001  4.999 > 5 FAIL -0.001
+    64 == 64 pass 0  63 == 64 FAIL -1  65 == 64 FAIL -1
+    0 within 0,1 pass 0  -0.001 within 0,1 FAIL -0.001  1.001 within 0,1 FAIL -0.001  1 within 0,1 pass 0  0.3 within 0,1 pass 0.3
+    0 within_open 0,1 FAIL 0  1 within_open 0,1 FAIL 0  0.5 within_open 0,1 pass 0.5  0.001 within_open 0,1 pass 0.001  0.999 within_open 0,1 pass 0.001
 } {
-    t::test "judge/$v $rel $lim" [list t::eq [lindex [nq::judge $v $rel $lim] 0] $want]
+    set word [dict get {<= le < lt >= ge > gt == eq within within within_open within_open} $rel]
+    t::test "judge/${word}_${v}_vs_$lim" [list apply {{v rel lim want m} {
+        lassign [nq::judge $v $rel $lim] verdict margin
+        t::eq $verdict $want
+        t::near $margin $m 1e-9
+    }} $v $rel $lim $want $m]
 }
 t::test judge/bad_interval { t::expect_error { nq::judge 1 within 2,1 } "*bad interval*" }
 t::test judge/unknown_relation { t::expect_error { nq::judge 1 ~ 2 } "*unknown relation*" }
-t::test judge/nan_is_error { t::expect_error { nq::num nan x } "*not a finite number*" }
-t::test judge/huge_is_error { t::expect_error { nq::num 1e301 x } "*not a finite number*" }
+t::test judge/nan_is_error { t::expect_error { nq::num nan x } "not a finite number for x: 'nan'" }
+t::test judge/inf_is_error { t::expect_error { nq::num -Inf x } "not a finite number for x: '-Inf'" }
+t::test judge/huge_is_error { t::expect_error { nq::num 1e301 x } "not a finite number for x: '1e301'" }
+t::test judge/huge_just_past_is_error { t::expect_error { nq::num -1.5e300 x } "not a finite number for x: '-1.5e300'" }
+t::test judge/text_is_error { t::expect_error { nq::num 1.2.3 x } "not a finite number for x: '1.2.3'" }
+t::test judge/num_values { expr {[nq::num 1e300 x] == 1e300 && [nq::num -1e300 x] == -1e300 && [nq::num -3 x] == -3.0} }
+t::test judge/terms { t::eq [nq::terms "straight=-90,90;crossed=90,270"] {straight -90,90 crossed 90,270} }
+t::test judge/terms_garbled { t::expect_error { nq::terms "straight=-90,90;crossed" } "bad term 'crossed' in 'straight=-90,90;crossed'" }
+t::test judge/wrap_edges { expr {[nq::wrap 180 -180] == 180 && [nq::wrap -179.999 -180] == -179.999 && [nq::wrap 540 -180] == 180 && [nq::wrap -540 -180] == 180 && [nq::wrap 90 -90] == 90 && [nq::wrap -90 -90] == 270} }
+t::test judge/argmax_ties_first { expr {[nq::argmax {2 5 5 1}] eq {5 1} && [nq::argmin {4 1 1 3}] eq {1 1}} }
+t::test judge/argmin_empty_is_error { t::expect_error { nq::argmin {} } "argmin of an empty list" }
+t::test judge/spread_values { expr {abs([nq::spread_pct {2.0 2.1 2.05}] - 5.0) < 1e-9 && abs([nq::spread_pct {2.1 2.0 2.05}] - 5.0) < 1e-9 && abs([nq::spread_pct {2.05 2.1 2.0}] - 5.0) < 1e-9} }
 
 # the worst item is chosen on the unrounded margin (printed margins have 4 digits)
 t::test check/worst_on_raw_margin_slow {

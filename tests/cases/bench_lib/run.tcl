@@ -23,6 +23,21 @@
 #                           every expression equals nq::emitter_guesses on the numeric forced
 #                           values (same nodes, within 1e-6 V), at vctl 1.4 and 2.05 V, both
 #                           selects, and in both orders of the HBT list (the candidates' order)
+# And the readers of ngspice's output in flow/lib/ngspice.tcl (nq::die made an error here, so that
+# a stop is caught with its message):
+#   wrdata_complex          nq::read_wrdata of an ac file (frequency, two complex vectors, three
+#                           rows): every row, each value as {re im}, the scale
+#   wrdata_real             an op file of several vectors, one row; a vector twice is an error
+#   wrdata_<broken>         a row with a field missing, a header that is not complex pairs, a
+#                           'nan', a file of a header only: each stops with its message
+#   freqs_tolerance         nq::check_freqs: a frequency 0.9e-6 (relative) off passes, 1.1e-6 off
+#                           fails on either side, a point missing fails
+#   run_log_<kind>          nq::check_run_log: each kind of ngspice error line (error, aborted,
+#                           singular matrix, timestep too small, ignored, no such; each line holds
+#                           one of the words only) stops it with
+#                           'ngspice reported: <the line>'; a log without the end marker stops it;
+#                           a clean log passes
+#   db_deg                  nq::db and nq::deg of chosen complex values, the phase in (-180, 180]
 # Prints PASS <case> / FAIL <case> why; exits 1 on any unexpected outcome.
 source [file join [file dirname [info script]] .. .. lib cases.tcl]
 set root [nq::root]
@@ -296,5 +311,76 @@ foreach order {forward reversed} {
             compare_guesses $::vga_forced $::vga_guess $hbts 0.88 [dict create sel_p_v $sp sel_n_v $sn vctl_v $vc]
         }} $order $sp $sn $vc]
     }
+}
+
+# ---- ngspice output readers -------------------------------------------------------------------------
+proc nq::die {msg} { error "DIE: $msg" }
+set rdir [file join $root build tests bench_lib]
+file delete -force $rdir
+file mkdir $rdir
+proc planted {name text} {
+    set p [file join $::rdir $name]
+    nq::spit $p $text
+    return $p
+}
+set ac_text " frequency       s21ac           s21ac           s_2_2           s_2_2          \n 1.78000000e+10  1.41063068e+00 -5.74792074e-01  7.0e-01 -5.0e-02 \n 1.90000000e+10  1.39253843e+00 -6.09868554e-01  7.1e-01 -5.1e-02 \n 2.02000000e+10  1.37344682e+00 -6.44276770e-01  7.2e-01 -5.2e-02 \n"
+check wrdata_complex {
+    set why {}
+    set d [nq::read_wrdata [planted ac.dat $::ac_text] 1]
+    if {[dict get $d scale] ne {17800000000.0 19000000000.0 20200000000.0}} { lappend why "scale [dict get $d scale]" }
+    if {[dict get $d s21ac] ne {{1.41063068 -0.574792074} {1.39253843 -0.609868554} {1.37344682 -0.64427677}}} { lappend why "s21ac [dict get $d s21ac]" }
+    if {[dict get $d s_2_2] ne {{0.7 -0.05} {0.71 -0.051} {0.72 -0.052}}} { lappend why "s_2_2 [dict get $d s_2_2]" }
+    set why
+}
+check wrdata_real {
+    set why {}
+    set d [nq::read_wrdata [planted op.dat " xdut.c1  vcc  vcc#branch  @n.xdut.xm1.nsg13_lv_nmos\[ids\] \n 8.7e-01 2.5 -3.1e-03 2.6e-03 \n"] 0]
+    foreach {k v} {scale 0.87 vcc 2.5 vcc#branch -0.0031 @n.xdut.xm1.nsg13_lv_nmos\[ids\] 0.0026} {
+        if {![dict exists $d $k] || [dict get $d $k] != $v} { lappend why "$k: [expr {[dict exists $d $k] ? [dict get $d $k] : {none}}], expected $v" }
+    }
+    lappend why {*}[expect_error { nq::read_wrdata [planted twice.dat " a b c b \n 1 2 3 4 \n"] 0 } "vector b appears twice"]
+    set why
+}
+foreach {name text complex pattern} [list \
+    wrdata_field_missing " frequency s21ac s21ac \n 1.78e10 1.0 -0.5 \n 1.9e10 1.0 \n 2.02e10 1.0 -0.5 \n" 1 "row has 2 fields, header 3: " \
+    wrdata_not_pairs     " frequency s21ac s_2_2 \n 1.78e10 1.0 -0.5 \n" 1 "header 's21ac s_2_2' is not one complex vector" \
+    wrdata_nan           " frequency s21ac s21ac \n 1.78e10 nan -0.5 \n" 1 "not a finite number for " \
+    wrdata_header_only   " frequency s21ac s21ac \n" 1 ": no data rows" \
+] {
+    check $name [list apply {{name text complex pattern} {
+        expect_error [list nq::read_wrdata [planted $name.dat $text] $complex] $pattern
+    }} $name $text $complex $pattern]
+}
+check freqs_tolerance {
+    set why {}
+    set f {17.8 19.0 20.2}
+    if {[catch {nq::check_freqs [list 17.8e9 [expr {19.0e9 * (1 + 0.9e-6)}] [expr {20.2e9 * (1 - 0.9e-6)}]] $f x.dat} e]} { lappend why "0.9e-6 off: $e" }
+    lappend why {*}[expect_error { nq::check_freqs [list 17.8e9 [expr {19.0e9 * (1 + 1.1e-6)}] 20.2e9] {17.8 19.0 20.2} x.dat } "x.dat: frequency 19000020900"]
+    lappend why {*}[expect_error { nq::check_freqs [list [expr {17.8e9 * (1 - 1.1e-6)}] 19.0e9 20.2e9] {17.8 19.0 20.2} x.dat } "x.dat: frequency 17799980420"]
+    lappend why {*}[expect_error { nq::check_freqs {17.8e9 19.0e9} {17.8 19.0 20.2} x.dat } "x.dat: 2 frequencies, conditions give 3"]
+    set why
+}
+set clean "Circuit: * bench\nDoing analysis at TEMP = 27.000000\nNo. of Data Rows : 3\nBENCH_DONE\n"
+check run_log_clean { expr {[catch {nq::check_run_log /r $::clean BENCH_DONE} e] ? [list $e] : {}} }
+check run_log_no_marker { expect_error { nq::check_run_log /r "Circuit: * bench\nNo. of Data Rows : 3\n" BENCH_DONE } "/r: the deck did not reach its end" }
+foreach {kind line} {
+    error       "Error: unknown subckt: xbad vcc 0 nokit_subckt"
+    aborted     "run simulation(s) aborted"
+    singular    "Warning: singular matrix:  check node xdut.tail"
+    timestep    "tran: timestep too small"
+    ignored     "Warning: parameter nokit ignored"
+    no_such     "print: no such vector nokit_vec"
+} {
+    check run_log_$kind [list apply {{line} {
+        expect_error [list nq::check_run_log /r "Circuit: x\n$line\n$::clean" BENCH_DONE] "/r: ngspice reported: $line"
+    }} $line]
+}
+check db_deg {
+    set why {}
+    foreach {c db deg} {{3 4} 13.979400087 53.130102354 {-1 0} 0 180 {-1 -0.0} 0 180 {0 -2} 6.020599913 -90 {-1 -1e-9} 0 -179.99999994} {
+        if {abs([nq::db $c] - $db) > 1e-6} { lappend why "db of $c: [nq::db $c], expected $db" }
+        if {abs([nq::deg $c] - $deg) > 1e-6} { lappend why "deg of $c: [nq::deg $c], expected $deg" }
+    }
+    set why
 }
 case::finish

@@ -13,6 +13,10 @@
 #                      .spiceinit and, per setting, op_/ac_/sp_<select>_<weight>.dat and
 #                      vga_slice_schematic_typ_<select>_<weight>.s2p, nothing else; no folder of
 #                      the old form (sim/<netlist>/<corner>/<select>_<weight>/)
+#   slow_deck          --corners slow: the run's deck.cir holds the slow corner's four .lib lines
+#                      (hbt_wcs, mos_ss, res_wcs, cap_wcs) and no other .lib line, its tag names
+#                      slow; results/sim_schematic_slow.tsv holds 728 lines, every one of run
+#                      slow, and its tail currents differ from the good (typ) case's
 # Failure cases: exit 1, the cause named in the output, and no results file for the run's
 # netlist and corner (nor a .tmp) afterwards:
 #   extracted_missing  'extracted' while build/vga_slice/pex/vga_slice.pex.spice does not exist
@@ -129,6 +133,39 @@ if {![file exists $res]} {
 }
 case::report good [expr {![llength $why]}] [string map {"\n" " | "} [join [lrange $why 0 5] "; "]]
 set stale_text [expr {[file exists $res] ? [nq::slurp $res] : ""}]
+
+# ---- slow_deck: another corner's deck and results -----------------------------------------------
+set slow [tree slow_deck]
+lassign [sim $slow schematic --workers 2 --corners slow] code out
+set why {}
+if {$code != 0} { lappend why "exit $code: [string range $out end-300 end]" }
+set dk [file join $slow build vga_slice sim sp schematic slow deck.cir]
+if {![file exists $dk]} {
+    lappend why "no deck $dk"
+} else {
+    set deck [nq::slurp $dk]
+    foreach {lib sec} {cornerHBT.lib hbt_wcs cornerMOSlv.lib mos_ss cornerRES.lib res_wcs cornerCAP.lib cap_wcs} {
+        if {![regexp -line "^\\.lib \\S+/$lib $sec\$" $deck]} { lappend why "deck.cir lacks '.lib .../$lib $sec'" }
+    }
+    if {[llength [regexp -all -inline -line {^\.lib } $deck]] != 4} { lappend why "deck.cir has [llength [regexp -all -inline -line {^\.lib } $deck]] .lib lines, expected 4" }
+    if {![regexp -line {^set tag = vga_slice_schematic_slow$} $deck]} { lappend why "deck.cir lacks 'set tag = vga_slice_schematic_slow'" }
+}
+set sres [file join [results_of $slow] sim_schematic_slow.tsv]
+if {![file exists $sres]} {
+    lappend why "no results $sres"
+} else {
+    set recs [nq::read_tsv $sres]
+    if {[llength $recs] != 728} { lappend why "[llength $recs] measurements, expected 728" }
+    set runs [lsort -unique [lmap r $recs {dict get $r corner}]]
+    if {$runs ne "slow"} { lappend why "runs '$runs' in the results, expected slow" }
+    if {$stale_text ne ""} {
+        set typ_tail {}
+        foreach r [nq::read_tsv $res] { if {[dict get $r quantity] eq "tail_a"} { lappend typ_tail [dict get $r value] } }
+        set slow_tail [lmap r $recs {expr {[dict get $r quantity] eq "tail_a" ? [dict get $r value] : [continue]}}]
+        if {$typ_tail eq $slow_tail} { lappend why "the tail currents at slow are those at typ: $slow_tail" }
+    }
+}
+case::report slow_deck [expr {![llength $why]}] [join $why "; "]
 
 # ---- failure cases ---------------------------------------------------------------------------
 # name  netlist  corner  pattern  stale?  setup script (variables t; may set args, env)

@@ -18,7 +18,8 @@
 #                       1.4 V) to 1.33 V (weight lo, vctl 2.05 V). The step ends 0 and, in
 #                       every one of the 14 settings, soa_warnings is 1 where the measured
 #                       vce:xqsoa is above 1.6 V and 0 where it is below (at least one setting
-#                       each), of both selects
+#                       each), of both selects; the probe's vbc is vctl - 2.5 V, its vce is
+#                       vbe - vbc, supply_a the probe's positive current, tail_a the tail's
 #   bench_check_fails   flow/check.tcl on those results (--netlists schematic --gate schematic
 #                       --corners typ --require hbt_soa_warnings): exit 1, 'REQUIRED ROW MISSED:
 #                       vga_slice.hbt_soa_warnings', the row's figure the sum of the settings'
@@ -150,8 +151,9 @@ proc soa_table {path} {
     set d {}
     foreach r [nq::read_tsv $path] {
         set s [dict get $r select]/[dict get $r weight]
-        if {[dict get $r quantity] eq "soa_warnings"} { dict set d $s n [dict get $r value] }
-        if {[dict get $r quantity] eq "vce:xqsoa"} { dict set d $s vce [dict get $r value] }
+        foreach {q k} {soa_warnings n vce:xqsoa vce vbe:xqsoa vbe vbc:xqsoa vbc vctl_v vctl supply_a supply tail_a tail} {
+            if {[dict get $r quantity] eq $q} { dict set d $s $k [dict get $r value] }
+        }
     }
     return $d
 }
@@ -183,6 +185,16 @@ if {[case::wanted bench_past_limit] || [case::wanted bench_check_fails]} {
             if {$want} { incr past } else { incr inside }
             if {$n != $want} { lappend why "$s: soa_warnings $n with vce:xqsoa $vce V, expected $want" }
             set total [expr {$total + $n}]
+            # the probe's terminal voltages as the bench writes them: vce = vc - ve, vbe = vb - ve,
+            # vbc = vb - vc with vc = vcc (2.5 V) and vb = vctl (ideal sources); the supply current
+            # positive (vcc feeds the probe only: the loads hang on vb2), the tail about 2.75 mA
+            set vbe [dict get $d $s vbe]; set vbc [dict get $d $s vbc]; set vctl [dict get $d $s vctl]
+            if {abs($vbc - ($vctl - 2.5)) > 1e-4} { lappend why "$s: vbc:xqsoa $vbc V, the bench sets vb - vc = [expr {$vctl - 2.5}] V" }
+            if {abs($vce - ($vbe - $vbc)) > 1e-5} { lappend why "$s: vce:xqsoa $vce V is not vbe - vbc = [expr {$vbe - $vbc}] V" }
+            if {!($vbe > 0.7 && $vbe < 1.0)} { lappend why "$s: vbe:xqsoa $vbe V is not a forward junction" }
+            set supply [dict get $d $s supply]; set tail [dict get $d $s tail]
+            if {!($supply > 0.3e-3 && $supply < 3e-3)} { lappend why "$s: supply_a $supply A, not the probe's current (about 0.5 to 1.2 mA) that vcc delivers" }
+            if {!($tail > 1e-3 && $tail < 5e-3)} { lappend why "$s: tail_a $tail A, not the mirror's tail of mA" }
         }
         if {!$past || !$inside} { lappend why "$past settings past 1.6 V and $inside inside: the probe does not cross the limit" }
     }
