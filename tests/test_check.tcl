@@ -493,7 +493,25 @@ t::test check/ledger_same_limit_passes {
     nq::case_results $d
     set l [file join $casedir ledger_same.tsv]
     nq::spit $l "block\tid\trelation\tlimit\tmet_in\nvga_slice\thbt_vce\t<=\t1.6\ttest\n"
-    t::expect_exit 0 tclsh $check vga_slice --results $d --ledger $l
+    lassign [t::run tclsh $check vga_slice --results $d --ledger $l] code out
+    if {$code != 0 || ![regexp -line {^check: done } $out]} { error "exit $code: [string range $out end-300 end]" }
+    return 1
+}
+
+# a row named by --require that the check did not judge (no such row of the block) fails it
+t::test check/require_unknown_row {
+    lassign [run_check require_unknown {} {} {--require nokit_row}] code rows out
+    if {$code != 1} { error "exit $code, expected 1" }
+    if {![regexp -line {^REQUIRED ROW NOT JUDGED: nokit_row$} $out]} { error "no 'REQUIRED ROW NOT JUDGED: nokit_row' line" }
+    if {![regexp -line {^check: FAIL$} $out]} { error "no 'check: FAIL' line" }
+    return 1
+}
+# a row narrowed away by --rows but named by --require is not judged either
+t::test check/require_row_narrowed_away {
+    lassign [run_check require_narrowed {} {} {--rows hbt_vce --require slice_sense}] code rows out
+    if {$code != 1} { error "exit $code, expected 1" }
+    if {![regexp -line {^REQUIRED ROW NOT JUDGED: slice_sense$} $out]} { error "no 'REQUIRED ROW NOT JUDGED: slice_sense' line" }
+    return 1
 }
 
 # a narrowed check is marked so in rows.tsv
@@ -528,6 +546,7 @@ foreach c {typ slow fast} {
         lassign [dict get $rows hbt_vbc_forward] v worst
         if {$v ne "FAIL"} { error "row verdict $v" }
         if {![string match "0.5001 ($c *" $worst]} { error "worst '$worst' does not name 0.5001 at $c" }
+        if {![regexp -line "^REQUIRED ROW MISSED: vga_slice\\.hbt_vbc_forward: 0\\.5001 \\($c - GHz extracted\\) crossed/lo/vbc:xcun\\.xqdump$" $out]} { error "no 'REQUIRED ROW MISSED: vga_slice.hbt_vbc_forward: 0.5001 ($c ...' line" }
         set items [items_of $name hbt_vbc_forward extracted]
         foreach k {typ slow fast} {
             set want [expr {$k eq $c ? "FAIL" : "pass"}]
@@ -618,10 +637,8 @@ proc rows_case {name edit pattern} {
         set d [file join $::casedir $name]
         nq::case_results $d
         lassign [t::run tclsh [file join $tree flow check.tcl] vga_slice --results $d --ledger $::empty_ledger] code out
-        if {$code != 1} { error "exit $code (expected 1): [string range $out end-200 end]" }
-        if {[string first $pattern $out] < 0} { error "output lacks '$pattern': [string range $out end-200 end]" }
         if {[file exists [file join $d rows.tsv]]} { error "rows.tsv written" }
-        return 1
+        expect_stop $out $code $pattern
     }} $name $edit $pattern]
 }
 rows_case rows_file_missing   {file delete $rows} "rows of vga_slice missing"
