@@ -205,15 +205,16 @@ proc nq::check_run_log {dir log marker} {
 # The HBTs that the kit model's own SOA check (.option warn=1) names in a log, each once.
 # ngspice prints one line per limit exceeded, e.g.
 #   Instance: q.xdut.xq1.qnpn13g2 Model: xdut.xq1:npn13g2_nx_vbic |Vce|=1.94 has exceeded Vce_max=1.6
-# A line that looks like such a warning (it names an instance, says 'exceeded' or gives a
-# '<x>_max=' limit) but does not parse is an error: a warning the parser cannot read is never
-# counted as none.
+# A line is counted when it names its instance and model and says 'has exceeded' (whatever it
+# says of the quantity and the limit: an odd value still counts as a warning). A line that
+# looks like such a warning (it names an instance, says 'exceed' or gives a '<x>_max=' limit)
+# but is not of that form is an error: a warning the parser cannot read, e.g. one cut by
+# another message, is never counted as none.
 proc nq::soa_flagged {log} {
     set flagged {}
     foreach l [split $log "\n"] {
         if {![regexp -nocase {instance:|exceed|_max\s*=} $l]} continue
-        if {![regexp {^Instance: (\S+) Model: \S+ \|?(\w+)\|?=(\S+) has exceeded (\w+)_max=(\S+)\s*$} $l -> inst q v qmax lim]
-            || ![string equal -nocase $q $qmax] || ![string is double -strict $v] || ![string is double -strict $lim]} {
+        if {![regexp {^Instance: (\S+) Model: \S+ .*\mhas exceeded\M} $l -> inst]} {
             error "unparsed SOA warning line: '[string trim $l]'"
         }
         if {$inst ni $flagged} { lappend flagged $inst }

@@ -30,10 +30,12 @@
 #                       warning line that does not parse ('has exceded'): the step ends 1 with
 #                       'unparsed SOA warning line' and writes no results file
 #   parse_<form>        nq::soa_flagged on planted lines: each of ngspice's forms (|Vce|, |Vbe|,
-#                       |Vbc|, Ic=) counted per instance once, two instances twice; garbled lines
-#                       (a misspelt 'exceeded', no 'Instance:' prefix, a value that is not a
-#                       number, a line cut by another message, limits of two kinds) each an
-#                       error 'unparsed SOA warning line', never a count of 0
+#                       |Vbc|, Ic=) counted per instance once, two instances twice; a line of
+#                       the form with an odd value, or without quantity and value, still counted;
+#                       garbled lines (a misspelt 'exceeded', no 'Instance:' prefix, no model, a
+#                       line cut by another message as a run of the bench once printed it, and
+#                       the cut-off rest of it) each an error 'unparsed SOA warning line', never
+#                       a count of 0
 # Prints PASS <case> / FAIL <case> why; exits 1 on any unexpected outcome.
 source [file join [file dirname [info script]] .. .. lib cases.tcl]
 set root [nq::root]
@@ -270,6 +272,8 @@ foreach {name log want} [list \
     parse_vbe_second  "[lindex $good_lines 0]\n[lindex $good_lines 2]\n" {q.xdut.xqsoa.qnpn13g2 q.xdut.xq2.qnpn13g2} \
     parse_ic          "[lindex $good_lines 3]\n" {q.xdut.xq3.qnpn13g2} \
     parse_none        "Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\n" {} \
+    parse_odd_value   "Instance: q.xdut.xq4.qnpn13g2 Model: xdut.xq4:npn13g2_nx_vbic |Vce|=nokit has exceeded Vce_max=1.6\n" {q.xdut.xq4.qnpn13g2} \
+    parse_short_form  "Instance: q.xsip.xq5.nqin Model: npn13g2 has exceeded vce_max\n" {q.xsip.xq5.nqin} \
 ] {
     if {![case::wanted $name]} continue
     if {[catch {nq::soa_flagged $log} got]} {
@@ -281,9 +285,9 @@ foreach {name log want} [list \
 foreach {name line} {
     parse_garbled_misspelt  {Instance: q.xdut.xqsoa.qnpn13g2 Model: xdut.xqsoa:npn13g2_nx_vbic |Vce|=1.94 has exceded Vce_max=1.6}
     parse_garbled_no_prefix {q.xdut.xqsoa.qnpn13g2 Model: xdut.xqsoa:npn13g2_nx_vbic |Vce|=1.94 has exceeded Vce_max=1.6}
-    parse_garbled_value     {Instance: q.xdut.xqsoa.qnpn13g2 Model: xdut.xqsoa:npn13g2_nx_vbic |Vce|=nokit has exceeded Vce_max=1.6}
-    parse_garbled_cut       {Instance: q.xdut.xqsoa.qnpn13g2 Model: xdut.xqsoa:npn13g2_nx_vbic |VcNote: only 2 ports 1 and 2 are supported by wrs2p}
-    parse_garbled_kinds     {Instance: q.xdut.xqsoa.qnpn13g2 Model: xdut.xqsoa:npn13g2_nx_vbic |Vce|=1.94 has exceeded Vbe_max=1.6}
+    parse_garbled_cut       {Instance: q.xdut.xqsoa.qnpn13g2 Model: xNote: only 2 ports 1 and 2 are supported by wrs2p}
+    parse_garbled_tail      {dut.xqsoa:npn13g2_nx_vbic |Vce|=1.83956 has exceeded Vce_max=1.6}
+    parse_garbled_no_model  {Instance: q.xdut.xqsoa.qnpn13g2 |Vce|=1.94 has exceeded Vce_max=1.6}
 } {
     if {![case::wanted $name]} continue
     # among good lines: a count that skipped the garbled one would be 1, never an error
