@@ -3,7 +3,7 @@
 #   tclsh flow/drc.tcl <design> --judge-only REPORT.lyrdb [--out FILE]
 # Runs $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py with
 # $PYTHON_EXE on cell <design> of build/<design>/gds/<design>.gds, counts the
-# violations in its .lyrdb report (each <item>, per category) and writes
+# violations in its one .lyrdb report (each <item>, per category) and writes
 # build/<design>/results/drc.tsv:
 #   layout - - - - drc_errors N            all violations
 #   layout - - - - drc_errors:<rule> n     per violated rule
@@ -240,8 +240,10 @@ if {[catch {exec {*}$cmd > [file join $rundir run_drc.out] 2>@1} msg opts]} {
     if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] } else { nq::die "run_drc.py did not run: $msg" }
 }
 set reports [glob -nocomplain -directory $rundir *.lyrdb]
-if {[llength $reports] == 0} {
-    drc::run_failed "run_drc.py (exit $rc) wrote no .lyrdb report" $rundir
+# the kit's runner merges its decks' reports into one (its check_drc_results):
+# none, or more than one left behind, is a run that did not end as it should
+if {[llength $reports] != 1} {
+    drc::run_failed "run_drc.py (exit $rc) wrote [llength $reports] .lyrdb reports, expected one" $rundir
 }
 set counts [dict create]
 foreach r $reports {

@@ -89,3 +89,17 @@ proc case::run_deck {cmd out} {
     }
     return 0
 }
+
+# The values of some environment variables ({name value|UNSET ...}), to give back
+# with case::env_restore after a case has changed them (unsetting the whole env
+# array would cut it off from the environment that commands inherit).
+proc case::env_save {args} {
+    set saved {}
+    foreach v $args { lappend saved $v [expr {[info exists ::env($v)] ? $::env($v) : "UNSET"}] }
+    return $saved
+}
+proc case::env_restore {saved} {
+    foreach {v value} $saved {
+        if {$value eq "UNSET"} { unset -nocomplain ::env($v) } else { set ::env($v) $value }
+    }
+}
