@@ -8,7 +8,9 @@
 # --cdl: the schematic that says whether the design has MOSFETs (default the
 # design's netlists, cells/<design>/parts.txt).
 # Writes build/<design>/results/guardring.tsv (mos_groups, mos_groups_unringed) and
-# build/<design>/guardring/guardring.log (one line per group with its place).
+# build/<design>/guardring/guardring.log (one line per group with its place); no
+# table when the layout has no MOSFET but the schematic has (it would read as 0
+# unringed groups, a pass).
 # Exit 1 when a group is unringed, when no MOSFET is found in a layout whose
 # schematic has MOSFETs, or when the GDS is missing, empty or unreadable. A
 # design with no MOSFET in layout and schematic (iq_generator) prints "no MOSFET
@@ -79,9 +81,13 @@ proc nq::guardring_main {argv} {
         if {[dict get $r status] eq "unringed"} { incr bad }
         append log "[dict get $r status] MOS group at $where: [dict get $r note]\n"
     }
-    nq::write_meas [file join [nq::results $design] guardring.tsv] [list \
-        [list layout - - - - mos_groups $n] \
-        [list layout - - - - mos_groups_unringed $bad]]
+    # no table when the layout shows no MOSFET that the schematic has: 0 unringed
+    # groups would read as a pass
+    if {!($n == 0 && $want_mos)} {
+        nq::write_meas [file join [nq::results $design] guardring.tsv] [list \
+            [list layout - - - - mos_groups $n] \
+            [list layout - - - - mos_groups_unringed $bad]]
+    }
     set fails {}
     if {$bad} { lappend fails "$bad of $n MOS groups not inside a closed, contacted p+ guard ring" }
     if {$n == 0 && $want_mos} { lappend fails "no MOSFET found in the layout, but the schematic has MOSFETs" }

@@ -40,10 +40,12 @@ class Case:
         return (x, y, x + 1180, y + 2000)
 
     def ring(self, around, activ=True, psd=True, cont_sides="lrbt", metal=True,
-             gap_side="", psd_gap_side="", nwell=False, pitch=340):
+             gap_side="", psd_gap_side="", nwell=False, pitch=340, cont_gaps=None):
         """A ring RING_CLEAR outside the box `around`. cont_sides: the sides that get a
         row of contacts at `pitch` nm; gap_side / psd_gap_side: a side whose Activ /
-        pSD is cut through in the middle (an open ring)."""
+        pSD is cut through in the middle (an open ring); cont_gaps: {side: gap nm},
+        sides whose row of contacts leaves a gap of exactly that many nm between two
+        contact edges, centred on the side."""
         x1, y1, x2, y2 = around
         xi1, yi1, xi2, yi2 = x1 - RING_CLEAR, y1 - RING_CLEAR, x2 + RING_CLEAR, y2 + RING_CLEAR
         w = RING_W
@@ -68,7 +70,10 @@ class Case:
         if nwell:
             self.region(NWELL, db.Region(outer.enlarged(300, 300)) - db.Region(inner.enlarged(-300, -300)))
         for s in cont_sides:
-            self.contacts(sides[s], ring, pitch)
+            if cont_gaps and s in cont_gaps:
+                self.contacts_gap(sides[s], ring, pitch, cont_gaps[s])
+            else:
+                self.contacts(sides[s], ring, pitch)
 
     @staticmethod
     def cut_box(side_box, extra):
@@ -95,6 +100,32 @@ class Case:
             if (db.Region(b) - ring).is_empty():
                 self.box(CONT, b.left, b.bottom, b.right, b.top)
 
+    def contacts_gap(self, side_box, ring, pitch, gap):
+        """Cont 160 nm at `pitch` down the middle of one side, leaving `gap` nm
+        between the edges of the two contacts next to the side's centre."""
+        x1, y1, x2, y2 = side_box
+        horizontal = x2 - x1 > y2 - y1
+        a, b = (x1, x2) if horizontal else (y1, y2)
+        mid = (a + b) // 2
+        starts = []
+        p = mid - gap // 2 - 160
+        while p >= a + 100:
+            starts.append(p)
+            p -= pitch
+        p = mid - gap // 2 + gap
+        while p + 160 <= b - 100:
+            starts.append(p)
+            p += pitch
+        for p in starts:
+            if horizontal:
+                yc = (y1 + y2) // 2
+                bx = db.Box(p, yc - 80, p + 160, yc + 80)
+            else:
+                xc = (x1 + x2) // 2
+                bx = db.Box(xc - 80, p, xc + 80, p + 160)
+            if (db.Region(bx) - ring).is_empty():
+                self.box(CONT, bx.left, bx.bottom, bx.right, bx.top)
+
     def write(self):
         self.ly.write(os.path.join(out, self.name + ".gds"))
 
@@ -114,6 +145,15 @@ c = case("contacts_three_sides"); c.ring(c.nmos(0, 0), cont_sides="lbt"); c.writ
 # contact. A 1.8 um pitch leaves gaps of 1.64 um (pass), 2.6 um leaves 2.44 um (fail).
 c = case("contacts_pitch_1u8"); c.ring(c.nmos(0, 0), pitch=1800); c.write()
 c = case("contacts_pitch_2u6"); c.ring(c.nmos(0, 0), pitch=2600); c.write()
+# the same criterion just each side of the limit: one gap of 1.95 um between two
+# contact edges (every point within 0.975 um of a contact: pass) or 2.05 um (a
+# 0.05 um stretch farther than 1.0 um: fail), in the middle of the bottom side
+c = case("contacts_gap_1u95"); c.ring(c.nmos(0, 0), cont_gaps={"b": 1950}); c.write()
+c = case("contacts_gap_2u05"); c.ring(c.nmos(0, 0), cont_gaps={"b": 2050}); c.write()
+# two bare stretches of unequal length (0.6 um and 0.2 um), each way round: the
+# step names the larger one
+c = case("two_gaps_larger_bottom"); c.ring(c.nmos(0, 0), cont_gaps={"b": 2600, "t": 2200}); c.write()
+c = case("two_gaps_larger_top"); c.ring(c.nmos(0, 0), cont_gaps={"b": 2200, "t": 2600}); c.write()
 c = case("n_ring"); c.ring(c.nmos(0, 0), psd=False); c.write()
 c = case("nwell_over_ring"); c.ring(c.nmos(0, 0), nwell=True); c.write()
 
@@ -135,6 +175,19 @@ a = c.nmos(0, 0)
 c.ring(a, cont_sides="")
 c.ring((a[0] - 2000, a[1] - 2000, a[2] + 2000, a[3] + 2000))
 c.write()
+
+# two rings around one nmos, of each kind and each way round: the innermost ring
+# that qualifies guards it; when none does, the innermost one says why
+def nested(name, inner, outer):
+    c = case(name)
+    a = c.nmos(0, 0)
+    c.ring(a, **inner)
+    c.ring((a[0] - 2000, a[1] - 2000, a[2] + 2000, a[3] + 2000), **outer)
+    c.write()
+nested("good_inner_good_outer", {}, {})
+nested("good_inner_bad_outer", {}, {"cont_sides": ""})
+nested("bad_inner_bad_outer", {"cont_sides": ""}, {"cont_gaps": {"b": 2600}})
+nested("gap_inner_bad_outer", {"cont_gaps": {"b": 2600}}, {"cont_sides": ""})
 
 # an npn13G2 (its own uncontacted p+ ring) and an rppd (GatPoly on pSD, no Activ):
 # neither is a MOSFET

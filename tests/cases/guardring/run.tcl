@@ -27,9 +27,20 @@ set cases {
     contacts_no_metal      fail {ring has no contact under Metal1 \([1-9]}
     contacts_three_sides   fail {farther than 1.0 um from a contact.*near \(2.430, 1.000\)}
     contacts_pitch_2u6     fail {farther than 1.0 um from a contact}
+    contacts_gap_1u95      pass {ringed MOS group at \(0.000, 0.000\) .. \(1.180, 2.000\) um: in ring at -1.500 -1.500 2.680 3.500}
+    contacts_gap_2u05      fail {unringed MOS group at \(0.000, 0.000\) .. \(1.180, 2.000\) um: 1 ring stretch\(es\) farther than 1.0 um from a contact under Metal1, the largest near \(0.590, -1.250\)}
+    two_gaps_larger_bottom fail {2 ring stretch\(es\) farther than 1.0 um from a contact under Metal1, the largest near \(0.590, -1.250\)}
+    two_gaps_larger_top    fail {2 ring stretch\(es\) farther than 1.0 um from a contact under Metal1, the largest near \(0.590, 3.250\)}
+    good_inner_good_outer  pass {ringed MOS group at \(0.000, 0.000\) .. \(1.180, 2.000\) um: in ring at -1.500 -1.500 2.680 3.500}
+    good_inner_bad_outer   pass {ringed MOS group at \(0.000, 0.000\) .. \(1.180, 2.000\) um: in ring at -1.500 -1.500 2.680 3.500}
+    bad_inner_bad_outer    fail {unringed MOS group at \(0.000, 0.000\) .. \(1.180, 2.000\) um: ring has no contact under Metal1 \(0 contacts in its Activ\)}
+    gap_inner_bad_outer    fail {unringed MOS group at \(0.000, 0.000\) .. \(1.180, 2.000\) um: 1 ring stretch\(es\) farther than 1.0 um from a contact under Metal1, the largest near \(0.590, -1.250\)}
     two_groups_one_ringed  fail {unringed MOS group at \(10.000, 0.000\).*1 of 2 MOS groups}
     hbt_res_only           fail {gates 0, MOS islands 0.*no MOSFET found}
     empty_cell             fail {no MOSFET found}
+    empty_cell_pmos_schematic fail {FAIL: no MOSFET found in the layout, but the schematic has MOSFETs}
+    empty_cell_hv_schematic fail {FAIL: no MOSFET found in the layout, but the schematic has MOSFETs}
+    empty_cell_no_mos      pass {no MOSFET in grcase: nothing to ring}
     other_cell             fail {cell grcase not in}
     hbt_res_only_no_mos    pass {gates 0, MOS islands 0}
     garbled_gds            fail {guard-ring geometry failed}
@@ -56,6 +67,10 @@ set mos_cdl [file join $work mos.cdl]
 nq::spit $mos_cdl "* schematic with a MOSFET\n.subckt grcase d g s\nM1 d g s s sg13_lv_nmos W=2u L=0.5u\n.ends grcase\n"
 set no_mos_cdl [file join $work no_mos.cdl]
 nq::spit $no_mos_cdl "* schematic without a MOSFET\n.subckt grcase c b e\nQ1 c b e e npn13G2 le=0.9u we=0.07u Nx=1\n.ends grcase\n"
+set pmos_cdl [file join $work pmos.cdl]
+nq::spit $pmos_cdl "* schematic whose only MOSFET is a PMOS\n.subckt grcase d g s\nXp1 d g s s sg13_lv_pmos w=2u l=0.5u\n.ends grcase\n"
+set hv_cdl [file join $work hv.cdl]
+nq::spit $hv_cdl "* schematic whose only MOSFET is a thick-oxide NMOS\n.subckt grcase d g s\nM1 d g s s sg13_hv_nmos W=2u L=0.5u\n.ends grcase\n"
 nq::spit [file join $work garbled_gds.gds] "this is not a GDS file\n"
 nq::spit [file join $work empty_gds.gds] ""
 
@@ -65,18 +80,30 @@ foreach {name want pattern} $cases {
     set cdl $mos_cdl
     switch -- $name {
         hbt_res_only_no_mos { set gds [file join $lay hbt_res_only.gds]; set cdl $no_mos_cdl }
+        empty_cell_pmos_schematic { set gds [file join $lay empty_cell.gds]; set cdl $pmos_cdl }
+        empty_cell_hv_schematic { set gds [file join $lay empty_cell.gds]; set cdl $hv_cdl }
+        empty_cell_no_mos { set gds [file join $lay empty_cell.gds]; set cdl $no_mos_cdl }
         garbled_gds - empty_gds { set gds [file join $work $name.gds] }
         missing_gds { set gds [file join $work no_such.gds] }
         default { set gds [file join $lay $name.gds] }
     }
+    # a clean table of an earlier run: a failed run must not leave it (or any
+    # table without an unringed group) standing
+    set tsv [file join [nq::build grcase] results guardring.tsv]
+    nq::write_meas $tsv [list [list layout - - - - mos_groups 1] [list layout - - - - mos_groups_unringed 0]]
     set code 0
     if {[catch {exec tclsh $step grcase --gds $gds --cdl $cdl 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
     }
-    set tsv [file join [nq::build grcase] results guardring.tsv]
-    if {[file exists $tsv]} { append out "\n" [nq::slurp $tsv] }
+    set t {}
+    if {[file exists $tsv]} { append out "\n" [nq::slurp $tsv]; catch {case::table $tsv} t }
     set ok [expr {($want eq "pass" ? $code == 0 : $code == 1) && [regexp -- $pattern $out]}]
+    if {$ok && $want eq "fail" && [file exists $tsv]
+        && (![dict exists $t mos_groups_unringed] || [dict get $t mos_groups_unringed] < 1)} {
+        set ok 0
+        set out "a failed run left guardring.tsv without an unringed group:\n$out"
+    }
     case::report $name $ok "exit $code, wanted $want and /$pattern/:\n$out"
     file delete $tsv
 }
