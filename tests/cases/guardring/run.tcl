@@ -3,7 +3,9 @@
 #   tclsh tests/cases/guardring/run.tcl [--judge-only] [case ...]
 # Builds the case layouts with make_cases.py (kit PCells, about 1 s), then runs the
 # step on each. --judge-only reuses the layouts of an earlier run when they are
-# there and skips the cases that only test the step's input handling.
+# there and skips the cases that only test the step's input handling. Before each
+# case a clean guardring.tsv of an earlier run is planted: a case that must fail
+# fails too when the run leaves a table without an unringed group.
 source [file join [file dirname [info script]] .. .. lib cases.tcl]
 
 set here [file normalize [file dirname [info script]]]
