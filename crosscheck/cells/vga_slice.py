@@ -338,11 +338,6 @@ def settings_of(figures, freqs, path):
     return settings
 
 
-def s21_points(path, freqs, z0):
-    """S21 of a Touchstone file at the conditions' frequencies: {freq label: complex}."""
-    return {label: complex(v) for label, v in zip(freqs, read_s21(path, freqs, z0))}
-
-
 def gain_db(s):
     return float(20.0 * np.log10(np.abs(s)))
 
@@ -362,7 +357,9 @@ def wrap180(d):
 
 
 def slice_figures(src, f):
-    """Polarity and weight-range figures at one frequency from {(select, weight, f): (db, deg)}."""
+    """Polarity and weight-range figures at one frequency, formed from the Tcl figures
+    {(select, weight, f): (db, deg)} as the check's rows form them (cells/vga_slice/rows.tcl):
+    the settings labelled hi and lo."""
     st, cr = src[("straight", "hi", f)], src[("crossed", "hi", f)]
     return {
         "polarity_phase_deg": abs(wrap180(cr[1] - st[1] - 180.0)),
@@ -372,33 +369,54 @@ def slice_figures(src, f):
     }
 
 
+def slice_figures_numpy(s21, i):
+    """The same figures at frequency index i, computed here from the complex S21 of the
+    Touchstone files {(select, weight): array over the frequencies}, none of the labels
+    trusted: of the two control ends (the files labelled hi and lo) the high end is the one
+    with the larger |S21| over the band; phases from the ratio of the complex S21, gains
+    from the ratio of magnitudes. A wrong figure formed from the Tcl numbers, or a wrong
+    hi/lo label in both files, disagrees with these."""
+    hi, lo = {}, {}
+    for s in SELECTS:
+        a, b = s21[(s, "hi")], s21[(s, "lo")]
+        if np.mean(np.abs(a)) >= np.mean(np.abs(b)):
+            hi[s], lo[s] = a[i], b[i]
+        else:
+            hi[s], lo[s] = b[i], a[i]
+    ratio = hi["crossed"] / hi["straight"]
+    return {
+        "polarity_phase_deg": abs(wrap180(float(np.degrees(np.angle(ratio))) - 180.0)),
+        "polarity_gain_db": abs(float(20.0 * np.log10(np.abs(ratio)))),
+        # the worse select: the least range of the two
+        "weight_range_db": float(min(20.0 * np.log10(np.abs(hi[s]) / np.abs(lo[s])) for s in SELECTS)),
+    }
+
+
 def crosscheck_run(design, netlist, corner, resdir, simdir, freqs, z0):
     """Measurement lines and (compared, disagreements, messages) of one corner."""
     path = resdir / f"sim_{netlist}_{corner}.tsv"
     tcl = read_sim(path, netlist, corner, freqs)
     settings = settings_of(tcl, freqs, path)
-    py = {}
-    for s, w in settings:
-        s21 = s21_points(s2p_path(simdir, design, netlist, corner, s, w), freqs, z0)
-        for f in freqs:
-            py[(s, w, f)] = (gain_db(s21[f]), phase_deg(s21[f]))
+    # S21 of every setting's Touchstone file: (select, weight) -> array over freqs
+    s21 = {(s, w): read_s21(s2p_path(simdir, design, netlist, corner, s, w), freqs, z0)
+           for s, w in settings}
 
     t = Tally(4)
     compare = t.compare
 
-    for (s, w, f), (gdb, gdeg) in sorted(py.items()):
-        tag = (netlist, corner, s, w, f)
-        compare(tag, "s21_db", gdb, tcl[(s, w, f)][0], TOL_DB, False)
-        compare(tag, "s21_deg", gdeg, tcl[(s, w, f)][1], TOL_DEG, True)
+    for s, w in settings:
+        for i, f in enumerate(freqs):
+            tag = (netlist, corner, s, w, f)
+            compare(tag, "s21_db", gain_db(s21[(s, w)][i]), tcl[(s, w, f)][0], TOL_DB, False)
+            compare(tag, "s21_deg", phase_deg(s21[(s, w)][i]), tcl[(s, w, f)][1], TOL_DEG, True)
 
-    # The slice's figures, recomputed from the Touchstone files and formed the same way
-    # from the Tcl numbers; a difference of two compared values may differ by twice the tolerance.
-    for f in freqs:
+    # The slice's figures: recomputed here from the complex S21 (slice_figures_numpy), and
+    # formed from the Tcl numbers as the check forms them (slice_figures); a figure formed of
+    # two compared values may differ by twice the tolerance.
+    for i, f in enumerate(freqs):
         tag = (netlist, corner, "-", "-", f)
-        fig_py, fig_tcl = slice_figures(py, f), slice_figures(tcl, f)
+        fig_py, fig_tcl = slice_figures_numpy(s21, i), slice_figures(tcl, f)
         for q, tol in (("polarity_phase_deg", 2 * TOL_DEG), ("polarity_gain_db", 2 * TOL_DB),
                        ("weight_range_db", 2 * TOL_DB)):
             compare(tag, q, fig_py[q], fig_tcl[q], tol, False)
     return t.lines, t.compared, t.msgs
-
-
