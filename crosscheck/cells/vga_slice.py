@@ -6,7 +6,9 @@ xcheck (crosscheck_run): S21 gain (dB) and phase (deg) of every setting and freq
   Touchstone files (.sp), compared with the Tcl figures of results/sim_<netlist>_<corner>.tsv (from
   the .ac data): gain within 0.05 dB and phase within 0.5 deg (circularly), tight enough to catch a
   factor of 2 (6 dB), a swapped sense (180 deg) and swapped weight ends; and the slice's polarity
-  and weight-range figures formed from both.
+  and weight-range figures, recomputed here from the complex S21 (the high end of each select the
+  control end with the larger |S21|, so a hi/lo label wrong in both files shows) and compared with
+  those formed from the Tcl figures as the check forms them (within twice the point tolerances).
 figures (load_run, figure): every simulation row of the check recomputed:
     slice_sense (per term straight|crossed: phase of S21 at the highest weight,
       straight wrapped into (-180,180], crossed into (-90,270]), slice_polarity_phase,
