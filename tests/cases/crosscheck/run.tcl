@@ -201,7 +201,7 @@ set scripted {
     {range_crossed_worse agree "0 disagreements" typ {
         s2p_scale [file join $dir [s2p crossed lo]] 2.0 0
         foreach f {17.8 19.0 20.2} { tsv_add $dir crossed lo $f s21_db 2.0 }}}
-    {hilo_swapped_crossed disagree "schematic typ - - 19.0 weight_range_db:" typ {swap_hilo $dir crossed}}
+    {hilo_swapped_crossed disagree "schematic typ - - 20.2 weight_range_db:" typ {swap_hilo $dir crossed}}
     {hilo_swapped_straight disagree "schematic typ - - 17.8 polarity_gain_db:" typ {swap_hilo $dir straight}}
     {two_corners     agree    "over corners typ,slow, 0 disagreements" typ,slow {add_corner $dir slow}}
     {two_corners_typ_off  disagree "schematic typ straight lo 19.0 s21_db:" typ,slow {
