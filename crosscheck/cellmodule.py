@@ -18,7 +18,8 @@ def cell_module(design):
         spec.loader.exec_module(mod)
     except Exception as err:  # a broken module is an input error of the cross-check, never a pass
         raise InputError(f"{path}: {type(err).__name__}: {err}") from err
-    for name in ("crosscheck_run", "load_run", "figure", "expected", "SIM_ROWS", "FREQ_ROWS", "TOL", "PHASE_ROWS"):
+    for name in ("crosscheck_run", "load_run", "figure", "expected", "bench_of", "SIM_ROWS", "FREQ_ROWS", "TOL",
+                 "PHASE_ROWS"):
         if not hasattr(mod, name):
             raise InputError(f"{path} defines no {name}")
     return mod

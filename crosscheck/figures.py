@@ -14,7 +14,9 @@ Rows and what is done with them:
     area (width x height of the design's cell in the GDS, bounding box built here from
       every shape of every layer through the hierarchy, read with KLayout in a
       subprocess of $PYTHON_EXE), signoff_pex (parasitic C elements counted in the
-      extracted netlist build/<design>/pex/<design>.pex.spice)
+      extracted netlist build/<design>/pex/<design>.pex.spice) and, on a line of its own
+      (row pex_cap_total_fF), the capacitance total that results/pex.tsv reports (and the
+      row's note quotes), summed here from the same netlist's C values
   not recomputed, by design (verdict 'tool_verdict', not a failure):
     signoff_drc (the kit deck's own error count), signoff_lvs (the kit LVS's match
     flag), guard_ring (the project's own layout check's count: recomputing it means a
@@ -23,10 +25,16 @@ Rows and what is done with them:
   anything else (an unknown row, a netlist other than schematic|extracted on a
   simulation row): failure 'NOT_RECOMPUTED'.
 A figure whose inputs are missing or unreadable is 'NOT_RECOMPUTED' (exit 1), never skipped.
+Completeness (exit 1, "incomplete check.tsv"): every simulation row of the cell module must
+be there for every run of its bench (cells/<design>/benches.tsv; the module's bench_of;
+--corners narrows the runs as flow/check.tcl's --corners does), each with every term and
+frequency once (the module's expected); a row with no line at all fails.
 
 Tolerances (|tcl - numpy| <= atol + rtol*|numpy|): the cell module's TOL for its rows; here
   area (um2)                 rtol 1e-4, atol 0.01 um2 (Tcl rounds w, h to 1 nm)
   pex capacitor count        exact
+  pex capacitance total (fF) rtol 1e-5, atol 1e-6 fF (pex.tsv writes 6 significant digits;
+                             a doubled total is +100 %)
 Writes results/figures_xcheck.tsv (row term corner freq netlist figure_tcl figure_numpy
 diff verdict). Exit 0 only when every line agrees (or is a documented tool verdict);
 exit 1 on any disagreement, any figure not recomputed, or a missing/garbled check.tsv
@@ -41,7 +49,7 @@ import sys
 from pathlib import Path
 
 from tables import InputError, read_text, read_tsv, number, wrap
-from spice import spice_lines, subcircuits
+from spice import spice_lines, subcircuits, spice_value
 from cellmodule import cell_module
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,6 +63,7 @@ NETLISTS = ("schematic", "extracted")
 SIGNOFF_TOL = {
     "area": (0.01, 1e-4),
     "signoff_pex": (0.0, 0.0),
+    "pex_cap_total_fF": (1e-6, 1e-5),
 }
 TOOL_VERDICT_ROWS = ("signoff_drc", "signoff_lvs", "guard_ring", "crosscheck")
 
@@ -100,13 +109,45 @@ print(box.left, box.bottom, box.right, box.top, repr(ly.dbu))
 
 
 def pex_caps(path):
-    """Parasitic capacitors of the converted extracted netlist: C elements (kit devices are X calls)."""
+    """Parasitic capacitors of the converted extracted netlist: C elements (kit devices are X
+    calls), each 'C n1 n2 value'. Returns (count, total in fF)."""
     lines = spice_lines(read_text(path), path)
     subs = subcircuits(lines, path)
-    n = 0
+    n, total = 0, 0.0
     for sub in subs.values():
-        n += sum(1 for w in sub["body"] if w[0].startswith("c"))
-    return float(n)
+        for w in sub["body"]:
+            if not w[0].startswith("c"):
+                continue
+            if len(w) != 4:
+                raise InputError(f"{path}: capacitor line not 'C n1 n2 value': {' '.join(w)}")
+            n += 1
+            total += spice_value(w[3], f"{path} {w[0]}")
+    return float(n), total * 1e15
+
+
+def pex_tsv_total(resdir):
+    """The extraction step's reported capacitance total (results/pex.tsv, pex_cap_total_fF)."""
+    path = resdir / "pex.tsv"
+    found = [r["value"] for r in read_tsv(path) if r.get("quantity") == "pex_cap_total_fF"]
+    if len(found) != 1:
+        raise InputError(f"{path}: {len(found)} pex_cap_total_fF lines, expected one")
+    return number(found[0], f"{path} pex_cap_total_fF")
+
+
+def bench_runs(design, only):
+    """The runs of each bench of the cell (cells/<design>/benches.tsv): bench -> set of
+    (netlist, run). A corner bench makes one run per corner, a Monte Carlo bench mc01..mcNN
+    at its one corner; only: the corners asked for (None: all)."""
+    out = {}
+    for b in read_tsv(ROOT / "cells" / design / "benches.tsv"):
+        for c in ("bench", "netlists", "corners", "mc_runs"):
+            if c not in b:
+                raise InputError(f"cells/{design}/benches.tsv: column {c} missing")
+        corners = [c for c in b["corners"].split(",") if only is None or c in only]
+        mc = int(number(b["mc_runs"], f"benches.tsv {b['bench']} mc_runs"))
+        runs = [f"mc{k:02d}" for k in range(1, mc + 1)] if mc > 0 and corners else corners
+        out[b["bench"]] = {(n, r) for n in b["netlists"].split(",") for r in runs}
+    return out
 
 
 # ---- comparison ------------------------------------------------------------------------------
@@ -144,13 +185,28 @@ def load_check(path, design):
     return rows
 
 
-def completeness(rows, freqs, cell):
-    """Every (row, netlist, run) present carries every term and frequency once."""
+def completeness(rows, freqs, cell, runs):
+    """Every simulation row of the cell is there for every run of its bench (runs: bench ->
+    {(netlist, run)}), and every (row, netlist, run) carries every term and frequency once."""
     msgs = []
     groups = {}
     for r in rows:
         if r["id"] in cell.SIM_ROWS:
             groups.setdefault((r["id"], r["netlist"], r["corner"]), set()).add((r["term"], r["freq_GHz"]))
+    for rid in cell.SIM_ROWS:
+        bench = cell.bench_of(rid)
+        if bench not in runs:
+            msgs.append(f"{rid}: its bench {bench} is not in the cell's benches.tsv")
+            continue
+        want = runs[bench]
+        have = {(n, c) for (i, n, c) in groups if i == rid}
+        if not have:
+            msgs.append(f"{rid}: no figure at all (bench {bench} makes {len(want)} runs)")
+            continue
+        if want - have:
+            msgs.append(f"{rid}: no figures for runs {sorted(want - have)} of bench {bench}")
+        if have - want:
+            msgs.append(f"{rid}: figures for runs {sorted(have - want)} that bench {bench} does not make")
     for (rid, n, c), have in sorted(groups.items()):
         want = cell.expected(rid, freqs)
         if have != want:
@@ -169,6 +225,8 @@ def main(argv):
     ap.add_argument("--sim", help="folder holding <bench>/<netlist>/<run>/ (the sim step's run folders)")
     ap.add_argument("--gds", help="layout for the area row (default build/<design>/gds/<design>.gds)")
     ap.add_argument("--pex", help="extracted netlist (default build/<design>/pex/<design>.pex.spice)")
+    ap.add_argument("--corners", help="comma list: the corners the check covers (as flow/check.tcl's "
+                    "--corners; default every corner of the cell's benches)")
     a = ap.parse_args(argv)
     build = ROOT / "build" / a.design
     resdir = Path(a.results) if a.results else build / "results"
@@ -187,6 +245,7 @@ def main(argv):
         cell = cell_module(a.design)
         tolerance = dict(SIGNOFF_TOL)
         tolerance.update(cell.TOL)
+        runs = bench_runs(a.design, a.corners.split(",") if a.corners else None)
     except InputError as err:
         print(f"ERROR: {err}", file=sys.stderr)
         return 1
@@ -194,7 +253,7 @@ def main(argv):
     corners = {}     # (netlist, corner) -> Corner or InputError
     signoff = {}     # row -> value or InputError
     out, bad = [], []
-    for msg in completeness(rows, freqs, cell):
+    for msg in completeness(rows, freqs, cell, runs):
         bad.append(f"incomplete check.tsv: {msg}")
 
     for r in rows:
@@ -238,7 +297,23 @@ def main(argv):
                         signoff[rid] = pex_caps(pex)
                     except InputError as err:
                         signoff[rid] = err
-                mine = signoff[rid]
+                if isinstance(signoff[rid], InputError):
+                    raise signoff[rid]
+                mine = signoff[rid][0]
+                # the extraction step's reported total, results/pex.tsv (the row's note quotes
+                # it), recomputed from the same netlist: a line of its own
+                ttag = ["pex_cap_total_fF", "-", "-", "-", "extracted"]
+                try:
+                    reported = pex_tsv_total(resdir)
+                except InputError as err:
+                    out.append(ttag + ["-", fmt(signoff[rid][1]), "-", "NOT_RECOMPUTED"])
+                    bad.append(f"{' '.join(ttag)}: not compared: {err}")
+                else:
+                    ok, d = agrees(tolerance["pex_cap_total_fF"], reported, signoff[rid][1], None)
+                    out.append(ttag + [fmt(reported), fmt(signoff[rid][1]), fmt(d), "agree" if ok else "DISAGREE"])
+                    if not ok:
+                        bad.append(f"{' '.join(ttag)}: pex.tsv {reported:.6g} fF, numpy {signoff[rid][1]:.6g} fF "
+                                   f"from {pex}, differ by {d:.3g}")
             else:
                 raise InputError(f"no independent rule for row {rid}")
             if isinstance(mine, InputError):
@@ -264,8 +339,9 @@ def main(argv):
         print(f"FIGURE {m}")
     nagree = sum(1 for l in out if l[-1] == "agree")
     ntool = sum(1 for l in out if l[-1] == "tool_verdict")
-    print(f"figures: {a.design}: {len(out)} figures of check.tsv, {nagree} recomputed and agree, "
-          f"{ntool} tool verdicts not recomputed by design, {len(bad)} problems; wrote {out_path}")
+    print(f"figures: {a.design}: {len(rows)} figures of check.tsv and {len(out) - len(rows)} reported by a "
+          f"step, {nagree} recomputed and agree, {ntool} tool verdicts not recomputed by design, "
+          f"{len(bad)} problems; wrote {out_path}")
     return 1 if bad else 0
 
 

@@ -29,6 +29,19 @@ def spice_lines(text, where):
     return out
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+
+
+def spice_value(text, where):
+    """A SPICE number with an optional scale suffix and unit F (lower case, as spice_lines
+    gives it), strictly: trailing letters that are neither are an InputError, never ignored."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", text)
+    if not m:
+        raise InputError(f"{where}: not a SPICE number: {text!r}")
+    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+
+
 def positional(words):
     """Node and model words of an element line (name dropped; params: and k=v stop)."""
     pos = []

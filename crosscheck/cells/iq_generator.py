@@ -59,6 +59,12 @@ def expected(row, freqs):
     return {(t, f) for t in terms for f in freqs}
 
 
+def bench_of(row):
+    """The bench a row is judged on (cells/iq_generator/benches.tsv): the Monte Carlo rows on mc
+    (mc01..mcNN of the extracted netlist), the others on ac (one run per corner)."""
+    return "mc" if row in MC_ROWS else "ac"
+
+
 def fold(deg):
     return wrap(deg, -180.0)
 

@@ -84,6 +84,11 @@ def expected(row, freqs):
     return {(t, f) for t in terms for f in fs}
 
 
+def bench_of(row):
+    """The bench a row is judged on (cells/vga_slice/benches.tsv): every row, the sp bench."""
+    return BENCH
+
+
 def load_run(root, design, netlist, run, simdir, freqs, z0):
     items = {r["item"]: r["value"] for r in read_tsv(root / "cells" / design / "bench.tsv")}
     for k in ("weight_points_between", "vctl_min_V", "vctl_max_V"):

@@ -11,7 +11,7 @@
 # Scripted cases (vga_slice): the good set with one edit made at test time (tsv_add: a Tcl
 # figure moved; s2p_scale: one Touchstone file's S21 scaled; swap_hilo: both files and the Tcl
 # rows of one select relabelled; add_corner: a second corner run, a copy of typ's).
-# iq_* cases: iq_generator's module on a synthetic set of runs (iq_gen.tcl: every corner,
+# iq_* cases: iq_generator's module on a synthetic set of runs (fixtures.tcl: every corner,
 # both netlists), one edit each, run over the corners typ,slow,fast.
 # The cell's own module (crosscheck/cells/<design>.py): run on the good set from a copy of
 # crosscheck/ and spec/ (build/tests/crosscheck/module_<case>/) whose module is removed or
@@ -22,7 +22,7 @@
 #   module_raises      the module raises on import        -> "ZeroDivisionError"
 #   module_no_figure   'def crosscheck_run' renamed       -> "defines no crosscheck_run"
 source [file join [file dirname [info script]] .. .. lib cases.tcl]
-source [file join [file dirname [info script]] .. .. .. flow lib judge.tcl]
+source [file join [file dirname [info script]] fixtures.tcl]
 
 set here [file normalize [file dirname [info script]]]
 set python [file join [nq::root] build venv-xcheck bin python]
@@ -134,30 +134,6 @@ proc tsv_edit {dir corner sel w f q fn} {
 proc plus {d x} { return [expr {$x + $d}] }
 proc times {k x} { return [expr {$x * $k}] }
 proc tsv_add {dir sel w f q delta} { tsv_edit $dir typ $sel $w $f $q [list plus $delta] }
-# S21 of one Touchstone file (RI or MA form) scaled by db and turned by deg, at every frequency
-proc s2p_scale {path db deg} {
-    set k [expr {pow(10.0, $db / 20.0)}]
-    set r [expr {$deg * acos(-1.0) / 180.0}]
-    set form ""
-    set out {}
-    foreach l [split [string trimright [nq::slurp $path] \n] \n] {
-        if {[string match "#*" $l]} {
-            if {![regexp {\m(RI|MA)\M} $l -> form]} { error "$path: neither RI nor MA form" }
-        } elseif {![string match "!*" $l]} {
-            set f [regexp -all -inline {\S+} $l]
-            lassign [lrange $f 3 4] a b
-            if {$form eq "RI"} {
-                set f [lreplace $f 3 4 [format %.9e [expr {$k * ($a * cos($r) - $b * sin($r))}]] \
-                                       [format %.9e [expr {$k * ($a * sin($r) + $b * cos($r))}]]]
-            } elseif {$form eq "MA"} {
-                set f [lreplace $f 3 4 [format %.9e [expr {$k * $a}]] [format %.6f [nq::wrap [expr {$b + $deg}] -180]]]
-            } else { error "$path: data before the option line" }
-            set l [join $f " "]
-        }
-        lappend out $l
-    }
-    nq::spit $path [join $out \n]\n
-}
 # one select's hi and lo swapped in both the Touchstone file names and the Tcl rows
 proc swap_hilo {dir sel} {
     set a [file join $dir [s2p $sel hi]]
@@ -220,7 +196,6 @@ foreach c $scripted {
 }
 
 # ---- iq_generator: its module on a synthetic set of runs ----------------------------------
-source [file join $here iq_gen.tcl]
 set iqbase [file join $work iq_base]
 iqgen::write $iqbase 0
 # a Tcl figure of results/sim_<netlist>_<run>.tsv moved through fn

@@ -1,6 +1,7 @@
-# iq_gen.tcl: a synthetic, self-consistent set of iq_generator runs for the cross-check cases
-# (tests/cases/crosscheck and tests/cases/figures source it; no simulator is run).
-#   iqgen::write DIR ?MC_RUNS?
+# fixtures.tcl: what the cross-check case runners share (tests/cases/crosscheck and
+# tests/cases/figures source it; no simulator is run).
+#   s2p_scale PATH DB DEG  one Touchstone file's S21 scaled and turned at every frequency
+#   iqgen::write DIR ?MC_RUNS?  a synthetic, self-consistent set of iq_generator runs:
 # writes, for every corner of spec/corners.tsv on both netlists and for MC_RUNS (default 30,
 # as cells/iq_generator/benches.tsv asks) Monte Carlo runs mc01.. of the extracted netlist:
 #   DIR/sim/ac/<netlist>/<corner>/  and  DIR/sim/mc/extracted/mcNN/
@@ -13,8 +14,35 @@
 # phase balance and amplitude balance, so that a figure of one run or frequency taken for
 # another's differs by far more than the tolerances (1e-5 figures, 1e-4 points).
 source [file join [file dirname [info script]] .. .. .. flow lib judge.tcl]
+# S21 of one Touchstone file (RI or MA form) scaled by db and turned by deg, at every frequency
+proc s2p_scale {path db deg} {
+    set k [expr {pow(10.0, $db / 20.0)}]
+    set r [expr {$deg * acos(-1.0) / 180.0}]
+    set form ""
+    set out {}
+    foreach l [split [string trimright [nq::slurp $path] \n] \n] {
+        if {[string match "#*" $l]} {
+            if {![regexp {\m(RI|MA)\M} $l -> form]} { error "$path: neither RI nor MA form" }
+        } elseif {![string match "!*" $l]} {
+            set f [regexp -all -inline {\S+} $l]
+            lassign [lrange $f 3 4] a b
+            if {$form eq "RI"} {
+                set f [lreplace $f 3 4 [format %.9e [expr {$k * ($a * cos($r) - $b * sin($r))}]] \
+                                       [format %.9e [expr {$k * ($a * sin($r) + $b * cos($r))}]]]
+            } elseif {$form eq "MA"} {
+                set f [lreplace $f 3 4 [format %.9e [expr {$k * $a}]] [format %.6f [nq::wrap [expr {$b + $deg}] -180]]]
+            } else { error "$path: data before the option line" }
+            set l [join $f " "]
+        }
+        lappend out $l
+    }
+    nq::spit $path [join $out \n]\n
+}
+
 namespace eval iqgen {
     variable pi [expr {acos(-1.0)}]
+    # points set by a case instead of the made-up ones: "run,netlist,freq" -> {gi pi gq pq}
+    variable override {}
 }
 
 # gain (dB) and phase (deg) of si and sq of run number k (0.., corners then mc runs), netlist
@@ -38,7 +66,7 @@ proc iqgen::cplx {db deg} {
 }
 
 proc iqgen::deck {path corner_row mc seed} {
-    set t "* synthetic iq_generator run for the cross-check cases (tests/cases/crosscheck/iq_gen.tcl)\n"
+    set t "* synthetic iq_generator run for the cross-check cases (tests/cases/crosscheck/fixtures.tcl)\n"
     foreach {kind lib} {hbt cornerHBT.lib mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib} {
         set sec [dict get $corner_row $kind]
         if {$mc && $kind in {res cap}} { append sec _mismatch }
@@ -61,6 +89,7 @@ proc iqgen::run {dir resdir n run k corner_row mc seed freqs} {
     set i 0
     foreach f $freqs {
         lassign [iqgen::point $k $n $i] gi pi_ gq pq
+        if {[dict exists $iqgen::override $run,$n,$f]} { lassign [dict get $iqgen::override $run,$n,$f] gi pi_ gq pq }
         # si = 2 (v(i_p) - v(i_n)) / v(vd) with v(vd) = 1: v(i_p) = si/4 = -v(i_n)
         lassign [iqgen::cplx $gi $pi_] ir ii
         lassign [iqgen::cplx $gq $pq] qr qi
