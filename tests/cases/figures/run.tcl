@@ -288,6 +288,10 @@ set cases {
         {set pex_text [string map [list "total_fF\t4\n" "total_fF\t8\n"] $pex_tsv]}}
     {pex_total_off_0p1 disagree {pex_cap_total_fF - - - extracted}
         {set pex_text [string map [list "total_fF\t4\n" "total_fF\t3.9\n"] $pex_tsv]}}
+    {pex_total_off_1p5e-5 disagree {pex_cap_total_fF - - - extracted}
+        {set pex_text [string map [list "total_fF\t4\n" "total_fF\t4.00006\n"] $pex_tsv]}}
+    {pex_total_in_0p75e-5 agree {}
+        {set pex_text [string map [list "total_fF\t4\n" "total_fF\t4.00003\n"] $pex_tsv]}}
     {pex_total_missing notrec {pex_cap_total_fF - - - extracted} {set pex_text ""}}
     {pex_value_garbled notrec {signoff_pex - - - extracted}
         {nq::spit [file join $dir bad.pex.spice] [string map {0.1f 0.1fx} [nq::slurp $pex]]
