@@ -151,6 +151,9 @@ set cases {
     marchand_off disagree "DISAGREE marchand_numpy cc_fF*" {
         tsv_edit [file join $d marchand figures.tsv] {name cc_fF} value {x { return [format %.9g [expr {$x * (1 + 2e-6)}]] }}
     }
+    marchand_off_1p5e-6 disagree "DISAGREE marchand_numpy k*" {
+        tsv_edit [file join $d marchand figures.tsv] {name k} value {x { return [format %.12g [expr {$x * (1 - 1.5e-6)}]] }}
+    }
     marchand_inside agree "" {
         tsv_edit [file join $d marchand figures.tsv] {name ls_pH} value {x { return [format %.9g [expr {$x * (1 + 5e-7)}]] }}
     }
