@@ -10,6 +10,7 @@ DESIGNS := vga_slice iq_generator
 WORKERS ?= $(shell nproc)
 TCL := tclsh
 export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all block fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
