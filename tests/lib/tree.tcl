@@ -11,6 +11,11 @@ proc nq::copy_tree {dest} {
         file mkdir [file dirname [file join $dest $f]]
         file copy [file join [nq::root] $f] [file join $dest $f]
     }
+    # the brief's shared folder beside the checkout (specification, notes), linked
+    # beside the copy, so that the copy's tests find ../shared as the checkout's do
+    set shared [file join [file dirname [nq::root]] shared]
+    set beside [file join [file dirname $dest] shared]
+    if {[file isdirectory $shared] && ![file exists $beside]} { file link -symbolic $beside $shared }
     foreach venv {venv-xcheck venv-kpex} {
         set v [file join [nq::root] build $venv]
         if {[file isdirectory $v]} {

@@ -205,11 +205,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set f [lindex $s 0]
         set used [lsort -unique [concat $used [expr {[dict exists $byfile $f] ? [dict get $byfile $f] : $allrunners}]]]
     }
-    set base [file join $work base]
-    nq::copy_tree $base/tree
-    draw::script $base $base/tree $used
-    set r [dict get [draw::run_all 1 [list [list base $base $used]] [dict get $opt max-polls]] base]
-    if {[lindex $r 0] ne "survived"} { nq::die "the fast runners do not pass on the unmutated tree: $r" }
+    # one copy a runner, run side by side
+    set basejobs {}
+    set i 0
+    foreach r $used {
+        set b [file join $work base[incr i]]
+        nq::copy_tree $b/tree
+        draw::script $b $b/tree [list $r]
+        lappend basejobs [list base$i $b [list $r]]
+    }
+    dict for {name r} [draw::run_all [dict get $opt jobs] $basejobs [dict get $opt max-polls]] {
+        if {[lindex $r 0] ne "survived"} { nq::die "the fast runners do not pass on the unmutated tree: $r" }
+    }
 
     set todo {}
     set i 0
