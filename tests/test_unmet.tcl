@@ -221,3 +221,18 @@ t::test unmet/iq_row_missed_lists_the_iq_block {
     t::eq $hit "UNMET iq_generator.mc_iq_phase_balance\tblock row\tworst figure: [figure iq_generator.mc_iq_phase_balance]"
     expr {"block_iq_generator" in $l && "signoff_pex" in $l && "cell_polyphase_section" ni $l && "cell_cascode_unit" ni $l}
 }
+
+# an item whose evidence is '-' (a part exists) is printed with its own scope text from
+# spec/built.tsv, each item with its own: the first and the last such item of the table
+t::test unmet/partly_built_items_carry_their_own_scope {
+    set lines [lines_of [plant all_built_scope {} {}]]
+    set partial [lmap r $::builtspec {expr {[dict get $r evidence] eq "-" ? $r : [continue]}}]
+    if {[llength $partial] < 2} { error "spec/built.tsv has [llength $partial] items with evidence '-': the test needs two" }
+    foreach r [list [lindex $partial 0] [lindex $partial end]] {
+        set id [dict get $r id]
+        set l [lsearch -inline -glob $lines "UNMET $id\t*"]
+        if {$l eq ""} { error "$id not listed" }
+        if {[string first "not built; what exists: [dict get $r scope]" $l] < 0} { error "$id's line does not carry its scope: $l" }
+    }
+    return 1
+}

@@ -10,6 +10,8 @@
 #   minmax  min and max exchanged (also argmin/argmax)
 #   const   a decimal constant doubled (0.05 -> 0.1; written with a point or an exponent)
 #   delete  a line of code deleted (not a comment, a blank, a lone brace or a block opener)
+# Text is left alone: comments, Python docstrings, and for the first three kinds anything
+# inside double quotes on its line (messages, format strings).
 # The fast tests of a file: the runners (tests/cases/<step>/run.tcl or tests/test_<x>.tcl)
 # that the fixed list's mutants of that file name, run whole; a file that no mutant of
 # the fixed list touches gets every runner the fixed list names. The runners are first run
@@ -33,6 +35,12 @@ proc draw::code_files {} {
     return $files
 }
 
+# Is character s of a line inside double quotes (an odd number of unescaped quotes before it)?
+proc draw::quoted {line s} {
+    set head [string range $line 0 [expr {$s - 1}]]
+    return [expr {([regexp -all {"} $head] - [regexp -all {\\"} $head]) % 2 == 1}]
+}
+
 # Every place a kind can mutate: {file line kind start end replacement}, line from 1,
 # start/end the character range in the line.
 proc draw::sites {files} {
@@ -41,24 +49,31 @@ proc draw::sites {files} {
     foreach f $files {
         set n 0
         set py [string match *.py $f]
+        set doc 0
         foreach line [split [nq::slurp [file join [nq::root] $f]] \n] {
             incr n
             set t [string trim $line]
+            # a Python docstring: from a line with an odd number of triple quotes to the next
+            if {$py && [regexp -all {"""} $t] % 2 == 1} { set doc [expr {!$doc}]; continue }
+            if {$doc || ($py && [string match {"""*} $t])} continue
             if {$t eq "" || [string match "#*" $t]} continue
             # -inline -indices gives the whole match, then the group's range
             foreach {whole op} [regexp -all -inline -indices { (<=|>=|==|!=|<|>|eq|ne) } $line] {
                 lassign $op s e
+                if {[draw::quoted $line $s]} continue
                 set o [string range $line $s $e]
                 lappend out [list $f $n cmp $s $e [dict get $turn $o]]
             }
             foreach r [regexp -all -inline -indices {\m(?:arg)?(?:min|max)\M} $line] {
                 lassign $r s e
+                if {[draw::quoted $line $s]} continue
                 set w [string range $line $s $e]
                 set other [string map {min max max min} $w]
                 lappend out [list $f $n minmax $s $e $other]
             }
             foreach r [regexp -all -inline -indices {[0-9]*\.[0-9]+(?:[eE][-+]?[0-9]+)?|[0-9]+[eE][-+]?[0-9]+} $line] {
                 lassign $r s e
+                if {[draw::quoted $line $s]} continue
                 set before [expr {$s > 0 ? [string index $line [expr {$s - 1}]] : " "}]
                 if {[string is wordchar $before] || $before eq "."} continue
                 set v [string range $line $s $e]

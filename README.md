@@ -256,6 +256,37 @@ unconnected in extraction, loses Nx and writes nBuLay (so the kit's KLayout LVS
 skips the device), and its rppd lacks pSD and EXTBlock, so the kit's LVS does not
 extract it (../shared/notes/toolchain-facts.md).
 
+## Tests of the gates: planted faults and mutants
+
+Two fixed lists run on every CI run, each item applied as a patch to its own copy of the
+tree (`tests/lib/tree.tcl`), and each patch says in its first lines that it is a deliberate
+test bug:
+
+- `tests/faults/` (`faults.tsv`): defects of the design (a swapped base, a missized or
+  shorted device, an opened contact, a doubled capacitor, swapped ports) that the flow's
+  named check must catch with its own verdict. `tests/test_z_faults.tcl`.
+- `tests/mutants/*.patch`: bugs in the flow's own code (flow/, crosscheck/, the cells'
+  rows.tcl and bench.tcl, tests/faults/run.tcl): a comparison turned, a worst value taken as
+  the best, a corner or frequency left out, a parsed line skipped, a tolerance doubled or
+  loosened, a check deleted. Each header names the tests that must kill it (`# killed by:`
+  cases of `tests/cases/<step>/run.tcl` or tests of a `tests/test_*.tcl`); the runner
+  (`tests/mutants/run.tcl`, `make mutants`) runs only those tests in the copy, and a mutant is
+  killed only when one of them prints FAIL: a pass, a silent or crashed runner, a hang (ended
+  by a poll count) and a patch that does not apply are survivals, and a survivor fails CI
+  (`tests/test_y_mutants.tcl`). The failing cases match the gate's own message, so a crash of
+  the gate is not a catch. The runner's own cases: `tests/cases/mutants/`.
+
+MUTANT_FIGURES
+
+`tests/mutants/draw.tcl --seed S --count N` is a score, not a gate (CI does not run it): it
+draws N random operator mutations of the same code (a comparison turned, min and max
+exchanged, a decimal constant doubled, a line deleted; each kind drawn with equal chance),
+runs the whole fast runners that the fixed list names for the mutated file on each (every
+such runner for a file the list does not touch) after running them once on the unmutated
+tree, and prints the kill ratio and the survivors.
+
+DRAW_FIGURES
+
 ## House
 
     cells/<cell>/      netlist (.spice), layout.tcl, parts/ports lists; a simulated block also
@@ -272,6 +303,7 @@ extract it (../shared/notes/toolchain-facts.md).
                        estimates.tsv (analysis figures printed beside unjudged core rows)
     crosscheck/        numpy + scikit-rf recomputation of every figure (xcheck.py, figures.py;
                        cells/<block>.py per block) and of the hand analysis (analysis.py)
-    tests/             run.tcl (harness), test_*.tcl, cases/, fixtures/, faults/
+    tests/             run.tcl (harness), test_*.tcl, cases/, fixtures/, faults/ (planted design
+                       faults), mutants/ (planted bugs of the flow's code; draw.tcl)
 
 Generated views live in build/ (never committed).
