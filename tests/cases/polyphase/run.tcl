@@ -244,6 +244,6 @@ case::report op_good [expr {$code == 0 && [near [dict get $out s2_0] 1.24765424 
 case::report log_good [expr {[nq::pp_check_log x $lg] == 0}] "the real log not accepted"
 case::report log_no_end_marker [expr {[catch {nq::pp_check_log x [string map {PP_DONE {}} $lg]} m] && [string match "*did not reach its end*" $m]}] "no error"
 case::report log_error_line [expr {[catch {nq::pp_check_log x "$lg\nError: no such vector vq\n"} m] && [string match "*ngspice reported*" $m]}] "no error"
-case::report log_soa_counted [expr {[nq::pp_check_log x "$lg\nInstance: q.xsip.xcup.xqin.nqin Model: npn13g2 has exceeded vce_max\n"] == 1}] "SOA warning not counted"
+case::report log_soa_counted [expr {[nq::pp_check_log x "$lg\nInstance: q.xsip.xcup.xqin.qnpn13g2 Model: xsip.xcup.xqin:npn13g2_nx_vbic |Vce|=1.94 has exceeded Vce_max=1.6\n"] == 1}] "SOA warning not counted"
 
 case::finish
