@@ -70,6 +70,29 @@ if {[case::wanted writer_good] || [string match area_* [join $case::only]] || ![
     }
     if {[case::wanted writer_good]} { expect writer_good pass $code $out $also }
 }
+# a kit PCell through the writer as the gds step runs it: one rppd, placed twice with the same
+# parameters (one PCell variant); the cell holds two instances of it and the rppd's box
+if {[case::wanted writer_pcell]} {
+    lassign [render pcell "layer Metal1 8 0\ncell res\npcell SG13_dev rppd 0 0 r0 w=2u l=4u\npcell SG13_dev rppd 10 0 r0 w=2u l=4u\n"] code out gds
+    set also [expr {$code == 0 && [file exists $gds]}]
+    if {$also} {
+        set py {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+c = ly.cell("res")
+kids = sorted(ly.cell(i.cell_index).name for i in c.each_inst())
+print("instances %d of %s" % (len(kids), " ".join(sorted(set(kids)))))
+print("width %.3f height %.3f" % (c.dbbox().width(), c.dbbox().height()))
+}
+        set facts [exec $::env(PYTHON_EXE) -c $py $gds]
+        append out "\n$facts"
+        # two instances of one rppd variant, 10 um apart: the cell is wider than 10 um and as
+        # high as the 4 um resistor body with its heads
+        set also [expr {[regexp -line {^instances 2 of rppd\S*$} $facts]
+                        && [regexp -line {^width (\S+) height (\S+)$} $facts -> w h] && $w > 10.0 && $h > 4.0}]
+    }
+    expect writer_pcell pass $code $out $also
+}
 if {[case::wanted writer_grid_float_noise]} {
     # 1.0000000005 um is 5e-7 nm off the grid: float noise of a sum, taken as 1 um
     lassign [render grid_float_noise "layer Metal1 8 0\ncell box\nrect Metal1 0 0 1.0000000005 1\n"] code out gds

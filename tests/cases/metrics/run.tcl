@@ -305,6 +305,73 @@ proc state_cost {T iq s t} {
     set ri [expr {($xi * $tr - $xr * $ti) / $d}]
     return [expr {(0.5 * log($rr * $rr + $ri * $ri)) ** 2 + atan2($ri, $rr) ** 2}]
 }
+# The search's amplitude recomputed here from its definition: A = amp_fraction * R, R the least
+# over the target directions of the largest (over the select pairs whose quadrant holds the
+# direction) distance to the edge of the parallelogram of the pairs' full-scale sums. Tables
+# whose crossed sums lie near the opposite of the straight ones tile the circle with the four
+# quadrants (a direction held by two lies on their shared edge, at one distance), so there the
+# largest, the least and the last are one; the overlapping tables (below) are made so that
+# several select pairs hold the binding directions at unequal distances.
+proc full_sum {T iq pair sel} {
+    lassign [dict get $iq $pair] gr gi
+    set xr 0.0; set xi 0.0
+    foreach b [expr {$pair eq "i" ? {ip in} : {qp qn}}] {
+        set tab [dict get $T $b $sel]
+        set mags [lmap z $tab {expr {hypot([lindex $z 0], [lindex $z 1])}}]
+        lassign [lindex $tab [lindex [nq::argmax $mags] 1]] tr ti
+        set xr [expr {$xr + $gr * $tr - $gi * $ti}]
+        set xi [expr {$xi + $gr * $ti + $gi * $tr}]
+    }
+    return [list $xr $xi]
+}
+proc amplitude_here {T iq p0 count step frac} {
+    set R ""
+    for {set k 0} {$k < $count} {incr k} {
+        set th [expr {($p0 + $k * $step) * $::PI / 180}]
+        set dx [expr {cos($th)}]; set dy [expr {sin($th)}]
+        set best ""
+        foreach si {straight crossed} {
+            foreach sq {straight crossed} {
+                lassign [full_sum $T $iq i $si] ur ui
+                lassign [full_sum $T $iq q $sq] vr vi
+                set det [expr {$ur * $vi - $ui * $vr}]
+                set a [expr {($dx * $vi - $dy * $vr) / $det}]
+                set b [expr {($ur * $dy - $ui * $dx) / $det}]
+                if {$a < -1e-9 || $b < -1e-9} continue
+                set r [expr {1.0 / max($a, $b)}]
+                if {$best eq "" || $r > $best} { set best $r }
+            }
+        }
+        if {$R eq "" || $best < $R} { set R $best }
+    }
+    return [expr {$frac * $R}]
+}
+proc overlapping_tables {n} {
+    # full-scale sums (q = -j): u straight 1.94 at 0 deg, u crossed 0.76 at 340 deg, v straight
+    # 0.68 at 182 deg, v crossed 1.68 at 163 deg; per direction the largest, the least, the first
+    # and the last distance over the select pairs give four different R (0.0818, 0.0237, 0.0237,
+    # 0.0398: numpy, 2026-12-17)
+    foreach b {ip in qp qn} st_m {0.97 0.97 0.34 0.34} st_p {0 0 272 272} cr_m {0.38 0.38 0.84 0.84} cr_p {340 340 253 253} {
+        set st {}; set cr {}
+        for {set c 0} {$c < $n} {incr c} {
+            set x [expr {$c / double($n - 1)}]
+            lappend st [cx [expr {$st_m * $x}] $st_p]
+            lappend cr [cx [expr {$cr_m * $x}] $cr_p]
+        }
+        dict set T $b straight $st
+        dict set T $b crossed $cr
+    }
+    return $T
+}
+foreach {nm tables iq} {search_amplitude_bent {bent_tables 6} {i {1 0} q {0.03 -1}}
+                        search_amplitude_overlapping {overlapping_tables 8} {i {1 0} q {0 -1}}} {
+    check $nm [list apply {{tables iq} {
+        set T [{*}$tables]
+        set r [nq::code_search $T $iq {count 64 step 5.625 amp_fraction 0.9}]
+        set want [amplitude_here $T $iq [dict get $r p0] 64 5.625 0.9]
+        list [near [dict get $r amplitude] $want 1e-9] "amplitude [dict get $r amplitude], recomputed here $want"
+    }} $tables $iq]
+}
 check search_equals_brute_force {
     set n 6
     set T [bent_tables $n]
