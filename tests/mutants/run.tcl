@@ -130,6 +130,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set known [lmap p $patches {file rootname [file tail $p]}]
     foreach o $only { if {$o ni $known} { nq::die "no such mutant: $o" } }
 
+    set t0 [clock seconds]
     set results [dict create]
     set todo {}
     foreach p $patches {
@@ -189,6 +190,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$killed ne "yes"} { incr survived }
     }
     nq::spit $outfile $out
-    if {$survived} { puts "mutants: $survived survived"; exit 1 }
-    puts "mutants: all killed"
+    set took "[dict size $results] mutants in [expr {[clock seconds] - $t0}] s on $jobs jobs"
+    if {$survived} { puts "mutants: $survived survived ($took)"; exit 1 }
+    puts "mutants: all killed ($took)"
 }
