@@ -84,31 +84,16 @@ foreach r $list {
     if {$problem ne ""} { dict set results [dict get $r fault] [list no $problem]; continue }
     lappend todo [list $r $base]
 }
-# run the scripts, $jobs at a time
-set running {}
-set queue $todo
-while {[llength $queue] || [llength $running]} {
-    while {[llength $running] < $jobs && [llength $queue]} {
-        lassign [lindex $queue 0] r base
-        set queue [lrange $queue 1 end]
-        # its own process group (setsid), so that a hang is ended with all its children
-        set pid [exec setsid bash $base/run.sh > $base/run.out 2>@1 &]
-        lappend running [list $r $base 0 $pid]
+# run the scripts, $jobs at a time; a hang is never a catch
+set byname [dict create]
+foreach t $todo { dict set byname [dict get [lindex $t 0] fault] $t }
+dict for {name how} [nq::run_scripts $jobs [lmap t $todo {list [dict get [lindex $t 0] fault] [lindex $t 1]}] $max_polls] {
+    lassign [dict get $byname $name] r base
+    if {[lindex $how 0] eq "done"} {
+        dict set results $name [verdict $r $base]
+    } else {
+        dict set results $name [list no "timed out after [lindex $how 1] polls"]
     }
-    after 500
-    set still {}
-    foreach p $running {
-        lassign $p r base polls pid
-        # run.sh touches 'done' on its way out, whatever way it ends
-        if {[file exists $base/done]} {
-            dict set results [dict get $r fault] [verdict $r $base]
-        } elseif {$polls >= $::max_polls} {
-            # a hang is never a catch
-            catch {exec kill -KILL -- -$pid}
-            dict set results [dict get $r fault] [list no "timed out after $polls polls"]
-        } else { lappend still [list $r $base [incr polls] $pid] }
-    }
-    set running $still
 }
 
 set out "fault\tcaught\twhy\n"

@@ -62,3 +62,35 @@ proc nq::apply_patch {tree patch} {
     }
     return ""
 }
+
+# Run scripts side by side: todo is a list of {name base}; each base/run.sh is started in its
+# own process group (setsid) with its output in base/run.out, at most jobs at once, and must
+# touch base/done on its way out (a trap on EXIT), whatever way it ends. One still running
+# after max_polls half-second polls is ended with its whole group (a hang is never a result).
+# Returns name -> {done} or {timeout polls}.
+proc nq::run_scripts {jobs todo max_polls} {
+    set ended [dict create]
+    set running {}
+    set queue $todo
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $queue]} {
+            lassign [lindex $queue 0] name base
+            set queue [lrange $queue 1 end]
+            set pid [exec setsid bash $base/run.sh > $base/run.out 2>@1 &]
+            lappend running [list $name $base 0 $pid]
+        }
+        after 500
+        set still {}
+        foreach p $running {
+            lassign $p name base polls pid
+            if {[file exists $base/done]} {
+                dict set ended $name done
+            } elseif {$polls >= $max_polls} {
+                catch {exec kill -KILL -- -$pid}
+                dict set ended $name [list timeout $polls]
+            } else { lappend still [list $name $base [incr polls] $pid] }
+        }
+        set running $still
+    }
+    return $ended
+}

@@ -155,27 +155,15 @@ proc draw::verdict {base runners} {
 # run jobs {name base runners}; returns name -> {verdict why}
 proc draw::run_all {jobs todo max_polls} {
     set results [dict create]
-    set running {}
-    set queue $todo
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $queue]} {
-            lassign [lindex $queue 0] name base runners
-            set queue [lrange $queue 1 end]
-            set pid [exec setsid bash $base/run.sh > $base/run.out 2>@1 &]
-            lappend running [list $name $base $runners 0 $pid]
+    set byname [dict create]
+    foreach t $todo { dict set byname [lindex $t 0] $t }
+    dict for {name how} [nq::run_scripts $jobs [lmap t $todo {lrange $t 0 1}] $max_polls] {
+        lassign [dict get $byname $name] - base runners
+        if {[lindex $how 0] eq "done"} {
+            dict set results $name [draw::verdict $base $runners]
+        } else {
+            dict set results $name [list timeout "not ended after [lindex $how 1] polls"]
         }
-        after 500
-        set still {}
-        foreach p $running {
-            lassign $p name base runners polls pid
-            if {[file exists $base/done]} {
-                dict set results $name [draw::verdict $base $runners]
-            } elseif {$polls >= $max_polls} {
-                catch {exec kill -KILL -- -$pid}
-                dict set results $name [list timeout "not ended after $polls polls"]
-            } else { lappend still [list $name $base $runners [incr polls] $pid] }
-        }
-        set running $still
     }
     return $results
 }

@@ -154,29 +154,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         nq::spit $base/run.sh $sh
         lappend todo [list $name $base [dict get $h tests]]
     }
-    # run the scripts, $jobs at a time
-    set running {}
-    set queue $todo
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $queue]} {
-            lassign [lindex $queue 0] name base tests
-            set queue [lrange $queue 1 end]
-            # its own process group (setsid), so that a hang is ended with all its children
-            set pid [exec setsid bash $base/run.sh > $base/run.out 2>@1 &]
-            lappend running [list $name $base $tests 0 $pid]
+    # run the scripts, $jobs at a time; a hang is never a kill
+    set bymut [dict create]
+    foreach t $todo { dict set bymut [lindex $t 0] $t }
+    dict for {name how} [nq::run_scripts $jobs [lmap t $todo {lrange $t 0 1}] $max_polls] {
+        lassign [dict get $bymut $name] - base tests
+        if {[lindex $how 0] eq "done"} {
+            dict set results $name [mut::verdict $base $tests]
+        } else {
+            dict set results $name [list no "its tests had not ended after [lindex $how 1] polls"]
         }
-        after 500
-        set still {}
-        foreach p $running {
-            lassign $p name base tests polls pid
-            if {[file exists $base/done]} {
-                dict set results $name [mut::verdict $base $tests]
-            } elseif {$polls >= $max_polls} {
-                catch {exec kill -KILL -- -$pid}
-                dict set results $name [list no "its tests had not ended after $polls polls"]
-            } else { lappend still [list $name $base $tests [incr polls] $pid] }
-        }
-        set running $still
     }
 
     set out "mutant\tkilled\twhy\n"
