@@ -99,4 +99,14 @@ when stale_result_removed {
     run_runner stale 40 --jobs 0 --list $here/list.tsv --out $out
     case::report stale_result_removed [expr {![file exists $out]}] "$out survived a runner that stopped"
 }
+# a list that holds no fault is no pass: the runner stops with its message and writes no result
+when empty_list {
+    set out [file join $work empty.tsv]
+    set list [file join $work empty_list.tsv]
+    nq::spit $list "# no fault\nfault\tpatch\tsteps\tcaught_by\texpect\n"
+    nq::spit $out "fault\tcaught\twhy\ncaught\tyes\tstale\n"
+    lassign [run_runner empty 40 --jobs 1 --list $list --out $out] code log
+    case::report empty_list [expr {$code == 1 && [string match "*no fault in $list*" $log] && ![file exists $out]}] \
+        "exit $code, result [expr {[file exists $out] ? {left} : {none}}]: $log"
+}
 case::finish

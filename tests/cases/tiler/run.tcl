@@ -51,7 +51,8 @@ proc insts {i} {
 # holding the pattern, and leave the block without inst lines
 proc refuse {name script pattern} {
     if {![case::wanted $name]} return
-    set i [fresh]
+    # the made-up leaves go through the tiler too: an error there is this case's failure
+    if {[catch fresh i]} { case::report $name 0 "the test leaves could not be made: $i"; return }
     set failed [catch {$i eval $script} msg]
     set lines [insts $i]
     interp delete $i
@@ -62,7 +63,8 @@ proc refuse {name script pattern} {
 # accepting case: script must run without error and write exactly these inst lines
 proc accept {name script want} {
     if {![case::wanted $name]} return
-    set i [fresh]
+    # the made-up leaves go through the tiler too: an error there is this case's failure
+    if {[catch fresh i]} { case::report $name 0 "the test leaves could not be made: $i"; return }
     set failed [catch {$i eval $script} msg]
     set lines [insts $i]
     interp delete $i
@@ -172,8 +174,9 @@ refuse array_overlaps_other {
 #      flow/gds_writer.py; each instance's L corner (leaf point 0.25 0.25) and
 #      box read back from the GDS
 set name render_mirrored_array
-if {[case::wanted $name]} {
-    set i [fresh]
+if {[case::wanted $name] && [catch fresh i]} {
+    case::report $name 0 "the test leaves could not be made: $i"
+} elseif {[case::wanted $name]} {
     set place [file join $work render.place]
     set gds [file join $work render.gds]
     set err ""
