@@ -25,8 +25,9 @@ Tolerances (absolute unless said; tight enough that a factor of 2 in a gain, a s
 rotation or a min taken for a max shows, and loose enough for the files' printed digits):
   RMS phase, least/largest step   0.01 deg          RMS gain, mean gain   0.001 dB
   state verdict                   equal text        S21 per state         1e-4 relative (+1e-12)
-  numpy search against the Tcl search: RMS phase within 0.05 deg, RMS gain within 0.02 dB (the
-  two searches need not find the same codes; both minimise the same per-state cost)
+  numpy search against the Tcl search: RMS phase within 0.05 deg, RMS gain within 0.02 dB, mean
+  gain within 0.05 dB (the two searches need not find the same codes; both minimise the same
+  per-state cost around one target amplitude, so a factor 2 in the amplitude is 6 dB)
   constellation points            1e-6              constellation figures 1e-4 (gap, |out|), counts equal
   Marchand values                 1e-6 relative
 
@@ -54,6 +55,7 @@ TOL_GAIN_DB = 0.001
 TOL_S21_REL = 1e-4
 TOL_SEARCH_PHASE_DEG = 0.05
 TOL_SEARCH_GAIN_DB = 0.02
+TOL_SEARCH_MEAN_DB = 0.05
 TOL_POINT = 1e-6
 TOL_CONST_FIG = 1e-4
 TOL_MARCHAND_REL = 1e-6
@@ -506,7 +508,10 @@ def check_branch(adir, out):
     tcl = results[("ideal", "typ", fkey(19.0))]
     cost_np = state_cost(tab, i, q, states, amp, p0, step)
     cost_tcl = state_cost(tab, i, q, code_table, amp, p0, step)
-    for k, tol in (("rms_phase_deg", TOL_SEARCH_PHASE_DEG), ("rms_gain_dB", TOL_SEARCH_GAIN_DB)):
+    # the mean gain too: both searches aim at one amplitude A (the same definition), so a reach
+    # or an amplitude computed otherwise shows here even where the RMS errors agree
+    for k, tol in (("rms_phase_deg", TOL_SEARCH_PHASE_DEG), ("rms_gain_dB", TOL_SEARCH_GAIN_DB),
+                   ("mean_gain_dB", TOL_SEARCH_MEAN_DB)):
         if not abs(mine[k] - tcl[k]) <= tol:
             out.append(("code_table_numpy", "search ideal typ 19.0 GHz",
                         f"{k} numpy search {mine[k]:.4f}, Tcl search {tcl[k]:.4f} (tolerance {tol})"))
@@ -519,8 +524,9 @@ def check_branch(adir, out):
                 f"tolerance {TOL_PHASE_DEG} deg, {TOL_GAIN_DB} dB")
     note_tab = (f"Tcl table through the numpy core model: S21 within {worst_s21:.1e} relative of the Touchstone files; "
                 f"numpy search (typ 19.0 GHz ideal, A {amp:.4g}, p0 {p0:.3f} deg): RMS {mine['rms_phase_deg']:.4f} deg "
-                f"{mine['rms_gain_dB']:.4f} dB against the Tcl search's {tcl['rms_phase_deg']:.4f} deg "
-                f"{tcl['rms_gain_dB']:.4f} dB (tolerance {TOL_SEARCH_PHASE_DEG} deg, {TOL_SEARCH_GAIN_DB} dB); "
+                f"{mine['rms_gain_dB']:.4f} dB, mean gain {mine['mean_gain_dB']:.4f} dB against the Tcl search's {tcl['rms_phase_deg']:.4f} deg "
+                f"{tcl['rms_gain_dB']:.4f} dB, {tcl['mean_gain_dB']:.4f} dB (tolerance {TOL_SEARCH_PHASE_DEG} deg, {TOL_SEARCH_GAIN_DB} dB, "
+                f"mean {TOL_SEARCH_MEAN_DB} dB); "
                 f"cost numpy {cost_np:.3e}, Tcl table {cost_tcl:.3e}")
     return (n_rms, note_rms), (n_tab, note_tab)
 

@@ -136,6 +136,12 @@ set cases {
     tcl_search_worse disagree "DISAGREE code_table_numpy search ideal typ 19.0 GHz: rms_phase_deg numpy search*" {
         tsv_edit [bs $d results.tsv] [row ideal typ 19.0] rms_phase_deg [plus 0.2]
     }
+    tcl_search_mean_off disagree "DISAGREE code_table_numpy search ideal typ 19.0 GHz: mean_gain_dB numpy search*" {
+        tsv_edit [bs $d results.tsv] [row ideal typ 19.0] mean_gain_dB [plus 0.06]
+    }
+    tcl_search_mean_inside agree "" {
+        tsv_edit [bs $d results.tsv] [row ideal typ 19.0] mean_gain_dB [plus 0.0009]
+    }
     constellation_point disagree "DISAGREE constellation_numpy subtractor point 1848*" {
         tsv_edit [file join $d constellation points_subtractor.tsv] {quadrant 2 gip 0.4 gin 0.6 gqp 0.2 gqn 1.0} re {x { return 1.000000 }}
     }
