@@ -103,3 +103,19 @@ proc case::env_restore {saved} {
         if {$value eq "UNSET"} { unset -nocomplain ::env($v) } else { set ::env($v) $value }
     }
 }
+
+# Of the process ids given, those still running after up to `polls` looks 100 ms apart (a
+# zombie, ended but not yet reaped, counts as ended): a limit by count, not by seconds.
+proc case::still_running {pids {polls 20}} {
+    set alive {}
+    for {set i 0} {$i < $polls} {incr i} {
+        set alive {}
+        foreach p $pids {
+            if {[catch {nq::slurp /proc/$p/stat} st]} continue
+            if {[lindex [regexp -inline {\) (\S)} $st] 1] ne "Z"} { lappend alive $p }
+        }
+        if {![llength $alive]} break
+        after 100
+    }
+    return $alive
+}

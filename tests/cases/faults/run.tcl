@@ -76,16 +76,7 @@ when {hang_timed_out hang_exit_1 hang_processes_gone} {
         "exit $code, last line '[last_line $log]'; wanted exit 1 and 'faults: 1 not caught'"
     # the hanging step and its shell: gone (a zombie is gone), waited for by count
     set pids [expr {[file exists $pidfile] ? [string trim [nq::slurp $pidfile]] : ""}]
-    set alive {}
-    for {set i 0} {$i < 20} {incr i} {
-        set alive {}
-        foreach p $pids {
-            if {[catch {nq::slurp /proc/$p/stat} st]} continue
-            if {[lindex [regexp -inline {\) (\S)} $st] 1] ne "Z"} { lappend alive $p }
-        }
-        if {![llength $alive]} break
-        after 100
-    }
+    set alive [case::still_running $pids]
     case::report hang_processes_gone [expr {[llength $pids] == 2 && ![llength $alive]}] \
         "process ids '$pids' (wanted two), still running: $alive"
     # what this case started and left running is ended here, by its ids

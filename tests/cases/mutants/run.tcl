@@ -45,10 +45,18 @@ foreach {m want words} {
 # the whole run: 9 survivors, exit 1, and the count said
 case::report exit_with_survivors [expr {$code == 1 && [string match "*mutants: 9 survived*" $log]}] \
     "exit $code: [string range $log end-200 end]"
-# the hang's processes are gone (its runner slept in a child)
-after 500
-set left [catch {exec pgrep -f "sleep 617"} pids]
-case::report hang_processes_ended [expr {$left != 0}] "still running: $pids"
+# the hang's processes are gone: its runner and the child it slept in (their ids in hang.pid;
+# looked up by id, as other runs on the machine may run the same command)
+set pidfile [file join $work copies hang tree hang.pid]
+if {![file exists $pidfile]} {
+    case::report hang_processes_ended 0 "no $pidfile: the hanging runner did not start"
+} else {
+    set pids [string trim [nq::slurp $pidfile]]
+    set alive [case::still_running $pids]
+    case::report hang_processes_ended [expr {[llength $pids] == 2 && ![llength $alive]}] "process ids '$pids' (wanted two), still running: $alive"
+    # what this case started and left running is ended here, by its ids
+    foreach p $alive { catch {exec kill -KILL $p} }
+}
 
 # only killed mutants: exit 0 and "all killed"
 lassign [run_mutants --jobs 2 killed testfile] code log got
