@@ -276,7 +276,35 @@ test bug:
   (`tests/test_y_mutants.tcl`). The failing cases match the gate's own message, so a crash of
   the gate is not a catch. The runner's own cases: `tests/cases/mutants/`.
 
-MUTANT_FIGURES
+The fixed list holds 341 mutants, named by the gate they hit: figures 34 (crosscheck/figures.py
+and the cells' figure modules), check 25 and judge 15 (flow/check.tcl, flow/lib/judge.tcl), xcheck 24,
+tables 3 and spice 5 (the cross-check), rows 21 and bench 18 (cells/*/rows.tcl, bench.tcl and
+flow/lib/bench.tcl), xanalysis 16 (crosscheck/analysis.py), pex 16 and ncompare 7 (extraction and its
+netlist compare), ngspice 14 and sim 8 (the simulation step), guardring 14, drc 13, lvs 12, cdl 5,
+gds 11, area 4, spec 13, unmet 11, ledger 8, faults 10, netlist 11, tiler 10, metrics 8, common 5.
+They hold the review's list (the SOA-warning parser off, a corner or 20.2 GHz left out of a row,
+the cross-check's tolerances loosened to 0.09 dB / 0.9 deg, its polarity and weight-range block
+deleted or turned to max, figures.py's least weight range turned greatest and its tolerances x30,
+a check table without a row's lines, the extracted capacitance total doubled, the netlist
+compare's tolerance at 1e-3, the guard-ring reach at 1.2 um or 0.85 um, the unmet list printing
+another row's figure, the spec compare without a direction or without temperature and
+impedance, the faults runner exiting 0 on misses) and, gate by gate, comparisons turned, worst
+values taken as best, a corner, frequency or Monte Carlo run left out, parsed lines skipped and
+tolerances doubled. On a clean clone of e90e778 (CI=true, empty HOME, held to 2 cores,
+2026-12-17) every one was killed by a test its header names: "mutants: all killed (341 mutants in
+240 s on 2 jobs)" of the CI run's 943 s (exit 0, "1850 passed, 1 failed": the one failure is the
+listed miss fault/ppf_cap_double_first).
+
+Found by the new tests and mended in the product: ngspice's stderr was merged into its stdout
+pipe and cut an SOA warning line in a real bench run, and a warning line the parser could not
+read counted as none (flow/lib/ngspice.tcl: stderr kept apart, an unreadable warning stops the
+step); the vga_slice cross-check computed both sides of its polarity and weight-range figures
+with one function (now from the Touchstone files' complex S21 on the numpy side); figures.py
+accepted a check table missing a row, run or frequency and never recomputed the extracted
+capacitance total; the DRC step added up two reports; the guard-ring step left a table of 0
+unringed groups when the layout had lost its MOSFETs; the ledger added a row met twice twice;
+the numpy search of the hand analysis was compared on its RMS errors only (now also its mean
+gain, 0.05 dB: a halved target amplitude passed before).
 
 `tests/mutants/draw.tcl --seed S --count N` is a score, not a gate (CI does not run it): it
 draws N random operator mutations of the same code (a comparison turned, min and max
@@ -285,7 +313,32 @@ runs the whole fast runners that the fixed list names for the mutated file on ea
 such runner for a file the list does not touch) after running them once on the unmutated
 tree, and prints the kill ratio and the survivors.
 
-DRAW_FIGURES
+`tclsh tests/mutants/draw.tcl --seed 20261217 --count 60 --jobs 5` on e90e778 (2026-12-17): 60
+mutants from 5037 places in 36 files, **53 of 60 killed (88 %)**, all by a FAIL line; 7 survived,
+none a gap of a gate's verdict:
+- flow/lvs.tcl:152 deleted (the lvsdb reader's skip of '#' tokens): the kit's reports hold no
+  '#' but their header line, which the reader passes by anyway.
+- flow/gds.tcl:153 (the guard-ring contact size the contact pitch is made from, 0.16 to 0.32):
+  fewer contacts; the copy's vga_slice layout is still DRC- and LVS-clean and ringed (gds, drc,
+  lvs and guardring steps run on it by hand), so no gate is misled.
+- flow/gds.tcl:48 (the npn ring box) and flow/gds.tcl:108 (the cut rows off centre): the fast
+  runners do not draw the real layout, the flow in CI does: the copies fail the kit's DRC (374
+  and 539 violations) and the first also LVS.
+- cells/iq_generator/bench.tcl:49 (the Q phase written to 0.01 deg): the fast runners do not
+  simulate iq_generator; in CI the flow's cross-check disagrees on it (18 DISAGREE lines at
+  1e-4 deg, run by hand on a copy).
+- flow/sim.tcl:226 (one time-out for a step's runs, the least of its benches' time-outs for the
+  greatest): the same today, as every block's benches share one timeout_s.
+- crosscheck/analysis.py:351 (the numpy search's candidate band from the least instead of the
+  largest coordinate): a narrower search window; it still finds states within the compare's
+  0.05 deg and 0.02 dB on the tests' 32-code tables (a search heuristic, not a figure).
+Four earlier draws of the same seed on earlier commits (42, 48, 52 and 52 of 60; the first before
+draw.tcl left comments, docstrings and quoted text alone) gave the finds that became cases and
+mutants: the
+tiler cases crashing on a tiler bug, the faults runner on an empty list, iq_generator's deck
+check never run by a fast test, the two SPICE number readers' suffixes, the unmet list's scope
+text, the code search's amplitude on overlapping quadrants, a kit PCell through the writer, and
+the hand analysis's numpy search aiming at another amplitude unseen.
 
 ## House
 
