@@ -82,19 +82,12 @@ foreach r $list {
     if {$only ne "" && [dict get $r fault] ni $only} continue
     lassign [prepare $r] base problem
     if {$problem ne ""} { dict set results [dict get $r fault] [list no $problem]; continue }
-    lappend todo [list $r $base]
+    lappend todo [list [dict get $r fault] $base $r]
 }
 # run the scripts, $jobs at a time; a hang is never a catch
-set byname [dict create]
-foreach t $todo { dict set byname [dict get [lindex $t 0] fault] $t }
-dict for {name how} [nq::run_scripts $jobs [lmap t $todo {list [dict get [lindex $t 0] fault] [lindex $t 1]}] $max_polls] {
-    lassign [dict get $byname $name] r base
-    if {[lindex $how 0] eq "done"} {
-        dict set results $name [verdict $r $base]
-    } else {
-        dict set results $name [list no "timed out after [lindex $how 1] polls"]
-    }
-}
+set results [dict merge $results [nq::run_scripts $jobs $todo $max_polls \
+    {apply {{job} { lassign $job - base r; verdict $r $base }}} \
+    {apply {{job polls} { list no "timed out after $polls polls" }}}]]
 
 set out "fault\tcaught\twhy\n"
 set missed 0

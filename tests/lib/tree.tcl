@@ -63,34 +63,35 @@ proc nq::apply_patch {tree patch} {
     return ""
 }
 
-# Run scripts side by side: todo is a list of {name base}; each base/run.sh is started in its
-# own process group (setsid) with its output in base/run.out, at most jobs at once, and must
-# touch base/done on its way out (a trap on EXIT), whatever way it ends. One still running
+# Run scripts side by side: todo is a list of jobs {name base ...}; each base/run.sh is started
+# in its own process group (setsid) with its output in base/run.out, at most jobs at once, and
+# must touch base/done on its way out (a trap on EXIT), whatever way it ends. One still running
 # after max_polls half-second polls is ended with its whole group (a hang is never a result).
-# Returns name -> {done} or {timeout polls}.
-proc nq::run_scripts {jobs todo max_polls} {
-    set ended [dict create]
+# Returns name -> the runner's verdict: [{*}$on_done job] for a script that ended,
+# [{*}$on_timeout job polls] for one that was ended.
+proc nq::run_scripts {jobs todo max_polls on_done on_timeout} {
+    set results [dict create]
     set running {}
     set queue $todo
     while {[llength $queue] || [llength $running]} {
         while {[llength $running] < $jobs && [llength $queue]} {
-            lassign [lindex $queue 0] name base
+            set job [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set pid [exec setsid bash $base/run.sh > $base/run.out 2>@1 &]
-            lappend running [list $name $base 0 $pid]
+            set pid [exec setsid bash [lindex $job 1]/run.sh > [lindex $job 1]/run.out 2>@1 &]
+            lappend running [list $job 0 $pid]
         }
         after 500
         set still {}
         foreach p $running {
-            lassign $p name base polls pid
-            if {[file exists $base/done]} {
-                dict set ended $name done
+            lassign $p job polls pid
+            if {[file exists [lindex $job 1]/done]} {
+                dict set results [lindex $job 0] [{*}$on_done $job]
             } elseif {$polls >= $max_polls} {
                 catch {exec kill -KILL -- -$pid}
-                dict set ended $name [list timeout $polls]
-            } else { lappend still [list $name $base [incr polls] $pid] }
+                dict set results [lindex $job 0] [{*}$on_timeout $job $polls]
+            } else { lappend still [list $job [incr polls] $pid] }
         }
         set running $still
     }
-    return $ended
+    return $results
 }

@@ -154,18 +154,9 @@ proc draw::verdict {base runners} {
 
 # run jobs {name base runners}; returns name -> {verdict why}
 proc draw::run_all {jobs todo max_polls} {
-    set results [dict create]
-    set byname [dict create]
-    foreach t $todo { dict set byname [lindex $t 0] $t }
-    dict for {name how} [nq::run_scripts $jobs [lmap t $todo {lrange $t 0 1}] $max_polls] {
-        lassign [dict get $byname $name] - base runners
-        if {[lindex $how 0] eq "done"} {
-            dict set results $name [draw::verdict $base $runners]
-        } else {
-            dict set results $name [list timeout "not ended after [lindex $how 1] polls"]
-        }
-    }
-    return $results
+    return [nq::run_scripts $jobs $todo $max_polls \
+        {apply {{job} { lassign $job - base runners; draw::verdict $base $runners }}} \
+        {apply {{job polls} { list timeout "not ended after $polls polls" }}}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -155,16 +155,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lappend todo [list $name $base [dict get $h tests]]
     }
     # run the scripts, $jobs at a time; a hang is never a kill
-    set bymut [dict create]
-    foreach t $todo { dict set bymut [lindex $t 0] $t }
-    dict for {name how} [nq::run_scripts $jobs [lmap t $todo {lrange $t 0 1}] $max_polls] {
-        lassign [dict get $bymut $name] - base tests
-        if {[lindex $how 0] eq "done"} {
-            dict set results $name [mut::verdict $base $tests]
-        } else {
-            dict set results $name [list no "its tests had not ended after [lindex $how 1] polls"]
-        }
-    }
+    set results [dict merge $results [nq::run_scripts $jobs $todo $max_polls \
+        {apply {{job} { lassign $job - base tests; mut::verdict $base $tests }}} \
+        {apply {{job polls} { list no "its tests had not ended after $polls polls" }}}]]
 
     set out "mutant\tkilled\twhy\n"
     set survived 0
