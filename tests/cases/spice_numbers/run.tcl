@@ -2,7 +2,8 @@
 # of the extracted-netlist compare (flow/netlist_compare.py number, run with $PYTHON_EXE, which
 # has KLayout's module it imports): every scale suffix, the unit F, signs and exponents read
 # to their value; trailing letters that are neither a suffix nor the unit fail with the
-# reader's message. (nq::spice_num of flow/pex.tcl is tested by tests/cases/pex.)
+# reader's message. The extraction step's own reader (nq::spice_num of flow/pex.tcl, which
+# sums the capacitance total) takes the same texts here too, called in Tcl.
 #   tclsh tests/cases/spice_numbers/run.tcl [case ...]
 source [file join [file dirname [info script]] .. .. lib cases.tcl]
 set python [file join [nq::root] build venv-xcheck bin python]
@@ -57,5 +58,19 @@ foreach {tag py dir module fn errclass refusal good_here bad_here} $readers {
         set ok [regexp "\"[quote $t]\": \\\[\"error\", \"$refusal" $out]
         case::report $name $ok "'$t' was not refused with the reader's message: $out"
     }
+}
+# flow/pex.tcl's reader (any case, like the compare's)
+source [file join [nq::root] flow pex.tcl]
+foreach {t want} [concat $good {3pF 3e-12 2MEG 2e6 5M 5e-3}] {
+    set name "pex_value_$t"
+    if {![case::wanted $name]} continue
+    if {[catch {nq::spice_num $t} v]} { case::report $name 0 "'$t' refused: $v"; continue }
+    case::report $name [expr {abs($v - $want) <= 1e-12 * abs($want)}] "'$t' read as $v, wanted $want"
+}
+foreach t $bad {
+    set name "pex_refused_[expr {$t eq "" ? "empty" : $t}]"
+    if {![case::wanted $name]} continue
+    set err [expr {[catch {nq::spice_num $t} v] ? $v : "read as $v"}]
+    case::report $name [expr {$err eq "not a SPICE number: $t"}] "'$t': $err"
 }
 case::finish

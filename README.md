@@ -276,10 +276,10 @@ test bug:
   (`tests/test_y_mutants.tcl`). The failing cases match the gate's own message, so a crash of
   the gate is not a catch. The runner's own cases: `tests/cases/mutants/`.
 
-The fixed list holds 341 mutants, named by the gate they hit: figures 34 (crosscheck/figures.py
+The fixed list holds 342 mutants, named by the gate they hit: figures 34 (crosscheck/figures.py
 and the cells' figure modules), check 25 and judge 15 (flow/check.tcl, flow/lib/judge.tcl), xcheck 24,
 tables 3 and spice 5 (the cross-check), rows 21 and bench 18 (cells/*/rows.tcl, bench.tcl and
-flow/lib/bench.tcl), xanalysis 16 (crosscheck/analysis.py), pex 16 and ncompare 7 (extraction and its
+flow/lib/bench.tcl), xanalysis 16 (crosscheck/analysis.py), pex 17 and ncompare 7 (extraction and its
 netlist compare), ngspice 14 and sim 8 (the simulation step), guardring 14, drc 13, lvs 12, cdl 5,
 gds 11, area 4, spec 13, unmet 11, ledger 8, faults 10, netlist 11, tiler 10, metrics 8, common 5.
 They hold the review's list (the SOA-warning parser off, a corner or 20.2 GHz left out of a row,
