@@ -290,9 +290,9 @@ compare's tolerance at 1e-3, the guard-ring reach at 1.2 um or 0.85 um, the unme
 another row's figure, the spec compare without a direction or without temperature and
 impedance, the faults runner exiting 0 on misses) and, gate by gate, comparisons turned, worst
 values taken as best, a corner, frequency or Monte Carlo run left out, parsed lines skipped and
-tolerances doubled. On a clean clone of e90e778 (CI=true, empty HOME, held to 2 cores,
-2026-12-17) every one was killed by a test its header names: "mutants: all killed (341 mutants in
-240 s on 2 jobs)" of the CI run's 943 s (exit 0, "1850 passed, 1 failed": the one failure is the
+tolerances doubled. On a clean clone of e7718a3 (CI=true, empty HOME, held to 2 cores,
+2026-12-17) every one was killed by a test its header names: "mutants: all killed (342 mutants in
+227 s on 2 jobs)" of the CI run's 840 s (exit 0, "1878 passed, 1 failed": the one failure is the
 listed miss fault/ppf_cap_double_first).
 
 Found by the new tests and mended in the product: ngspice's stderr was merged into its stdout
