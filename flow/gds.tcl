@@ -14,7 +14,7 @@ namespace eval lay {
     # GDS layer/datatype of the kit's layers that the layouts draw on
     # (sg13g2.lyp / the LVS deck's layers_definitions.lvs).
     variable layers {
-        Activ 1/0  GatPoly 5/0  Cont 6/0  nSD 7/0  pSD 14/0
+        Activ 1/0  GatPoly 5/0  Cont 6/0  nSD 7/0  pSD 14/0  NWell 31/0
         Metal1 8/0 Metal1.pin 8/2 Metal1.text 8/25
         Via1 19/0
         Metal2 10/0 Metal2.pin 10/2 Metal2.text 10/25

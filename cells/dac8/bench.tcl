@@ -1,0 +1,412 @@
+# dac8: the cell's code for its benches (bench_dc.cir, bench_mc.cir), sourced by flow/sim.tcl into
+# namespace cell. Each setting is one exact operating point: output level (lo: both outputs at
+# vout_lo_V, hi: at vout_hi_V) and code; its file is op_<level>_<code>.dat. The transfer at all 256
+# codes is built from them (cells/dac8/transfer.tcl, which says why and how).
+source [file join [nq::celldir dac8] transfer.tcl]
+namespace eval cell {
+    variable design dac8
+}
+
+# bench.tsv's items, every one present.
+proc cell::settings {} {
+    set path [file join [nq::celldir dac8] bench.tsv]
+    set b {}
+    foreach r [nq::read_tsv $path] { dict set b [dict get $r item] [dict get $r value] }
+    foreach k {vout_lo_V vout_hi_V vcb_V vdig_V iref_A lsb_design_A fs_design_A codes_class codes_check codes_hi codes_mc} {
+        if {![dict exists $b $k]} { error "$path: item $k missing" }
+    }
+    foreach k {codes_class codes_check codes_hi codes_mc} {
+        foreach c [dict get $b $k] {
+            if {![string is integer -strict $c] || $c < 0 || $c > 255} { error "$path: $k holds '$c', not a code 0..255" }
+        }
+    }
+    foreach c {0 255} {
+        if {$c ni [dict get $b codes_class]} { error "$path: codes_class must hold code $c (every unit on one side)" }
+        if {$c ni [dict get $b codes_mc]} { error "$path: codes_mc must hold code $c (every unit on one side)" }
+    }
+    foreach c [dict get $b codes_check] {
+        if {$c in [dict get $b codes_class]} { error "$path: check code $c is also an anchor (codes_class)" }
+    }
+    return $b
+}
+
+# The settings a run of a bench holds: list of {level code}. bench: the bench's row of
+# benches.tsv (flow/sim.tcl passes it) or its name.
+proc cell::run_settings {bench} {
+    set b [cell::settings]
+    if {[dict exists $bench bench]} { set bench [dict get $bench bench] }
+    if {$bench eq "mc"} { return [lmap c [dict get $b codes_mc] {list lo $c}] }
+    set out [lmap c [concat [dict get $b codes_class] [dict get $b codes_check]] {list lo $c}]
+    foreach c [dict get $b codes_hi] { lappend out [list hi $c] }
+    return $out
+}
+
+# The deck's own values must be bench.tsv's.
+proc cell::check_deck {bench text} {
+    set b [cell::settings]
+    foreach {re key what} {
+        {^Vout iout 0 (\S+)$} vout_lo_V "iout's level" {^Voutb iout_b 0 (\S+)$} vout_lo_V "iout_b's level"
+        {^Vcb vcb 0 (\S+)$} vcb_V "cascode base" {^Vdig vdig 0 (\S+)$} vdig_V "logic supply"
+        {^Iref 0 iref (\S+)$} iref_A "reference current"} {
+        if {![regexp -line $re $text -> v] || $v != [dict get $b $key]} { error "$what in the deck is not bench.tsv's $key [dict get $b $key]" }
+    }
+    if {![regexp -line {^set vouts = \( (\S+) (\S+) \)$} $text -> lo hi] || $lo != [dict get $b vout_lo_V] || $hi != [dict get $b vout_hi_V]} {
+        error "'set vouts = ( lo hi )' is not bench.tsv's vout_lo_V vout_hi_V"
+    }
+    set lo [lmap s [cell::run_settings $bench] {expr {[lindex $s 0] eq "lo" ? [lindex $s 1] : [continue]}}]
+    set hi [lmap s [cell::run_settings $bench] {expr {[lindex $s 0] eq "hi" ? [lindex $s 1] : [continue]}}]
+    if {![regexp -line {^set codes_lo = \( (.*) \)$} $text -> v] || [nq::words $v] ne $lo} { error "'set codes_lo' is not '$lo' (bench.tsv)" }
+    if {[llength $hi]} {
+        if {![regexp -line {^set codes_hi = \( (.*) \)$} $text -> v] || [nq::words $v] ne $hi} { error "'set codes_hi' is not '$hi' (bench.tsv)" }
+    } elseif {[regexp -line {^set codes_hi} $text]} {
+        error "the [dict get $bench bench] deck sets codes_hi, its bench has no setting at vout_hi_V"
+    }
+    # every bit written as its own digit of the code, at the logic level
+    for {set k 0} {$k < 8} {incr k} {
+        set p [expr {1 << $k}]; set q [expr {2 << $k}]
+        set want "let b$k = [dict get $b vdig_V]*(floor(\$c/$p) - 2*floor(\$c/$q))"
+        if {[string first $want $text] < 0} { error "the deck does not set bit $k as '$want'" }
+    }
+}
+
+# ---- the schematic's decoder ----------------------------------------------------------------
+# dac8.spice as written by cells/dac8/netlist.tcl: units {name -> {iout iout_b sw sw_b}} and
+# decoder slots {list of {a b c t tb}}.
+proc cell::schematic {} {
+    set f [file join [nq::celldir dac8] dac8.spice]
+    set units {}; set slots {}
+    foreach l [nq::spice_lines [nq::slurp $f]] {
+        set w [nq::words $l]
+        switch -- [lindex $w end] {
+            dac_unit {
+                if {[llength $w] != 8} { error "$f: unit line '$l' is not 'X.. iout iout_b sw sw_b vbn vee dac_unit'" }
+                dict set units [lindex $w 0] [lrange $w 1 4]
+            }
+            dac_rowdec {
+                if {[llength $w] != 14} { error "$f: decoder line '$l' has [llength $w] words, not 14" }
+                lappend slots [lrange $w 1 5] [lrange $w 6 10]
+            }
+        }
+    }
+    if {![dict size $units] || ![llength $slots]} { error "$f: no units or no decoder" }
+    return [dict create units $units slots $slots]
+}
+
+# The logic value of every net the decoder defines, at one code: dict net -> 0|1 (vdig 1, vee 0,
+# b0..b7 the code's bits, each slot t = a + b.c, tb = not t; slots evaluated once their inputs are
+# known, so the predecoder before the rows).
+proc cell::logic {sch code} {
+    set v [dict create vdig 1 vee 0]
+    for {set k 0} {$k < 8} {incr k} { dict set v b$k [expr {($code >> $k) & 1}] }
+    set todo [dict get $sch slots]
+    while {[llength $todo]} {
+        set left {}
+        foreach s $todo {
+            lassign $s a b c t tb
+            if {[dict exists $v $a] && [dict exists $v $b] && [dict exists $v $c]} {
+                set x [expr {[dict get $v $a] || ([dict get $v $b] && [dict get $v $c])}]
+                foreach {n val} [list $t $x $tb [expr {!$x}]] {
+                    if {[dict exists $v $n] && [dict get $v $n] != $val} { error "decoder net $n driven twice with different values" }
+                    dict set v $n $val
+                }
+            } else {
+                lappend left $s
+            }
+        }
+        if {[llength $left] == [llength $todo]} { error "decoder slots with inputs nothing drives: [lmap s $left {lrange $s 0 2}]" }
+        set todo $left
+    }
+    return $v
+}
+
+# The units of each side: side net -> dict unit {gate_net port} where port is the unit's switch
+# (iout: ma, iout_b: mb).
+proc cell::sides {sch} {
+    set out [dict create na {} nb {}]
+    dict for {u p} [dict get $sch units] {
+        lassign $p io iob sw swb
+        if {$io eq "na"} { dict set out na $u [list $sw ma] }
+        if {$iob eq "nb"} { dict set out nb $u [list $swb mb] }
+    }
+    return $out
+}
+
+# ---- the DUT's device names -----------------------------------------------------------------------
+# Every unit's two switches in the DUT's own names: dict unit (schematic name, lower case) ->
+# {ma DEV mb DEV}. The schematic flattens to xuJJ_II.xma; the extracted netlist's devices are paired
+# with schematic names by the extraction step (build/dac8/pex/dac8.pairs.tsv: extracted name, then
+# the schematic's expanded name, e.g. U03_01.MA).
+proc cell::unit_devices {netlist dut sch} {
+    set flat [dict get $dut flat]
+    set mosdevs [lmap m [dict get $flat mos] {lindex $m 0}]
+    set out {}
+    if {$netlist eq "schematic"} {
+        foreach d $mosdevs {
+            if {[regexp {^(xu\d\d_\d\d)\.x(ma|mb)$} $d -> u which]} { dict set out $u $which $d }
+        }
+    } else {
+        set pairs [file join [nq::build dac8] pex dac8.pairs.tsv]
+        nq::need_file $pairs "device pairs of the extraction"
+        set byname {}
+        foreach l [split [string trim [nq::slurp $pairs]] "\n"] {
+            lassign [split $l "\t"] ext sch_name
+            dict set byname [string tolower $ext] [string tolower $sch_name]
+        }
+        foreach d $mosdevs {
+            if {![dict exists $byname $d]} continue
+            if {[regexp {^(u\d\d_\d\d)\.(ma|mb)$} [dict get $byname $d] -> u which]} { dict set out x$u $which $d }
+        }
+    }
+    dict for {u p} [dict get $sch units] {
+        set u [string tolower $u]
+        foreach which {ma mb} {
+            if {![dict exists $out $u $which]} { error "$netlist netlist: no device for the switch $which of unit $u" }
+        }
+    }
+    if {[dict size $out] != [dict size [dict get $sch units]]} { error "$netlist netlist: [dict size $out] units found, the schematic has [dict size [dict get $sch units]]" }
+    return $out
+}
+
+proc cell::switch_vector {dev} { return "@n.xdut.$dev.nsg13_lv_nmos\[ids\]" }
+
+# The .save line: everything, and the two switch currents of every unit.
+proc cell::hints {bench netlist dut} {
+    set sch [cell::schematic]
+    set vecs {}
+    dict for {u p} [cell::unit_devices $netlist $dut $sch] {
+        foreach which {ma mb} {
+            set d [dict get $p $which]
+            if {![regexp {^[^\s(),=]+$} $d]} { error "device name '$d' is not usable in .save" }
+            lappend vecs [cell::switch_vector $d]
+        }
+    }
+    set lines {}
+    set line ".save all"
+    foreach v $vecs {
+        if {[string length $line] > 200} { lappend lines $line; set line "+" }
+        append line " $v"
+    }
+    lappend lines $line
+    return [join $lines "\n"]
+}
+
+# ---- one exact operating point ------------------------------------------------------------------
+# SOA limits of the kit's MOS cards (VGS VGD VDS VDB VSB), read from the model files.
+proc cell::mos_limits {} {
+    variable mos_limits
+    if {[info exists mos_limits]} { return $mos_limits }
+    set dir [file join [nq::kit_models]]
+    set mos_limits {}
+    foreach {dev file model} {sg13_lv_nmos sg13g2_moslv_parm.lib sg13g2_lv_nmos_psp
+                              sg13_lv_pmos sg13g2_moslv_parm.lib sg13g2_lv_pmos_psp} {
+        set path [file join $dir $file]
+        nq::need_file $path "model file"
+        set text [nq::slurp $path]
+        if {![regexp -nocase -indices "\\n\\.model\\s+$model\\s" $text idx]} { error "$file: model $model not found" }
+        set card [string range $text [lindex $idx 1] end]
+        if {[regexp -indices {\n\.model} $card idx2]} { set card [string range $card 0 [lindex $idx2 0]] }
+        foreach q {vgs vgd vds vdb vsb} {
+            if {![regexp -nocase "\\m${q}_max\\s*=\\s*(\\S+)" $card -> v]} { error "SOA limit ${q}_max of $model not found in $file" }
+            dict set mos_limits $dev $q [nq::num $v "$model ${q}_max"]
+        }
+    }
+    return $mos_limits
+}
+
+proc cell::volt {volt node} {
+    if {$node eq "0"} { return 0.0 }
+    if {![dict exists $volt $node]} { error "node $node has no voltage in the op data" }
+    return [dict get $volt $node]
+}
+
+# Measurements and raw values of one op file: returns {meas exact} where exact is a dict with the
+# output currents and every unit switch's current.
+proc cell::read_op {path tag dut devs lvl code} {
+    set b [cell::settings]
+    set opd [nq::read_wrdata $path 0]
+    set one [list apply {{opd path name} {
+        set v [nq::get $opd $name $path]
+        if {[llength $v] != 1} { error "$path: $name has [llength $v] rows, an op has one" }
+        return [lindex $v 0]
+    }} $opd $path]
+    foreach {node want} [list vdig [dict get $b vdig_V] vcb [dict get $b vcb_V] iout [dict get $b vout_${lvl}_V] iout_b [dict get $b vout_${lvl}_V]] {
+        if {abs([{*}$one $node] - $want) > 1e-9} { error "$path: v($node) = [{*}$one $node], the bench sets $want V" }
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        set want [expr {(($code >> $k) & 1) * [dict get $b vdig_V]}]
+        if {abs([{*}$one b$k] - $want) > 1e-9} { error "$path: v(b$k) = [{*}$one b$k], code $code sets $want V" }
+    }
+    set m {}
+    # a source's branch current flows into its + node from the circuit: the DUT sinks -i
+    set iout [expr {-[{*}$one vout#branch]}]
+    set ioutb [expr {-[{*}$one voutb#branch]}]
+    set supply [expr {$iout + $ioutb - [{*}$one vcb#branch] - [{*}$one vdig#branch] + [dict get $b iref_A]}]
+    lappend m [list {*}$tag - iout [format %.12g $iout]]
+    lappend m [list {*}$tag - iout_b [format %.12g $ioutb]]
+    lappend m [list {*}$tag - supply_a [format %.9g $supply]]
+    # node voltages: every name of the op data that is not a current or a device vector
+    set volt {}
+    dict for {name vals} $opd {
+        if {$name eq "scale" || [string first # $name] >= 0 || [string index $name 0] eq "@"} continue
+        dict set volt $name [lindex $vals 0]
+    }
+    # MOS SOA: the largest magnitude of each terminal pair over every MOSFET, with its device
+    set lim [cell::mos_limits]
+    set worst {}
+    set n 0
+    foreach mos [dict get $dut flat mos] {
+        lassign $mos dev model d g s bb
+        if {![dict exists $lim $model]} { error "MOSFET $dev is a $model: no SOA limits read for it" }
+        set vd [cell::volt $volt $d]; set vg [cell::volt $volt $g]; set vs [cell::volt $volt $s]; set vb [cell::volt $volt $bb]
+        incr n
+        foreach {q x} [list vgs [expr {$vg - $vs}] vgd [expr {$vg - $vd}] vds [expr {$vd - $vs}] vdb [expr {$vd - $vb}] vsb [expr {$vs - $vb}]] {
+            set x [expr {abs($x)}]
+            if {![dict exists $worst $q] || $x > [lindex [dict get $worst $q] 0]} { dict set worst $q [list $x $dev] }
+        }
+    }
+    if {!$n} { error "no MOSFET in the DUT" }
+    foreach q {vgs vgd vds vdb vsb} {
+        lassign [dict get $worst $q] x dev
+        lappend m [list {*}$tag - mos_$q:$dev [format %.6f $x]]
+    }
+    lappend m [list {*}$tag - mos_count $n]
+    # HBT terminal voltages (base minus collector: positive is forward)
+    foreach h [dict get $dut flat hbt] {
+        lassign $h dev c bn e
+        set vc [cell::volt $volt $c]; set vb [cell::volt $volt $bn]; set ve [cell::volt $volt $e]
+        lappend m [list {*}$tag - vce:$dev [format %.6f [expr {$vc - $ve}]]]
+        lappend m [list {*}$tag - vbe:$dev [format %.6f [expr {$vb - $ve}]]]
+        lappend m [list {*}$tag - vbc:$dev [format %.6f [expr {$vb - $vc}]]]
+    }
+    # every unit's switch currents (PSP's ids is positive whichever diffusion is the drain)
+    set sw {}
+    dict for {u p} $devs {
+        foreach which {ma mb} {
+            dict set sw $u $which [expr {abs([{*}$one [cell::switch_vector [dict get $p $which]]])}]
+        }
+    }
+    return [list $m [dict create iout $iout iout_b $ioutb sw $sw]]
+}
+
+# ---- the run --------------------------------------------------------------------------------------
+# The side sums of every code and the output per side: per side a dict unit -> {net gate Ion Ioff},
+# the on/off currents from the exact ops at codes 255 (all units on iout) and 0 (all on iout_b).
+proc cell::side_units {sch sw0 sw255} {
+    set sides [cell::sides $sch]
+    set l0 [cell::logic $sch 0]; set l255 [cell::logic $sch 255]
+    set out {}
+    foreach {net which on_code} {na ma 255 nb mb 0} {
+        set units {}
+        dict for {u p} [dict get $sides $net] {
+            lassign $p gate port
+            set lu [string tolower $u]
+            set g0 [dict get $l0 $gate]; set g255 [dict get $l255 $gate]
+            set i0 [dict get $sw0 $lu $which]; set i255 [dict get $sw255 $lu $which]
+            # a switched unit is on its side at one end of the code range and off at the other; a
+            # constant one (keep-alive, dummy) takes either end's current
+            if {$g0 != $g255} {
+                if {$net eq "na" && !$g255} { error "unit $u: its iout switch is off at code 255" }
+                if {$net eq "nb" && !$g0} { error "unit $u: its iout_b switch is off at code 0" }
+            }
+            set ion [expr {$net eq "na" ? $i255 : $i0}]
+            set ioff [expr {$net eq "na" ? $i0 : $i255}]
+            dict set units $u [list $net $gate $ion $ioff]
+        }
+        dict set out $net $units
+    }
+    return $out
+}
+
+proc cell::all_states {sch} {
+    set st {}
+    for {set c 0} {$c < 256} {incr c} { dict set st $c [cell::logic $sch $c] }
+    return $st
+}
+
+# Simulated switch states at one exact op against the decoder's logic: the number of units whose
+# larger switch current is not on the side the logic puts them (units with a switched gate only).
+proc cell::logic_mismatches {sch sw code} {
+    set v [cell::logic $sch $code]
+    set bad 0
+    dict for {u p} [dict get $sch units] {
+        lassign $p io iob gsw gswb
+        if {[dict get $v $gsw] == [dict get $v $gswb]} continue
+        set lu [string tolower $u]
+        set on_a [expr {[dict get $sw $lu ma] > [dict get $sw $lu mb]}]
+        if {$on_a != [dict get $v $gsw]} { incr bad }
+    }
+    return $bad
+}
+
+# The anchors' ratio points of a run: the exact ops at the anchor codes and the side sums there.
+proc cell::measure {bench netlist run dir dut log} {
+    set b [cell::settings]
+    set sch [cell::schematic]
+    set devs [cell::unit_devices $netlist $dut $sch]
+    set name [dict get $run name]
+    set bylog [nq::log_by_setting $log]
+    set m {}
+    set exact {}
+    foreach s [cell::run_settings $bench] {
+        lassign $s lvl code
+        set key ${lvl}_$code
+        if {![dict exists $bylog $key]} { error "the log shows no setting $key (echo SETTING $key)" }
+        set tag [list $netlist $name $lvl c[format %03d $code]]
+        lassign [cell::read_op [file join $dir op_$key.dat] $tag $dut $devs $lvl $code] mm ex
+        lappend m {*}$mm
+        lappend m [list {*}$tag - soa_warnings [llength [nq::soa_flagged [dict get $bylog $key]]]]
+        lappend m [list {*}$tag - logic_mismatch [cell::logic_mismatches $sch [dict get $ex sw] $code]]
+        dict set exact $key $ex
+    }
+    if {[dict size $bylog] != [llength [cell::run_settings $bench]]} {
+        error "the log shows [dict size $bylog] settings, the bench has [llength [cell::run_settings $bench]]"
+    }
+    # the transfer at all 256 codes (lo level)
+    set sides [cell::side_units $sch [dict get $exact lo_0 sw] [dict get $exact lo_255 sw]]
+    set states [cell::all_states $sch]
+    if {[dict get $bench bench] eq "mc"} {
+        # the ratio functions of the dc run of this netlist at the same corner (the Monte Carlo draws
+        # move the MOS units, not the cascode HBTs whose alpha and temperature the ratio carries)
+        set ref [file join [file dirname [file dirname [file dirname $dir]]] dc $netlist [dict get $run corner]]
+        set anchors [cell::ref_anchors $ref $netlist $dut $devs $sch $states]
+    } else {
+        set anchors {}
+        foreach {net port} {na iout nb iout_b} {
+            set sums [xfer::side_sums [dict get $sides $net] $states]
+            set pts {}
+            foreach c [dict get $b codes_class] { dict set pts $c [dict get $exact lo_$c $port] }
+            dict set anchors $net [list $sums $pts]
+        }
+    }
+    foreach {net port} {na iout nb iout_b} {
+        set sums [xfer::side_sums [dict get $sides $net] $states]
+        lassign [dict get $anchors $net] rsums rpts
+        set built [xfer::apply $rsums $rpts $sums]
+        dict for {code i} $built {
+            lappend m [list $netlist $name rec c[format %03d $code] - $port [format %.12g $i]]
+        }
+    }
+    return $m
+}
+
+# The anchors of the dc run in folder ref (the same netlist, corner typ): its side sums and exact
+# outputs at the anchor codes, read from its op files.
+proc cell::ref_anchors {ref netlist dut devs sch states} {
+    set b [cell::settings]
+    if {![file isdirectory $ref]} { error "the Monte Carlo transfer needs the dc run at its corner: $ref is missing (run bench dc first)" }
+    set ex {}
+    foreach c [dict get $b codes_class] {
+        set path [file join $ref op_lo_$c.dat]
+        lassign [cell::read_op $path [list $netlist ref lo c[format %03d $c]] $dut $devs lo $c] - e
+        dict set ex $c $e
+    }
+    set sides [cell::side_units $sch [dict get $ex 0 sw] [dict get $ex 255 sw]]
+    set anchors {}
+    foreach {net port} {na iout nb iout_b} {
+        set sums [xfer::side_sums [dict get $sides $net] $states]
+        set pts {}
+        foreach c [dict get $b codes_class] { dict set pts $c [dict get $ex $c $port] }
+        dict set anchors $net [list $sums $pts]
+    }
+    return $anchors
+}
