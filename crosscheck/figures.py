@@ -194,11 +194,15 @@ def completeness(rows, freqs, cell, runs):
         if r["id"] in cell.SIM_ROWS:
             groups.setdefault((r["id"], r["netlist"], r["corner"]), set()).add((r["term"], r["freq_GHz"]))
     for rid in cell.SIM_ROWS:
-        bench = cell.bench_of(rid)
-        if bench not in runs:
-            msgs.append(f"{rid}: its bench {bench} is not in the cell's benches.tsv")
+        # one bench, or a tuple of benches whose runs the row is judged on together
+        benches = cell.bench_of(rid)
+        benches = (benches,) if isinstance(benches, str) else tuple(benches)
+        bench = ",".join(benches)
+        missing = [b for b in benches if b not in runs]
+        if missing or not benches:
+            msgs.append(f"{rid}: its bench {','.join(missing) or '(none)'} is not in the cell's benches.tsv")
             continue
-        want = runs[bench]
+        want = set().union(*(runs[b] for b in benches))
         have = {(n, c) for (i, n, c) in groups if i == rid}
         if not have:
             msgs.append(f"{rid}: no figure at all (bench {bench} makes {len(want)} runs)")

@@ -249,20 +249,27 @@ set corner_runs {}
 foreach r $rows {
     set id [dict get $r id]
     if {![dict exists $per_run $id]} continue
-    set bname [dict get $per_run $id]
-    if {![dict exists $benches $bname]} { nq::die "row $id: bench $bname not in cells/$design/benches.tsv" }
-    set b [dict get $benches $bname]
-    set runs [lmap x [nq::bench_runs $b [dict get $opt corners]] {dict get $x name}]
-    if {![llength $runs]} { nq::die "row $id: no run of bench $bname at corners [dict get $opt corners]" }
-    if {[dict get $b mc_runs] == 0} { foreach x $runs { if {$x ni $corner_runs} { lappend corner_runs $x } } }
+    # a row is judged on the runs of one bench, or of several (a row over the corners and the
+    # Monte Carlo runs of a cell whose Monte Carlo runs have a deck of their own)
+    set bnames [dict get $per_run $id]
+    if {![llength $bnames]} { nq::die "row $id: rows::bench_of names no bench" }
     set these {}
-    foreach n $netlists {
-        if {$n ni [split [dict get $b netlists] ,]} continue
-        foreach x $runs {
-            lappend these [list $n $x]
-            if {[list $bname $n $x] ni $pairs} { lappend pairs [list $bname $n $x] }
+    set nruns 0
+    foreach bname $bnames {
+        if {![dict exists $benches $bname]} { nq::die "row $id: bench $bname not in cells/$design/benches.tsv" }
+        set b [dict get $benches $bname]
+        set runs [lmap x [nq::bench_runs $b [dict get $opt corners]] {dict get $x name}]
+        incr nruns [llength $runs]
+        if {[dict get $b mc_runs] == 0} { foreach x $runs { if {$x ni $corner_runs} { lappend corner_runs $x } } }
+        foreach n $netlists {
+            if {$n ni [split [dict get $b netlists] ,]} continue
+            foreach x $runs {
+                lappend these [list $n $x]
+                if {[list $bname $n $x] ni $pairs} { lappend pairs [list $bname $n $x] }
+            }
         }
     }
+    if {!$nruns} { nq::die "row $id: no run of bench [join $bnames ,] at corners [dict get $opt corners]" }
     dict set row_pairs $id $these
 }
 foreach p $pairs {

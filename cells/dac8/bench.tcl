@@ -250,7 +250,8 @@ proc cell::read_op {path tag dut devs lvl code} {
         if {$name eq "scale" || [string first # $name] >= 0 || [string index $name 0] eq "@"} continue
         dict set volt $name [lindex $vals 0]
     }
-    # MOS SOA: the largest magnitude of each terminal pair over every MOSFET, with its device
+    # MOS SOA: per terminal pair, the MOSFET with the least margin to its model's limit (the kit's
+    # cards state the limits; SWSOA is 0 in the model libraries, so ngspice checks nothing itself)
     set lim [cell::mos_limits]
     set worst {}
     set n 0
@@ -261,12 +262,14 @@ proc cell::read_op {path tag dut devs lvl code} {
         incr n
         foreach {q x} [list vgs [expr {$vg - $vs}] vgd [expr {$vg - $vd}] vds [expr {$vd - $vs}] vdb [expr {$vd - $vb}] vsb [expr {$vs - $vb}]] {
             set x [expr {abs($x)}]
-            if {![dict exists $worst $q] || $x > [lindex [dict get $worst $q] 0]} { dict set worst $q [list $x $dev] }
+            set margin [expr {[dict get $lim $model $q] - $x}]
+            if {![dict exists $worst $q] || $margin < [lindex [dict get $worst $q] 0]} { dict set worst $q [list $margin $dev $x] }
         }
     }
     if {!$n} { error "no MOSFET in the DUT" }
     foreach q {vgs vgd vds vdb vsb} {
-        lassign [dict get $worst $q] x dev
+        lassign [dict get $worst $q] margin dev x
+        lappend m [list {*}$tag - mos_margin_$q:$dev [format %.6f $margin]]
         lappend m [list {*}$tag - mos_$q:$dev [format %.6f $x]]
     }
     lappend m [list {*}$tag - mos_count $n]
