@@ -13,14 +13,14 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all block fixtures spec gds drc lvs guardring area pex sim-schematic sim-extracted \
+.PHONY: all block fixtures spec gds drc lvs guardring mapcheck area pex sim-schematic sim-extracted \
         crosscheck check figures unmet faults mutants test setup ledger analysis crosscheck-analysis
 
 all: spec
 	for d in $(DESIGNS); do $(MAKE) block DESIGN=$$d || exit 1; done
 	$(MAKE) analysis crosscheck-analysis
 	$(MAKE) unmet
-block: gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check figures
+block: gds drc lvs guardring mapcheck area pex sim-schematic sim-extracted crosscheck check figures
 
 # the brief's specification, copied by command; spec compares the project with it
 fixtures:
@@ -37,6 +37,9 @@ lvs:
 	$(TCL) flow/lvs.tcl $(DESIGN)
 guardring:
 	$(TCL) flow/guardring.tcl $(DESIGN)
+# a tiled block's leaf placement against its printed map (cells/<design>/map.txt; none: nothing to do)
+mapcheck:
+	$(TCL) flow/mapcheck.tcl $(DESIGN)
 area:
 	$(TCL) flow/area.tcl $(DESIGN)
 # kpex lives in its own venv (Python 3.12); pex.tcl looks for it on PATH

@@ -20,7 +20,8 @@ Rows and what is done with them:
   not recomputed, by design (verdict 'tool_verdict', not a failure):
     signoff_drc (the kit deck's own error count), signoff_lvs (the kit LVS's match
     flag), guard_ring (the project's own layout check's count: recomputing it means a
-    second ring finder), crosscheck (a count of disagreements of crosscheck/xcheck.py:
+    second ring finder), map_check (the placement check's count, flow/mapcheck.py: it
+    reads the LVS database itself), crosscheck (a count of disagreements of crosscheck/xcheck.py:
     itself a cross-check; the cell module recomputes the underlying figures directly)
   anything else (an unknown row, a netlist other than schematic|extracted on a
   simulation row): failure 'NOT_RECOMPUTED'.
@@ -65,7 +66,7 @@ SIGNOFF_TOL = {
     "signoff_pex": (0.0, 0.0),
     "pex_cap_total_fF": (1e-6, 1e-5),
 }
-TOOL_VERDICT_ROWS = ("signoff_drc", "signoff_lvs", "guard_ring", "crosscheck")
+TOOL_VERDICT_ROWS = ("signoff_drc", "signoff_lvs", "guard_ring", "crosscheck", "map_check")
 
 
 def items_of(path):

@@ -219,12 +219,14 @@ proc check::row_crosscheck {} {
     }
     check::item crosscheck - - - both [check::result_value crosscheck.tsv disagreements] "of [check::result_value crosscheck.tsv compared] figures"
 }
+# the placement of a tiled block's leaf instances against its printed map (flow/mapcheck.tcl)
+proc check::row_map_check {} { check::item map_check - - - layout [check::result_value mapcheck.tsv map_mismatch] "of [check::result_value mapcheck.tsv map_units] units" }
 proc check::row_area {} {
     set w [check::result_value area.tsv width_um]
     set h [check::result_value area.tsv height_um]
     check::item area - - - layout [expr {$w * $h}] [format "%.2f x %.2f um" $w $h]
 }
-set signoff_rows {signoff_drc signoff_lvs guard_ring signoff_pex crosscheck area}
+set signoff_rows {signoff_drc signoff_lvs guard_ring signoff_pex crosscheck area map_check}
 
 # ---- the block's rows ----------------------------------------------------------------
 set rowsfile [file join [nq::celldir $design] rows.tcl]

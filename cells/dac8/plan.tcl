@@ -26,6 +26,7 @@ proc plan::read_map {path} {
     foreach line [split $text "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[lindex $line 0] eq "leaf"} continue
         if {$line eq "map"} { set in 1; continue }
         if {$line eq "end"} { set in 2; continue }
         if {$in != 1} { error "$path: line outside 'map' ... 'end': $line" }
