@@ -29,7 +29,10 @@
 .include dac8.spice
 *@end dut
 .temp 27
-.option warn=1 maxwarns=500
+* rshunt: 1e12 ohm from every node to ground. Each op starts from scratch, and at slow one start
+* met a singular matrix (a unit's source node between two switches not yet conducting) that the
+* flow counts as a failed run; 1e12 ohm draws at most 2 pA at these levels, 4e-7 of an LSB.
+.option warn=1 maxwarns=500 rshunt=1e12
 
 Xdut iout iout_b b0 b1 b2 b3 b4 b5 b6 b7 iref vcb vdig 0 dac8
 Vout iout 0 1.59

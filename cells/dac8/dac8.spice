@@ -17,78 +17,78 @@ XQa iout vcb na vee npn13G2 Nx=1 le=0.9u we=0.07u
 XQb iout_b vcb nb vee npn13G2 Nx=1 le=0.9u we=0.07u
 * row decoders (rows from the bottom of the map; slot 0 then slot 1)
 XD00 b7 b6 vdig r1 r1_b vee b7 b6 r3 r3_b vdig vee dac_rowdec
-XD01 b5 b4 vdig c1 c1_b vee b5 b4 c3 c3_b vdig vee dac_rowdec
-XD03 r1 vdig b5 t03_0 tb03_0 vee r3 c3 t03_1 tb03_1 vdig vee dac_rowdec
-XD04 b7 r1 vdig t04_0 tb04_0 vee r3 c1 t04_1 tb04_1 vdig vee dac_rowdec
-XD05 b7 r1 b5 t05_0 tb05_0 r3 b7 c3 t05_1 tb05_1 vdig vee dac_rowdec
-XD06 r3 b7 vdig t06_0 tb06_0 r3 b7 c1 t06_1 tb06_1 vdig vee dac_rowdec
-XD07 b7 r1 c3 t07_0 tb07_0 r3 b7 b5 t07_1 tb07_1 vdig vee dac_rowdec
-XD08 b7 r1 c1 t08_0 tb08_0 vee r3 vdig t08_1 tb08_1 vdig vee dac_rowdec
-XD09 r1 vdig c3 t09_0 tb09_0 vee r3 b5 t09_1 tb09_1 vdig vee dac_rowdec
-XD10 r1 vdig c1 t10_0 tb10_0 vee vdig b0 t10_1 tb10_1 vdig vee dac_rowdec
-XD11 vee vdig b3 t11_0 tb11_0 vee vdig b2 t11_1 tb11_1 vdig vee dac_rowdec
-XD12 r1 vdig c1 t12_0 tb12_0 vee vdig b1 t12_1 tb12_1 vdig vee dac_rowdec
-XD13 r1 vdig c3 t13_0 tb13_0 vee r3 b5 t13_1 tb13_1 vdig vee dac_rowdec
-XD14 b7 r1 c1 t14_0 tb14_0 vee r3 vdig t14_1 tb14_1 vdig vee dac_rowdec
-XD15 b7 r1 c3 t15_0 tb15_0 r3 b7 b5 t15_1 tb15_1 vdig vee dac_rowdec
-XD16 r3 b7 vdig t16_0 tb16_0 r3 b7 c1 t16_1 tb16_1 vdig vee dac_rowdec
-XD17 b7 r1 b5 t17_0 tb17_0 r3 b7 c3 t17_1 tb17_1 vdig vee dac_rowdec
-XD18 b7 r1 vdig t18_0 tb18_0 vee r3 c1 t18_1 tb18_1 vdig vee dac_rowdec
-XD19 r1 vdig b5 t19_0 tb19_0 vee r3 c3 t19_1 tb19_1 vdig vee dac_rowdec
+XD01 r1 vdig b5 t01_0 tb01_0 vee r3 c3 t01_1 tb01_1 vdig vee dac_rowdec
+XD02 b7 r1 vdig t02_0 tb02_0 vee r3 c1 t02_1 tb02_1 vdig vee dac_rowdec
+XD03 b7 r1 b5 t03_0 tb03_0 r3 b7 c3 t03_1 tb03_1 vdig vee dac_rowdec
+XD04 r3 b7 vdig t04_0 tb04_0 r3 b7 c1 t04_1 tb04_1 vdig vee dac_rowdec
+XD05 b7 r1 c3 t05_0 tb05_0 r3 b7 b5 t05_1 tb05_1 vdig vee dac_rowdec
+XD06 b7 r1 c1 t06_0 tb06_0 vee r3 vdig t06_1 tb06_1 vdig vee dac_rowdec
+XD07 r1 vdig c3 t07_0 tb07_0 vee r3 b5 t07_1 tb07_1 vdig vee dac_rowdec
+XD08 r1 vdig c1 t08_0 tb08_0 vee vdig b0 t08_1 tb08_1 vdig vee dac_rowdec
+XD09 vee vdig b3 t09_0 tb09_0 vee vdig b2 t09_1 tb09_1 vdig vee dac_rowdec
+XD10 r1 vdig c1 t10_0 tb10_0 vee vdig b1 t10_1 tb10_1 vdig vee dac_rowdec
+XD11 r1 vdig c3 t11_0 tb11_0 vee r3 b5 t11_1 tb11_1 vdig vee dac_rowdec
+XD12 b7 r1 c1 t12_0 tb12_0 vee r3 vdig t12_1 tb12_1 vdig vee dac_rowdec
+XD13 b7 r1 c3 t13_0 tb13_0 r3 b7 b5 t13_1 tb13_1 vdig vee dac_rowdec
+XD14 r3 b7 vdig t14_0 tb14_0 r3 b7 c1 t14_1 tb14_1 vdig vee dac_rowdec
+XD15 b7 r1 b5 t15_0 tb15_0 r3 b7 c3 t15_1 tb15_1 vdig vee dac_rowdec
+XD16 b7 r1 vdig t16_0 tb16_0 vee r3 c1 t16_1 tb16_1 vdig vee dac_rowdec
+XD17 r1 vdig b5 t17_0 tb17_0 vee r3 c3 t17_1 tb17_1 vdig vee dac_rowdec
+XD18 b5 b4 vdig c1 c1_b vee b5 b4 c3 c3_b vdig vee dac_rowdec
 * units, XU<row>_<column> (iout iout_b sw sw_b vbn vee)
-XU00_00 iref iref vee vee iref vee dac_unit
-XU00_01 iref iref vee vee iref vee dac_unit
-XU00_02 iref iref vee vee iref vee dac_unit
-XU00_03 iref iref vee vee iref vee dac_unit
-XU00_04 iref iref vee vee iref vee dac_unit
-XU00_05 iref iref vdig vee iref vee dac_unit
-XU00_06 iref iref vdig vee iref vee dac_unit
-XU00_07 iref iref vdig vee iref vee dac_unit
-XU00_08 iref iref vdig vee iref vee dac_unit
-XU00_09 iref iref vdig vee iref vee dac_unit
-XU00_10 iref iref vdig vee iref vee dac_unit
-XU00_11 iref iref vdig vee iref vee dac_unit
-XU00_12 iref iref vdig vee iref vee dac_unit
-XU00_13 iref iref vee vee iref vee dac_unit
-XU00_14 iref iref vee vee iref vee dac_unit
-XU00_15 iref iref vee vee iref vee dac_unit
-XU00_16 iref iref vee vee iref vee dac_unit
-XU00_17 iref iref vee vee iref vee dac_unit
-XU01_00 iref iref vee vee iref vee dac_unit
-XU01_01 iref iref vee vee iref vee dac_unit
-XU01_02 iref iref vee vee iref vee dac_unit
-XU01_03 iref iref vee vee iref vee dac_unit
-XU01_04 iref iref vee vee iref vee dac_unit
-XU01_05 iref iref vdig vee iref vee dac_unit
-XU01_06 iref iref vdig vee iref vee dac_unit
-XU01_07 iref iref vdig vee iref vee dac_unit
-XU01_08 iref iref vdig vee iref vee dac_unit
-XU01_09 iref iref vdig vee iref vee dac_unit
-XU01_10 iref iref vdig vee iref vee dac_unit
-XU01_11 iref iref vdig vee iref vee dac_unit
-XU01_12 iref iref vdig vee iref vee dac_unit
-XU01_13 iref iref vee vee iref vee dac_unit
-XU01_14 iref iref vee vee iref vee dac_unit
-XU01_15 iref iref vee vee iref vee dac_unit
-XU01_16 iref iref vee vee iref vee dac_unit
-XU01_17 iref iref vee vee iref vee dac_unit
+XU00_00 na nb vee vee iref vee dac_unit
+XU00_01 na nb vee vee iref vee dac_unit
+XU00_02 na nb vee vee iref vee dac_unit
+XU00_03 na nb vee vee iref vee dac_unit
+XU00_04 na nb vee vee iref vee dac_unit
+XU00_05 na nb vee vee iref vee dac_unit
+XU00_06 na nb vee vee iref vee dac_unit
+XU00_07 na nb vee vee iref vee dac_unit
+XU00_08 na nb vee vee iref vee dac_unit
+XU00_09 na nb vee vee iref vee dac_unit
+XU00_10 na nb vee vee iref vee dac_unit
+XU00_11 na nb vee vee iref vee dac_unit
+XU00_12 na nb vee vee iref vee dac_unit
+XU00_13 na nb vee vee iref vee dac_unit
+XU00_14 na nb vee vee iref vee dac_unit
+XU00_15 na nb vee vee iref vee dac_unit
+XU00_16 na nb vee vee iref vee dac_unit
+XU00_17 na nb vee vee iref vee dac_unit
+XU01_00 na nb vee vee iref vee dac_unit
+XU01_01 na nb t01_0 tb01_0 iref vee dac_unit
+XU01_02 na nb t01_1 tb01_1 iref vee dac_unit
+XU01_03 na nb t01_1 tb01_1 iref vee dac_unit
+XU01_04 na nb t01_0 tb01_0 iref vee dac_unit
+XU01_05 na nb t01_0 tb01_0 iref vee dac_unit
+XU01_06 na nb t01_1 tb01_1 iref vee dac_unit
+XU01_07 na nb t01_1 tb01_1 iref vee dac_unit
+XU01_08 na nb t01_0 tb01_0 iref vee dac_unit
+XU01_09 na nb t01_0 tb01_0 iref vee dac_unit
+XU01_10 na nb t01_1 tb01_1 iref vee dac_unit
+XU01_11 na nb t01_1 tb01_1 iref vee dac_unit
+XU01_12 na nb t01_0 tb01_0 iref vee dac_unit
+XU01_13 na nb t01_0 tb01_0 iref vee dac_unit
+XU01_14 na nb t01_1 tb01_1 iref vee dac_unit
+XU01_15 na nb t01_1 tb01_1 iref vee dac_unit
+XU01_16 na nb t01_0 tb01_0 iref vee dac_unit
+XU01_17 na nb vee vee iref vee dac_unit
 XU02_00 na nb vee vee iref vee dac_unit
-XU02_01 na nb vee vee iref vee dac_unit
-XU02_02 na nb vee vee iref vee dac_unit
-XU02_03 na nb vee vee iref vee dac_unit
-XU02_04 na nb vee vee iref vee dac_unit
-XU02_05 na nb vee vee iref vee dac_unit
-XU02_06 na nb vee vee iref vee dac_unit
-XU02_07 na nb vee vee iref vee dac_unit
-XU02_08 na nb vee vee iref vee dac_unit
-XU02_09 na nb vee vee iref vee dac_unit
-XU02_10 na nb vee vee iref vee dac_unit
-XU02_11 na nb vee vee iref vee dac_unit
-XU02_12 na nb vee vee iref vee dac_unit
-XU02_13 na nb vee vee iref vee dac_unit
-XU02_14 na nb vee vee iref vee dac_unit
-XU02_15 na nb vee vee iref vee dac_unit
-XU02_16 na nb vee vee iref vee dac_unit
+XU02_01 na nb t02_0 tb02_0 iref vee dac_unit
+XU02_02 na nb t02_1 tb02_1 iref vee dac_unit
+XU02_03 na nb t02_1 tb02_1 iref vee dac_unit
+XU02_04 na nb t02_0 tb02_0 iref vee dac_unit
+XU02_05 na nb t02_0 tb02_0 iref vee dac_unit
+XU02_06 na nb t02_1 tb02_1 iref vee dac_unit
+XU02_07 na nb t02_1 tb02_1 iref vee dac_unit
+XU02_08 na nb t02_0 tb02_0 iref vee dac_unit
+XU02_09 na nb t02_0 tb02_0 iref vee dac_unit
+XU02_10 na nb t02_1 tb02_1 iref vee dac_unit
+XU02_11 na nb t02_1 tb02_1 iref vee dac_unit
+XU02_12 na nb t02_0 tb02_0 iref vee dac_unit
+XU02_13 na nb t02_0 tb02_0 iref vee dac_unit
+XU02_14 na nb t02_1 tb02_1 iref vee dac_unit
+XU02_15 na nb t02_1 tb02_1 iref vee dac_unit
+XU02_16 na nb t02_0 tb02_0 iref vee dac_unit
 XU02_17 na nb vee vee iref vee dac_unit
 XU03_00 na nb vee vee iref vee dac_unit
 XU03_01 na nb t03_0 tb03_0 iref vee dac_unit
@@ -182,37 +182,37 @@ XU07_16 na nb t07_0 tb07_0 iref vee dac_unit
 XU07_17 na nb vee vee iref vee dac_unit
 XU08_00 na nb vee vee iref vee dac_unit
 XU08_01 na nb t08_0 tb08_0 iref vee dac_unit
-XU08_02 na nb t08_1 tb08_1 iref vee dac_unit
-XU08_03 na nb t08_1 tb08_1 iref vee dac_unit
+XU08_02 na nb vee vee iref vee dac_unit
+XU08_03 na nb vee vee iref vee dac_unit
 XU08_04 na nb t08_0 tb08_0 iref vee dac_unit
 XU08_05 na nb t08_0 tb08_0 iref vee dac_unit
-XU08_06 na nb t08_1 tb08_1 iref vee dac_unit
+XU08_06 na nb vee vee iref vee dac_unit
 XU08_07 na nb t08_1 tb08_1 iref vee dac_unit
 XU08_08 na nb t08_0 tb08_0 iref vee dac_unit
 XU08_09 na nb t08_0 tb08_0 iref vee dac_unit
-XU08_10 na nb t08_1 tb08_1 iref vee dac_unit
-XU08_11 na nb t08_1 tb08_1 iref vee dac_unit
+XU08_10 na nb vee vee iref vee dac_unit
+XU08_11 na nb vee vee iref vee dac_unit
 XU08_12 na nb t08_0 tb08_0 iref vee dac_unit
 XU08_13 na nb t08_0 tb08_0 iref vee dac_unit
-XU08_14 na nb t08_1 tb08_1 iref vee dac_unit
-XU08_15 na nb t08_1 tb08_1 iref vee dac_unit
+XU08_14 na nb vee vee iref vee dac_unit
+XU08_15 na nb vee vee iref vee dac_unit
 XU08_16 na nb t08_0 tb08_0 iref vee dac_unit
 XU08_17 na nb vee vee iref vee dac_unit
 XU09_00 na nb vee vee iref vee dac_unit
 XU09_01 na nb t09_0 tb09_0 iref vee dac_unit
 XU09_02 na nb t09_1 tb09_1 iref vee dac_unit
-XU09_03 na nb t09_1 tb09_1 iref vee dac_unit
-XU09_04 na nb t09_0 tb09_0 iref vee dac_unit
+XU09_03 na nb t09_0 tb09_0 iref vee dac_unit
+XU09_04 na nb vdig vee iref vee dac_unit
 XU09_05 na nb t09_0 tb09_0 iref vee dac_unit
 XU09_06 na nb t09_1 tb09_1 iref vee dac_unit
-XU09_07 na nb t09_1 tb09_1 iref vee dac_unit
-XU09_08 na nb t09_0 tb09_0 iref vee dac_unit
-XU09_09 na nb t09_0 tb09_0 iref vee dac_unit
-XU09_10 na nb t09_1 tb09_1 iref vee dac_unit
+XU09_07 na nb t09_0 tb09_0 iref vee dac_unit
+XU09_08 na nb t10_1 tb10_1 iref vee dac_unit
+XU09_09 na nb t10_1 tb10_1 iref vee dac_unit
+XU09_10 na nb t09_0 tb09_0 iref vee dac_unit
 XU09_11 na nb t09_1 tb09_1 iref vee dac_unit
 XU09_12 na nb t09_0 tb09_0 iref vee dac_unit
-XU09_13 na nb t09_0 tb09_0 iref vee dac_unit
-XU09_14 na nb t09_1 tb09_1 iref vee dac_unit
+XU09_13 na nb vee vdig iref vee dac_unit
+XU09_14 na nb t09_0 tb09_0 iref vee dac_unit
 XU09_15 na nb t09_1 tb09_1 iref vee dac_unit
 XU09_16 na nb t09_0 tb09_0 iref vee dac_unit
 XU09_17 na nb vee vee iref vee dac_unit
@@ -223,7 +223,7 @@ XU10_03 na nb vee vee iref vee dac_unit
 XU10_04 na nb t10_0 tb10_0 iref vee dac_unit
 XU10_05 na nb t10_0 tb10_0 iref vee dac_unit
 XU10_06 na nb vee vee iref vee dac_unit
-XU10_07 na nb t10_1 tb10_1 iref vee dac_unit
+XU10_07 na nb vee vee iref vee dac_unit
 XU10_08 na nb t10_0 tb10_0 iref vee dac_unit
 XU10_09 na nb t10_0 tb10_0 iref vee dac_unit
 XU10_10 na nb vee vee iref vee dac_unit
@@ -237,37 +237,37 @@ XU10_17 na nb vee vee iref vee dac_unit
 XU11_00 na nb vee vee iref vee dac_unit
 XU11_01 na nb t11_0 tb11_0 iref vee dac_unit
 XU11_02 na nb t11_1 tb11_1 iref vee dac_unit
-XU11_03 na nb t11_0 tb11_0 iref vee dac_unit
-XU11_04 na nb vdig vee iref vee dac_unit
+XU11_03 na nb t11_1 tb11_1 iref vee dac_unit
+XU11_04 na nb t11_0 tb11_0 iref vee dac_unit
 XU11_05 na nb t11_0 tb11_0 iref vee dac_unit
 XU11_06 na nb t11_1 tb11_1 iref vee dac_unit
-XU11_07 na nb t11_0 tb11_0 iref vee dac_unit
-XU11_08 na nb t12_1 tb12_1 iref vee dac_unit
-XU11_09 na nb t12_1 tb12_1 iref vee dac_unit
-XU11_10 na nb t11_0 tb11_0 iref vee dac_unit
+XU11_07 na nb t11_1 tb11_1 iref vee dac_unit
+XU11_08 na nb t11_0 tb11_0 iref vee dac_unit
+XU11_09 na nb t11_0 tb11_0 iref vee dac_unit
+XU11_10 na nb t11_1 tb11_1 iref vee dac_unit
 XU11_11 na nb t11_1 tb11_1 iref vee dac_unit
 XU11_12 na nb t11_0 tb11_0 iref vee dac_unit
-XU11_13 na nb vee vdig iref vee dac_unit
-XU11_14 na nb t11_0 tb11_0 iref vee dac_unit
+XU11_13 na nb t11_0 tb11_0 iref vee dac_unit
+XU11_14 na nb t11_1 tb11_1 iref vee dac_unit
 XU11_15 na nb t11_1 tb11_1 iref vee dac_unit
 XU11_16 na nb t11_0 tb11_0 iref vee dac_unit
 XU11_17 na nb vee vee iref vee dac_unit
 XU12_00 na nb vee vee iref vee dac_unit
 XU12_01 na nb t12_0 tb12_0 iref vee dac_unit
-XU12_02 na nb vee vee iref vee dac_unit
-XU12_03 na nb vee vee iref vee dac_unit
+XU12_02 na nb t12_1 tb12_1 iref vee dac_unit
+XU12_03 na nb t12_1 tb12_1 iref vee dac_unit
 XU12_04 na nb t12_0 tb12_0 iref vee dac_unit
 XU12_05 na nb t12_0 tb12_0 iref vee dac_unit
-XU12_06 na nb vee vee iref vee dac_unit
-XU12_07 na nb vee vee iref vee dac_unit
+XU12_06 na nb t12_1 tb12_1 iref vee dac_unit
+XU12_07 na nb t12_1 tb12_1 iref vee dac_unit
 XU12_08 na nb t12_0 tb12_0 iref vee dac_unit
 XU12_09 na nb t12_0 tb12_0 iref vee dac_unit
-XU12_10 na nb vee vee iref vee dac_unit
-XU12_11 na nb vee vee iref vee dac_unit
+XU12_10 na nb t12_1 tb12_1 iref vee dac_unit
+XU12_11 na nb t12_1 tb12_1 iref vee dac_unit
 XU12_12 na nb t12_0 tb12_0 iref vee dac_unit
 XU12_13 na nb t12_0 tb12_0 iref vee dac_unit
-XU12_14 na nb vee vee iref vee dac_unit
-XU12_15 na nb vee vee iref vee dac_unit
+XU12_14 na nb t12_1 tb12_1 iref vee dac_unit
+XU12_15 na nb t12_1 tb12_1 iref vee dac_unit
 XU12_16 na nb t12_0 tb12_0 iref vee dac_unit
 XU12_17 na nb vee vee iref vee dac_unit
 XU13_00 na nb vee vee iref vee dac_unit
@@ -360,58 +360,22 @@ XU17_14 na nb t17_1 tb17_1 iref vee dac_unit
 XU17_15 na nb t17_1 tb17_1 iref vee dac_unit
 XU17_16 na nb t17_0 tb17_0 iref vee dac_unit
 XU17_17 na nb vee vee iref vee dac_unit
-XU18_00 na nb vee vee iref vee dac_unit
-XU18_01 na nb t18_0 tb18_0 iref vee dac_unit
-XU18_02 na nb t18_1 tb18_1 iref vee dac_unit
-XU18_03 na nb t18_1 tb18_1 iref vee dac_unit
-XU18_04 na nb t18_0 tb18_0 iref vee dac_unit
-XU18_05 na nb t18_0 tb18_0 iref vee dac_unit
-XU18_06 na nb t18_1 tb18_1 iref vee dac_unit
-XU18_07 na nb t18_1 tb18_1 iref vee dac_unit
-XU18_08 na nb t18_0 tb18_0 iref vee dac_unit
-XU18_09 na nb t18_0 tb18_0 iref vee dac_unit
-XU18_10 na nb t18_1 tb18_1 iref vee dac_unit
-XU18_11 na nb t18_1 tb18_1 iref vee dac_unit
-XU18_12 na nb t18_0 tb18_0 iref vee dac_unit
-XU18_13 na nb t18_0 tb18_0 iref vee dac_unit
-XU18_14 na nb t18_1 tb18_1 iref vee dac_unit
-XU18_15 na nb t18_1 tb18_1 iref vee dac_unit
-XU18_16 na nb t18_0 tb18_0 iref vee dac_unit
-XU18_17 na nb vee vee iref vee dac_unit
-XU19_00 na nb vee vee iref vee dac_unit
-XU19_01 na nb t19_0 tb19_0 iref vee dac_unit
-XU19_02 na nb t19_1 tb19_1 iref vee dac_unit
-XU19_03 na nb t19_1 tb19_1 iref vee dac_unit
-XU19_04 na nb t19_0 tb19_0 iref vee dac_unit
-XU19_05 na nb t19_0 tb19_0 iref vee dac_unit
-XU19_06 na nb t19_1 tb19_1 iref vee dac_unit
-XU19_07 na nb t19_1 tb19_1 iref vee dac_unit
-XU19_08 na nb t19_0 tb19_0 iref vee dac_unit
-XU19_09 na nb t19_0 tb19_0 iref vee dac_unit
-XU19_10 na nb t19_1 tb19_1 iref vee dac_unit
-XU19_11 na nb t19_1 tb19_1 iref vee dac_unit
-XU19_12 na nb t19_0 tb19_0 iref vee dac_unit
-XU19_13 na nb t19_0 tb19_0 iref vee dac_unit
-XU19_14 na nb t19_1 tb19_1 iref vee dac_unit
-XU19_15 na nb t19_1 tb19_1 iref vee dac_unit
-XU19_16 na nb t19_0 tb19_0 iref vee dac_unit
-XU19_17 na nb vee vee iref vee dac_unit
-XU20_00 na nb vee vee iref vee dac_unit
-XU20_01 na nb vee vee iref vee dac_unit
-XU20_02 na nb vee vee iref vee dac_unit
-XU20_03 na nb vee vee iref vee dac_unit
-XU20_04 na nb vee vee iref vee dac_unit
-XU20_05 na nb vee vee iref vee dac_unit
-XU20_06 na nb vee vee iref vee dac_unit
-XU20_07 na nb vee vee iref vee dac_unit
-XU20_08 na nb vee vee iref vee dac_unit
-XU20_09 na nb vee vee iref vee dac_unit
-XU20_10 na nb vee vee iref vee dac_unit
-XU20_11 na nb vee vee iref vee dac_unit
-XU20_12 na nb vee vee iref vee dac_unit
-XU20_13 na nb vee vee iref vee dac_unit
-XU20_14 na nb vee vee iref vee dac_unit
-XU20_15 na nb vee vee iref vee dac_unit
-XU20_16 na nb vee vee iref vee dac_unit
-XU20_17 na nb vee vee iref vee dac_unit
+XU18_00 iref iref vee vee iref vee dac_unit
+XU18_01 iref iref vdig vee iref vee dac_unit
+XU18_02 iref iref vdig vee iref vee dac_unit
+XU18_03 iref iref vdig vee iref vee dac_unit
+XU18_04 iref iref vdig vee iref vee dac_unit
+XU18_05 iref iref vdig vee iref vee dac_unit
+XU18_06 iref iref vdig vee iref vee dac_unit
+XU18_07 iref iref vdig vee iref vee dac_unit
+XU18_08 iref iref vdig vee iref vee dac_unit
+XU18_09 iref iref vdig vee iref vee dac_unit
+XU18_10 iref iref vdig vee iref vee dac_unit
+XU18_11 iref iref vdig vee iref vee dac_unit
+XU18_12 iref iref vdig vee iref vee dac_unit
+XU18_13 iref iref vdig vee iref vee dac_unit
+XU18_14 iref iref vdig vee iref vee dac_unit
+XU18_15 iref iref vdig vee iref vee dac_unit
+XU18_16 iref iref vdig vee iref vee dac_unit
+XU18_17 iref iref vee vee iref vee dac_unit
 .ends dac8

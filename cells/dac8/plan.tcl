@@ -9,8 +9,9 @@
 # with R(j) = [b7 b6 >= j] and C(j) = [b5 b4 >= j]: R0 = C0 = vdig (1), R1 = b7 + b6,
 # R2 = b7, R3 = b7.b6, R4 = vee (0), C1 = b5 + b4, C2 = b5, C3 = b5.b4. An LSB bit bj takes
 # a = 0, b = 1, c = bj (t = bj, tb its complement). The predecoded lines R1, R3, C1, C3 come
-# from the two row-decoder leaves of the bias replica's rows (the bottom one: R1 = b7 + b6.1,
-# R3 = 0 + b7.b6; the next one: C1, C3 from b5, b4). An idle slot has its inputs on vee.
+# from the row-decoder leaves of the two rows without switched units (the ring's bottom row:
+# R1 = b7 + b6.1, R3 = 0 + b7.b6; the replica row at the top: C1, C3 from b5, b4). An idle slot
+# has its inputs on vee.
 # A row's units take their switch gates from track pairs running along the row: pair 0 and 1
 # from the row's own slots 0 and 1, pair 2 from a slot of the next row (or the row below)
 # that has one free, for a row with a third switched group (the map's middle row).
@@ -91,16 +92,18 @@ proc plan::slot_inputs {group} {
 #   pre    {jR jC}         the rows of the two predecoder leaves
 proc plan::decoder {map} {
     set nrows [dict get $map nrows]
-    set reps [plan::replica_rows $map]
-    if {[llength $reps] != 2} { error "plan: the map needs two replica rows, it has [llength $reps]" }
     set slots {}; set pairs {}; set feed {}
-    # predecoder leaves in the replica rows (bottom: R1, R3; next: C1, C3)
-    lassign [lsort -integer $reps] jR jC
+    # the predecoder's two leaves sit in the two rows without switched units (the ring's bottom row
+    # and the replica row): the lower one makes R1, R3, the upper one C1, C3
+    set free {}
+    for {set j 0} {$j < $nrows} {incr j} { if {![llength [plan::row_groups $map $j]]} { lappend free $j } }
+    if {[llength $free] != 2} { error "plan: the map needs two rows without switched units for the predecoder, it has [llength $free] ($free)" }
+    lassign $free jR jC
     dict set slots $jR {pre_r1 pre_r3}
     dict set slots $jC {pre_c1 pre_c3}
     set third {}
     for {set j 0} {$j < $nrows} {incr j} {
-        if {$j in $reps} continue
+        if {$j in $free} continue
         set g [plan::row_groups $map $j]
         if {![llength $g]} continue
         if {[llength $g] > 3} { error "plan: row $j has [llength $g] switched groups ($g), at most 3" }
@@ -115,7 +118,7 @@ proc plan::decoder {map} {
     foreach {j grp} $third {
         set done 0
         foreach n [list [expr {$j + 1}] [expr {$j - 1}]] {
-            if {[dict exists $slots $n] && $n ni $reps && [lindex [dict get $slots $n] 1] eq "idle"} {
+            if {[dict exists $slots $n] && $n ni $free && [lindex [dict get $slots $n] 1] eq "idle"} {
                 dict set slots $n [list [lindex [dict get $slots $n] 0] $grp]
                 dict set feed $j,2 [list $n 1]
                 dict set feed $n,1 [list $n 1]
