@@ -362,10 +362,15 @@ set runkind [expr {$narrowed ? "narrowed" : "full"}]
 set summary "block\tid\tkind\tverdict\tworst\trun\n"
 foreach r $rows {
     set id [dict get $r id]
-    if {[dict get $r kind] ne "binding"} continue
+    # stretch rows are judged and written too (the unmet list prints them), but gate nothing
+    if {[dict get $r kind] ni {binding stretch}} continue
     if {![dict exists $rowstate $id]} { nq::die "row $id has no figure on netlist $gate" }
     lassign [dict get $rowstate $id] v wm wf
-    append summary "$design\t$id\tbinding\t$v\t$wf\t$runkind\n"
+    append summary "$design\t$id\t[dict get $r kind]\t$v\t$wf\t$runkind\n"
+    if {[dict get $r kind] eq "stretch"} {
+        puts "stretch row (gates nothing): $design.$id: $v, $wf"
+        continue
+    }
     if {$v ne "pass"} {
         if {"$design.$id" in $ledger} {
             puts "LEDGER ROW MISSED: $design.$id (met before, missed now): $wf"

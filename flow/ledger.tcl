@@ -33,6 +33,8 @@ foreach r $rows {
 set add ""
 foreach r $rows {
     set key $design.[dict get $r id]
+    # a stretch row gates nothing: met or not, it never enters the ledger
+    if {[dict exists $r kind] && [dict get $r kind] eq "stretch"} continue
     if {[dict get $r verdict] eq "pass" && $key ni $have} {
         append add "$design\t[dict get $r id]\t[dict get $limits [dict get $r id]]\tcheck of $when on $rev\n"
         puts "ledger: + $key"

@@ -45,7 +45,7 @@ proc nq::unmet_list {designs resdir_of {adir ""}} {
                 set key $d.[dict get $r id]
                 lappend judged [dict get $r id]
                 dict set worst $key [dict get $r worst]
-                if {[dict get $r verdict] eq "pass"} { lappend passed $key } else {
+                if {[dict get $r verdict] eq "pass"} { lappend passed $key } elseif {[dict get $r kind] ne "stretch"} {
                     lappend lines "UNMET $key\tblock row\tworst figure: [dict get $r worst]"
                 }
             }
