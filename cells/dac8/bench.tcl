@@ -79,7 +79,7 @@ proc cell::schematic {} {
         set w [nq::words $l]
         switch -- [lindex $w end] {
             dac_unit {
-                if {[llength $w] != 8} { error "$f: unit line '$l' is not 'X.. iout iout_b sw sw_b vbn vee dac_unit'" }
+                if {[llength $w] != 9} { error "$f: unit line '$l' is not 'X.. iout iout_b sw sw_b vbn vee sub dac_unit'" }
                 dict set units [lindex $w 0] [lrange $w 1 4]
             }
             dac_rowdec {

@@ -35,10 +35,10 @@ proc dac8_netlist {mapfile} {
         foreach s {0 1} { lappend pins {*}[plan::leaf_inputs $dec $j $s] {*}[plan::leaf_outputs $dec $j $s] }
         lappend o [format "XD%02d %s vdig vee dac_rowdec" $j [join $pins " "]]
     }
-    lappend o "* units, XU<row>_<column> (iout iout_b sw sw_b vbn vee)"
+    lappend o "* units, XU<row>_<column> (iout iout_b sw sw_b vbn vee sub)"
     for {set j 0} {$j < $nrows} {incr j} {
         for {set i 0} {$i < $ncols} {incr i} {
-            lappend o [format "XU%02d_%02d %s iref vee dac_unit" $j $i [join [plan::unit_nets $map $dec $j $i] " "]]
+            lappend o [format "XU%02d_%02d %s iref vee vee dac_unit" $j $i [join [plan::unit_nets $map $dec $j $i] " "]]
         }
     }
     lappend o ".ends dac8"
