@@ -74,8 +74,18 @@ def subcircuits(lines, where):
     return subs
 
 
-def flatten(subs, cell, portmap, prefix, path, out, depth=0):
-    """Collects ('hbt', dev, c, b, e) and ('mos', dev, model, d) with ngspice's flat node names."""
+# kit devices that are neither HBT nor MOSFET (no terminal voltage is judged on them)
+KIT_OTHER = ("rppd", "rsil", "rhigh", "cap_cmim")
+
+
+def flatten(subs, cell, portmap, prefix, path, out, depth=0, full=False):
+    """Collects ('hbt', dev, c, b, e) and ('mos', dev, model, d, s) with ngspice's flat node names.
+
+    full=True (for a check of every MOSFET's terminal voltages): ('mos', dev, model, d, g, s, b)
+    instead, and strict, so that no device escapes such a check unseen: a bare M or Q element
+    (the kit's devices are subcircuit calls), an X call of a model that is neither a subcircuit
+    of the netlist nor a known kit device, or a MOSFET without four nodes is an InputError.
+    The default (full=False) gives what it always gave."""
     if depth > 20:
         raise InputError(f"subcircuit nesting too deep at {cell}")
 
@@ -91,6 +101,8 @@ def flatten(subs, cell, portmap, prefix, path, out, depth=0):
         pos = positional(w)
         kind = name[0]
         dev = f"{path}.{name}" if path else name
+        if full and kind in ("m", "q"):
+            raise InputError(f"device line {name} in {cell}: kit devices must be subcircuit calls (X...)")
         if kind == "q":
             # Q c b e [s] model
             model = pos[-1]
@@ -104,11 +116,18 @@ def flatten(subs, cell, portmap, prefix, path, out, depth=0):
             ports = subs[model]["ports"]
             if len(ports) != len(nodes):
                 raise InputError(f"{name} in {cell}: {len(nodes)} nodes, {model} has {len(ports)} ports")
-            flatten(subs, model, dict(zip(ports, nodes)), f"{prefix}{name}.", dev, out, depth + 1)
+            flatten(subs, model, dict(zip(ports, nodes)), f"{prefix}{name}.", dev, out, depth + 1, full)
         elif model in HBT_MODELS:
             out.append(("hbt", dev, nodes[0], nodes[1], nodes[2]))
         elif model in MOS_MODELS:
-            out.append(("mos", dev, model, nodes[0], nodes[2]))
+            if not full:
+                out.append(("mos", dev, model, nodes[0], nodes[2]))
+            elif len(nodes) != 4:
+                raise InputError(f"{name} in {cell}: MOSFET {model} with {len(nodes)} nodes, not d g s b")
+            else:
+                out.append(("mos", dev, model, nodes[0], nodes[1], nodes[2], nodes[3]))
+        elif full and model not in KIT_OTHER:
+            raise InputError(f"{name} in {cell} calls {model}: neither a subcircuit of the netlist nor a known kit device")
 
 
 def read_op(path):

@@ -13,6 +13,9 @@
 # (rsil, rhigh) w/l/m, cap_cmim area/perimeter/m; only MOS devices are combined. Not compared: MOS AS/AD/PS/PD
 # (the schematic has none), rppd ps/b (the schematic has none; the kit deck does
 # compare them, so the LVS step judges those), parasitic capacitance.
+# Pairs that KLayout made on a guess (MatchWithWarning: nets or devices it could not tell
+# apart, such as identical units in parallel) pass only when check_pairing finds the whole
+# pairing one-to-one and every device terminal carried onto its partner's net.
 # Prints one line per finding and a last line "netlist_compare: MATCH" or
 # "netlist_compare: MISMATCH (...)". Exit 0 match, 1 mismatch, 2 the compare could
 # not run (unreadable or garbled input, unknown model, missing cell).
@@ -302,6 +305,66 @@ def net_text(n):
     return "%s [%s]" % (n.name or n.expanded_name(), " ".join(conns))
 
 
+# terminals whose nets may be exchanged between partners: a MOS's source and drain, the two
+# ends of a resistor's body (as the classes above declare them)
+SWAPPABLE = {"mos": (("S", "D"),), "res": (("A", "B"),)}
+
+
+def check_pairing(xref, sch_top, ext_top):
+    """The compare's pairing of nets and devices as a map: one-to-one over every net and device
+    of both flat circuits, and every paired device's terminals on paired nets (swappable
+    terminals as a set). Returns the problems found (none: the netlists are the same graph)."""
+    problems = []
+    nmap, back = {}, {}
+    devs = []
+    for cp in xref.each_circuit_pair():
+        for np in xref.each_net_pair(cp):
+            a, b = np.first(), np.second()
+            if a is None or b is None:
+                problems.append("net %s has no partner" % (a or b).expanded_name())
+                continue
+            ka, kb = a.expanded_name().upper(), b.expanded_name().upper()
+            if ka in nmap or kb in back:
+                problems.append("net %s or %s paired twice" % (ka, kb))
+            nmap[ka], back[kb] = kb, ka
+        for dp in xref.each_device_pair(cp):
+            devs.append((dp.first(), dp.second()))
+    if len(nmap) != count(sch_top.each_net()) or len(back) != count(ext_top.each_net()):
+        problems.append("%d net pairs for %d schematic and %d extracted nets"
+                        % (len(nmap), count(sch_top.each_net()), count(ext_top.each_net())))
+    if len(devs) != count(sch_top.each_device()) or len(devs) != count(ext_top.each_device()):
+        problems.append("%d device pairs for %d schematic and %d extracted devices"
+                        % (len(devs), count(sch_top.each_device()), count(ext_top.each_device())))
+    for a, b in devs:
+        if a is None or b is None:
+            problems.append("device %s has no partner" % (a or b).expanded_name())
+            continue
+        if a.device_class().name != b.device_class().name:
+            problems.append("device %s (%s) paired with %s (%s)" % (a.expanded_name(), a.device_class().name,
+                                                                    b.expanded_name(), b.device_class().name))
+            continue
+        for p in a.device_class().parameter_definitions():
+            if p.name in SIZES and not same(a.parameter(p.id()), b.parameter(p.id())):
+                problems.append("device %s: %s %.6g, partner %.6g" % (a.expanded_name(), p.name,
+                                                                      a.parameter(p.id()), b.parameter(p.id())))
+
+        def net_of(d, t):
+            n = d.net_for_terminal(d.device_class().terminal_id(t))
+            return n.expanded_name().upper() if n is not None else None
+
+        terms = [t.name for t in a.device_class().terminal_definitions()]
+        kind = kind_of(a.device_class().name)
+        groups = [list(g) for g in SWAPPABLE.get(kind, ())]
+        alone = [t for t in terms if not any(t in g for g in groups)]
+        for g in groups + [[t] for t in alone]:
+            want = sorted(str(nmap.get(net_of(a, t))) for t in g)
+            have = sorted(str(net_of(b, t)) for t in g)
+            if want != have:
+                problems.append("device %s terminals %s on %s, partner %s on %s" % (
+                    a.expanded_name(), "/".join(g), want, b.expanded_name(), have))
+    return problems[:20]
+
+
 def main(argv):
     args = dict(a.split("=", 1) for a in argv if "=" in a)
     for key in ("schematic", "extracted", "cell"):
@@ -335,14 +398,24 @@ def main(argv):
     xref = db.NetlistCrossReference()
     ok = comparer.compare(sch, ext, xref)
 
-    # only a plain Match passes: Skipped (not compared), MatchWithWarning (paired on
-    # a guess) and NoMatch/Mismatch fail, as the LVS step judges the kit's report
-    good = (db.NetlistCrossReference.Match,)
+    # A plain Match passes; Skipped (not compared) and NoMatch/Mismatch fail. MatchWithWarning
+    # (a pair KLayout chose from a group of nets or devices it could not tell apart) passes only
+    # when the whole pairing is checked here to be one-to-one and to carry every terminal of
+    # every device onto its partner's net: then the two netlists are the same graph, and the
+    # guess only picked between parts that are interchangeable (the identical units of an array
+    # in parallel, the dummies; without names the flat extraction cannot tell them apart).
+    M, W = db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning
+    good = (M,)
+    guessed = []
     for cp in xref.each_circuit_pair():
-        if cp.status() not in good:
+        if cp.status() not in (M, W):
             findings.append("circuit %s: %s" % (cell, cp.status()))
+        elif cp.status() == W:
+            guessed.append("circuit %s" % cell)
         for dp in xref.each_device_pair(cp):
-            if dp.status() not in good:
+            if dp.status() == W and dp.first() is not None and dp.second() is not None:
+                guessed.append("device %s" % dp.first().expanded_name())
+            elif dp.status() not in good:
                 a, b = dp.first(), dp.second()
                 if a is None or b is None:
                     what = "unmatched"
@@ -354,7 +427,9 @@ def main(argv):
                             else "paired, but not connected alike")
                 findings.append("device %s: schematic %s <-> extracted %s" % (what, dev_text(a), dev_text(b)))
         for np in xref.each_net_pair(cp):
-            if np.status() not in good:
+            if np.status() == W and np.first() is not None and np.second() is not None:
+                guessed.append("net %s" % np.first().expanded_name())
+            elif np.status() not in good:
                 findings.append("net unmatched: schematic %s <-> extracted %s" % (net_text(np.first()), net_text(np.second())))
             elif np.first() is not None and np.second() is not None:
                 a, b = np.first(), np.second()
@@ -365,6 +440,16 @@ def main(argv):
             if pp.status() not in good:
                 findings.append("pin unmatched: schematic %s <-> extracted %s" % (
                     pp.first().name() if pp.first() else "-", pp.second().name() if pp.second() else "-"))
+    if guessed:
+        problems = check_pairing(xref, sch_top, ext_top)
+        if problems:
+            findings.extend("%s paired on a guess, and the pairing is not the same graph: %s" % (guessed[0], p)
+                            for p in problems)
+        else:
+            ok = True if not findings else ok
+            print("netlist_compare: %d item(s) paired from groups KLayout could not tell apart (first: %s); "
+                  "the pairing is one-to-one and maps every device terminal onto its partner's net"
+                  % (len(guessed), guessed[0]))
     if not ok and not findings:
         findings.append("KLayout's netlist compare reports no match (no single item named)")
     for f in findings[:40]:

@@ -84,11 +84,20 @@ proc cell::schematic {} {
             }
             dac_rowdec {
                 if {[llength $w] != 14} { error "$f: decoder line '$l' has [llength $w] words, not 14" }
+                if {[lrange $w 11 12] ne {vdig vee}} { error "$f: decoder line '$l' is not supplied by vdig and vee" }
                 lappend slots [lrange $w 1 5] [lrange $w 6 10]
             }
         }
     }
     if {![dict size $units] || ![llength $slots]} { error "$f: no units or no decoder" }
+    # every decoder output net driven by one slot output only, and none a primary input
+    set driven {vdig 1 vee 1 b0 1 b1 1 b2 1 b3 1 b4 1 b5 1 b6 1 b7 1}
+    foreach s $slots {
+        foreach n [lrange $s 3 4] {
+            if {[dict exists $driven $n]} { error "$f: decoder net $n is driven twice (or is an input)" }
+            dict set driven $n 1
+        }
+    }
     return [dict create units $units slots $slots]
 }
 
@@ -154,7 +163,12 @@ proc cell::unit_devices {netlist dut sch} {
         }
         foreach d $mosdevs {
             if {![dict exists $byname $d]} continue
-            if {[regexp {^(u\d\d_\d\d)\.(ma|mb)$} [dict get $byname $d] -> u which]} { dict set out x$u $which $d }
+            if {[regexp {^(u\d\d_\d\d)\.(ma|mb)$} [dict get $byname $d] -> u which]} {
+                # one device a switch (the units' switches have one finger): a second would be a
+                # finger whose current the transfer would lose
+                if {[dict exists $out x$u $which]} { error "$netlist netlist: two devices for the switch $which of unit x$u" }
+                dict set out x$u $which $d
+            }
         }
     }
     dict for {u p} [dict get $sch units] {
@@ -191,7 +205,7 @@ proc cell::hints {bench netlist dut} {
 }
 
 # ---- one exact operating point ------------------------------------------------------------------
-# SOA limits of the kit's MOS cards (VGS VGD VDS VDB VSB), read from the model files.
+# SOA limits of the kit's MOS cards (VGS VGD VGB VDS VDB VSB), read from the model files.
 proc cell::mos_limits {} {
     variable mos_limits
     if {[info exists mos_limits]} { return $mos_limits }
@@ -205,7 +219,7 @@ proc cell::mos_limits {} {
         if {![regexp -nocase -indices "\\n\\.model\\s+$model\\s" $text idx]} { error "$file: model $model not found" }
         set card [string range $text [lindex $idx 1] end]
         if {[regexp -indices {\n\.model} $card idx2]} { set card [string range $card 0 [lindex $idx2 0]] }
-        foreach q {vgs vgd vds vdb vsb} {
+        foreach q {vgs vgd vgb vds vdb vsb} {
             if {![regexp -nocase "\\m${q}_max\\s*=\\s*(\\S+)" $card -> v]} { error "SOA limit ${q}_max of $model not found in $file" }
             dict set mos_limits $dev $q [nq::num $v "$model ${q}_max"]
         }
@@ -260,14 +274,14 @@ proc cell::read_op {path tag dut devs lvl code} {
         if {![dict exists $lim $model]} { error "MOSFET $dev is a $model: no SOA limits read for it" }
         set vd [cell::volt $volt $d]; set vg [cell::volt $volt $g]; set vs [cell::volt $volt $s]; set vb [cell::volt $volt $bb]
         incr n
-        foreach {q x} [list vgs [expr {$vg - $vs}] vgd [expr {$vg - $vd}] vds [expr {$vd - $vs}] vdb [expr {$vd - $vb}] vsb [expr {$vs - $vb}]] {
+        foreach {q x} [list vgs [expr {$vg - $vs}] vgd [expr {$vg - $vd}] vgb [expr {$vg - $vb}] vds [expr {$vd - $vs}] vdb [expr {$vd - $vb}] vsb [expr {$vs - $vb}]] {
             set x [expr {abs($x)}]
             set margin [expr {[dict get $lim $model $q] - $x}]
             if {![dict exists $worst $q] || $margin < [lindex [dict get $worst $q] 0]} { dict set worst $q [list $margin $dev $x] }
         }
     }
     if {!$n} { error "no MOSFET in the DUT" }
-    foreach q {vgs vgd vds vdb vsb} {
+    foreach q {vgs vgd vgb vds vdb vsb} {
         lassign [dict get $worst $q] margin dev x
         lappend m [list {*}$tag - mos_margin_$q:$dev [format %.6f $margin]]
         lappend m [list {*}$tag - mos_$q:$dev [format %.6f $x]]

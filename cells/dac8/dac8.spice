@@ -360,22 +360,22 @@ XU17_14 na nb t17_1 tb17_1 iref vee vee dac_unit
 XU17_15 na nb t17_1 tb17_1 iref vee vee dac_unit
 XU17_16 na nb t17_0 tb17_0 iref vee vee dac_unit
 XU17_17 na nb vee vee iref vee vee dac_unit
-XU18_00 iref iref vee vee iref vee vee dac_unit
-XU18_01 iref iref vdig vee iref vee vee dac_unit
-XU18_02 iref iref vdig vee iref vee vee dac_unit
-XU18_03 iref iref vdig vee iref vee vee dac_unit
-XU18_04 iref iref vdig vee iref vee vee dac_unit
-XU18_05 iref iref vdig vee iref vee vee dac_unit
-XU18_06 iref iref vdig vee iref vee vee dac_unit
-XU18_07 iref iref vdig vee iref vee vee dac_unit
-XU18_08 iref iref vdig vee iref vee vee dac_unit
-XU18_09 iref iref vdig vee iref vee vee dac_unit
-XU18_10 iref iref vdig vee iref vee vee dac_unit
-XU18_11 iref iref vdig vee iref vee vee dac_unit
-XU18_12 iref iref vdig vee iref vee vee dac_unit
-XU18_13 iref iref vdig vee iref vee vee dac_unit
-XU18_14 iref iref vdig vee iref vee vee dac_unit
-XU18_15 iref iref vdig vee iref vee vee dac_unit
-XU18_16 iref iref vdig vee iref vee vee dac_unit
-XU18_17 iref iref vee vee iref vee vee dac_unit
+XU18_00 iref vee vee vee iref vee vee dac_unit
+XU18_01 iref vee vdig vee iref vee vee dac_unit
+XU18_02 iref vee vdig vee iref vee vee dac_unit
+XU18_03 iref vee vdig vee iref vee vee dac_unit
+XU18_04 iref vee vdig vee iref vee vee dac_unit
+XU18_05 iref vee vdig vee iref vee vee dac_unit
+XU18_06 iref vee vdig vee iref vee vee dac_unit
+XU18_07 iref vee vdig vee iref vee vee dac_unit
+XU18_08 iref vee vdig vee iref vee vee dac_unit
+XU18_09 iref vee vdig vee iref vee vee dac_unit
+XU18_10 iref vee vdig vee iref vee vee dac_unit
+XU18_11 iref vee vdig vee iref vee vee dac_unit
+XU18_12 iref vee vdig vee iref vee vee dac_unit
+XU18_13 iref vee vdig vee iref vee vee dac_unit
+XU18_14 iref vee vdig vee iref vee vee dac_unit
+XU18_15 iref vee vdig vee iref vee vee dac_unit
+XU18_16 iref vee vdig vee iref vee vee dac_unit
+XU18_17 iref vee vee vee iref vee vee dac_unit
 .ends dac8

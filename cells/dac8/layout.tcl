@@ -130,9 +130,14 @@ proc dac8lay::draw {} {
         lay::rect Metal1 [expr {$rx1 + 0.5}] $y1 [expr {$rx2 - 0.5}] $y2
     }
 
-    # ---- tap column: a p+ strip from the ring's bottom side to its top side, contacted under
+    # the bottom row's decoder tap (pSD) and the ring's pSD merged: a 0.27 gap between them is
+    # below the pSD space
+    lay::rect pSD [expr {$xd + 0.10}] [expr {$ry1 + 0.40}] [expr {$xd + $Wd - 0.10}] 0.0
+    # ---- tap column: a p+ strip from the ring's bottom side to its top side (not touching it), contacted under
     #      every vee rail; the row lines run over it; each row's vbn poly crosses on Metal2
-    lay::rect Activ [expr {$xt + 0.85}] [expr {$ry1 + 0.5}] [expr {$xt + 1.35}] [expr {$ry2 - 0.5}]
+    # (its Activ stops 0.30 short of the ring's: joined to it, the strip would be part of the ring,
+    # a ring side contacted only every two rows)
+    lay::rect Activ [expr {$xt + 0.85}] [expr {$ry1 + 0.8}] [expr {$xt + 1.35}] [expr {$ry2 - 0.8}]
     lay::rect pSD [expr {$xt + 0.75}] [expr {$ry1 + 0.4}] [expr {$xt + 1.45}] [expr {$ry2 - 0.4}]
     for {set j 0} {$j <= $nr} {incr j 2} {
         set y [expr {$j * $H}]
@@ -168,11 +173,15 @@ proc dac8lay::draw {} {
         set ya [row_y $j [lindex $iob 0]]; set yb [row_y $j [lindex $iob 1]]
         set y1 [expr {min($ya, $yb)}]; set y2 [expr {max($ya, $yb)}]
         lay::rect Metal1 $xt $y1 [expr {$xt + $Wt}] $y2
-        set xv [expr {$rep ? $xb_iref : $xb_nb}]
         set yc [expr {($y1 + $y2) / 2.0}]
-        lay::rect Metal1 $xr $y1 [expr {$xv + 0.25}] $y2
-        lay::rect Metal1 [expr {$xv - 0.25}] [expr {$yc - 0.145}] [expr {$xv + 0.25}] [expr {$yc + 0.145}]
-        lay::cut Via1 $xv $yc
+        if {$rep} {
+            # the replica row's iout_b is vee (plan::unit_nets): contacted to the tap strip below it
+            lay::cut Cont [expr {$xt + 1.10}] $yc
+        } else {
+            lay::rect Metal1 $xr $y1 [expr {$xb_nb + 0.25}] $y2
+            lay::rect Metal1 [expr {$xb_nb - 0.25}] [expr {$yc - 0.145}] [expr {$xb_nb + 0.25}] [expr {$yc + 0.145}]
+            lay::cut Via1 $xb_nb $yc
+        }
         # vbn: the row's poly stripe out past the last unit, contacted onto the iref bus
         set p1 [row_y $j [lindex $poly 0]]; set p2 [row_y $j [lindex $poly 1]]
         set pa [expr {min($p1, $p2)}]; set pb [expr {max($p1, $p2)}]; set pc [expr {($pa + $pb) / 2.0}]
@@ -207,7 +216,8 @@ proc dac8lay::draw {} {
         # vee and vdig tracks start in the gap, on a via stack from the row's rail
         if {[dict exists $used $j,0]} {
             set x [expr {$xg + 0.45}]
-            set yr [row_y $j 0.15]; set yl [level_y $j 0]
+            # on the rail's centre line: the two rows sharing a rail share the via
+            set yr [row_y $j 0.0]; set yl [level_y $j 0]
             lay::cut Via1 $x $yr
             vline Metal2 $x [expr {min($yr, $yl) - 0.145}] [expr {max($yr, $yl) + 0.145}] 0.29
             lay::cut Via2 $x $yl
@@ -228,9 +238,14 @@ proc dac8lay::draw {} {
         foreach p {0 1 2} {
             if {![dict exists [dict get $dec feed] $j,$p]} continue
             lassign [dict get $dec feed $j,$p] jj s
+            lassign [plan::leaf_outputs $dec $jj $s] tnet tbnet
             foreach {sfx dk} {t 1 tb 2} {
                 set k [expr {$dk + 2 * $p}]
                 if {![dict exists $used $j,$k]} continue
+                # the track's net name: rows j and 18 - j decode the same segment with the same
+                # inputs, so without names the LVS compare can only guess which is which (a true
+                # symmetry of the netlist, reported as an ambiguous match)
+                lay::label Metal3.text [expr {$sfx eq "t" ? $tnet : $tbnet}] [expr {$xend - 0.30}] [level_y $j $k]
                 if {$jj == $j} {
                     set xs [expr {$xd + [dict get $stub s${s}$sfx]}]
                     lay::cut Via2 $xs [level_y $j $k]
@@ -293,9 +308,9 @@ proc dac8lay::draw {} {
         lay::rect Metal1 [expr {$xv - 0.145}] $y1 $xd $y2
         set yc [expr {$j < $nr ? $y : $y - 0.15}]
         lay::cut Via1 $xv $yc
-        lay::box Metal2 $xv $yc 0.29 0.29
+        lay::box Metal2 $xv $yc 0.52 0.29
         lay::cut Via2 $xv $yc
-        lay::box Metal3 $xv $yc 0.29 0.29
+        lay::box Metal3 $xv $yc 0.52 0.29
         lay::cut Via3 $xv $yc
         reach span vdig $yc
     }
@@ -303,8 +318,8 @@ proc dac8lay::draw {} {
     set xe [dict get $xline vee]
     set ye [expr {$ry1 + 0.25}]
     foreach c {Via1 Via2 Via3} { lay::cut $c $xe $ye }
-    lay::box Metal2 $xe $ye 0.29 0.29
-    lay::box Metal3 $xe $ye 0.29 0.29
+    lay::box Metal2 $xe $ye 0.29 0.52
+    lay::box Metal3 $xe $ye 0.29 0.52
     reach span vee $ye
     # the input lines (Metal4): the pins' lines from below the ring up to their last use, the
     # predecoded lines between their ends
@@ -315,6 +330,7 @@ proc dac8lay::draw {} {
         set x [dict get $xline $name]
         if {$name in {r1 r3 c1 c3}} {
             vline Metal4 $x [expr {$a - 0.145}] [expr {$b + 0.145}] 0.20
+            lay::label Metal4.text $name $x [expr {($a + $b) / 2.0}]
         } else {
             vline Metal4 $x $ypin [expr {$b + 0.145}] 0.20
         }
@@ -353,9 +369,9 @@ proc dac8lay::draw {} {
         # base: Via1 on the pad's left end, stacked up to the vcb line (Metal4)
         set xb [expr {$x - 0.83}]; set yb [expr {$qy - 1.14}]
         lay::cut Via1 $xb $yb
-        lay::box Metal2 $xb $yb 0.29 0.29
+        lay::box Metal2 [expr {$xb - 0.115}] $yb 0.52 0.29
         lay::cut Via2 $xb $yb
-        lay::box Metal3 $xb $yb 0.29 0.29
+        lay::box Metal3 [expr {$xb - 0.115}] $yb 0.52 0.29
         lay::cut Via3 $xb $yb
     }
     hline Metal4 [expr {$qa_x - 0.83 - 0.145}] [expr {$qb_x - 0.83 + 0.145}] [expr {$qy - 1.14}] 0.29

@@ -167,7 +167,10 @@ proc plan::pair_of {dec j g} {
 proc plan::unit_nets {map dec j i} {
     set c [plan::code $map $j $i]
     set rep [expr {$j in [plan::replica_rows $map]}]
-    set out [expr {$rep ? {iref iref} : {na nb}}]
+    # the replica row: iout on the reference input (diode connection through the on switch), iout_b on
+    # vee (its switches never conduct); with iout_b on iref too, the two off switches of the row's
+    # dummies would be one device in parallel, which the extraction merges
+    set out [expr {$rep ? {iref vee} : {na nb}}]
     switch -- $c {
         rr { if {!$rep} { error "plan: replica unit outside the replica rows at row $j" }; return [concat $out {vdig vee}] }
         ka { return [concat $out {vdig vee}] }

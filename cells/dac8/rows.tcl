@@ -57,7 +57,7 @@ proc rows::complete {bench n c} {
         lassign $s lvl code
         set w [rows::w $code]
         foreach q {iout iout_b supply_a soa_warnings logic_mismatch mos_count} { check::m $n $c $lvl $w - $q }
-        foreach q {vgs vgd vds vdb vsb} {
+        foreach q {vgs vgd vgb vds vdb vsb} {
             if {[llength [check::names $n $c $lvl $w mos_$q:*]] != 1 || [llength [check::names $n $c $lvl $w mos_margin_$q:*]] != 1} {
                 error "$lvl/$w: no single least-margin MOSFET for $q"
             }
@@ -147,7 +147,7 @@ proc rows::row_dac_logic_check {n c} { check::total dac_logic_check $n $c logic_
 # terminal pair and exact setting: no item over its limit means a margin >= 0
 proc rows::row_mos_soa {n c} {
     set all {}
-    foreach q {vgs vgd vds vdb vsb} { lappend all {*}[check::m_all $n $c mos_margin_$q:*] }
+    foreach q {vgs vgd vgb vds vdb vsb} { lappend all {*}[check::m_all $n $c mos_margin_$q:*] }
     lassign [nq::argmin [lmap x $all {lindex $x 0}]] v i
     check::item mos_soa - $c - $n $v [lindex $all $i 1]
 }

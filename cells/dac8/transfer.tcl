@@ -20,7 +20,10 @@
 # operating point must agree with it (row dac_logic_check).
 namespace eval xfer {}
 
-# Monotone cubic Hermite interpolation (Fritsch-Carlson), x strictly increasing.
+# Monotone cubic Hermite interpolation, x strictly increasing: interior slopes by Fritsch-Carlson
+# (0 where the secants change sign, else the weighted harmonic mean of the two secants); the end
+# slopes are the end secants (one-sided; the usual PCHIP end rule, a three-point formula, moves
+# the built points by up to 0.008 LSB on the schematic corners).
 proc xfer::pchip {xs ys x} {
     set n [llength $xs]
     if {$n < 2 || [llength $ys] != $n} { error "pchip: need two or more points ($n)" }

@@ -216,6 +216,61 @@ when ncompare-missing-port {
         {port VCC of the schematic is not a port of the extracted netlist}
 }
 
+# Two identical units in parallel (a series pair each, as the DAC's unit cells are): without
+# names the flat extraction cannot say which unit is which, KLayout pairs them from an
+# ambiguous group (MatchWithWarning), and the compare passes only because the pairing is checked
+# to be the same graph. The same netlist with one unit's pair in the other order is no match.
+set symcdl [file join $work symcase.cdl]
+nq::spit $symcdl "* symcase schematic\n.subckt symcase out g1 g2 vee\nM1 out g1 n1 vee sg13_lv_nmos W=1u L=0.13u\nM2 n1 g2 vee vee sg13_lv_nmos W=1u L=0.13u\nM3 out g1 n2 vee sg13_lv_nmos W=1u L=0.13u\nM4 n2 g2 vee vee sg13_lv_nmos W=1u L=0.13u\n.ends symcase\n"
+proc symnetlist {name lines} {
+    global work
+    set f [file join $work $name.spice]
+    nq::spit $f "* test netlist $name\n.SUBCKT symcase out g1 g2 vee\n[join $lines \n]\nCext_1 \$5 vee 0.1f\n.ENDS symcase\n"
+    return $f
+}
+set sym_good {
+    "X$1 out g1 $5 vee sg13_lv_nmos w=1e-06 l=1.3e-07"
+    "X$2 $5 g2 vee vee sg13_lv_nmos w=1e-06 l=1.3e-07"
+    "X$3 $6 g1 out vee sg13_lv_nmos w=1e-06 l=1.3e-07"
+    "X$4 vee g2 $6 vee sg13_lv_nmos w=1e-06 l=1.3e-07"
+}
+proc symcompare {name f want pattern} {
+    global symcdl
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    lassign [case::run $py [file join [nq::root] flow netlist_compare.py] schematic=$symcdl extracted=$f cell=symcase] code out
+    set last [lindex [split [string trim $out] "\n"] end]
+    if {$want eq "pass"} {
+        set ok [expr {$code == 0 && $last eq "netlist_compare: MATCH" && [regexp -- $pattern $out]}]
+    } else {
+        set ok [expr {$code == 1 && [string match "netlist_compare: MISMATCH (*" $last] && [regexp -- $pattern $out]}]
+    }
+    case::report $name $ok "exit $code, wanted [expr {$want eq "pass" ? "0, MATCH" : "1, MISMATCH"}] and /$pattern/: [string range $out end-400 end]"
+}
+when ncompare-parallel-units {
+    symcompare ncompare-parallel-units [symnetlist sym-good $sym_good] pass {paired from groups KLayout could not tell apart}
+}
+when ncompare-parallel-units-order {
+    # the second unit's pair in the other order: g2 next to out
+    symcompare ncompare-parallel-units-order [symnetlist sym-order [lreplace $sym_good 2 3 \
+        {X$3 $6 g2 out vee sg13_lv_nmos w=1e-06 l=1.3e-07} {X$4 vee g1 $6 vee sg13_lv_nmos w=1e-06 l=1.3e-07}]] \
+        fail {net unmatched|device .*unmatched|not connected alike}
+}
+# check_pairing itself (tests/cases/pex/pairing_check.py): the compare's pairing of the parallel
+# units is the same graph; after one extracted terminal is moved to another net behind the
+# compare's back, it is not, whichever terminal kind moves (a MOS's gate; its drain, which may
+# trade places with its source only)
+proc pairing {name rewire want} {
+    global symcdl here
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set args [list schematic=$symcdl extracted=[symnetlist $name $::sym_good] cell=symcase]
+    if {$rewire ne ""} { lappend args rewire=$rewire }
+    lassign [case::run $py [file join $here pairing_check.py] {*}$args] code out
+    case::report $name [expr {$code == 0 && [regexp -- $want $out]}] "exit $code, wanted /$want/: $out"
+}
+when pairing-same-graph { pairing pairing-same-graph "" {^PAIRING SAME GRAPH$} }
+when pairing-gate-moved { pairing pairing-gate-moved {X$3:G:g2} {^PAIRING PROBLEMS [0-9]+: device .* terminals G } }
+when pairing-drain-moved { pairing pairing-drain-moved {X$1:D:vee} {^PAIRING PROBLEMS [0-9]+: device .* terminals S/D } }
+
 # ---- flow/pex_flatten.py on a small made-up hierarchy (no kit cell): blk_lvs holds
 # a label vcc and two instances of sub; sub holds a box, a label in_p and an instance
 # of leaf; leaf a box. The flattened blk must hold no instance, the four boxes, and
