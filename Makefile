@@ -6,7 +6,7 @@
 #   make test     every test: the flow as gates, the planted faults, the cases
 #   make analysis the hand analysis and its report analysis/REPORT.md
 DESIGN ?= vga_slice
-DESIGNS := vga_slice iq_generator
+DESIGNS := vga_slice iq_generator dac8 dac_arrays
 WORKERS ?= $(shell nproc)
 TCL := tclsh
 export PDK_ROOT ?= /opt/pdk

@@ -133,10 +133,13 @@ proc lay::inst {cell x y orient} {
 # out_p/out_n) apart when it matches the design cell on its own; without it
 # the pairing of such nets is arbitrary and the wrapper then reports a port
 # swap that is not there.
+# A block used inside a larger design (dac8 in dac_arrays) keeps its own pin labels as labels of
+# its cell; the wrapper takes the pins of the design's own cell only.
 proc lay::pin {name metal x y} {
     variable pins
+    variable cur
     need_layer $metal.text
-    lappend pins [list $name $metal $x $y]
+    lappend pins [list $name $metal $x $y $cur]
     label $metal.text $name $x $y
 }
 
@@ -223,7 +226,8 @@ proc lay::write_place {path design} {
     append out "cell ${design}_lvs\n"
     append out "inst $design 0.000 0.000 r0\n"
     foreach p $pins {
-        lassign $p name metal x y
+        lassign $p name metal x y cell
+        if {$cell ne $design} continue
         append out "text $metal.text $name [nm $x] [nm $y]\n"
     }
     nq::spit $path $out
@@ -260,7 +264,7 @@ proc lay::build {design} {
     if {$design ni $order} { nq::die "no layout drawn for $design" }
     # every port of the design needs a pin label, and no label may name a non-port
     set ports [regexp -all -inline {\S+} [nq::slurp [file join [nq::celldir $design] ports.txt]]]
-    set named [lsort -unique [lmap p $pins {lindex $p 0}]]
+    set named [lsort -unique [lmap p $pins {expr {[lindex $p 4] eq $design ? [lindex $p 0] : [continue]}}]]
     foreach p $ports { if {$p ni $named} { nq::die "port $p of $design has no pin label (lay::pin)" } }
     foreach n $named { if {$n ni $ports} { nq::die "pin label $n is not a port of $design" } }
 

@@ -1,6 +1,7 @@
 # netlist_compare.py: is the extracted netlist connected and sized like the schematic?
 #   python flow/netlist_compare.py schematic=X.cdl extracted=Y.spice cell=NAME [pairs=FILE]
-# pairs: on a match, FILE gets one line per paired device: extracted name, schematic name.
+# pairs: on a match, FILE gets one line per paired device: extracted name, schematic name;
+# with keep=1 also on a mismatch (the pairs KLayout made; the verdict stays MISMATCH).
 # schematic: the design's CDL (flow/cdl.tcl; M/Q/R/C device lines, subcircuits of
 # the design called by X and flattened here). extracted: the converted netlist of
 # flow/pex.tcl (kit devices called as X, parasitic capacitors as plain C elements,
@@ -456,7 +457,7 @@ def main(argv):
         print("netlist_compare: " + f)
     if len(findings) > 40:
         print("netlist_compare: ... %d findings in all" % len(findings))
-    if findings:
+    if findings and not ("pairs" in args and args.get("keep") == "1"):
         print("netlist_compare: MISMATCH (%d findings)" % len(findings))
         return 1
     if "pairs" in args:
@@ -470,6 +471,10 @@ def main(argv):
                     a, b = dp.first(), dp.second()
                     if a is not None and b is not None:
                         fh.write("%s\t%s\n" % (b.name, a.expanded_name()))
+    if findings:
+        # keep=1 (flow/pex.tcl --keep-unmatched): the pairs KLayout made are written all the same
+        print("netlist_compare: MISMATCH (%d findings; pairs written as KLayout made them)" % len(findings))
+        return 1
     print("netlist_compare: MATCH")
     return 0
 

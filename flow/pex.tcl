@@ -1,7 +1,7 @@
 # pex.tcl: parasitic (capacitance) extraction of a design's layout with klayout-pex,
 # converted to an ngspice subcircuit and judged.
 #   tclsh flow/pex.tcl <design> [--gds PATH] [--cdl PATH] [--ports PATH] [--cell NAMES]
-#                      [--timeout SECONDS] [--rc-probe]
+#                      [--timeout SECONDS] [--rc-probe] [--keep-unmatched]
 #   tclsh flow/pex.tcl <design> --judge-only KPEX_NETLIST [--cdl PATH] [--ports PATH]
 # kpex is taken from PATH only (so a missing kpex is simple to test): run it as
 #   PATH=$PWD/build/venv-kpex/bin:$PATH tclsh flow/pex.tcl vga_slice
@@ -21,6 +21,10 @@
 # the flattened CDL; ports paired by name; npn Nx/le/we/m, MOS total W and L,
 # rppd w/l/m, cmim area/perimeter). pex.tsv says pex_netlist_match 1|0.
 # The converted netlist is written only when every check passed.
+# --keep-unmatched: when the only faults are the compare's (not a device count, not a port), the
+# converted netlist is written all the same with the device pairs KLayout made, pex.tsv says
+# pex_netlist_match 0 and the step exits 0: the layout as drawn, wrong wiring and all, for a
+# simulation of what the wiring fault does (tests/faults: dac_msb_open on the extracted netlist).
 # --judge-only skips kpex and converts/judges a netlist kpex (or KLayout LVS) wrote,
 # so the test cases run in well under a second each.
 # Limitation: capacitance only (2.5D engine, mode CC). Resistance extraction (mode RC)
@@ -212,19 +216,39 @@ proc nq::fmt {v} { return [format %.6g $v] }
 
 proc nq::pex_main {argv} {
     if {![llength $argv] || [string index [lindex $argv 0] 0] eq "-"} {
-        nq::die "usage: tclsh flow/pex.tcl <design> \[--gds PATH\] \[--cdl PATH\] \[--ports PATH\] \[--cell NAMES\] \[--timeout S\] \[--rc-probe\] \[--judge-only NETLIST\]"
+        nq::die "usage: tclsh flow/pex.tcl <design> \[--gds PATH\] \[--cdl PATH\] \[--ports PATH\] \[--cell NAMES\] \[--timeout S\] \[--rc-probe\] \[--judge-only NETLIST\] \[--keep-unmatched\]"
     }
     set design [lindex $argv 0]
-    set opt [dict create gds "" cdl "" ports "" cell ${design}_lvs,$design timeout 600 judge-only "" rc-probe 0]
+    set opt [dict create gds "" cdl "" ports "" cell ${design}_lvs,$design timeout 600 judge-only "" rc-probe 0 keep-unmatched 0]
     for {set i 1} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
             --rc-probe { dict set opt rc-probe 1 }
+            --keep-unmatched { dict set opt keep-unmatched 1 }
             --gds - --cdl - --ports - --cell - --timeout - --judge-only {
                 if {$i + 1 >= [llength $argv]} { nq::die "$a needs a value" }
                 dict set opt [string range $a 2 end] [lindex $argv [incr i]]
             }
             default { nq::die "unknown argument: $a" }
+        }
+    }
+    # the design's own extraction settings (cells/<design>/pex.tsv, item value why; optional):
+    # halo_um, kpex's sidewall halo (its tech's 8 um when not given), timeout_s (600 s when not
+    # given; --timeout overrides it)
+    set halo ""
+    set own [file join [nq::celldir $design] pex.tsv]
+    if {[file exists $own]} {
+        if {[catch {nq::read_tsv $own} rows]} { nq::die $rows }
+        foreach r $rows {
+            set v [dict get $r value]
+            switch -- [dict get $r item] {
+                halo_um { if {![string is double -strict $v] || $v <= 0} { nq::die "$own: halo_um '$v' is not a positive number" }; set halo $v }
+                timeout_s {
+                    if {![string is integer -strict $v] || $v <= 0} { nq::die "$own: timeout_s '$v' is not a positive whole number" }
+                    if {"--timeout" ni $argv} { dict set opt timeout $v }
+                }
+                default { nq::die "$own: unknown item [dict get $r item]" }
+            }
         }
     }
     set cell $design
@@ -280,6 +304,7 @@ proc nq::pex_main {argv} {
         set cmd [list timeout [dict get $opt timeout] kpex extract --pdk ihp-sg13g2 \
                  --gds [file normalize $gds] --schematic [file normalize $cdl] --cell $cell \
                  --2.5D --mode CC --blackbox true --threads 2 --out-dir $rundir]
+        if {$halo ne ""} { lappend cmd --halo $halo }
         puts "pex: [join $cmd { }]"
         # --blackbox true: MIM capacitors stay devices (kit model) instead of being
         # folded into the parasitic capacitors. --threads 2: the machine is shared.
@@ -351,8 +376,9 @@ proc nq::pex_main {argv} {
     nq::spit $candidate $sp
     set pairs [file join $pexdir $design.pairs.tsv]
     file delete $pairs
-    lassign [nq::netlist_compare $cdl $candidate $cell $pairs] match report
-    if {$match} {
+    set keep [dict get $opt keep-unmatched]
+    lassign [nq::netlist_compare $cdl $candidate $cell $pairs $keep] match report
+    if {$match || ($keep && [file exists $pairs])} {
         # the kit devices in the order of their schematic partners (the extraction's own order
         # can differ between runs; the kit's mismatch models draw per instance in line order, so
         # a fixed seed gives the same draw to the same device only in a fixed order), then
@@ -367,7 +393,21 @@ proc nq::pex_main {argv} {
     }
     lappend meas [list extracted - - - - pex_netlist_match $match]
     nq::write_meas [file join $resdir pex.tsv] $meas
-    if {![llength $fails]} { file rename -force $candidate $out } else { file delete $candidate $out }
+    if {![llength $fails]} {
+        file rename -force $candidate $out
+    } elseif {$keep && [file exists $pairs] && [lsearch -glob $fails "device count *"] < 0 && [lsearch -glob $fails "*port *"] < 0} {
+        # --keep-unmatched: the layout as drawn, wiring faults and all, handed to simulation
+        # (what a wrong contact does to the figures); pex.tsv says pex_netlist_match 0, so the
+        # sign-off row fails whatever the simulation shows
+        file rename -force $candidate $out
+        lappend notes "KEPT UNMATCHED (--keep-unmatched): the netlist does not match the schematic and was written all the same; pex_netlist_match 0"
+        nq::spit [file join $resdir pex-notes.txt] [join $notes "\n"]\n
+        foreach f $fails { puts "pex: kept unmatched: [lindex [split $f \n] 0]" }
+        puts "pex: KEPT UNMATCHED: $out (the pairs KLayout made in [file tail $pairs])"
+        return
+    } else {
+        file delete $candidate $out
+    }
 
     lappend notes "open limitation: resistance is not extracted, capacitances only. kpex 0.6.12 --mode RC stops (exit 1, no netlist) on any layout with an npn13G2: its IHP tech info cannot model EmWind (33/0). Re-tried on the vga_slice layout on 2026-12-17 with the same result; --rc-probe repeats the try."
     nq::spit [file join $resdir pex-notes.txt] [join $notes "\n"]\n
@@ -431,7 +471,7 @@ proc nq::pex_in_schematic_order {text pairs} {
     return "[join [concat $head $body $rest $tail] \n]\n"
 }
 
-proc nq::netlist_compare {cdl netlist cell {pairs ""}} {
+proc nq::netlist_compare {cdl netlist cell {pairs ""} {keep 0}} {
     set py [nq::klayout_python]
     if {$py eq ""} {
         return [list 0 "netlist_compare: CANNOT COMPARE: no Python with KLayout's module (PYTHON_EXE unset or not executable, no kpex on PATH)"]
@@ -439,6 +479,7 @@ proc nq::netlist_compare {cdl netlist cell {pairs ""}} {
     set script [file join $nq::pex_flow netlist_compare.py]
     set code 0
     set extra [expr {$pairs eq "" ? {} : [list pairs=[file normalize $pairs]]}]
+    if {$keep} { lappend extra keep=1 }
     if {[catch {exec $py $script schematic=[file normalize $cdl] extracted=[file normalize $netlist] \
                     cell=$cell {*}$extra 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]

@@ -1,5 +1,5 @@
 # unmet.tcl: the one printed list of what is not yet met or built.
-#   tclsh flow/unmet.tcl [--results DIR] [--designs vga_slice,iq_generator] [--out FILE]
+#   tclsh flow/unmet.tcl [--results DIR] [--designs vga_slice,iq_generator,dac8,dac_arrays] [--out FILE]
 # Holds every id of the brief's inventory (tests/fixtures/specification/
 # brief-inventory.tsv) whose evidence in spec/built.tsv does not hold in this run,
 # each with its best figure where one exists; every binding block row that missed;
@@ -146,7 +146,7 @@ proc nq::unmet_list {designs resdir_of {adir ""}} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "unmet.tcl"} {
-    set opt [dict create results "" designs vga_slice,iq_generator out ""]
+    set opt [dict create results "" designs vga_slice,iq_generator,dac8,dac_arrays out ""]
     foreach {k v} $argv {
         set k [string trimleft $k -]
         if {![dict exists $opt $k]} { nq::die "usage: tclsh flow/unmet.tcl \[--results DIR\] \[--designs a,b\] \[--out FILE\]" }

@@ -3,8 +3,8 @@
 # failed to make fails too, never skips.
 set workers [expr {[info exists ::env(WORKERS)] ? $::env(WORKERS) : [exec nproc]}]
 t::test flow/spec [list t::expect_exit 0 make -C $t::root spec]
-foreach design {vga_slice iq_generator} {
-    foreach step {gds drc lvs guardring area pex sim-schematic sim-extracted crosscheck check figures} {
+foreach design {vga_slice iq_generator dac8 dac_arrays} {
+    foreach step {gds drc lvs guardring mapcheck area pex sim-schematic sim-extracted crosscheck check figures} {
         t::test flow/$design/$step [list t::expect_exit 0 make -C $t::root $step DESIGN=$design WORKERS=$workers]
     }
 }

@@ -103,8 +103,21 @@ proc dac8lay::draw {} {
     set rx1 0.0; set rx2 [expr {$xr + 5.00}]
     set ry1 -0.90; set ry2 [expr {$top + 0.90}]
     set reps [plan::replica_rows $map]
+    # the output cascodes above the ring: feed level, emitter centres
+    set ycas [expr {$ry2 + 0.50}]
+    set qa_x $xb_na
+    set qb_x [expr {$xb_na + 5.80}]
+    set qy [expr {$ycas + 1.20 + 3.13}]
 
     lay::cell dac8
+    # the block's box (for cells/dac_arrays): the ring's pSD on the left, the iref pin's bus below,
+    # the output cascodes' slot ring on the right and their collector leads on top
+    tiler::boundary dac8 [expr {$rx1 - 0.10}] [expr {$ry1 - 1.10}] [expr {$qb_x + 3.35}] [expr {$qy + 4.50}]
+    # what cells/dac_arrays connects to, in this cell's frame
+    variable ports
+    set ports [dict create line_x $xline iref_x $xb_iref pin_y [expr {$ry1 - 1.00}] bus_y [expr {$ry1 - 1.10}] \
+        ring [list $rx1 $ry1 $rx2 $ry2] vcb [list [expr {$qa_x - 0.83}] [expr {$qb_x - 0.83}] [expr {$qy - 1.14}]] \
+        iout [list $qa_x [expr {$qy + 4.40}]] iout_b [list $qb_x [expr {$qy + 4.40}]]]
 
     # ---- leaves
     set ents {}
@@ -192,7 +205,6 @@ proc dac8lay::draw {} {
     }
     # the buses (Metal2), from below the ring (iref's pin) to the cascodes above it
     set ybus1 [expr {$ry1 - 1.10}]
-    set ycas [expr {$ry2 + 0.50}]                  ;# the cascodes' feed level (above the ring)
     vline Metal2 $xb_iref $ybus1 [expr {$top + 0.30}] 0.30
     vline Metal2 $xb_na -0.30 [expr {$ycas + 1.00}] 1.00
     vline Metal2 $xb_nb -0.30 [expr {$ycas + 1.00}] 1.00
@@ -343,9 +355,6 @@ proc dac8lay::draw {} {
     # ---- the output cascodes above the ring: XQa (iout, fed by na) and XQb (iout_b, fed by nb) in
     #      two npn slots sharing their ring; emitters fed in Metal3 from the buses, bases on a Metal4
     #      line (vcb), collectors up in Metal3 to the pins
-    set qa_x $xb_na
-    set qb_x [expr {$xb_na + 5.80}]
-    set qy [expr {$ycas + 1.20 + 3.13}]
     lay::npn $qa_x $qy r0 1 0.9u 0.07u
     lay::npn $qb_x $qy r0 1 0.9u 0.07u
     lay::npn_slot_ring $qa_x $qy
