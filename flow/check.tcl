@@ -287,9 +287,13 @@ foreach r $rows {
     set id [dict get $r id]
     if {[dict exists $per_run $id]} {
         if {[info procs ::rows::row_$id] eq ""} { nq::die "$rowsfile has no rule for row $id (rows::row_$id)" }
-        foreach p [dict get $row_pairs $id] { rows::row_$id {*}$p }
+        # a rule that cannot compute its figure (garbled or impossible results) stops the check with
+        # its reason, never with a Tcl trace
+        foreach p [dict get $row_pairs $id] {
+            if {[catch {rows::row_$id {*}$p} err]} { nq::die "row $id, $p: $err" }
+        }
     } elseif {$id in $signoff_rows} {
-        check::row_$id
+        if {[catch {check::row_$id} err]} { nq::die "row $id: $err" }
     } else {
         nq::die "no rule computes row $id of $design"
     }

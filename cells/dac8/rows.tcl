@@ -48,32 +48,56 @@ proc rows::lsb {t} {
 }
 
 # A complete run: every exact setting with its quantities, every HBT and MOSFET count, the transfer
-# at all 256 codes for both outputs, and no setting the bench does not have.
+# at all 256 codes for both outputs, no setting the bench does not have and no quantity the bench
+# code does not write. One pass over the run's measurements (a lookup per name would scan them all
+# each time).
 proc rows::complete {bench n c} {
+    global M
     set settings [rows::settings $c]
     set nhbt [check::hbt_count dac8]
     if {$nhbt < 1} { error "no HBT in the schematic of dac8" }
+    set idx {}
+    foreach k [array names M "$n,$c,*"] {
+        set parts [split $k ,]
+        if {[llength $parts] != 6} { error "measurement name with a comma: $k" }
+        lassign $parts - - sel w f q
+        if {$f ne "-"} { error "$sel/$w/$q: a frequency ($f) in a DC result" }
+        dict lappend idx $sel/$w $q
+    }
+    set want {}
     foreach s $settings {
         lassign $s lvl code
-        set w [rows::w $code]
-        foreach q {iout iout_b supply_a soa_warnings logic_mismatch mos_count} { check::m $n $c $lvl $w - $q }
+        set key $lvl/[rows::w $code]
+        dict set want $key 1
+        if {![dict exists $idx $key]} { error "$key: no measurement" }
+        set qs [dict get $idx $key]
+        foreach q {iout iout_b supply_a soa_warnings logic_mismatch mos_count} {
+            if {$q ni $qs} { error "$key: no $q" }
+        }
         foreach q {vgs vgd vgb vds vdb vsb} {
-            if {[llength [check::names $n $c $lvl $w mos_$q:*]] != 1 || [llength [check::names $n $c $lvl $w mos_margin_$q:*]] != 1} {
-                error "$lvl/$w: no single least-margin MOSFET for $q"
+            if {[llength [lsearch -all -glob $qs mos_$q:*]] != 1 || [llength [lsearch -all -glob $qs mos_margin_$q:*]] != 1} {
+                error "$key: no single least-margin MOSFET for $q"
             }
         }
         foreach kind {vce vbe vbc} {
-            set here [check::names $n $c $lvl $w $kind:*]
-            if {[llength $here] != $nhbt} { error "$lvl/$w: [llength $here] HBTs with $kind, the design has $nhbt" }
+            set here [llength [lsearch -all -glob $qs $kind:*]]
+            if {$here != $nhbt} { error "$key: $here HBTs with $kind, the design has $nhbt" }
+        }
+        # nothing else: a name the bench code does not write is a garbled result
+        foreach q $qs {
+            if {$q in {iout iout_b supply_a soa_warnings logic_mismatch mos_count}} continue
+            if {[regexp {^(mos_(margin_)?(vgs|vgd|vgb|vds|vdb|vsb)|vce|vbe|vbc):\S+$} $q]} continue
+            error "$key: quantity $q is not one the bench writes"
         }
     }
-    for {set k 0} {$k < 256} {incr k} { foreach p {iout iout_b} { check::m $n $c rec [rows::w $k] - $p } }
-    global M
-    set want [concat [lmap s $settings {list [lindex $s 0]/[rows::w [lindex $s 1]]}]]
-    set extra [lsort -unique [lmap k [array names M "$n,$c,*"] {
-        lassign [split $k ,] - - sel w
-        expr {$sel eq "rec" || "$sel/$w" in $want ? [continue] : "$sel/$w"}
-    }]]
+    for {set k 0} {$k < 256} {incr k} {
+        set key rec/[rows::w $k]
+        dict set want $key 1
+        if {![dict exists $idx $key] || [lsort [dict get $idx $key]] ne {iout iout_b}} {
+            error "$key: the built transfer holds [expr {[dict exists $idx $key] ? [lsort [dict get $idx $key]] : {nothing}}], not iout and iout_b"
+        }
+    }
+    set extra [lsort [lmap k [dict keys $idx] {expr {[dict exists $want $k] ? [continue] : $k}}]]
     if {$extra ne ""} { error "settings the bench does not have: $extra" }
 }
 

@@ -367,7 +367,8 @@ class Schematic:
                 raise InputError(f"{where}: no .subckt {need}")
         up = subs["dac_unit"]["ports"]
         rp = subs["dac_rowdec"]["ports"]
-        want_up = ["iout", "iout_b", "sw", "sw_b", "vbn", "vee"]
+        # sub: the unit's bulk (the cell has no tap of its own; the array ties it to vee)
+        want_up = ["iout", "iout_b", "sw", "sw_b", "vbn", "vee", "sub"]
         want_rp = [f"s{k}{x}" for k in (0, 1) for x in ("a", "b", "c", "t", "tb")] + ["vdig", "vee"]
         if sorted(up) != sorted(want_up):
             raise InputError(f"{where}: dac_unit ports {up}, expected {want_up} in some order")
@@ -399,8 +400,8 @@ class Schematic:
                 if len(pos) - 1 != len(up):
                     raise InputError(f"{where}: unit line {w[0]} has {len(pos) - 1} nodes, dac_unit {len(up)} ports")
                 m = dict(zip(up, pos[:-1]))
-                if m["vee"] != "vee":
-                    raise InputError(f"{where}: unit {w[0]} has its vee on {m['vee']}")
+                if m["vee"] != "vee" or m["sub"] != "vee":
+                    raise InputError(f"{where}: unit {w[0]} has its vee on {m['vee']} and its bulk on {m['sub']}")
                 self.units.append((w[0], m["iout"], m["iout_b"], m["sw"], m["sw_b"]))
             elif w[0][0] == "x" and model == "dac_rowdec":
                 if len(pos) - 1 != len(rp):
