@@ -8,7 +8,7 @@ quadrant-switch pairs of "A 17.8–20.2 GHz Compact Vector-Sum Phase Shifter in
 
 ## Fresh machine: two commands
 
-    make setup all      # the main job: every block (vga_slice, iq_generator) and the hand analysis
+    make setup all      # the main job: every block (vga_slice, iq_generator, dac8, dac_arrays) and the hand analysis
     make setup test     # every test; closes with "N passed, M failed"
 
 `make setup` makes the two Python venvs in build/ (numpy and scikit-rf for the
@@ -31,7 +31,7 @@ or built is printed at the end of every CI run and by `make unmet`
 and every block row missed. Rows once met are in `spec/ledger.tsv` and fail CI
 when missed.
 
-Two blocks are built and signed off: `vga_slice` and `iq_generator`.
+Four blocks are built and signed off: `vga_slice`, `iq_generator`, `dac8` and `dac_arrays`.
 
 `vga_slice` is the smallest form of the VGA quad: one
 differential cascode VGA of npn13G2 HBTs on an NMOS-mirror tail, a current-steering
@@ -242,6 +242,95 @@ Open limits of this block:
 - The TopMetal1 top plates cannot be shielded (width and space rules): quadrature
   neighbours between the stages couple 0.47 to 0.64 fF (the same extraction).
 
+## dac8 and dac_arrays
+
+`dac8` is one 8-bit current-steering DAC array as the hand analysis sized it: 5 uA LSB, 4+4
+segmented (15 unary segments of 16 units for b7..b4, binary groups of 8, 4, 2, 1 units for b3..b0),
+one keep-alive unit on each output (iout = (code + 1) LSB, iout_b = (256 - code) LSB, their sum
+constant), a 16-unit diode-connected replica fed by the reference input `iref` (80 uA). The unit
+cell (`cells/dac_unit`, drawn by hand) is an sg13_lv_nmos current source W/L 1/2 um and its
+differential switch pair (0.5/0.13 um); a row decoder leaf (`cells/dac_rowdec`, two AOI21 and
+inverter slots on a 1.2 V logic supply `vdig`) at the left of every row decodes the segments
+(segment k on when R(kh+1) + R(kh).C(kl), with predecoded lines R1, R3, C1, C3 made in the two
+rows without switched units). The outputs leave through two npn13G2 cascodes (base `vcb` 1.75 V):
+the steering interface holds the outputs at 1.59 to 1.79 V, above the lv MOS cards' 1.6 V.
+
+The map (`cells/dac8/map.txt`: the one source of the placement; the tiler places from it,
+`cells/dac8/netlist.tcl` writes the schematic from it, `flow/mapcheck.tcl` checks the signed-off
+layout's units against it). Rows top first; `01`..`15` segments, `b3`..`b0` binary groups, `ka kb`
+keep-alive, `rr` replica, `--` dummy:
+
+    -- rr rr rr rr rr rr rr rr rr rr rr rr rr rr rr rr --
+    -- 02 15 15 02 02 15 15 02 02 15 15 02 02 15 15 02 --
+    -- 04 13 13 04 04 13 13 04 04 13 13 04 04 13 13 04 --
+    -- 06 11 11 06 06 11 11 06 06 11 11 06 06 11 11 06 --
+    -- 08 09 09 08 08 09 09 08 08 09 09 08 08 09 09 08 --
+    -- 07 10 10 07 07 10 10 07 07 10 10 07 07 10 10 07 --
+    -- 05 12 12 05 05 12 12 05 05 12 12 05 05 12 12 05 --
+    -- 03 14 14 03 03 14 14 03 03 14 14 03 03 14 14 03 --
+    -- 01 -- -- 01 01 -- -- 01 01 -- -- 01 01 -- -- 01 --
+    -- b3 b2 b3 ka b3 b2 b3 b1 b1 b3 b2 b3 kb b3 b2 b3 --
+    -- 01 -- -- 01 01 -- b0 01 01 -- -- 01 01 -- -- 01 --
+    -- 03 14 14 03 03 14 14 03 03 14 14 03 03 14 14 03 --
+    -- 05 12 12 05 05 12 12 05 05 12 12 05 05 12 12 05 --
+    -- 07 10 10 07 07 10 10 07 07 10 10 07 07 10 10 07 --
+    -- 08 09 09 08 08 09 09 08 08 09 09 08 08 09 09 08 --
+    -- 06 11 11 06 06 11 11 06 06 11 11 06 06 11 11 06 --
+    -- 04 13 13 04 04 13 13 04 04 13 13 04 04 13 13 04 --
+    -- 02 15 15 02 02 15 15 02 02 15 15 02 02 15 15 02 --
+    -- -- -- -- -- -- -- -- -- -- -- -- -- -- -- -- -- --
+
+Every segment and b1..b3 has its centroid on the core's centre (point symmetry); b0, one unit, sits
+one row and one and a half columns off it. A substrate tap column runs down the array's axis (the
+units have no tap of their own: the kit's LU.b wants one within 20 um), the dummy ring and a
+contacted p+ guard ring close it. Layout 69.47 x 97.35 um = 6763 um2.
+
+How the transfer is simulated (cells/dac8/transfer.tcl): a DC sweep through the codes does not
+converge (the kit's npn13G2 with self-heating falls into gmin stepping at every code) and an
+operating point costs about 2.8 s, so each run solves exact operating points at the code classes
+(0, 255, each single bit: also the SOA settings) and four check codes, and builds the other codes
+from the units' own simulated currents (on at code 255 or 0, off at the other end) with the
+output-side ratio interpolated between the anchors. The row `dac_recon_check` compares the built
+transfer with the exact operating points it was not built from (limit 0.02 LSB); against 256
+exact operating points at typ (schematic, a one-off run) the built transfer was within 0.008 LSB.
+
+From the runs of 2026-12-17 on this machine (tree of commit 6291b69: `make` steps gds, drc, lvs,
+guardring, mapcheck, pex, sim-schematic, sim-extracted, crosscheck, check, figures for
+DESIGN=dac8). Gating netlist: the extracted one; worst item over typ, slow, fast and the 30 Monte
+Carlo runs (seeds 201 to 230, the kit's MOS mismatch section, typ, extracted):
+
+| row | limit | worst, corners | worst, Monte Carlo (mean, sd) |
+|---|---|---|---|
+| dac_monotonic: least step | > 0 LSB | 0.998 (slow) | 0.562 (mc25; 0.811, 0.092) |
+| dac_dnl_block | <= 0.5 LSB | 0.0029 (slow) | 0.438 (mc25; 0.258, 0.071) |
+| dac_inl (end-point line) | <= 1.0 LSB | 0.141 (slow) | 0.679 (mc02; 0.396, 0.123) |
+| dac_complement: max - min of iout + iout_b | <= 0.5 LSB | 0.283 (slow) | 0.317 (mc16; 0.262, 0.030) |
+| dac_full_scale: iout(255) against 1.28 mA | within -10, +10 % | +4.29 % (fast) | +3.28 % (mc28) |
+| dac_recon_check | <= 0.02 LSB | 0.0107 (slow) | 0.0033 |
+| dac_logic_check | 0 | 0 | 0 |
+| mos_soa: least margin to 1.6 V | >= 0 V | 0.40 V (VGS of the decoder at vdig) | |
+| hbt_vce / hbt_vbe / hbt_vbc | <= 1.6 / 1.6 / 5.1 V | 0.95 / 0.91 / 0.16 V (slow) | |
+| hbt_vbc_forward | <= 0.5 V | 0.16 V (outputs at 1.59 V) | |
+| signoff_drc, signoff_lvs, guard_ring, map_check | 0, match, 0, 0 | 0, match, 0, 0 of 342 units | |
+| signoff_pex | >= 1 C, netlist matches | 5166 C, 1375 fF | |
+| crosscheck (numpy from the raw op files) | 0 | 0 of 3264 | |
+
+Printed, no limit: one array draws 1.379 to 1.422 mA from the supply side (outputs, reference,
+cascode bases and logic). The schematic's corner figures equal the extracted ones to 12 digits: the
+extraction adds capacitors only, which do nothing at DC (resistance is not extracted: issue 13).
+
+Planted faults on dac8 (tests/faults): the via tying the iout line of rows 4 and 5 (half of
+segments 7 to 10) to the output bus opened: LVS fails, and on the copy's extracted netlist the
+specification check fails (`pex.tcl --keep-unmatched` hands the drawn netlist to simulation); one
+b0 unit's current source widened in the layout: LVS; units of b3 and b2 trading places in row 9
+(DRC and LVS clean): the placement check against the map; the guard ring deleted: the guard-ring
+check; b0 and b1 swapped in the subcircuit line: LVS alone.
+
+Open limits of dac8: resistance not extracted (the vee rails' and output lines' IR drop, a graded
+error in a real array, is not in these figures); the reference current, the cascode base and the
+logic levels are ideal bench sources; the extraction uses a 2 um halo (cells/dac8/pex.tsv says why:
+DC rows only, cost).
+
 ## Layout route
 
 Leaf cells and placement are Tcl (`cells/*/layout.tcl`) that write a placement
@@ -250,7 +339,8 @@ kit's SG13_dev PCells for every primitive device. Arrays of leaf cells go throug
 one Tcl tiler, `flow/lib/tiler.tcl`: a placement list of (cell, position, orientation)
 checked against each leaf's declared boundary (no overlap; abutment where asked), rows
 and columns with mirroring and dummy positions; iq_generator uses it for its two
-sections, the DAC arrays and the VGA quad will. Magic is not used for layout:
+sections, dac8 for its 342 units and 19 row decoders (from its map) and dac_arrays for the four
+arrays; the VGA quad will. Magic is not used for layout:
 its npn13g2 generator in this kit swaps the C and B labels, leaves the emitter
 unconnected in extraction, loses Nx and writes nBuLay (so the kit's KLayout LVS
 skips the device), and its rppd lacks pSD and EXTBlock, so the kit's LVS does not
