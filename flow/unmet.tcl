@@ -126,9 +126,12 @@ proc nq::unmet_list {designs resdir_of {adir ""}} {
             }
         } elseif {[dict get $r kind] eq "row"} {
             set best "no figure yet (the core is not built)"
+            # the same row judged on blocks: each block's own worst figure
+            set each {}
             foreach d $designs {
-                if {[dict exists $worst $d.$id]} { set best "$d only: [dict get $worst $d.$id]" }
+                if {[dict exists $worst $d.$id]} { lappend each "$d only: [dict get $worst $d.$id]" }
             }
+            if {[llength $each]} { set best [join $each "; "] }
             if {[dict exists $estimate $id]} { set best "$best; [dict get $estimate $id]" }
         } elseif {[dict exists $scope $id]} {
             set best "not built; what exists: [dict get $scope $id]"

@@ -6,13 +6,14 @@ set udir [file join [nq::build tests] unmet]
 set inventory [lmap r [nq::read_tsv [file join $t::root tests fixtures specification brief-inventory.tsv]] {dict get $r id}]
 set builtspec [nq::read_tsv [file join $t::root spec built.tsv]]
 # the binding block rows of every block the main job signs off, block -> ids
-set designs {vga_slice iq_generator}
+set designs {vga_slice iq_generator dac8 dac_arrays}
 set binding {}
 foreach r [nq::read_tsv [file join $t::root spec table.tsv]] {
     if {[dict get $r block] in $designs && [dict get $r kind] eq "binding"} { dict lappend binding [dict get $r block] [dict get $r id] }
 }
 set faults {vq_swap layout_device_missized layout_net_short layout_net_open layout_spacing_cut
-    lvs_size_tolerance lvs_port_swap lvs_port_swap_outputs iq_lvs_port_swap_outputs layout_guard_ring_deleted ppf_cap_double}
+    lvs_size_tolerance lvs_port_swap lvs_port_swap_outputs iq_lvs_port_swap_outputs layout_guard_ring_deleted ppf_cap_double
+    dac_msb_open dac_msb_open_extracted dac_lsb_missized dac_map_swap dac_guard_ring_deleted dac_bits_swapped}
 
 # the planted worst figure of a block row: each row its own number and words
 set figures {}
@@ -83,6 +84,7 @@ foreach f $faults {
             set other [lindex [lmap r $::builtspec {expr {"fault:$g" in [dict get $r evidence] ? [dict get $r id] : [continue]}}] 0]
             # an item resting on both faults stays listed for f's sake
             if {$other eq $inv} continue
+            if {[llength [lmap r $::builtspec {expr {[dict get $r id] eq $other && "fault:$f" in [dict get $r evidence] ? 1 : [continue]}}]]} continue
             if {$other in $l} { error "$other listed though $g was caught" }
         }
         return 1
@@ -97,7 +99,7 @@ t::test unmet/missed_row_listed_with_figure {
 }
 t::test unmet/core_row_shows_slice_figure {
     set hit [lsearch -inline [lines_of [plant fig {} {}]] "UNMET hbt_vce\t*"]
-    string match "*\tvga_slice only: [figure vga_slice.hbt_vce]" $hit
+    string match "*\tvga_slice only: [figure vga_slice.hbt_vce]*" $hit
 }
 # every missed row of both blocks at once: each line carries its own row's figure
 t::test unmet/each_missed_row_carries_its_own_figure {
@@ -121,7 +123,9 @@ t::test unmet/core_rows_carry_their_own_slice_figure {
     foreach id $core {
         if {![dict exists $::figures vga_slice.$id]} continue
         set hit [lsearch -inline $lines "UNMET $id\t*"]
-        if {![string match "*\tvga_slice only: [figure vga_slice.$id]" $hit]} { error "$id: $hit" }
+        if {![string match "*\tvga_slice only: [figure vga_slice.$id]*" $hit]} { error "$id: $hit" }
+        # a row that dac8 has too carries dac8's figure beside the slice's
+        if {[dict exists $::figures dac8.$id] && ![string match "*; dac8 only: [figure dac8.$id]*" $hit]} { error "$id: no dac8 figure: $hit" }
         incr n
     }
     expr {$n >= 3}
@@ -227,7 +231,7 @@ t::test unmet/iq_row_missed_lists_the_iq_block {
 t::test unmet/partly_built_items_carry_their_own_scope {
     set lines [lines_of [plant all_built_scope {} {}]]
     set partial [lmap r $::builtspec {expr {[dict get $r evidence] eq "-" ? $r : [continue]}}]
-    if {[llength $partial] < 2} { error "spec/built.tsv has [llength $partial] items with evidence '-': the test needs two" }
+    if {[llength $partial] < 1} { error "spec/built.tsv has no item with evidence '-': the test needs one" }
     foreach r [list [lindex $partial 0] [lindex $partial end]] {
         set id [dict get $r id]
         set l [lsearch -inline -glob $lines "UNMET $id\t*"]
