@@ -1,9 +1,10 @@
 # check.tcl: the specification check of one design (any block).
 #   tclsh flow/check.tcl <design> [--results DIR] [--netlists schematic,extracted]
 #         [--gate extracted] [--ledger FILE] [--require id,id] [--table FILE]
-#         [--corners typ,slow,fast] [--rows id,id]
-# --corners and --rows narrow the check to some corners or rows (the planted-fault
-# runs use them); the full check, as the flow runs it, takes neither.
+#         [--corners typ,slow,fast] [--rows id,id] [--benches name,name]
+# --corners, --rows and --benches narrow the check to some corners, rows or benches (the
+# planted-fault runs use them; a row over several benches is judged on those named); the full
+# check, as the flow runs it, takes none.
 # The block's simulation rows are computed by its own code, cells/<design>/rows.tcl
 # (namespace rows: which bench each row is judged on, one proc per row, and what a
 # complete run holds), from the results the simulation step wrote for every run of
@@ -22,16 +23,16 @@ source [file join [file dirname [info script]] lib judge.tcl]
 source [file join [file dirname [info script]] lib ngspice.tcl]
 source [file join [file dirname [info script]] lib bench.tcl]
 
-proc usage {} { nq::die "usage: tclsh flow/check.tcl <design> \[--results DIR\] \[--netlists a,b\] \[--gate NETLIST\] \[--ledger FILE\] \[--require id,..\] \[--table FILE\]" }
+proc usage {} { nq::die "usage: tclsh flow/check.tcl <design> \[--results DIR\] \[--netlists a,b\] \[--gate NETLIST\] \[--ledger FILE\] \[--require id,..\] \[--table FILE\] \[--corners a,b\] \[--rows id,..\] \[--benches name,..\]" }
 if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} usage
 set design [lindex $argv 0]
 set opt [dict create results [nq::results $design] netlists {schematic extracted} gate extracted \
     ledger [file join [nq::root] spec ledger.tsv] require {} table [file join [nq::root] spec table.tsv] \
-    corners {} rows {}]
+    corners {} rows {} benches {}]
 foreach {k v} [lrange $argv 1 end] {
     set k [string trimleft $k -]
     if {![dict exists $opt $k] || $v eq ""} usage
-    if {$k in {netlists require corners rows}} { set v [split $v ,] }
+    if {$k in {netlists require corners rows benches}} { set v [split $v ,] }
     dict set opt $k $v
 }
 set resdir [dict get $opt results]
@@ -255,6 +256,10 @@ foreach r $rows {
     # Monte Carlo runs of a cell whose Monte Carlo runs have a deck of their own)
     set bnames [dict get $per_run $id]
     if {![llength $bnames]} { nq::die "row $id: rows::bench_of names no bench" }
+    if {[llength [dict get $opt benches]]} {
+        set bnames [lmap b $bnames {expr {$b in [dict get $opt benches] ? $b : [continue]}}]
+        if {![llength $bnames]} { nq::die "row $id: none of its benches among --benches [join [dict get $opt benches] ,]" }
+    }
     set these {}
     set nruns 0
     foreach bname $bnames {
@@ -360,7 +365,7 @@ foreach r $lrows {
 }
 # a run narrowed by options is marked, so that neither the ledger nor the unmet
 # list takes its verdicts for a full check
-set narrowed [expr {[dict get $opt rows] ne "" || [dict get $opt corners] ne ""
+set narrowed [expr {[dict get $opt rows] ne "" || [dict get $opt corners] ne "" || [dict get $opt benches] ne ""
     || [lsort $netlists] ne [lsort {schematic extracted}] || $gate ne "extracted"}]
 set runkind [expr {$narrowed ? "narrowed" : "full"}]
 set summary "block\tid\tkind\tverdict\tworst\trun\n"

@@ -1,7 +1,7 @@
 # pex.tcl: parasitic (capacitance) extraction of a design's layout with klayout-pex,
 # converted to an ngspice subcircuit and judged.
 #   tclsh flow/pex.tcl <design> [--gds PATH] [--cdl PATH] [--ports PATH] [--cell NAMES]
-#                      [--timeout SECONDS] [--rc-probe] [--keep-unmatched]
+#                      [--timeout SECONDS] [--rc-probe] [--keep-unmatched] [--parts DIR]
 #   tclsh flow/pex.tcl <design> --judge-only KPEX_NETLIST [--cdl PATH] [--ports PATH]
 # kpex is taken from PATH only (so a missing kpex is simple to test): run it as
 #   PATH=$PWD/build/venv-kpex/bin:$PATH tclsh flow/pex.tcl vga_slice
@@ -21,6 +21,9 @@
 # the flattened CDL; ports paired by name; npn Nx/le/we/m, MOS total W and L,
 # rppd w/l/m, cmim area/perimeter). pex.tsv says pex_netlist_match 1|0.
 # The converted netlist is written only when every check passed.
+# A design whose cells/<design>/pex.tsv says 'compose PART,..' is not run through kpex: its netlist
+# is composed from the parts' own extractions (nq::pex_compose; --parts DIR: the parts' files in
+# DIR/<part>/ instead of build/<part>/pex/, for the test cases).
 # --keep-unmatched: when the only faults are the compare's (not a device count, not a port), the
 # converted netlist is written all the same with the device pairs KLayout made, pex.tsv says
 # pex_netlist_match 0 and the step exits 0: the layout as drawn, wrong wiring and all, for a
@@ -216,16 +219,16 @@ proc nq::fmt {v} { return [format %.6g $v] }
 
 proc nq::pex_main {argv} {
     if {![llength $argv] || [string index [lindex $argv 0] 0] eq "-"} {
-        nq::die "usage: tclsh flow/pex.tcl <design> \[--gds PATH\] \[--cdl PATH\] \[--ports PATH\] \[--cell NAMES\] \[--timeout S\] \[--rc-probe\] \[--judge-only NETLIST\] \[--keep-unmatched\]"
+        nq::die "usage: tclsh flow/pex.tcl <design> \[--gds PATH\] \[--cdl PATH\] \[--ports PATH\] \[--cell NAMES\] \[--timeout S\] \[--rc-probe\] \[--judge-only NETLIST\] \[--keep-unmatched\] \[--parts DIR\]"
     }
     set design [lindex $argv 0]
-    set opt [dict create gds "" cdl "" ports "" cell ${design}_lvs,$design timeout 600 judge-only "" rc-probe 0 keep-unmatched 0]
+    set opt [dict create gds "" cdl "" ports "" cell ${design}_lvs,$design timeout 600 judge-only "" rc-probe 0 keep-unmatched 0 parts ""]
     for {set i 1} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
             --rc-probe { dict set opt rc-probe 1 }
             --keep-unmatched { dict set opt keep-unmatched 1 }
-            --gds - --cdl - --ports - --cell - --timeout - --judge-only {
+            --gds - --cdl - --ports - --cell - --timeout - --judge-only - --parts {
                 if {$i + 1 >= [llength $argv]} { nq::die "$a needs a value" }
                 dict set opt [string range $a 2 end] [lindex $argv [incr i]]
             }
@@ -236,6 +239,7 @@ proc nq::pex_main {argv} {
     # halo_um, kpex's sidewall halo (its tech's 8 um when not given), timeout_s (600 s when not
     # given; --timeout overrides it)
     set halo ""
+    set compose {}
     set own [file join [nq::celldir $design] pex.tsv]
     if {[file exists $own]} {
         if {[catch {nq::read_tsv $own} rows]} { nq::die $rows }
@@ -246,6 +250,12 @@ proc nq::pex_main {argv} {
                 timeout_s {
                     if {![string is integer -strict $v] || $v <= 0} { nq::die "$own: timeout_s '$v' is not a positive whole number" }
                     if {"--timeout" ni $argv} { dict set opt timeout $v }
+                }
+                compose {
+                    foreach part [split $v ,] {
+                        if {$part eq $design || ![file isdirectory [nq::celldir $part]]} { nq::die "$own: compose names '$part', not another cell of the project" }
+                    }
+                    set compose [split $v ,]
                 }
                 default { nq::die "$own: unknown item [dict get $r item]" }
             }
@@ -285,6 +295,10 @@ proc nq::pex_main {argv} {
     if {[catch {nq::device_counts [nq::slurp $cdl] $cell} want]} { nq::die "schematic $cdl: $want" }
 
     set notes {}
+    if {[llength $compose] && [dict get $opt judge-only] eq ""} {
+        nq::pex_compose $design $compose $ports $cdl $want $pexdir $resdir [dict get $opt parts]
+        return
+    }
     if {[dict get $opt judge-only] ne ""} {
         set netlist [dict get $opt judge-only]
         nq::need_file $netlist "extracted netlist"
@@ -421,6 +435,104 @@ proc nq::pex_main {argv} {
         exit 1
     }
     puts "pex: PASS, wrote $out"
+}
+
+# A design built of cells that were extracted on their own (cells/<design>/pex.tsv: compose PART,..):
+# its extracted netlist is each part's extracted subcircuit (build/<part>/pex/<part>.pex.spice,
+# written by the part's own pex step after every check there passed) with the design's schematic
+# top calling them. The top may hold nothing but calls of those parts (a device or another cell
+# in it would go unextracted). The design's own wiring between the parts is not extracted: the
+# note says so. The composed netlist is judged as an extracted one: ports, device counts against
+# the schematic, and flow/netlist_compare.py (flattened on both sides). Its device pairs are the
+# parts' pairs under each instance's name (instance.extracted -> schematic path), so that a device
+# keeps the name and the draw order its part's extraction gave it.
+proc nq::pex_compose {design parts ports cdl want pexdir resdir {partsdir ""}} {
+    set top [file join [nq::celldir $design] $design.spice]
+    nq::need_file $top "schematic of $design"
+    set calls {}
+    set inside 0
+    foreach line [nq::pex_lines [nq::slurp $top]] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} { set inside [expr {[lindex $w 1] eq $design}]; continue }
+        if {$key eq ".ends"} { set inside 0; continue }
+        if {!$inside} continue
+        set model [nq::model_of $w]
+        if {[string toupper [string index $key 0]] ne "X" || $model ni $parts} {
+            nq::die "compose: $design's top holds '[lindex $w 0]' ($model), not a call of [join $parts {, }]: it would go unextracted"
+        }
+        lappend calls [list [lindex $w 0] $model]
+    }
+    if {![llength $calls]} { nq::die "compose: no call of [join $parts {, }] in $top" }
+    set text "* $design: composed from the extracted netlists of [join $parts {, }] (flow/pex.tcl, compose)\n"
+    append text "* the wiring of $design between them is NOT extracted (see results/pex-notes.txt)\n"
+    set percell {}
+    foreach part $parts {
+        set pd [expr {$partsdir eq "" ? [file join [nq::build $part] pex] : [file join $partsdir $part]}]
+        set f [file join $pd $part.pex.spice]
+        set pf [file join $pd $part.pairs.tsv]
+        if {![file exists $f] || ![file exists $pf]} { nq::die "compose: $f or its pairs missing: run the pex step of $part first" }
+        set ptext [nq::slurp $f]
+        if {[catch {nq::convert_pex $ptext $part} r]} { nq::die "compose: $f: $r" }
+        dict set percell $part [list [dict get $r caps] [dict get $r cap_F] [dict get $r fingers] [nq::slurp $pf]]
+        append text $ptext
+    }
+    append text ".subckt $design [join $ports { }]\n"
+    set inside 0
+    foreach line [nq::pex_lines [nq::slurp $top]] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} { set inside [expr {[lindex $w 1] eq $design}]; continue }
+        if {$key eq ".ends"} { set inside 0; continue }
+        if {$inside} { append text "$line\n" }
+    }
+    append text ".ends $design\n"
+    set caps 0; set capF 0.0; set fingers 0; set pairs ""
+    foreach c $calls {
+        lassign $c inst part
+        lassign [dict get $percell $part] n f g ptab
+        incr caps $n; set capF [expr {$capF + $f}]; incr fingers $g
+        # the part's schematic paths under the instance (KLayout's reader drops an X call's letter)
+        foreach l [split [string trim $ptab] "\n"] {
+            lassign [split $l "\t"] e sname
+            append pairs "$inst.$e\t[string range $inst 1 end].$sname\n"
+        }
+    }
+    set fails {}
+    if {[catch {nq::device_counts $text $design} got]} { nq::die "compose: $got" }
+    set meas {}
+    lappend meas [list extracted - - - - pex_cap_count $caps]
+    lappend meas [list extracted - - - - pex_mos_finger_count $fingers]
+    lappend meas [list extracted - - - - pex_cap_total_fF [nq::fmt [expr {$capF * 1e15}]]]
+    foreach m [lsort -unique [concat [dict keys $want] [dict keys $got]]] {
+        set nw [expr {[dict exists $want $m] ? [dict get $want $m] : 0}]
+        set ng [expr {[dict exists $got $m] ? [dict get $got $m] : 0}]
+        lappend meas [list extracted - - - - pex_device_count_$m $ng] [list schematic - - - - pex_device_count_$m $nw]
+        if {$nw != $ng} { lappend fails "device count $m: extracted $ng, schematic $nw" }
+    }
+    if {$caps == 0} { lappend fails "the composed netlist carries no parasitic capacitor" }
+    set candidate [file join $pexdir $design.pex.candidate.spice]
+    set out [file join $pexdir $design.pex.spice]
+    nq::spit $candidate $text
+    lassign [nq::netlist_compare $cdl $candidate $design] match report
+    puts $report
+    if {!$match} { lappend fails "composed netlist does not match the schematic (flow/netlist_compare.py):\n[nq::compare_summary $report]" }
+    lappend meas [list extracted - - - - pex_netlist_match $match]
+    nq::write_meas [file join $resdir pex.tsv] $meas
+    set notes [list "composed (cells/$design/pex.tsv): [llength $calls] instances of [join $parts {, }], each its own extraction (build/<part>/pex/<part>.pex.spice); the wiring of $design between them is not extracted" \
+        "open limitation: resistance is not extracted, capacitances only (see the parts' notes)"]
+    nq::spit [file join $resdir pex-notes.txt] [join $notes "\n"]\n
+    if {[llength $fails]} {
+        file delete $candidate $out
+        foreach f $fails { puts stderr "FAIL: $f" }
+        exit 1
+    }
+    nq::spit [file join $pexdir $design.pairs.tsv] $pairs
+    file rename -force $candidate $out
+    puts "pex: $caps parasitic capacitors of the parts, [nq::fmt [expr {$capF * 1e15}]] fF in total"
+    puts "pex: PASS, wrote $out (composed from [join $parts {, }])"
 }
 
 # A Python with KLayout's module: $PYTHON_EXE (the project's, see the Makefile),

@@ -271,6 +271,74 @@ when pairing-same-graph { pairing pairing-same-graph "" {^PAIRING SAME GRAPH$} }
 when pairing-gate-moved { pairing pairing-gate-moved {X$3:G:g2} {^PAIRING PROBLEMS [0-9]+: device .* terminals G } }
 when pairing-drain-moved { pairing pairing-drain-moved {X$1:D:vee} {^PAIRING PROBLEMS [0-9]+: device .* terminals S/D } }
 
+# ---- composition (cells/dac_arrays/pex.tsv: compose dac8): dac_arrays' netlist from dac8's own
+# extraction. The parts' files come from a folder of the case's own (--parts): a copy of dac8's
+# extraction (build/dac8/pex, made by the flow's pex step, or by this runner when absent), then
+# the same missing, garbled or short of a device. Each failing case wants exit 1, its own message
+# and no composed netlist left behind.
+proc compose_case {name want pattern edit} {
+    global work
+    set src [file join [nq::build dac8] pex]
+    if {![file exists [file join $src dac8.pex.spice]]} {
+        set env_path $::env(PATH)
+        set ::env(PATH) [file join [nq::root] build venv-kpex bin]:$env_path
+        catch {exec tclsh [file join [nq::root] flow gds.tcl] dac8 2>@1}
+        catch {exec tclsh [file join [nq::root] flow pex.tcl] dac8 2>@1}
+        set ::env(PATH) $env_path
+    }
+    set d [file join $work compose $name dac8]
+    file delete -force [file dirname $d]
+    file mkdir $d
+    foreach f {dac8.pex.spice dac8.pairs.tsv} {
+        if {[file exists [file join $src $f]]} { file copy [file join $src $f] [file join $d $f] }
+    }
+    apply [list d $edit] $d
+    set out [file join [nq::build dac_arrays] pex dac_arrays.pex.spice]
+    set res [run_step dac_arrays --parts [file dirname $d]]
+    if {$want eq "pass"} {
+        lassign $res code said
+        case::report $name [expr {$code == 0 && [regexp -- $pattern $said] && [file exists $out]}] \
+            "exit $code, wanted 0, /$pattern/ and the composed netlist: [string range $said end-300 end]"
+    } else {
+        expect $name $res fail $pattern
+        if {[file exists $out]} { case::report $name-no-netlist 0 "a failed composition left $out" }
+    }
+}
+when compose-part-missing {
+    compose_case compose-part-missing fail {dac8.pex.spice or its pairs missing} {file delete [file join $d dac8.pex.spice]}
+}
+when compose-pairs-missing {
+    compose_case compose-pairs-missing fail {dac8.pex.spice or its pairs missing} {file delete [file join $d dac8.pairs.tsv]}
+}
+when compose-part-garbled {
+    # a line the converter cannot read in the part's netlist
+    compose_case compose-part-garbled fail {compose: .*dac8.pex.spice} {
+        set f [file join $d dac8.pex.spice]
+        nq::spit $f [string map {".ends dac8" "Rbogus a b 1k\n.ends dac8"} [nq::slurp $f]]
+    }
+}
+when compose-part-one-device-short {
+    # the part's first MOSFET line gone: four of them short in the strip
+    compose_case compose-part-one-device-short fail {device count sg13_lv_nmos: extracted 4708, schematic 4712} {
+        set f [file join $d dac8.pex.spice]
+        set lines [split [nq::slurp $f] "\n"]
+        set i [lsearch -glob $lines "X* sg13_lv_nmos *"]
+        nq::spit $f [join [lreplace $lines $i $i] "\n"]
+    }
+}
+when compose-part-no-caps {
+    # a part netlist with every parasitic capacitor taken out
+    compose_case compose-part-no-caps fail {carries no parasitic capacitor} {
+        set f [file join $d dac8.pex.spice]
+        nq::spit $f [join [lsearch -all -inline -not -glob [split [nq::slurp $f] "\n"] "C*"] "\n"]
+    }
+}
+
+# last: the passing composition leaves the strip's netlist as the flow made it
+when compose-dac-arrays {
+    compose_case compose-dac-arrays pass {PASS, wrote .*dac_arrays.pex.spice \(composed from dac8\)} {}
+}
+
 # ---- flow/pex_flatten.py on a small made-up hierarchy (no kit cell): blk_lvs holds
 # a label vcc and two instances of sub; sub holds a box, a label in_p and an instance
 # of leaf; leaf a box. The flattened blk must hold no instance, the four boxes, and
