@@ -414,18 +414,20 @@ def main(argv):
         elif cp.status() == W:
             guessed.append("circuit %s" % cell)
         for dp in xref.each_device_pair(cp):
-            if dp.status() == W and dp.first() is not None and dp.second() is not None:
-                guessed.append("device %s" % dp.first().expanded_name())
+            a, b = dp.first(), dp.second()
+            diff = []
+            if a is not None and b is not None:
+                diff = ["%s %.6g/%.6g" % (p.name, a.parameter(p.id()), b.parameter(p.id()))
+                        for p in a.device_class().parameter_definitions()
+                        if p.name in SIZES and not same(a.parameter(p.id()), b.parameter(p.id()))]
+            if diff:
+                # KLayout pairs a device whose sizes differ with a warning: a mismatch, never a guess
+                findings.append("device sizes differ (schematic/extracted: %s): schematic %s <-> extracted %s"
+                                % (", ".join(diff), dev_text(a), dev_text(b)))
+            elif dp.status() == W and a is not None and b is not None:
+                guessed.append("device %s" % a.expanded_name())
             elif dp.status() not in good:
-                a, b = dp.first(), dp.second()
-                if a is None or b is None:
-                    what = "unmatched"
-                else:
-                    diff = ["%s %.6g/%.6g" % (p.name, a.parameter(p.id()), b.parameter(p.id()))
-                            for p in a.device_class().parameter_definitions()
-                            if p.name in SIZES and not same(a.parameter(p.id()), b.parameter(p.id()))]
-                    what = ("sizes differ (schematic/extracted: %s)" % ", ".join(diff) if diff
-                            else "paired, but not connected alike")
+                what = "unmatched" if a is None or b is None else "paired, but not connected alike"
                 findings.append("device %s: schematic %s <-> extracted %s" % (what, dev_text(a), dev_text(b)))
         for np in xref.each_net_pair(cp):
             if np.status() == W and np.first() is not None and np.second() is not None:
@@ -441,7 +443,7 @@ def main(argv):
             if pp.status() not in good:
                 findings.append("pin unmatched: schematic %s <-> extracted %s" % (
                     pp.first().name() if pp.first() else "-", pp.second().name() if pp.second() else "-"))
-    if guessed:
+    if guessed and not findings:
         problems = check_pairing(xref, sch_top, ext_top)
         if problems:
             findings.extend("%s paired on a guess, and the pairing is not the same graph: %s" % (guessed[0], p)

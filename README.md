@@ -326,6 +326,11 @@ b0 unit's current source widened in the layout: LVS; units of b3 and b2 trading 
 (DRC and LVS clean): the placement check against the map; the guard ring deleted: the guard-ring
 check; b0 and b1 swapped in the subcircuit line: LVS alone.
 
+Every dac8 run's log holds, once, the kit HBT model's note "The temperature limiting function
+received NaN" (the self-heating VBIC, during an operating point's gmin stepping); the operating
+points it ends in are finite, their HBT voltages are the rows above, and hbt_soa_warnings counts
+the model's SOA warnings, of which there are none.
+
 Open limits of dac8: resistance not extracted (the vee rails' and output lines' IR drop, a graded
 error in a real array, is not in these figures); the reference current, the cascode base and the
 logic levels are ideal bench sources; the extraction uses a 2 um halo (cells/dac8/pex.tsv says why:
