@@ -50,10 +50,13 @@ proc nq::bench_table {design} {
         }
         set t [dict get $r timeout_s]
         if {![string is double -strict $t] || $t <= 0} { error "$path: bench $b: timeout_s '$t' is not positive" }
-        # run names must be unique over the cell's benches: results are named by them
+        # run names must be unique over the cell's benches of one netlist: results are named by
+        # netlist and run (two benches may share a deck and split its netlists' corners)
         foreach run [nq::bench_runs $r {}] {
-            if {[dict get $run name] in $runs} { error "$path: run name [dict get $run name] made by two benches" }
-            lappend runs [dict get $run name]
+            foreach n [split [dict get $r netlists] ,] {
+                if {"$n [dict get $run name]" in $runs} { error "$path: run name [dict get $run name] made by two benches for the $n netlist" }
+                lappend runs "$n [dict get $run name]"
+            }
         }
     }
     return $rows
