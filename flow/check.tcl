@@ -151,6 +151,23 @@ proc check::span {id n v where} {
     if {$v > $hi} { set hi $v; set hw $where }
     set span($id,$n) [list $lo $lw $hi $hw]
 }
+# Of several candidate figures of one run (the arrays of a block: list of {figure note}), the one
+# with the least margin by the row's own relation and limit becomes the run's item: one member
+# past the limit fails the row, on whichever side of it that member lies.
+proc check::worst {id c n cands} {
+    set r {}
+    foreach x $::rows { if {[dict get $x id] eq $id} { set r $x } }
+    if {$r eq ""} { nq::die "check::worst: row $id is not a row of this check" }
+    set rel [dict get $r relation]
+    if {$rel eq "-"} { nq::die "check::worst: row $id has no limit to take the worst by" }
+    if {![llength $cands]} { nq::die "check::worst: row $id, run $c: no candidate" }
+    set best {}
+    foreach x $cands {
+        lassign [nq::judge [lindex $x 0] $rel [dict get $r limit]] - m
+        if {$best eq "" || $m < [lindex $best 0]} { set best [list $m {*}$x] }
+    }
+    check::item $id - $c - $n [lindex $best 1] [lindex $best 2]
+}
 # npn13G2 instances in the flattened schematic of the design
 proc check::hbt_count {design} {
     set body {}; set cur ""
