@@ -3,13 +3,12 @@
 # per netlist and run of its bench(es) (rows::bench_of). The transfer rows read the 256-code
 # transfer the bench code built (select 'rec', weight cNNN: iout, iout_b); the operating-point rows
 # read the exact operating points (select lo or hi, weight the code).
-namespace eval rows {}
-
-proc rows::bench_tsv {} {
-    set b {}
-    foreach r [nq::read_tsv [file join [nq::celldir dac8] bench.tsv]] { dict set b [dict get $r item] [dict get $r value] }
-    return $b
+namespace eval rows {
+    variable design dac8
 }
+# the bench.tsv and arrays.tsv readers, settings, transfers, completeness and cross-check count
+# that dac8 shares with blocks of several arrays (one array here: iout, iout_b)
+source [file join [nq::celldir dac8] array_rows.tcl]
 
 # rows judged per netlist and run: id -> bench or benches
 proc rows::bench_of {} {
@@ -23,107 +22,13 @@ proc rows::bench_of {} {
     return $d
 }
 
-# The exact settings of a run: {level code} pairs (bench dc: the code classes and check codes at the
-# low output level, codes_hi at the high one; bench mc: codes_mc at the low level).
-proc rows::settings {c} {
-    set b [rows::bench_tsv]
-    if {[string match mc* $c]} { return [lmap x [dict get $b codes_mc] {list lo $x}] }
-    set out [lmap x [concat [dict get $b codes_class] [dict get $b codes_check]] {list lo $x}]
-    foreach x [dict get $b codes_hi] { lappend out [list hi $x] }
-    return $out
-}
-proc rows::w {code} { return c[format %03d $code] }
-
-# The built transfer of one output: list of 256 values, code 0 first.
-proc rows::transfer {n c port} {
-    set out {}
-    for {set k 0} {$k < 256} {incr k} { lappend out [check::m $n $c rec [rows::w $k] - $port] }
-    return $out
-}
-# The end-point LSB of a transfer (iout rises with the code, iout_b falls).
-proc rows::lsb {t} {
-    set l [expr {([lindex $t 255] - [lindex $t 0]) / 255.0}]
-    if {$l <= 0} { error "the transfer does not rise from code 0 to code 255 (end-point LSB $l A)" }
-    return $l
-}
-
-# A complete run: every exact setting with its quantities, every HBT and MOSFET count, the transfer
-# at all 256 codes for both outputs, no setting the bench does not have and no quantity the bench
-# code does not write. One pass over the run's measurements (a lookup per name would scan them all
-# each time).
-proc rows::complete {bench n c} {
-    global M
-    set settings [rows::settings $c]
-    set nhbt [check::hbt_count dac8]
-    if {$nhbt < 1} { error "no HBT in the schematic of dac8" }
-    set idx {}
-    foreach k [array names M "$n,$c,*"] {
-        set parts [split $k ,]
-        if {[llength $parts] != 6} { error "measurement name with a comma: $k" }
-        lassign $parts - - sel w f q
-        if {$f ne "-"} { error "$sel/$w/$q: a frequency ($f) in a DC result" }
-        dict lappend idx $sel/$w $q
-    }
-    set want {}
-    foreach s $settings {
-        lassign $s lvl code
-        set key $lvl/[rows::w $code]
-        dict set want $key 1
-        if {![dict exists $idx $key]} { error "$key: no measurement" }
-        set qs [dict get $idx $key]
-        foreach q {iout iout_b supply_a soa_warnings logic_mismatch mos_count} {
-            if {$q ni $qs} { error "$key: no $q" }
-        }
-        foreach q {vgs vgd vgb vds vdb vsb} {
-            if {[llength [lsearch -all -glob $qs mos_$q:*]] != 1 || [llength [lsearch -all -glob $qs mos_margin_$q:*]] != 1} {
-                error "$key: no single least-margin MOSFET for $q"
-            }
-        }
-        foreach kind {vce vbe vbc} {
-            set here [llength [lsearch -all -glob $qs $kind:*]]
-            if {$here != $nhbt} { error "$key: $here HBTs with $kind, the design has $nhbt" }
-        }
-        # nothing else: a name the bench code does not write is a garbled result
-        foreach q $qs {
-            if {$q in {iout iout_b supply_a soa_warnings logic_mismatch mos_count}} continue
-            if {[regexp {^(mos_(margin_)?(vgs|vgd|vgb|vds|vdb|vsb)|vce|vbe|vbc):\S+$} $q]} continue
-            error "$key: quantity $q is not one the bench writes"
-        }
-    }
-    for {set k 0} {$k < 256} {incr k} {
-        set key rec/[rows::w $k]
-        dict set want $key 1
-        if {![dict exists $idx $key] || [lsort [dict get $idx $key]] ne {iout iout_b}} {
-            error "$key: the built transfer holds [expr {[dict exists $idx $key] ? [lsort [dict get $idx $key]] : {nothing}}], not iout and iout_b"
-        }
-    }
-    set extra [lsort [lmap k [dict keys $idx] {expr {[dict exists $want $k] ? [continue] : $k}}]]
-    if {$extra ne ""} { error "settings the bench does not have: $extra" }
-}
-
-# Figures the cross-check must have compared for netlist n over the corner runs: both outputs at
-# all 256 codes of the built transfer and at every exact setting.
-proc rows::crosscheck_need {n runs} {
-    set total 0
-    foreach c $runs { incr total [expr {2 * 256 + 2 * [llength [rows::settings $c]]}] }
-    return $total
-}
-
 # ---- the transfer rows ------------------------------------------------------------------------------
 proc rows::row_dac_monotonic {n c} {
-    set t [rows::transfer $n $c iout]
-    set l [rows::lsb $t]
-    set steps {}
-    for {set k 1} {$k < 256} {incr k} { lappend steps [expr {([lindex $t $k] - [lindex $t [expr {$k - 1}]]) / $l}] }
-    lassign [nq::argmin $steps] v i
+    lassign [rows::least_step [rows::transfer $n $c iout]] v i l
     check::item dac_monotonic - $c - $n $v "least step of iout, code [expr {$i}] to [expr {$i + 1}], end-point LSB [format %.5g $l] A"
 }
 proc rows::row_dac_dnl_block {n c} {
-    set t [rows::transfer $n $c iout]
-    set l [rows::lsb $t]
-    set d {}
-    for {set k 1} {$k < 256} {incr k} { lappend d [expr {abs(([lindex $t $k] - [lindex $t [expr {$k - 1}]]) / $l - 1.0)}] }
-    lassign [nq::argmax $d] v i
+    lassign [rows::worst_dnl [rows::transfer $n $c iout]] v i
     check::item dac_dnl_block - $c - $n $v "worst abs DNL of iout, code [expr {$i}] to [expr {$i + 1}]"
 }
 proc rows::row_dac_inl {n c} {
