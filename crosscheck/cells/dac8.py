@@ -2,6 +2,11 @@
 computed here with numpy and scipy from the raw files of its benches (cells/dac8/bench_dc.cir,
 bench_mc.cir; run folders build/dac8/sim/dc/<netlist>/<corner>/ and sim/mc/<netlist>/mcNN/),
 none of the Tcl code and none of the Tcl flow's derived numbers except those compared against.
+The reading and building (Run, crosscheck_run) serve any block of dac8 arrays: the design's
+cells/<design>/arrays.tsv names each array's instance in the DUT ('-': the DUT is the array, as
+here), its output ports and its bit ports, and its bench.tsv the levels and codes ('-' for a code
+list it does not have); crosscheck/cells/dac_arrays.py runs them on the four arrays of
+dac_arrays. Below, iout, iout_b and b0..b7 stand for each array's own ports.
 
 What one run is, read here from its own files:
   deck.cir   its .lib lines must name the run's corner sections of spec/corners.tsv (a Monte
@@ -21,10 +26,11 @@ The decoder: the schematic (for a schematic run the dac8.spice the deck includes
   bits, each slot gives t = a OR (b AND c), tb = NOT t, evaluated for every code 0..255. A
   slot driving a net that is already driven, or whose inputs nothing drives, is an InputError.
 The unit switches: inside dac_unit, Ma is the MOSFET with gate sw and a diffusion on iout, Mb
-  the one with gate sw_b and a diffusion on iout_b. Schematic run: device <unit>.<Ma>;
-  extracted run: the devices that the extraction's pairs file (<pex folder>/dac8.pairs.tsv,
-  next to the included extracted netlist: extracted name TAB schematic expanded name such as
-  U03_01.MA) pairs with them (several fingers of one switch are added up). Each switch's
+  the one with gate sw_b and a diffusion on iout_b. Schematic run: device <unit>.<Ma> (in a
+  block of several arrays <instance>.<unit>.<Ma>); extracted run: the devices that the
+  extraction's pairs file (<pex folder>/<design>.pairs.tsv, next to the included extracted
+  netlist: extracted name TAB schematic expanded name such as U03_01.MA, or AIP.U03_01.MA in
+  dac_arrays) pairs with them (several fingers of one switch are added up). Each switch's
   current is |ids| of the saved vector @n.xdut.<device>.<inner>[ids] (PSP reports ids in its
   own orientation; the magnitude is the unit's current through that switch).
 The sides: side a is the emitter net of the npn13G2 whose collector is the port iout (na),
@@ -171,22 +177,23 @@ def wname(code):
 
 
 # ---- the cell's tables --------------------------------------------------------------------
-def bench_items(root):
-    """bench.tsv's items, the code lists as lists of ints (each 0..255), checked for what the
-    construction needs: codes 0 and 255 among the anchors and the Monte Carlo codes, the check
-    codes none of the anchors."""
-    path = root / "cells" / "dac8" / "bench.tsv"
+def bench_items(root, design):
+    """bench.tsv's items, the code lists as lists of ints (each 0..255; '-' for none in
+    codes_check, codes_hi and codes_mc), checked for what the construction needs: codes 0 and 255
+    among the anchors and among the Monte Carlo codes when there are any, the check codes none of
+    the anchors, vout_hi_V '-' (None) exactly when codes_hi is."""
+    path = root / "cells" / design / "bench.tsv"
     items = {r["item"]: r["value"] for r in read_tsv(path)}
     out = {}
     for k in ("vout_lo_V", "vout_hi_V", "vcb_V", "vdig_V", "iref_A", "fs_design_A"):
         if k not in items:
             raise InputError(f"{path}: item {k} missing")
-        out[k] = number(items[k], f"{path} {k}")
+        out[k] = None if k == "vout_hi_V" and items[k] == "-" else number(items[k], f"{path} {k}")
     for k in ("codes_class", "codes_check", "codes_hi", "codes_mc"):
         if k not in items:
             raise InputError(f"{path}: item {k} missing")
         codes = []
-        for w in items[k].split():
+        for w in ([] if k != "codes_class" and items[k] == "-" else items[k].split()):
             if not re.fullmatch(r"\d+", w) or not 0 <= int(w) < NCODES:
                 raise InputError(f"{path}: {k} holds {w!r}, not a code 0..255")
             codes.append(int(w))
@@ -194,36 +201,69 @@ def bench_items(root):
             raise InputError(f"{path}: {k} names a code twice")
         out[k] = codes
     for k in ("codes_class", "codes_mc"):
-        if 0 not in out[k] or NCODES - 1 not in out[k]:
+        if (k == "codes_class" or out[k]) and (0 not in out[k] or NCODES - 1 not in out[k]):
             raise InputError(f"{path}: {k} must hold codes 0 and 255 (every unit on one side)")
     if set(out["codes_check"]) & set(out["codes_class"]):
         raise InputError(f"{path}: a check code is also an anchor")
+    if (out["vout_hi_V"] is None) != (not out["codes_hi"]):
+        raise InputError(f"{path}: vout_hi_V is '-' exactly when codes_hi is")
     if out["fs_design_A"] <= 0:
         raise InputError(f"{path}: fs_design_A is not positive")
     return out
 
 
-def bench_table(root):
-    """cells/dac8/benches.tsv: bench name -> its row (both benches, dc and mc, must be there)."""
+def arrays_of(root, design):
+    """cells/<design>/arrays.tsv: list of dicts name, inst (the dac8 instance in the schematic,
+    lower case, '' when the DUT is the array), iout, iout_b, bits (8 ports b0..b7). The bench
+    sources holding the outputs are found in each deck by their nodes, not taken from here."""
+    path = root / "cells" / design / "arrays.tsv"
+    out = []
+    for r in read_tsv(path):
+        for c in ("array", "instance", "iout", "iout_b", "bits"):
+            if c not in r:
+                raise InputError(f"{path}: column {c} missing")
+        inst = r["instance"].lower()
+        if inst != "-" and not re.fullmatch(r"x[a-z0-9_]+", inst):
+            raise InputError(f"{path}: instance {r['instance']!r} is not a subcircuit call X...")
+        bits = r["bits"].lower().split()
+        if len(bits) != 8:
+            raise InputError(f"{path}: array {r['array']} has {len(bits)} bit ports, not 8")
+        out.append({"name": r["array"], "inst": "" if inst == "-" else inst,
+                    "iout": r["iout"].lower(), "iout_b": r["iout_b"].lower(), "bits": bits})
+    if not out:
+        raise InputError(f"{path}: no array")
+    names = [a["name"] for a in out]
+    ports = [p for a in out for p in (a["iout"], a["iout_b"])]
+    if len(set(names)) != len(names) or len(set(ports)) != len(ports):
+        raise InputError(f"{path}: an array name or an output port twice")
+    if len(out) > 1 and any(not a["inst"] for a in out):
+        raise InputError(f"{path}: with several arrays each needs its instance")
+    return out
+
+
+def bench_table(root, design):
+    """cells/<design>/benches.tsv: bench name -> its row."""
     rows = {}
-    path = root / "cells" / "dac8" / "benches.tsv"
+    path = root / "cells" / design / "benches.tsv"
     for r in read_tsv(path):
         for c in ("bench", "netlists", "corners", "mismatch", "mc_runs", "seed"):
             if c not in r:
                 raise InputError(f"{path}: column {c} missing")
         rows[r["bench"]] = r
-    for b in ("dc", "mc"):
-        if b not in rows:
-            raise InputError(f"{path}: no bench {b}")
+    if not rows:
+        raise InputError(f"{path}: no bench")
     return rows
 
 
-def run_kind(root, netlist, run):
-    """(bench, corner, seed or None, mismatch kinds) of a run name: a corner of bench dc, or
-    mcNN of bench mc (its one corner, seed = the bench's seed + NN - 1)."""
-    benches = bench_table(root)
+def run_kind(root, design, netlist, run):
+    """(bench, corner, seed or None, mismatch kinds) of a run of a netlist: a corner of the one
+    corner bench that runs that netlist there, or mcNN of bench mc (its one corner, seed = the
+    bench's seed + NN - 1)."""
+    benches = bench_table(root, design)
     m = re.fullmatch(r"mc(\d\d)", run)
     if m:
+        if "mc" not in benches:
+            raise InputError(f"run {run}: {design} has no bench mc")
         b = benches["mc"]
         k = int(m.group(1))
         n = int(number(b["mc_runs"], "benches.tsv mc mc_runs"))
@@ -234,15 +274,24 @@ def run_kind(root, netlist, run):
             raise InputError("benches.tsv: bench mc has more than one corner")
         seed = int(number(b["seed"], "benches.tsv mc seed")) + k - 1
         bench, corner = "mc", corners[0]
+        if netlist not in b["netlists"].split(","):
+            raise InputError(f"bench {bench} does not run the {netlist} netlist ({b['netlists']})")
     else:
-        b = benches["dc"]
-        if run not in b["corners"].split(","):
-            raise InputError(f"run {run}: not a corner of bench dc ({b['corners']})")
-        bench, corner, seed = "dc", run, None
-    if netlist not in b["netlists"].split(","):
-        raise InputError(f"bench {bench} does not run the {netlist} netlist ({b['netlists']})")
+        found = [name for name, b in benches.items() if int(number(b["mc_runs"], "benches.tsv mc_runs")) == 0
+                 and run in b["corners"].split(",") and netlist in b["netlists"].split(",")]
+        if len(found) != 1:
+            raise InputError(f"run {run} of the {netlist} netlist: made by {len(found)} corner benches "
+                             f"of {design} ({found}), expected one")
+        bench, corner, seed = found[0], run, None
+        b = benches[bench]
     mism = [] if b["mismatch"] == "-" else b["mismatch"].split(",")
     return bench, corner, seed, mism
+
+
+def corner_run_made(root, design, netlist, corner):
+    """Whether a corner bench of the design runs this netlist at this corner."""
+    return any(int(number(b["mc_runs"], "benches.tsv mc_runs")) == 0 and corner in b["corners"].split(",") and netlist in b["netlists"].split(",")
+               for b in bench_table(root, design).values())
 
 
 def settings_of(items, bench):
@@ -500,11 +549,11 @@ class Run:
     """One run's exact settings and its built transfer, from its deck, op files and log."""
 
     def __init__(self, root, design, netlist, run, simdir):
-        if design != "dac8":
-            raise InputError(f"crosscheck/cells/dac8.py cannot check design {design}")
         self.where = f"{netlist}/{run}"
-        self.bench, self.corner, seed, mism = run_kind(root, netlist, run)
-        self.items = items = bench_items(root)
+        self.bench, self.corner, seed, mism = run_kind(root, design, netlist, run)
+        self.items = items = bench_items(root, design)
+        self.arrays = arrays_of(root, design)
+        self.ports = [p for a in self.arrays for p in (a["iout"], a["iout_b"])]
         self.dir = rdir = simdir / self.bench / netlist / run
         if not rdir.is_dir():
             raise InputError(f"missing run folder: {rdir}")
@@ -522,7 +571,7 @@ class Run:
         if len(ports) != len(deck.xdut_nodes):
             raise InputError(f"{rdir}/deck.cir: Xdut has {len(deck.xdut_nodes)} nodes, {design} {len(ports)} ports")
         portmap = dict(zip(ports, deck.xdut_nodes))
-        for p in ("iout", "iout_b", "vcb", "vdig", "iref") + tuple(f"b{k}" for k in range(8)):
+        for p in self.ports + ["vcb", "vdig", "iref"] + [b for a in self.arrays for b in a["bits"]]:
             if p not in portmap:
                 raise InputError(f"{rdir}/deck.cir: {design} has no port {p}")
         if netlist == "schematic":
@@ -540,7 +589,7 @@ class Run:
         if not hbts or not mos:
             raise InputError(f"{rdir}: {len(hbts)} npn13G2 and {len(mos)} MOSFETs in the DUT")
         self.nmos, self.nhbt = len(mos), len(hbts)
-        switch_devs = self._switch_devices(netlist, sch, mos, deck)
+        switch_devs = self._switch_devices(design, netlist, sch, mos, deck)
 
         # MOS SOA limits (the kit the deck simulated with)
         lim = mos_limits()
@@ -554,10 +603,11 @@ class Run:
 
         # the bench sources on the DUT's ports
         node = {p: portmap[p] for p in portmap}
-        src_out = {p: deck.held_by(node[p]) for p in PORTS}
+        src_out = {p: deck.held_by(node[p]) for p in self.ports}
         src_sup = [deck.held_by(node[p]) for p in ("vcb", "vdig")]
-        for k in range(8):
-            deck.held_by(node[f"b{k}"])     # each bit input driven by a source of its own
+        for a in self.arrays:
+            for b in a["bits"]:
+                deck.held_by(node[b])       # each bit input driven by a source of its own
         feeds = [(n, p, m, v) for n, (p, m, v) in deck.isrc.items() if node["iref"] in (p, m)]
         if len(feeds) != 1 or "0" not in feeds[0][1:3]:
             raise InputError(f"{rdir}/deck.cir: {len(feeds)} current sources between ground and {node['iref']}, expected one")
@@ -588,72 +638,85 @@ class Run:
             if not path.is_file():
                 raise InputError(f"missing op file: {path}")
             op = read_op(path)
-            vecs = switch_vectors(op, switch_devs, path)
+            vecs = {a: switch_vectors(op, units, path) for a, units in switch_devs.items()}
 
             def val(name, _op=op, _p=path):
                 if name not in _op:
                     raise InputError(f"{_p}: vector {name} missing")
                 return _op[name]
 
-            for p, want in (("iout", levels[lvl]), ("iout_b", levels[lvl]), ("vcb", items["vcb_V"]),
-                            ("vdig", items["vdig_V"])):
+            for p, want in ([(p, levels[lvl]) for p in self.ports] + [("vcb", items["vcb_V"]), ("vdig", items["vdig_V"])]):
                 if abs(val(node[p]) - want) > LEVEL_TOL_V:
                     raise InputError(f"{path}: v({node[p]}) = {val(node[p])}, the bench holds {p} at {want} V")
-            for k in range(8):
-                want = ((code >> k) & 1) * items["vdig_V"]
-                if abs(val(node[f"b{k}"]) - want) > LEVEL_TOL_V:
-                    raise InputError(f"{path}: bit b{k} at {val(node[f'b{k}'])} V, code {code} sets {want} V")
+            for a in self.arrays:
+                for k, b in enumerate(a["bits"]):
+                    want = ((code >> k) & 1) * items["vdig_V"]
+                    if abs(val(node[b]) - want) > LEVEL_TOL_V:
+                        raise InputError(f"{path}: bit {b} at {val(node[b])} V, code {code} sets {want} V")
             # the current each source delivers into its DUT port (held_by: sign * I(branch))
-            out = {p: src_out[p][1] * val(src_out[p][0]) for p in PORTS}
-            supply = out["iout"] + out["iout_b"] + sum(sg * val(v) for v, sg in src_sup) + iref_in
-            # each unit's switch currents: (units, 2) for Ma, Mb
-            sw = np.zeros((len(sch.units), 2))
-            for i in range(len(sch.units)):
-                for j, side in enumerate("ab"):
-                    sw[i, j] = sum(abs(val(v)) for v in vecs[i][side])
+            out = {p: src_out[p][1] * val(src_out[p][0]) for p in self.ports}
+            supply = sum(out.values()) + sum(sg * val(v) for v, sg in src_sup) + iref_in
+            # each array's unit switch currents: (units, 2) for Ma, Mb
+            sw = {}
+            for a in self.arrays:
+                sw[a["name"]] = np.zeros((len(sch.units), 2))
+                for i in range(len(sch.units)):
+                    for j, side in enumerate("ab"):
+                        sw[a["name"]][i, j] = sum(abs(val(v)) for v in vecs[a["name"]][i][side])
             vd, vg, vs, vb = (volts(op, n, path) for n in mnode)
             vmos = np.abs(np.stack([vg - vs, vg - vd, vg - vb, vd - vs, vd - vb, vs - vb], axis=1))
             vc, vbb, ve = (volts(op, n, path) for n in hnode)
-            # the decoder's logic at this code against the simulated switch currents
+            # the decoder's logic at this code against the simulated switch currents, every array
             g, gb = sch.states[0][code], sch.states[1][code]
             steered = g != gb
-            on_a = sw[:, 0] > sw[:, 1]
-            on_b = sw[:, 1] > sw[:, 0]
-            wrong = steered & ~np.where(g == 1, on_a, on_b)
+            wrong = 0
+            for x in sw.values():
+                on_a = x[:, 0] > x[:, 1]
+                on_b = x[:, 1] > x[:, 0]
+                wrong += int(np.sum(steered & ~np.where(g == 1, on_a, on_b)))
             self.exact[(lvl, code)] = {
                 "out": out, "supply": supply, "sw": sw,
                 "mos_margin": float(np.min(mos_lim - vmos)),
                 "vce": vc - ve, "vbe": vbb - ve, "vbc": vbb - vc,
                 "soa": soa_lines_strict(bylog[f"{lvl}_{code}"], f"{log} setting {lvl}_{code}"),
-                "logic_mismatch": int(np.sum(wrong)),
+                "logic_mismatch": wrong,
             }
-        for p, code in (("iout", NCODES - 1), ("iout_b", 0)):
-            if self.exact[("lo", code)]["out"][p] <= 0:
-                raise InputError(f"{rdir}: {p} at code {code} is {self.exact[('lo', code)]['out'][p]} A: the DUT does "
-                                 f"not sink current where its side is full (a sign convention is wrong)")
-        self.sums = side_sums(sch, self.exact[("lo", 0)]["sw"], self.exact[("lo", NCODES - 1)]["sw"], self.where)
+        for a in self.arrays:
+            for p, code in ((a["iout"], NCODES - 1), (a["iout_b"], 0)):
+                if self.exact[("lo", code)]["out"][p] <= 0:
+                    raise InputError(f"{rdir}: {p} at code {code} is {self.exact[('lo', code)]['out'][p]} A: the DUT does "
+                                     f"not sink current where its side is full (a sign convention is wrong)")
+        # side sums and built transfer of every output port (each array's own switch currents)
+        self.sums = {}
+        for a in self.arrays:
+            self.sums.update(side_sums(sch, self.exact[("lo", 0)]["sw"][a["name"]],
+                                       self.exact[("lo", NCODES - 1)]["sw"][a["name"]], (a["iout"], a["iout_b"]),
+                                       f"{self.where} array {a['name']}"))
         if self.bench == "mc":
             ref = load_cached(root, design, netlist, self.corner, simdir)
             anchors = ref.anchors()
         else:
             anchors = self.anchors()
-        self.built = {p: build(anchors[p], self.sums[p], f"{self.where} {p}") for p in PORTS}
+        self.built = {p: build(anchors[p], self.sums[p], f"{self.where} {p}") for p in self.ports}
 
-    def _switch_devices(self, netlist, sch, mos, deck):
-        """Per unit, {'a': [devices of Ma], 'b': [of Mb]} (flattened paths below the DUT)."""
+    def _switch_devices(self, design, netlist, sch, mos, deck):
+        """Per array name, per unit, {'a': [devices of Ma], 'b': [of Mb]} (flattened paths below
+        the DUT: <instance>.<unit>.<switch>, no instance when the DUT is the array)."""
         flat = {d[0] for d in mos}
+        pre = {a["name"]: (a["inst"] + "." if a["inst"] else "") for a in self.arrays}
         if netlist == "schematic":
-            per = [{s: [f"{u[0]}.{sch.switch[s]}"] for s in "ab"} for u in sch.units]
+            per = {a: [{s: [f"{p}{u[0]}.{sch.switch[s]}"] for s in "ab"} for u in sch.units] for a, p in pre.items()}
         else:
             if len(deck.includes) != 1:
                 raise InputError(f"{deck.path}: an extracted run includes {len(deck.includes)} files, expected the extracted netlist")
-            pairs = deck.includes[0].parent / "dac8.pairs.tsv"
+            pairs = deck.includes[0].parent / f"{design}.pairs.tsv"
             # the schematic's expanded names (KLayout drops the X of each subcircuit call)
             key = {}
-            for i, u in enumerate(sch.units):
-                for s in "ab":
-                    key[f"{u[0][1:]}.{sch.switch[s][1:]}"] = (i, s)
-            per = [{"a": [], "b": []} for _ in sch.units]
+            for a, p in pre.items():
+                for i, u in enumerate(sch.units):
+                    for s in "ab":
+                        key[f"{p[1:]}{u[0][1:]}.{sch.switch[s][1:]}"] = (a, i, s)
+            per = {a: [{"a": [], "b": []} for _ in sch.units] for a in pre}
             for n, line in enumerate(read_text(pairs).split("\n"), 1):
                 if not line.strip():
                     continue
@@ -664,31 +727,31 @@ class Run:
                 if sname in key:
                     if ext not in flat:
                         raise InputError(f"{pairs}:{n}: {ext} is no MOSFET of the extracted netlist")
-                    i, s = key[sname]
-                    per[i][s].append(ext)
-        out = []
-        for u, p in zip(sch.units, per):
-            for s in "ab":
-                if not p[s]:
-                    raise InputError(f"{netlist} netlist: no device for the switch {sch.switch[s]} of unit {u[0]}")
-                for d in p[s]:
-                    if d not in flat:
-                        raise InputError(f"{netlist} netlist: switch {d} of unit {u[0]} is no MOSFET of the DUT")
-            out.append(p)
-        return out
+                    a, i, s = key[sname]
+                    per[a][i][s].append(ext)
+        for a, units in per.items():
+            for u, p in zip(sch.units, units):
+                for s in "ab":
+                    if not p[s]:
+                        raise InputError(f"{netlist} netlist: no device for the switch {sch.switch[s]} of unit {u[0]} of array {a}")
+                    for d in p[s]:
+                        if d not in flat:
+                            raise InputError(f"{netlist} netlist: switch {d} of unit {u[0]} of array {a} is no MOSFET of the DUT")
+        return per
 
     def anchors(self):
-        """port -> (side sums at the anchor codes, exact outputs there), of this (dc) run."""
-        if self.bench != "dc":
-            raise InputError(f"{self.where}: anchors are taken from a dc run")
+        """port -> (side sums at the anchor codes, exact outputs there), of this corner run."""
+        if self.bench == "mc":
+            raise InputError(f"{self.where}: anchors are taken from a corner run")
         codes = self.items["codes_class"]
-        return {p: (self.sums[p][codes], np.array([self.exact[("lo", c)]["out"][p] for c in codes])) for p in PORTS}
+        return {p: (self.sums[p][codes], np.array([self.exact[("lo", c)]["out"][p] for c in codes])) for p in self.ports}
 
-    def lsb(self):
-        t = self.built["iout"]
+    def lsb(self, port="iout"):
+        """End-point LSB of the built output port (dac8: iout)."""
+        t = self.built[port]
         l = (t[NCODES - 1] - t[0]) / (NCODES - 1)
         if l <= 0:
-            raise InputError(f"{self.where}: the built iout does not rise from code 0 to 255 (LSB {l} A)")
+            raise InputError(f"{self.where}: the built {port} does not rise from code 0 to 255 (LSB {l} A)")
         return l
 
 
@@ -713,12 +776,13 @@ def switch_vectors(op, per_unit, path):
     return out
 
 
-def side_sums(sch, sw0, sw255, where):
-    """port -> S(c) for all 256 codes. sw0, sw255: (units, 2) switch currents at codes 0, 255."""
+def side_sums(sch, sw0, sw255, ports, where):
+    """port -> S(c) for all 256 codes of one array. sw0, sw255: its (units, 2) switch currents at
+    codes 0, 255; ports: its (iout, iout_b) port names."""
     g, gb = sch.states
     out = {}
-    for port, idx, col, gates, on_code in (("iout", sch.side_a, 0, g, NCODES - 1),
-                                           ("iout_b", sch.side_b, 1, gb, 0)):
+    for port, idx, col, gates, on_code in ((ports[0], sch.side_a, 0, g, NCODES - 1),
+                                           (ports[1], sch.side_b, 1, gb, 0)):
         G = gates[:, idx]
         switched = G[0] != G[NCODES - 1]
         if np.any(switched & (G[on_code] != 1)):
@@ -820,9 +884,10 @@ def figure(r, row, term, fi):
 
 
 # ---- xcheck.py: every built point and exact output current of a corner run ------------------------
-def read_sim(path, netlist, run, settings):
+def read_sim(path, netlist, run, settings, ports):
     """Tcl figures {(select, weight, port): A} of one run's results file: the built transfer
-    (rec, all 256 codes) and the exact outputs of every setting of the bench, both ports."""
+    (rec, all 256 codes) and the exact outputs of every setting of the bench, every output port
+    (both of each array)."""
     got = {}
     for r in read_tsv(path):
         for col in HEADER:
@@ -830,14 +895,14 @@ def read_sim(path, netlist, run, settings):
                 raise InputError(f"{path}: column {col} missing")
         if r["netlist"] != netlist or r["corner"] != run:
             raise InputError(f"{path}: row of {r['netlist']}/{r['corner']} in the file of {netlist}/{run}")
-        if r["quantity"] not in PORTS:
+        if r["quantity"] not in ports:
             continue
         key = (r["select"], r["weight"], r["quantity"])
         if key in got:
             raise InputError(f"{path}: {key} twice")
         got[key] = number(r["value"], f"{path} {key}")
-    want = {("rec", wname(c), p) for c in range(NCODES) for p in PORTS}
-    want |= {(l, wname(c), p) for l, c in settings for p in PORTS}
+    want = {("rec", wname(c), p) for c in range(NCODES) for p in ports}
+    want |= {(l, wname(c), p) for l, c in settings for p in ports}
     if set(got) != want:
         raise InputError(f"{path}: output currents missing {sorted(want - set(got))[:6]}, "
                          f"of settings the bench does not have {sorted(set(got) - want)[:6]}")
@@ -845,19 +910,24 @@ def read_sim(path, netlist, run, settings):
 
 
 def crosscheck_run(design, netlist, corner, resdir, simdir, freqs, z0):
-    """Measurement lines, compared count and messages of one corner run (bench dc)."""
+    """Measurement lines, compared count and messages of one corner run. A corner that no corner
+    bench of the design runs on this netlist (dac_arrays: the schematic at slow and fast) has
+    nothing to compare: none of its figures is counted, and flow/check.tcl's crosscheck row
+    still wants the count of every run that is made (rows::crosscheck_need)."""
+    if not corner_run_made(ROOT, design, netlist, corner):
+        return [], 0, []
     r = load_cached(ROOT, design, netlist, corner, Path(simdir))
-    if r.bench != "dc":
+    if r.bench == "mc":
         raise InputError(f"{corner} is not a corner run")
-    tcl = read_sim(resdir / f"sim_{netlist}_{corner}.tsv", netlist, corner, r.settings)
+    tcl = read_sim(resdir / f"sim_{netlist}_{corner}.tsv", netlist, corner, r.settings, r.ports)
     t = Tally(7)
     # in uA: the Tally's lines carry six decimals (1 pA)
     for c in range(NCODES):
         tag = (netlist, corner, "rec", wname(c), "-")
-        for p in PORTS:
+        for p in r.ports:
             t.compare(tag, f"{p}_uA", r.built[p][c] * 1e6, tcl[("rec", wname(c), p)] * 1e6, XTOL_UA, False)
     for lvl, c in r.settings:
         tag = (netlist, corner, lvl, wname(c), "-")
-        for p in PORTS:
+        for p in r.ports:
             t.compare(tag, f"{p}_uA", r.exact[(lvl, c)]["out"][p] * 1e6, tcl[(lvl, wname(c), p)] * 1e6, XTOL_UA, False)
     return t.lines, t.compared, t.msgs
