@@ -15,6 +15,9 @@
 #   log_by_setting          lines to the next SETTING; lines before the first dropped; a setting twice fails
 #   deck_param              one definition read; none or two fail
 #   bench_runs_mc           Monte Carlo runs mc01..mcNN with seeds seed, seed+1, ...; corner runs
+#   bench_table_split       cells/dac_arrays/benches.tsv: two benches of one deck make run typ, one
+#                           on each netlist, and the table is accepted (run names are unique per
+#                           netlist; the same name twice on one netlist: tests/cases/bench_runner)
 #   guess_numbers           every candidate a number: numbers (nq::fmt), equal to nq::emitter_guesses
 #   guess_expr              a base on a parameter: '{max(0.87,vctl_v-0.88)}'; a chain through two HBTs
 #   guess_equal_<order>_<setting>
@@ -208,6 +211,18 @@ check bench_runs_mc {
     set c [dict create bench sp corners typ,slow,fast mc_runs 0 seed -]
     if {[lmap r [nq::bench_runs $c {}] {dict get $r name}] ne {typ slow fast}} { lappend why "corner runs [nq::bench_runs $c {}]" }
     if {[lmap r [nq::bench_runs $c {fast}] {dict get $r name}] ne {fast}} { lappend why "--corners fast: [nq::bench_runs $c {fast}]" }
+    set why
+}
+
+check bench_table_split {
+    set why {}
+    set made {}
+    foreach b [nq::bench_table dac_arrays] {
+        foreach n [split [dict get $b netlists] ,] {
+            foreach r [nq::bench_runs $b {}] { lappend made "[dict get $b bench] $n [dict get $r name]" }
+        }
+    }
+    if {$made ne {{dc extracted typ} {dc extracted slow} {dc extracted fast} {dc_schematic schematic typ}}} { lappend why "runs $made" }
     set why
 }
 
