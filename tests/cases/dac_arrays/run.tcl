@@ -17,6 +17,12 @@
 #   bit_wrong           b3_qn at code 8 written as 0 V          -> "v(b3_qn) = 0"
 #   output_not_held     iout_b_ip at code 2 written 1.6 V       -> "v(iout_b_ip) = 1.6"
 #   switch_missing      one switch's current vector dropped     -> names the vector
+# and the deck's own check (cell::check_deck, before any run): the deck of the copy edited
+#   deck_iref_one       Iref 80e-6 (one replica's, not the four's 320e-6)
+#   deck_vout_level     one output source at 1.79 V; deck_vout_gone: one output source deleted
+#   deck_codes_hi       a 'set codes_hi' line (the bench has no high level)
+#   deck_code_gone      code 128 left out of codes_lo
+#   deck_bit_wrong      bit 5 written from the wrong digit of the code
 # Cross-check cases on the replayed run (exit 1; an input error leaves no crosscheck.tsv, a
 # disagreement names the figure):
 #   x_op_file_missing   op_lo_128.dat deleted                   -> "missing op file"
@@ -104,6 +110,12 @@ proc op_scale {path pattern f} {
     if {!$n} { error "$path: no vector matches $pattern" }
     nq::spit $path "[join $names { }]\n[join $vals { }]\n"
 }
+# the copy's deck (cells/dac_arrays/bench_dc.cir) with one line edited (regsub -line)
+proc deck_edit {t re to} {
+    set p [file join $t cells dac_arrays bench_dc.cir]
+    if {![regsub -line $re [nq::slurp $p] $to text]} { error "$p: no line /$re/" }
+    nq::spit $p $text
+}
 proc log_drop {path pattern} {
     set lines [split [nq::slurp $path] "\n"]
     set keep [lsearch -all -inline -not -regexp $lines $pattern]
@@ -136,6 +148,12 @@ set fails {
     bit_wrong        { op_edit [file join $t replay op_lo_8.dat] b3_qn { return 0.0 } } {v(b3_qn) = 0}
     output_not_held  { op_edit [file join $t replay op_lo_2.dat] iout_b_ip { return 1.6 } } {v(iout_b_ip) = 1.6}
     switch_missing   { op_drop [file join $t replay op_lo_1.dat] {@n.xdut.xaqp.xu09_04.xmb.nsg13_lv_nmos[ids]} } {@n.xdut.xaqp.xu09_04.xmb.nsg13_lv_nmos[ids]}
+    deck_iref_one    { deck_edit $t {^Iref 0 iref 320e-6$} {Iref 0 iref 80e-6} } {reference current in the deck is not bench.tsv's iref_A 320e-6}
+    deck_vout_level  { deck_edit $t {^Voutb_qn iout_b_qn 0 1.59$} {Voutb_qn iout_b_qn 0 1.79} } {iout_b_qn's level in the deck is not bench.tsv's vout_lo_V 1.59}
+    deck_vout_gone   { deck_edit $t {^Vout_in iout_in 0 1.59$} {} } {iout_in's level in the deck is not bench.tsv's vout_lo_V}
+    deck_codes_hi    { deck_edit $t {^(set codes_lo = .*)$} "\\1\nset codes_hi = ( 0 255 )" } {sets codes_hi, its bench has no setting at vout_hi_V}
+    deck_code_gone   { deck_edit $t {^set codes_lo = .*$} {set codes_lo = ( 0 255 1 2 4 8 16 32 64 )} } {'set codes_lo' is not '0 255 1 2 4 8 16 32 64 128' (bench.tsv)}
+    deck_bit_wrong   { deck_edit $t {let b5 = 1.2\*\(floor\(\$c/32\)} {let b5 = 1.2*(floor($c/16)} } {the deck does not set bit 5}
 }
 foreach {name edit pattern} $fails {
     if {![case::wanted $name]} continue
