@@ -14,7 +14,8 @@ Rows and what is done with them:
     area (width x height of the design's cell in the GDS, bounding box built here from
       every shape of every layer through the hierarchy, read with KLayout in a
       subprocess of $PYTHON_EXE), signoff_pex (parasitic C elements counted in the
-      extracted netlist build/<design>/pex/<design>.pex.spice) and, on a line of its own
+      extracted netlist build/<design>/pex/<design>.pex.spice, each subcircuit as many times
+      as the design's circuit calls it) and, on a line of its own
       (row pex_cap_total_fF), the capacitance total that results/pex.tsv reports (and the
       row's note quotes), summed here from the same netlist's C values
   not recomputed, by design (verdict 'tool_verdict', not a failure):
@@ -50,7 +51,7 @@ import sys
 from pathlib import Path
 
 from tables import InputError, read_text, read_tsv, number, wrap
-from spice import spice_lines, subcircuits, spice_value
+from spice import spice_lines, subcircuits, spice_value, positional
 from cellmodule import cell_module
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,11 +110,28 @@ print(box.left, box.bottom, box.right, box.top, repr(ly.dbu))
     return (rt - l) * dbu * (t - b) * dbu
 
 
-def pex_caps(path):
+def pex_caps(path, design):
     """Parasitic capacitors of the converted extracted netlist: C elements (kit devices are X
-    calls), each 'C n1 n2 value'. Returns (count, total in fF)."""
+    calls), each 'C n1 n2 value', counted in the circuit the design's subcircuit makes: a
+    subcircuit called n times below it counts n times (a composed netlist calls each part's
+    extraction once per instance; flow/pex.tcl counts them so), one not called not at all.
+    Returns (count, total in fF)."""
     lines = spice_lines(read_text(path), path)
     subs = subcircuits(lines, path)
+    if design not in subs:
+        raise InputError(f"{path}: no .subckt {design}")
+    for sub in subs.values():
+        sub["times"] = 0
+
+    def call(name, above):
+        if name in above:
+            raise InputError(f"{path}: subcircuit {name} calls itself through {' '.join(above)}")
+        subs[name]["times"] += 1
+        for w in subs[name]["body"]:
+            if w[0].startswith("x") and positional(w)[-1] in subs:
+                call(positional(w)[-1], above + [name])
+
+    call(design, [])
     n, total = 0, 0.0
     for sub in subs.values():
         for w in sub["body"]:
@@ -121,8 +139,8 @@ def pex_caps(path):
                 continue
             if len(w) != 4:
                 raise InputError(f"{path}: capacitor line not 'C n1 n2 value': {' '.join(w)}")
-            n += 1
-            total += spice_value(w[3], f"{path} {w[0]}")
+            n += sub["times"]
+            total += sub["times"] * spice_value(w[3], f"{path} {w[0]}")
     return float(n), total * 1e15
 
 
@@ -299,7 +317,7 @@ def main(argv):
             elif rid == "signoff_pex":
                 if rid not in signoff:
                     try:
-                        signoff[rid] = pex_caps(pex)
+                        signoff[rid] = pex_caps(pex, a.design)
                     except InputError as err:
                         signoff[rid] = err
                 if isinstance(signoff[rid], InputError):

@@ -10,7 +10,9 @@
 #   gds, pex a small GDS (one 10 x 20 um box in cell vga_slice, via $PYTHON_EXE + klayout)
 #            and a small extracted netlist with four C elements (4.0 fF in all, one value on
 #            a '+' line), for the area and signoff_pex rows; each case folder gets the
-#            pex.tsv that reports that total (pex_cap_total_fF 4)
+#            pex.tsv that reports that total (pex_cap_total_fF 4); case pex_composed: a
+#            netlist whose top calls a part's subcircuit twice (the composed form of
+#            flow/pex.tcl), counted per call, with a subcircuit nobody calls left out
 #   iq/      iq_generator: a synthetic set of runs (tests/cases/crosscheck/fixtures.tcl: every
 #            corner on both netlists, 30 Monte Carlo runs) and flow/check.tcl's check.tsv of
 #            its six simulation rows on it (iq_* cases)
@@ -296,6 +298,9 @@ set cases {
     {pex_value_garbled notrec {signoff_pex - - - extracted}
         {nq::spit [file join $dir bad.pex.spice] [string map {0.1f 0.1fx} [nq::slurp $pex]]
          set extra [list --pex [file join $dir bad.pex.spice]]}}
+    {pex_composed agree {}
+        {nq::spit [file join $dir composed.pex.spice] "* composed: part called twice (1 fF each), two C of the top (1.5 and 0.5 fF), a part never called: four C, 4.0 fF\n.subckt part a b\nC1 a b 1f\n.ends part\n.subckt unused a\nC9 a 0 7f\n.ends unused\n.subckt vga_slice vcc vee\nXQ1 vcc vcc vee vee npn13G2 Nx=1\nXp1 vcc vee part\nXp2 vee vcc part\nC2 vcc 0 1.5f\nC3 vee 0 0.5f\n.ends vga_slice\n"
+         set extra [list --pex [file join $dir composed.pex.spice]]}}
     {no_polarity_lines incomplete "slice_polarity_phase: no figure at all"
         {set lines [drop_lines $lines slice_polarity_phase * * *]}}
     {no_soa_lines incomplete "hbt_soa_warnings: no figure at all"
