@@ -32,7 +32,12 @@
 .temp 27
 * rshunt: 1e12 ohm from every node to ground, as in dac8's bench (each op starts from scratch, and
 * at slow one start of dac8 met a singular matrix); 1e12 ohm draws at most 2 pA at these levels.
-.option warn=1 maxwarns=500 rshunt=1e12
+* noopiter: each op goes to gmin stepping at once, without a plain Newton start first. On the
+* extracted netlist at fast that start met a singular matrix (node q.xdut.xaqn.x$989.qnpn13g2#collCI,
+* the iout_b cascode of array qn) at codes 0 and 2, which the flow counts as a failed run; the ops
+* then converged, and with noopiter they converge to the same point (every node within 1e-9 V,
+* every current within 1e-14 A at both codes, 2026-12-17) without the warning.
+.option warn=1 maxwarns=500 rshunt=1e12 noopiter
 
 Xdut iout_ip iout_b_ip iout_in iout_b_in iout_qp iout_b_qp iout_qn iout_b_qn b0_ip b1_ip b2_ip b3_ip b4_ip b5_ip b6_ip b7_ip b0_in b1_in b2_in b3_in b4_in b5_in b6_in b7_in b0_qp b1_qp b2_qp b3_qp b4_qp b5_qp b6_qp b7_qp b0_qn b1_qn b2_qn b3_qn b4_qn b5_qn b6_qn b7_qn iref vcb vdig 0 dac_arrays
 Vout_ip iout_ip 0 1.59
