@@ -331,6 +331,36 @@ received NaN" (the self-heating VBIC, during an operating point's gmin stepping)
 points it ends in are finite, their HBT voltages are the rows above, and hbt_soa_warnings counts
 the model's SOA warnings, of which there are none.
 
+`dac_arrays` is the strip of the four arrays (I+, I-, Q+, Q-) side by side, 1 um apart (each
+array's output cascodes stand out over its guard ring to the right), sharing `iref` (320 uA into
+the four replicas in parallel, so every array mirrors their average), `vcb`, `vdig` and `vee`;
+each array its own bits `b0_<n>`..`b7_<n>` and outputs `iout_<n>`, `iout_b_<n>`. Layout 280.88 x
+99.95 um = 28074 um2 (the hand analysis's floor plan gave the DAC strip 347 um). Its extracted
+netlist is composed from dac8's own extraction (cells/dac_arrays/pex.tsv, `flow/pex.tcl`
+compose): kpex on the flat strip ran more than 18 minutes of one core without finishing, and
+the strip's own wiring between the arrays (the shared buses) is not extracted; the rows are DC
+figures. Bench (cells/dac_arrays/bench_dc.cir): the four arrays at one code, the ten anchor codes
+at 1.59 V, each array's transfer built as dac8's; the extracted netlist at typ, slow and fast,
+the schematic at typ. From the runs of 2026-12-17 on this machine (the tree of
+d636f1a, `make` steps pex, sim-schematic, sim-extracted, crosscheck, check, figures for
+DESIGN=dac_arrays), worst array:
+
+| row | limit | worst |
+|---|---|---|
+| dac_monotonic | > 0 LSB | 0.998 (slow) |
+| dac_full_scale | within -10, +10 % | +4.29 % (fast) |
+| dac_dnl (the brief's stretch row; gates nothing) | <= 0.5 LSB | 0.0029 (slow) |
+| signoff_drc, signoff_lvs, guard_ring | 0, match, 0 | 0, match, 0 of 4 groups |
+| signoff_pex | >= 1 C, netlist matches | 20664 C (four times dac8's), 5500 fF |
+| crosscheck | 0 | 0 of 8512 |
+
+Printed: the four arrays draw 5.51 to 5.69 mA together. The four arrays come out identical to the
+last digit: one extraction for all four, no mismatch in these runs, and no resistance. So the
+strip's rows check that each array is wired, decoded and fed its share of the reference; the
+Monte Carlo part of the stretch row dac_dnl is dac8's 30 extracted runs (0.438 LSB at worst,
+each run one array's draw; the strip has no Monte Carlo bench: thirty runs of the four arrays
+would cost some 30 minutes of one core).
+
 Open limits of dac8: resistance not extracted (the vee rails' and output lines' IR drop, a graded
 error in a real array, is not in these figures); the reference current, the cascode base and the
 logic levels are ideal bench sources; the extraction uses a 2 um halo (cells/dac8/pex.tsv says why:
