@@ -32,7 +32,10 @@
 * rshunt: 1e12 ohm from every node to ground. Each op starts from scratch, and at slow one start
 * met a singular matrix (a unit's source node between two switches not yet conducting) that the
 * flow counts as a failed run; 1e12 ohm draws at most 2 pA at these levels, 4e-7 of an LSB.
-.option warn=1 maxwarns=500 rshunt=1e12
+* noopiter: each op goes straight to gmin stepping. The plain Newton start from zero never
+* converged here (some 100 wasted iterations an op) and in the four arrays of dac_arrays it met a
+* singular matrix, which the flow counts as a failed run (cells/dac_arrays/bench_dc.cir).
+.option warn=1 maxwarns=500 rshunt=1e12 noopiter
 
 Xdut iout iout_b b0 b1 b2 b3 b4 b5 b6 b7 iref vcb vdig 0 dac8
 Vout iout 0 1.59

@@ -193,12 +193,42 @@ proc nq::check_freqs {scale freqs path} {
 
 # A finished run's log: the deck reached its end marker (an echo as its last
 # command) and ngspice reported no error on the way. An error names the run folder.
+# One exception: a singular matrix met inside a dynamic gmin stepping that then completes is one
+# of that stepping's trial steps (ngspice raises gmin again and goes on; the operating point it
+# completes with meets the convergence criteria). It is excused only by the stepping's own
+# "Dynamic gmin stepping completed" line; met anywhere else (a plain Newton start, an analysis,
+# a stepping that fails or never ends), it fails the run. ngspice writes these notes in order
+# on one stream (the log keeps stderr in one piece, after stdout).
 proc nq::check_run_log {dir log marker} {
     if {[string first $marker $log] < 0} { error "$dir: the deck did not reach its end (see run.log)" }
+    set in_gmin 0
+    set pending {}
     foreach l [split $log "\n"] {
+        if {[regexp -nocase {starting dynamic gmin stepping} $l]} {
+            if {[llength $pending]} { break }
+            set in_gmin 1
+            continue
+        }
+        if {[regexp -nocase {dynamic gmin stepping completed} $l]} {
+            if {$in_gmin} { set pending {} }
+            set in_gmin 0
+            continue
+        }
+        if {[regexp -nocase {gmin stepping failed} $l]} {
+            set in_gmin 0
+            if {[llength $pending]} break
+            continue
+        }
+        if {$in_gmin && [regexp -nocase {singular matrix} $l]} {
+            lappend pending $l
+            continue
+        }
         if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small|ignored|no such} $l]} {
             error "$dir: ngspice reported: [string trim $l]"
         }
+    }
+    if {[llength $pending]} {
+        error "$dir: ngspice reported: [string trim [lindex $pending 0]] (in a gmin stepping that did not complete)"
     }
 }
 

@@ -390,6 +390,31 @@ foreach {kind line} {
         expect_error [list nq::check_run_log /r "Circuit: x\n$line\n$::clean" BENCH_DONE] "/r: ngspice reported: $line"
     }} $line]
 }
+# a singular matrix inside a dynamic gmin stepping that completes is one of its steps (as the kit's
+# HBTs made it in a dac_arrays op, CI on 2026-12-17); everywhere else it fails the run
+set gmin_start "Note: Starting dynamic gmin stepping"
+set gmin_done "Note: Dynamic gmin stepping completed"
+set sing "Warning: singular matrix:  check node q.xdut.xaqn.x\$989.qnpn13g2#collCI"
+check run_log_singular_in_completed_gmin {
+    expr {[catch {nq::check_run_log /r "$::clean$::gmin_start\n$::sing\n\n$::gmin_done\n" BENCH_DONE} e] ? [list $e] : {}}
+}
+check run_log_singular_gmin_never_completed {
+    expect_error [list nq::check_run_log /r "$::clean$::gmin_start\n$::sing\n" BENCH_DONE] "/r: ngspice reported: $::sing (in a gmin stepping that did not complete)"
+}
+check run_log_singular_gmin_failed {
+    expect_error [list nq::check_run_log /r "$::clean$::gmin_start\n$::sing\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n" BENCH_DONE] "/r: ngspice reported: $::sing (in a gmin stepping that did not complete)"
+}
+check run_log_singular_before_gmin {
+    # a plain Newton start's singular matrix, then a completed stepping: the first still fails
+    expect_error [list nq::check_run_log /r "$::clean$::sing\n$::gmin_start\n$::gmin_done\n" BENCH_DONE] "/r: ngspice reported: [string trim $::sing]"
+}
+check run_log_singular_after_gmin {
+    expect_error [list nq::check_run_log /r "$::clean$::gmin_start\n$::gmin_done\n$::sing\n" BENCH_DONE] "/r: ngspice reported: [string trim $::sing]"
+}
+check run_log_singular_next_stepping_starts {
+    # a stepping that never says completed, then another one that does: the first one's warning stays
+    expect_error [list nq::check_run_log /r "$::clean$::gmin_start\n$::sing\n$::gmin_start\n$::gmin_done\n" BENCH_DONE] "/r: ngspice reported: $::sing (in a gmin stepping that did not complete)"
+}
 check db_deg {
     set why {}
     foreach {c db deg} {{3 4} 13.979400087 53.130102354 {-1 0} 0 180 {-1 -0.0} 0 180 {0 -2} 6.020599913 -90 {-1 -1e-9} 0 -179.99999994} {

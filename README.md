@@ -285,6 +285,13 @@ one row and one and a half columns off it. A substrate tap column runs down the 
 units have no tap of their own: the kit's LU.b wants one within 20 um), the dummy ring and a
 contacted p+ guard ring close it. Layout 69.47 x 97.35 um = 6763 um2.
 
+Convergence: each operating point starts from zero and goes straight to gmin stepping (`noopiter`;
+a plain Newton start never converged here). In one CI run the four arrays of dac_arrays met a
+singular matrix at an output cascode's internal collector inside a gmin stepping that then
+completed (the extraction had written the devices in another order, which changes the matrix
+order); the simulation step now excuses a singular matrix only inside a dynamic gmin stepping
+that reports its completion (flow/lib/ngspice.tcl; anywhere else it still fails the run).
+
 How the transfer is simulated (cells/dac8/transfer.tcl): a DC sweep through the codes does not
 converge (the kit's npn13G2 with self-heating falls into gmin stepping at every code) and an
 operating point costs about 2.8 s, so each run solves exact operating points at the code classes
@@ -388,8 +395,11 @@ tree (`tests/lib/tree.tcl`), and each patch says in its first lines that it is a
 test bug:
 
 - `tests/faults/` (`faults.tsv`): defects of the design (a swapped base, a missized or
-  shorted device, an opened contact, a doubled capacitor, swapped ports) that the flow's
-  named check must catch with its own verdict. `tests/test_z_faults.tcl`.
+  shorted device, an opened contact, a doubled capacitor, swapped ports; on dac8 an MSB row
+  pair's output via opened, caught by LVS and, on the copy's extracted netlist, by the
+  specification check; an LSB unit widened; two groups' units trading places, caught by the
+  placement check against the map; the guard ring deleted; two bits swapped in the subcircuit
+  line) that the flow's named check must catch with its own verdict. `tests/test_z_faults.tcl`.
 - `tests/mutants/*.patch`: bugs in the flow's own code (flow/, crosscheck/, the cells'
   rows.tcl and bench.tcl, tests/faults/run.tcl): a comparison turned, a worst value taken as
   the best, a corner or frequency left out, a parsed line skipped, a tolerance doubled or
@@ -401,7 +411,9 @@ test bug:
   (`tests/test_y_mutants.tcl`). The failing cases match the gate's own message, so a crash of
   the gate is not a catch. The runner's own cases: `tests/cases/mutants/`.
 
-The fixed list holds 342 mutants, named by the gate they hit: figures 34 (crosscheck/figures.py
+The fixed list holds 348 mutants (342 until issue 8, whose new ones hit the placement check,
+the netlist compare's check of a guessed pairing, a DAC run's completeness, the run-log check of a gmin stepping, the worst array of a
+block of arrays and dac_arrays' full-scale row), named by the gate they hit (the counts by gate are of the 342): figures 34 (crosscheck/figures.py
 and the cells' figure modules), check 25 and judge 15 (flow/check.tcl, flow/lib/judge.tcl), xcheck 24,
 tables 3 and spice 5 (the cross-check), rows 21 and bench 18 (cells/*/rows.tcl, bench.tcl and
 flow/lib/bench.tcl), xanalysis 16 (crosscheck/analysis.py), pex 17 and ncompare 7 (extraction and its
