@@ -1,6 +1,6 @@
 # Hand analysis report
 
-Written by `make analysis` (tclsh analysis/run.tcl) from the inputs of commit 26d10a5
+Written by `make analysis` (tclsh analysis/run.tcl) from the inputs of commit af8c3b8
 (the last commit that changed analysis/, cells/, flow/lib/, spec/ or crosscheck/; the report itself excepted).
 tests/test_analysis.tcl regenerates it and fails on any difference. Each section names the
 netlists, corners and runs behind its figures.
